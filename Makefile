@@ -1,0 +1,53 @@
+# Aurbit: metastability entropy-source macro on IHP SG13G2.
+#   make          simulate the whole macro at typical and print its figures
+#   make check    build from source, run pytest, run `signoff run` on every
+#                 configuration in signoff/, then print signoff/pending
+#   make tables   rerun the gm/ID and delay sweeps into tools/tables/
+# Each target does its own set-up (a Python venv in .venv from requirements.txt).
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
+
+.PHONY: all macro check venv tools-check tables sizes test signoff pending clean
+
+all: macro
+
+macro: tools-check
+	signoff sim signoff/aurbit.toml macro --corner tt
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# every tool the flow calls must be here: a missing one fails, it is never skipped
+tools-check:
+	@for t in signoff ngspice $(PYTHON); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
+
+# the committed gm/ID and delay tables are rebuilt from ngspice and compared (0.5 %)
+tables: venv tools-check
+	$(VPY) tools/gmid.py
+
+sizes: venv tools-check
+	$(VPY) tools/gmid.py --check
+	$(VPY) tools/size.py
+
+test: venv
+	$(VPY) -m pytest -q tests
+
+signoff: tools-check
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+check: sizes test signoff pending
+
+clean:
+	rm -rf build $(VENV)

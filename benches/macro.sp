@@ -1,0 +1,71 @@
+* macro: the whole Aurbit macro at 10 MHz, trims forcing each latch both ways.
+* Clock: a PULSE source with 200 ps edges through a kit clock buffer (sg13g2_buf_4)
+* on VDD, as the PMIC's clock tree drives the CLK pin. Outputs: each drives a kit
+* flip-flop D input (sg13g2_dfrbp_1, the PMIC's first register) and 20 fF of
+* estimated wire. Trim pins: static sources through 1 kohm each. Two runs of
+* five periods, each from its own operating point (trim words are set between
+* counting windows, and a step of the word moves VBN/VBP for about 1 us while
+* the gate charge of the switched units redistributes: notes/):
+*   run 1: TRIM_NAND = +127 (QR = 1), TRIM_NOR = -128 (QF = 0)
+*   run 2: TRIM_NAND = -128 (QR = 0), TRIM_NOR = +127 (QF = 1)
+* EN is high from the start; the wake-up from EN low is the startup bench's.
+* tools/meas/macro_bits.py reads macro1.txt and macro2.txt and prints
+* bits_per_cycle (correct
+* captured bits per clock period, 2 when every QR and QF sample is right); any
+* undecided firing (latch output not past 90 % swing at its capture edge) or
+* wrong BIT sample fails the run.
+.include cells/aurbit.spice
+.include sg13g2_stdcell.spice
+VDD VDD 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+* clock: rising edges at 20 + k*100 ns
+VCLK CLKS 0 PULSE(0 {vdd} 20n 200p 200p 49.8n 100n)
+XCLKDRV CLK CLKS VDD 0 sg13g2_buf_4
+* trim words: +127 = 0111_1111 and -128 = 1000_0000, so every low bit is the
+* complement of the sign bit: run 1 has UP low and DN high, run 2 the reverse
+.param sw=0
+VUP UP 0 {sw*vdd}
+VDN DN 0 {(1-sw)*vdd}
+RN7 UP TN7 1k
+RN6 DN TN6 1k
+RN5 DN TN5 1k
+RN4 DN TN4 1k
+RN3 DN TN3 1k
+RN2 DN TN2 1k
+RN1 DN TN1 1k
+RN0 DN TN0 1k
+RR7 DN TR7 1k
+RR6 UP TR6 1k
+RR5 UP TR5 1k
+RR4 UP TR4 1k
+RR3 UP TR3 1k
+RR2 UP TR2 1k
+RR1 UP TR1 1k
+RR0 UP TR0 1k
+XDUT CLK EN TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0 TR7 TR6 TR5 TR4 TR3 TR2 TR1 TR0
++ QR QF BIT SO ALARM VDD 0 aurbit
+* output loads: the PMIC's first flip-flops and 20 fF of wire each
+XFQR FQR FQRN CLK QR VDD VDD 0 sg13g2_dfrbp_1
+XFQF FQF FQFN CLK QF VDD VDD 0 sg13g2_dfrbp_1
+XFBIT FBIT FBITN CLK BIT VDD VDD 0 sg13g2_dfrbp_1
+CWQR QR 0 20f
+CWQF QF 0 20f
+CWBIT BIT 0 20f
+.option method=gear reltol=1e-4
+.save v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0) i(VDD)
+.tran 0.1n 540n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata macro1.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
+alterparam sw=1
+reset
+run
+linearize
+wrdata macro2.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
+.endc
+.end

@@ -1,0 +1,108 @@
+* power: supply power of the whole Aurbit macro at 10 MHz, worse of full-scale and flip-pair trims
+*
+* Drive as in benches/macro.sp: CLK from a PULSE with 200 ps edges through a kit
+* clock buffer (sg13g2_buf_4); each output drives a kit flip-flop D input
+* (sg13g2_dfrbp_1) and 20 fF of wire; trim pins from static sources through
+* 1 kohm. The clock driver and the load flip-flops sit on their own source VDRV,
+* so i(VDD) is the macro's VDD pin alone (header, hence every VVDD block, and
+* iso with the charge it puts into the output loads).
+*
+* Trim words are set by four parameters, sign bit and the seven low bits of each
+* word (nsg, nlo: TRIM_NAND; rsg, rlo: TRIM_NOR), 0 or 1:
+*   +127 = 0111_1111 (sg 0, lo 1)   -128 = 1000_0000 (sg 1, lo 0)
+*      0 = 0000_0000 (sg 0, lo 0)     -1 = 1111_1111 (sg 1, lo 1)
+* Five runs, each from its own operating point (alterparam + reset), EN high
+* from the start, 730 ns (clock rises at 20 + k*100 ns):
+*   power_full_a.txt  NAND +127, NOR -128 (full scale)
+*   power_full_b.txt  NAND -128, NOR +127 (full scale, the reverse)
+*   power_pair_a.txt  NAND 0,    NOR -1   (nominal flip pair: balance at -0.5)
+*   power_pair_b.txt  NAND -1,   NOR 0
+*   power_pair_a_r6.txt  as pair_a at reltol 1e-6 (design-review R5)
+* Each file holds the simulator's own time points (no linearize), so the
+* average of i(VDD) is integrated on them. tools/meas/power.py reads the five
+* files, classifies every firing (undecided fails), and prints p_uw,
+* p_full_uw, p_pair_uw, t_rest_nand_ns, t_rest_nor_ns, i_reset_na,
+* x_reset_mv and the reltol ratio.
+.include cells/aurbit.spice
+.include sg13g2_stdcell.spice
+VDD VDD 0 {vdd}
+VDRV VDRV 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+* clock: rising edges at 20 + k*100 ns, through a kit buffer on VDRV (not counted)
+VCLK CLKS 0 PULSE(0 {vdd} 20n 200p 200p 49.8n 100n)
+XCLKDRV CLK CLKS VDRV 0 sg13g2_buf_4
+* trim words (default: full_a)
+.param nsg=0 nlo=1 rsg=1 rlo=0
+VNS NS 0 {nsg*vdd}
+VNL NL 0 {nlo*vdd}
+VRS RS 0 {rsg*vdd}
+VRL RL 0 {rlo*vdd}
+RN7 NS TN7 1k
+RN6 NL TN6 1k
+RN5 NL TN5 1k
+RN4 NL TN4 1k
+RN3 NL TN3 1k
+RN2 NL TN2 1k
+RN1 NL TN1 1k
+RN0 NL TN0 1k
+RR7 RS TR7 1k
+RR6 RL TR6 1k
+RR5 RL TR5 1k
+RR4 RL TR4 1k
+RR3 RL TR3 1k
+RR2 RL TR2 1k
+RR1 RL TR1 1k
+RR0 RL TR0 1k
+XDUT CLK EN TN7 TN6 TN5 TN4 TN3 TN2 TN1 TN0 TR7 TR6 TR5 TR4 TR3 TR2 TR1 TR0
++ QR QF BIT SO ALARM VDD 0 aurbit
+* output loads: the PMIC's first flip-flops (on VDRV) and 20 fF of wire each
+XFQR FQR FQRN CLK QR VDRV VDRV 0 sg13g2_dfrbp_1
+XFQF FQF FQFN CLK QF VDRV VDRV 0 sg13g2_dfrbp_1
+XFBIT FBIT FBITN CLK BIT VDRV VDRV 0 sg13g2_dfrbp_1
+CWQR QR 0 20f
+CWQF QF 0 20f
+CWBIT BIT 0 20f
+.option method=gear reltol=1e-4
+.save v(VDD) i(VDD) v(CLK) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd)
++ v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr)
+.tran 0.1n 730n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set vecs = ( v(vdd) i(vdd) v(clk) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) )
+run
+wrdata power_full_a.txt $vecs
+alterparam nsg=1
+alterparam nlo=0
+alterparam rsg=0
+alterparam rlo=1
+reset
+run
+wrdata power_full_b.txt $vecs
+alterparam nsg=0
+alterparam nlo=0
+alterparam rsg=1
+alterparam rlo=1
+reset
+run
+wrdata power_pair_a.txt $vecs
+alterparam nsg=1
+alterparam nlo=1
+alterparam rsg=0
+alterparam rlo=0
+reset
+run
+wrdata power_pair_b.txt $vecs
+* R5: the flip-pair case again with a 100x tighter reltol
+alterparam nsg=0
+alterparam nlo=0
+alterparam rsg=1
+alterparam rlo=1
+reset
+option reltol=1e-6
+run
+wrdata power_pair_a_r6.txt $vecs
+.endc
+.end

@@ -1,0 +1,673 @@
+"""latchsim: fire one Aurbit latch on transistors and classify its decision.
+
+Shared by the command benches flip, trim_step and decision (tools/flip.py,
+tools/trim_step.py, tools/decision.py). Standard library only.
+
+The test circuit (one deck per search, run in $SIGNOFF_DIR):
+  $SIGNOFF_HEADER, then $SIGNOFF_NETLIST, then cells/aurbit.spice (ngspice keeps
+  a subcircuit's first definition, so the configured leaves are simulated);
+  the real header (EN high through 1 kohm), bias, clkbuf, one trim_decode and
+  ONE latch (nand or nor) on VVDD. CK comes from a PULSE source with 100 ps
+  edges through 2 kohm into clkbuf; the latch gets CKL. D is loaded like
+  capture_ddr's input (3 fF) plus its estimated wire (3 fF); CKL, VBN/VBP and
+  X/Y carry the parent's estimated wire loads (cells/aurbit.spice). The trim
+  word comes from static sources through 1 kohm each.
+  Injection (bench stimulus at the test ports X, Y, design-review R3): a
+  differential current i, i/2 drawn out of one node and i/2 driven into the
+  other. Sign: positive i favours D = 1, like a positive trim code:
+    latch_nand: i/2 out of X, i/2 into Y (X pulled down first -> D = 1)
+    latch_nor : i/2 into X, i/2 out of Y (X pulled up first -> D = 1)
+  The balance injection of a code is the i at which the firing flips; it falls
+  as the code rises (a higher code already favours 1).
+
+A firing: the operating point is solved with CK in its reset state (each trial
+from its own operating point: alterparam, reset, run; a code is never stepped
+inside one transient, since VBN/VBP need about 1 us to recover from the
+switched units' gate charge), the firing edge comes at TFIRE at the CK pin, and
+D is read at the capture time TFIRE + HALF, the opposite CK edge at the pin
+(capture_ddr samples on CKC, which leads CKL: the pin edge is the earlier,
+stricter time). D below 10 % of VVDD is 0, above 90 % is 1, between is
+undecided, which fails the run (LatchsimError).
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+TFIRE = 2e-9        # firing edge at the CK pin (reset state before it)
+HALF = 50e-9        # half period at 10 MHz: the capture edge comes this much later
+EDGE = 100e-12      # CK pin edges
+TSTEP = 0.5e-9      # .tran step (ngspice's largest step where nothing moves)
+LOW, HIGH = 0.1, 0.9  # classification thresholds, fraction of VVDD
+CODE_MIN, CODE_MAX = -128, 127
+
+LATCHES = {
+    "nand": {"cell": "latch_nand", "bias": "VBN", "fire": "rise",
+             # (node the i/2 leaves, node it enters): out of X, into Y
+             "inj": ("X", "Y")},
+    "nor": {"cell": "latch_nor", "bias": "VBP", "fire": "fall",
+            # out of Y, into X
+            "inj": ("Y", "X")},
+}
+
+
+class LatchsimError(Exception):
+    """A simulation failed, a firing was undecided, or an input is missing."""
+
+
+def log(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+# --------------------------------------------------------------------------
+# inputs
+
+def signoff_env(environ=None):
+    """The signoff variables a command bench needs; a clear error if any is missing."""
+    environ = os.environ if environ is None else environ
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [k for k in need if not environ.get(k)]
+    if missing:
+        raise LatchsimError("missing environment variable(s) %s: run this bench "
+                            "through signoff (signoff sim CONFIG BENCH)" % ", ".join(missing))
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(environ[k]):
+            raise LatchsimError("%s=%s is not a file" % (k, environ[k]))
+    if not os.path.isdir(environ["SIGNOFF_DIR"]):
+        raise LatchsimError("SIGNOFF_DIR=%s is not a folder" % environ["SIGNOFF_DIR"])
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise LatchsimError("SIGNOFF_VDD=%r is not a number" % environ["SIGNOFF_VDD"])
+    if not 0.5 < vdd < 2.0:
+        raise LatchsimError("SIGNOFF_VDD=%g V is outside 0.5..2 V" % vdd)
+    return {"header": environ["SIGNOFF_HEADER"], "netlist": environ["SIGNOFF_NETLIST"],
+            "dir": environ["SIGNOFF_DIR"], "vdd": vdd,
+            "corner": environ.get("SIGNOFF_CORNER", "?"),
+            "seed": environ.get("SIGNOFF_SEED", "")}
+
+
+def latch_info(latch):
+    if latch not in LATCHES:
+        raise LatchsimError("unknown latch %r (nand or nor)" % (latch,))
+    return LATCHES[latch]
+
+
+def code_bits(code):
+    """Two's complement trim word of code as bits T7..T0 (index 0 is T7)."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise LatchsimError("trim code %r is not an integer" % (code,))
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise LatchsimError("trim code %d outside %d..%d" % (code, CODE_MIN, CODE_MAX))
+    word = code & 0xFF
+    return [(word >> (7 - j)) & 1 for j in range(8)]
+
+
+# --------------------------------------------------------------------------
+# decks
+
+# Copies of $SIGNOFF_HEADER and $SIGNOFF_NETLIST beside the deck (see Ngspice):
+# ngspice resolved cells/aurbit.spice's '.include header.spice' to the
+# header.spice (signoff's models) in the folder of the first included file,
+# so the deck must not include files from $SIGNOFF_DIR directly.
+HEADER_COPY = "signoff_header.spice"
+NETLIST_COPY = "signoff_cells.spice"
+
+
+def _circuit(latch, env, ck_line, title):
+    info = latch_info(latch)
+    src_out, src_in = info["inj"]
+    trim = "\n".join("VT%d TS%d 0 {b%d*vdd}\nRT%d TS%d T%d 1k" % (k, k, k, k, k, k)
+                     for k in range(7, -1, -1))
+    bits = " ".join("b%d=0" % k for k in range(7, -1, -1))
+    tports = " ".join("T%d" % k for k in range(7, -1, -1))
+    aports = " ".join("A%d" % k for k in range(6, -1, -1))
+    bports = " ".join("B%d" % k for k in range(7, -1, -1))
+    return f"""* {title}
+* written by tools/latchsim.py: one {info['cell']} with the real header, bias,
+* clkbuf and trim_decode; injection i/2 out of {src_out}, i/2 into {src_in} (i > 0 favours D = 1)
+.include {HEADER_COPY}
+.include {NETLIST_COPY}
+.include {os.path.join(ROOT, 'cells', 'aurbit.spice')}
+.param {bits} inj=0
+VDD VDD 0 {{vdd}}
+VEN ENS 0 {{vdd}}
+REN ENS EN 1k
+XHDR EN VDD VVDD 0 header
+XBIAS VBN VBP VVDD 0 bias
+{ck_line}
+RCK CKS CK 2k
+XCKB CK CKL CKC VVDD 0 clkbuf
+{trim}
+XDEC {tports} {aports} {bports} VVDD 0 trim_decode
+XL CKL {info['bias']} {aports} {bports} X Y D VVDD 0 {info['cell']}
+* D: capture_ddr input (~3 fF) and its estimated wire (3 fF)
+CD D 0 6f
+* the parent's estimated wire loads (cells/aurbit.spice)
+CWCKL CKL 0 9f
+CWCKC CKC 0 4.5f
+CWBIAS {info['bias']} 0 12f
+CWX X 0 0.75f
+CWY Y 0 0.75f
+* bench stimulus: differential injection at the test ports
+IINJO {src_out} 0 {{inj/2}}
+IINJI 0 {src_in} {{inj/2}}
+"""
+
+
+def tran_deck(latch, env):
+    info = latch_info(latch)
+    v0, v1 = ("0", "{vdd}") if info["fire"] == "rise" else ("{vdd}", "0")
+    ck = "VCK CKS 0 PULSE(%s %s %g %g %g 1 2)" % (v0, v1, TFIRE, EDGE, EDGE)
+    return _circuit(latch, env, ck, "latchsim firing transient, " + latch) + f"""
+.option method=gear reltol=1e-4
+.save v(ckl) v(d) v(vvdd)
+.tran {TSTEP:g} {TFIRE + HALF + 0.5e-9:g}
+.end
+"""
+
+
+def dc_deck(latch, env):
+    """CK static in the firing state. VSH (0 V) and RSH (param rsh) join the two
+    injection nodes: with rsh small, X = Y is forced and the current through VSH,
+    from the node the injection leaves to the node it enters, is half the DC
+    injection that holds the latch at X = Y: i_dc = 2 I(VSH). With rsh open
+    (1e15 ohm, negligible noise) .op finds the saddle from .nodeset, and .noise
+    takes INZ (ac 1, a floating source along the injection, i = 2 I(INZ)) as input."""
+    info = latch_info(latch)
+    src_out, src_in = info["inj"]
+    vfire = "{vdd}" if info["fire"] == "rise" else "0"
+    ck = "VCK CKS 0 %s" % vfire
+    return _circuit(latch, env, ck, "latchsim saddle, " + latch) + f"""
+.param rsh=1m vx0=0.6
+VSH {src_out} SH 0
+RSH SH {src_in} {{rsh}}
+INZ {src_out} {src_in} dc 0 ac 1
+.nodeset v(x)={{vx0}} v(y)={{vx0}}
+.end
+"""
+
+
+# --------------------------------------------------------------------------
+# waveforms
+
+def read_wrdata(path, names):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header line, then
+    time and one column per vector. Returns dict name -> list, plus 'time'."""
+    try:
+        with open(path) as f:
+            lines = f.read().split("\n")
+    except OSError as e:
+        raise LatchsimError("no waveform file %s (%s)" % (path, e))
+    rows = []
+    for ln in lines[1:]:
+        if not ln.strip():
+            continue
+        try:
+            rows.append([float(x) for x in ln.split()])
+        except ValueError:
+            raise LatchsimError("garbled line in %s: %r" % (path, ln[:80]))
+    if len(rows) < 3:
+        raise LatchsimError("waveform %s has %d points" % (path, len(rows)))
+    width = len(names) + 1
+    if any(len(r) != width for r in rows):
+        raise LatchsimError("waveform %s: expected %d columns" % (path, width))
+    out = {"time": [r[0] for r in rows]}
+    for j, n in enumerate(names):
+        out[n] = [r[j + 1] for r in rows]
+    return out
+
+
+def value_at(t, v, tx):
+    """Linear interpolation of v at time tx (inside the record)."""
+    if not t or tx < t[0] or tx > t[-1]:
+        raise LatchsimError("time %g outside the record %g..%g" %
+                            (tx, t[0] if t else 0, t[-1] if t else 0))
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= tx:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[hi]
+    return v[lo] + (v[hi] - v[lo]) * (tx - t[lo]) / (t[hi] - t[lo])
+
+
+def crossing(t, v, level, direction, t_from=0.0):
+    """First time at or after t_from where v crosses level going 'rise' or 'fall'
+    (linear interpolation); None if it never does."""
+    if direction not in ("rise", "fall"):
+        raise LatchsimError("direction %r" % (direction,))
+    for k in range(1, len(t)):
+        if t[k] < t_from:
+            continue
+        a, b = v[k - 1], v[k]
+        if direction == "rise" and a < level <= b or direction == "fall" and a > level >= b:
+            tc = t[k - 1] + (t[k] - t[k - 1]) * (level - a) / (b - a)
+            if tc >= t_from:
+                return tc
+    return None
+
+
+def classify(d, vvdd):
+    """0, 1, or None (undecided) for D against the thresholds of VVDD."""
+    if vvdd <= 0:
+        raise LatchsimError("VVDD is %g V at the capture time" % vvdd)
+    if d <= LOW * vvdd:
+        return 0
+    if d >= HIGH * vvdd:
+        return 1
+    return None
+
+
+def firing(wave, latch, tfire=TFIRE, half=HALF):
+    """Decision and timing of one firing: bit, t_decide (CKL 50 % edge to D at 90 %
+    of VVDD, s; None if D never rises), D and VVDD at the capture time."""
+    info = latch_info(latch)
+    t, d, ck, vv = wave["time"], wave["d"], wave["ckl"], wave["vvdd"]
+    tcap = tfire + half
+    dcap = value_at(t, d, tcap)
+    vcap = value_at(t, vv, tcap)
+    bit = classify(dcap, vcap)
+    v0 = value_at(t, vv, tfire)
+    tck = crossing(t, ck, 0.5 * v0, info["fire"], tfire)
+    if tck is None:
+        raise LatchsimError("CKL has no %s edge after %g s: clock or clkbuf broken" %
+                            (info["fire"], tfire))
+    t90 = crossing(t, d, HIGH * vcap, "rise", tck)
+    return {"bit": bit, "t_decide": None if t90 is None else t90 - tck,
+            "d_cap": dcap, "vvdd_cap": vcap, "t_ckl": tck}
+
+
+# --------------------------------------------------------------------------
+# ngspice, one process per search, driven through its pipe mode
+
+def write_spiceinit(folder):
+    src = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                       "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(src):
+        raise LatchsimError("kit start-up file %s missing (PDK_ROOT?)" % src)
+    with open(src) as f:
+        text = f.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(text + "\nset num_threads=1\n")
+
+
+class Ngspice:
+    """An ngspice process in pipe mode on one deck: the circuit is parsed once."""
+
+    def __init__(self, deck_text, env, name):
+        # a subfolder with copies of signoff's header and netlist: included from
+        # $SIGNOFF_DIR, signoff's header.spice (the models) shadowed
+        # cells/header.spice in cells/aurbit.spice's '.include header.spice'
+        folder = os.path.join(env["dir"], "latchsim")
+        os.makedirs(folder, exist_ok=True)
+        shutil.copyfile(env["header"], os.path.join(folder, HEADER_COPY))
+        shutil.copyfile(env["netlist"], os.path.join(folder, NETLIST_COPY))
+        self.folder = folder
+        self.name = name
+        self.deck = os.path.join(folder, name + ".sp")
+        with open(self.deck, "w") as f:
+            f.write(deck_text)
+        write_spiceinit(folder)
+        self.logf = open(os.path.join(folder, name + ".log"), "w")
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        cmd = ["ngspice", "-p", self.deck]
+        if shutil.which("stdbuf"):
+            cmd = ["stdbuf", "-oL"] + cmd
+        self.proc = subprocess.Popen(cmd, cwd=folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                     text=True, env=env)
+        self.count = 0
+        self.cpu0 = time.time()
+        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   "option numdgt=9"])
+
+    def send(self, lines, timeout=600):
+        """Send control lines, return ngspice's output up to a marker."""
+        self.count += 1
+        mark = "@@latchsim%d" % self.count
+        text = "\n".join(lines) + "\necho %s\n" % mark
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise LatchsimError("ngspice (%s) exited; see %s.log" % (self.name, self.name))
+        out = []
+        t0 = time.time()
+        while True:
+            ln = self.proc.stdout.readline()
+            if not ln:
+                raise LatchsimError("ngspice (%s) ended before %s; see %s" %
+                                    (self.name, mark, self.logf.name))
+            self.logf.write(ln)
+            if ln.strip().endswith(mark) and "echo" not in ln:
+                break
+            out.append(ln)
+            if time.time() - t0 > timeout:
+                raise LatchsimError("ngspice (%s) timed out" % self.name)
+        self.logf.flush()
+        text = "".join(out)
+        for bad in ("simulation(s) aborted", "Timestep too small", "timestep too small",
+                    "singular matrix", "Error:", "error:"):
+            if bad in text:
+                raise LatchsimError("ngspice (%s): '%s'; see %s" % (self.name, bad, self.logf.name))
+        return text
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.proc.kill()
+                self.proc.wait()
+        self.logf.close()
+
+
+def alter_lines(code, inj):
+    bits = code_bits(code)
+    lines = ["alterparam b%d=%d" % (7 - j, b) for j, b in enumerate(bits)]
+    lines.append("alterparam inj=%.6e" % inj)
+    return lines
+
+
+class Latch:
+    """One latch's firing transient in one ngspice process. decide() logs every point."""
+
+    def __init__(self, latch, env, tag=""):
+        latch_info(latch)
+        self.latch = latch
+        self.env = env
+        self.name = "latchsim_%s%s" % (latch, tag)
+        self.sim = Ngspice(tran_deck(latch, env), env, self.name)
+        self.points = []
+        self.n = 0
+
+    def fire(self, code, inj):
+        """Simulate one firing; returns the firing() dict (bit may be None)."""
+        self.n += 1
+        wfile = os.path.join(self.sim.folder, "%s_w.txt" % self.name)
+        if os.path.exists(wfile):
+            os.remove(wfile)
+        t0 = time.time()
+        self.sim.send(alter_lines(code, inj) + ["reset", "run",
+                      "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
+        wave = read_wrdata(wfile, ["ckl", "d", "vvdd"])
+        if wave["time"][-1] < TFIRE + HALF:
+            raise LatchsimError("%s: transient stopped at %g s" % (self.name, wave["time"][-1]))
+        r = firing(wave, self.latch)
+        r.update(code=code, inj=inj, seconds=time.time() - t0)
+        self.points.append(r)
+        td = "none" if r["t_decide"] is None else "%.3f ns" % (r["t_decide"] * 1e9)
+        log("%s point %d: code %d inj %.4e A -> %s (t_decide %s, D %.3f V, %.1f s)" %
+            (self.latch, self.n, code, inj, r["bit"], td, r["d_cap"], r["seconds"]))
+        return r
+
+    def decide(self, code, inj=0.0):
+        r = self.fire(code, inj)
+        if r["bit"] is None:
+            raise LatchsimError("%s latch undecided at code %d, injection %.4e A: D = %.3f V "
+                                "of VVDD %.3f V at the capture edge (design-review R12)" %
+                                (self.latch, code, inj, r["d_cap"], r["vvdd_cap"]))
+        return r["bit"]
+
+    def decide_many(self, points):
+        return [self.decide(c, i) for c, i in points]
+
+    def close(self):
+        self.sim.close()
+
+
+# --------------------------------------------------------------------------
+# searches (pure: they take a decide function, so tests run them on fakes)
+
+def balance_injection(decide, code, lo, hi, tol, max_count=40):
+    """Injection at which code's firing flips, by bisection on [lo, hi] (A).
+    decide(code, inj) -> 0/1, rising with inj. The bracket is widened (x2, at most
+    8 times) when both ends decide alike. Returns (balance, count) with the
+    bracket's midpoint once it is narrower than tol; fails past max_count firings."""
+    if not hi > lo or not tol > 0:
+        raise LatchsimError("bad bracket [%g, %g] tol %g" % (lo, hi, tol))
+    count = 0
+    dlo = decide(code, lo); count += 1
+    dhi = decide(code, hi); count += 1
+    widen = 0
+    while not (dlo == 0 and dhi == 1):
+        if dlo == 1 and dhi == 0:
+            raise LatchsimError("code %d: decision falls with injection (1 at %g, 0 at %g): "
+                                "injection sign wrong" % (code, lo, hi))
+        widen += 1
+        if widen > 8:
+            raise LatchsimError("code %d: no flip of the decision between %g and %g A" %
+                                (code, lo, hi))
+        span = hi - lo
+        if dlo == 1:
+            hi, dhi = lo, 1
+            lo = lo - 2 * span
+            dlo = decide(code, lo); count += 1
+        else:
+            lo, dlo = hi, 0
+            hi = hi + 2 * span
+            dhi = decide(code, hi); count += 1
+    while hi - lo > tol:
+        if count >= max_count:
+            raise LatchsimError("code %d: bisection reached %d firings, bracket %g A" %
+                                (code, max_count, hi - lo))
+        mid = 0.5 * (lo + hi)
+        dm = decide(code, mid); count += 1
+        if dm == 1:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi), count
+
+
+def flip_code(decide, predicted, lo=CODE_MIN, hi=CODE_MAX, max_count=40):
+    """Lower code k of the adjacent pair (k, k+1) whose decisions differ, searched
+    from the prediction outwards (gallop, then bisect). decide(code) -> 0/1, rising
+    with code. -129 if every code gives 1, 127 if every code gives 0 (conventions).
+    Returns (k, count, {code: bit})."""
+    seen = {}
+
+    def d(c):
+        if c not in seen:
+            if len(seen) >= max_count:
+                raise LatchsimError("flip search reached %d firings" % max_count)
+            seen[c] = decide(c)
+        return seen[c]
+
+    try:
+        k0 = int(math.floor(predicted))
+    except (TypeError, ValueError, OverflowError):
+        raise LatchsimError("flip prediction %r is not a number" % (predicted,))
+    k0 = min(max(k0, lo), hi - 1)
+    a, b = d(k0), d(k0 + 1)
+    if a == 0 and b == 1:
+        return k0, len(seen), seen
+    if a == 1 and b == 0:
+        log("flip search: decisions fall from code %d to %d (not monotonic)" % (k0, k0 + 1))
+        return k0, len(seen), seen
+    step = 1
+    if a == 1:            # both 1: the flip is below k0
+        top = k0          # known 1
+        while True:
+            c = max(k0 - 2 * step, lo) if step > 1 else max(k0 - 1, lo)
+            if d(c) == 0:
+                bot = c
+                break
+            top = c
+            if c == lo:
+                return lo - 1, len(seen), seen
+            step *= 2
+    else:                 # both 0: the flip is above k0 + 1
+        bot = k0 + 1      # known 0
+        while True:
+            c = min(k0 + 1 + 2 * step, hi) if step > 1 else min(k0 + 2, hi)
+            if d(c) == 1:
+                top = c
+                break
+            bot = c
+            if c == hi:
+                return hi, len(seen), seen
+            step *= 2
+    while top - bot > 1:  # bot gives 0, top gives 1
+        mid = (bot + top) // 2
+        if d(mid) == 1:
+            top = mid
+        else:
+            bot = mid
+    return bot, len(seen), seen
+
+
+def linear_zero(xs, ys):
+    """Least-squares line through (xs, ys) and its zero crossing in x."""
+    n = len(xs)
+    if n < 2 or n != len(ys):
+        raise LatchsimError("linear_zero needs two or more points")
+    mx = sum(xs) / n
+    my = sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    sxy = sum((x - mx) * (y - my) for x, y in zip(xs, ys))
+    if sxx == 0 or sxy == 0:
+        raise LatchsimError("linear_zero: flat line")
+    slope = sxy / sxx
+    return mx - my / slope
+
+
+def parse_print(text, names):
+    """Values of 'name = number' lines printed by ngspice's print command."""
+    out = {}
+    for n in names:
+        m = re.findall(r"^\s*%s\s*=\s*([-+0-9.eE]+)\s*$" % re.escape(n), text, re.M)
+        if not m:
+            raise LatchsimError("ngspice printed no value for %s" % n)
+        out[n] = float(m[-1])
+    return out
+
+
+class Saddle:
+    """DC at the saddle (CK in its firing state): the DC injection that holds
+    X = Y per code, and .noise at the saddle."""
+
+    def __init__(self, latch, env, tag=""):
+        self.latch = latch
+        self.env = env
+        self.name = "saddle_%s%s" % (latch, tag)
+        self.sim = Ngspice(dc_deck(latch, env), env, self.name)
+
+    def dc_injection(self, code):
+        """DC injection i (A) that holds the latch at X = Y at this code (one .op
+        with X and Y joined through VSH), and the node voltage there."""
+        out = self.sim.send(alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset", "op",
+                            "print v(x) v(y) i(vsh)", "destroy all"])
+        v = parse_print(out, ["v(x)", "v(y)", "i(vsh)"])
+        return 2.0 * v["i(vsh)"], v["v(x)"]
+
+    def noise(self, code, fmin=2e4, fmax=1e11, ppd=20):
+        """sigma of the latch noise referred to the injection i (A rms): .noise of
+        v(x,y) over fmin..fmax at the saddle, through the DC transimpedance
+        |Z_DC| = onoise/inoise at fmin. The saddle is made exact by injecting the
+        code's DC injection (X = Y) and starting .op there (.nodeset).
+        i = 2 I(INZ), so sigma_i = 2 sigma_INZ. Returns (sigma, details)."""
+        i_dc, vs = self.dc_injection(code)
+        out = self.sim.send(alter_lines(code, i_dc) + [
+            "alterparam rsh=1e15", "alterparam vx0=%.6f" % vs,
+            "reset", "op", "print v(x) v(y)",
+            "noise v(x,y) inz dec %d %g %g" % (ppd, fmin, fmax),
+            "setplot noise1",
+            "let zdc = onoise_spectrum[0]/inoise_spectrum[0]",
+            "print zdc",
+            "setplot noise2",
+            "print onoise_total",
+            "destroy all"])
+        v = parse_print(out, ["v(x)", "v(y)", "zdc", "onoise_total"])
+        if abs(v["v(x)"] - v["v(y)"]) > 0.01:
+            raise LatchsimError("%s code %d: .noise not at the saddle (V(X) %.3f, V(Y) %.3f)" %
+                                (self.latch, code, v["v(x)"], v["v(y)"]))
+        if not v["zdc"] > 0 or not v["onoise_total"] > 0:
+            raise LatchsimError("%s: .noise gave zdc %g, onoise %g" %
+                                (self.latch, v["zdc"], v["onoise_total"]))
+        v["i_dc"] = i_dc
+        return 2.0 * v["onoise_total"] / v["zdc"], v
+
+    def close(self):
+        self.sim.close()
+
+
+def fmt(x):
+    return "%.6g" % x
+
+
+def dc_zero(dc, lo=CODE_MIN, hi=CODE_MAX, max_count=16):
+    """Code where the DC injection that holds X = Y crosses zero: dc(code) -> A,
+    falling with the code. Regula falsi on integer codes (a bisection step when one
+    end sticks), from the ends and code 0, until the sign change lies between adjacent codes, then the linear
+    zero between them. lo - 0.5 if every code needs a negative injection (all
+    ones), hi + 0.5 if every code needs a positive one. Returns (zero, {code: A})."""
+    table = {}
+
+    def f(c):
+        if c not in table:
+            if len(table) >= max_count:
+                raise LatchsimError("DC zero search reached %d operating points" % max_count)
+            table[c] = dc(c)
+        return table[c]
+
+    if f(lo) <= 0:
+        return lo - 0.5, table
+    if f(hi) >= 0:
+        return hi + 0.5, table
+    a, b = lo, hi
+    mid = (lo + hi) // 2 if lo < 0 < hi else None
+    if mid is not None and lo < mid < hi:
+        if f(mid) > 0:
+            a = mid
+        else:
+            b = mid
+    last, repeat = 0, 0
+    while b - a > 1:
+        fa, fb = f(a), f(b)          # fa > 0 >= fb
+        if repeat >= 2:              # one end has stuck: bisect once
+            c = (a + b) // 2
+        else:
+            x = a + (b - a) * fa / (fa - fb)
+            c = min(max(int(round(x)), a + 1), b - 1)
+        side = 1 if f(c) > 0 else -1
+        if side > 0:
+            a = c
+        else:
+            b = c
+        repeat = repeat + 1 if side == last else 1
+        last = side
+        if repeat > 2:
+            repeat = 0
+    fa, fb = f(a), f(b)
+    return a + fa / (fa - fb), table
+
+
+def dc_prediction(saddle):
+    """DC flip prediction: the code where the DC injection that holds X = Y
+    (saddle.dc_injection) crosses zero. Returns (predicted code, {code: A})."""
+    return dc_zero(lambda c: saddle.dc_injection(c)[0])
+
+
+def main_wrapper(body):
+    """Run a bench body; any LatchsimError or ngspice failure exits non-zero."""
+    t0 = time.time()
+    try:
+        body()
+    except LatchsimError as e:
+        print("ERROR: %s" % e, flush=True)
+        log("ERROR: %s" % e)
+        sys.exit(1)
+    log("wall time %.1f s" % (time.time() - t0))

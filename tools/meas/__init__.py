@@ -1,0 +1,1 @@
+"""Aurbit measurement scripts: read ngspice waveforms, print figures."""

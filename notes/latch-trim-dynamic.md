@@ -1,0 +1,29 @@
+# latch_nand: trim units that switch their drains trim by charge, not current
+
+What failed: the first latch_nand put each unit's enable switch in series with
+its sink (first at the VSS end, then on top next to t). With the switch at the
+VSS end, codes -128 and +127 gave the same balance injection (within 6 nA): the
+trim did nothing. With the switch on top, one code step moved the balance by
+about 176 nA, and the permanent half unit weighed as much as a whole unit.
+A tail of W=17u L=1u had also left the tail in triode at the saddle (t at 40 mV).
+
+Cause: at the firing edge node t steps from 0 V to about 0.09 V. A unit whose
+drain or inner stack nodes are switched draws a charge C x 0.09 V at every
+firing, tens of aC, against the ~10 aC that 19 nA moves in the half nanosecond
+in which the latch decides. With the switch at the bottom an off unit's stack
+charged through its own sink and drew about the on-current; with the switch on
+top an on unit's stack added its whole capacitance. The wide tail carried
+13.5 uA (narrow-width effect against the 1u/1u reference), more than the cross
+pair passes at the saddle.
+
+Fix: units keep their drains on t at every code and the enable switches the
+unit's gate between VBN and VSS (minimum NMOS pass and clamp, an inverter per
+group). One step is then about 44 nA of balance injection at tt, monotonic, the
+half unit about half. Tail W=6u. Sweep: /tmp runs of a latch-only deck with a
+binary search of the injected current (codes -2..1 and +-64, +-128).
+
+Still open: 44 nA is about 1.5 sigma of the latch's noise (sigma about 30 nA,
+.noise at the saddle over 20 kHz..100 GHz through the DC transimpedance), where
+the specification asks 0.2 to 0.35 sigma. Longer unit stacks made it worse
+(L=4u devices: 196 nA a step): the on unit's channel charge moves with t's step
+and grows with gate area. Listed in signoff/pending.
