@@ -52,7 +52,11 @@ XFBIT FBIT FBITN CLK BIT VDD VDD 0 sg13g2_dfrbp_1
 CWQR QR 0 20f
 CWQF QF 0 20f
 CWBIT BIT 0 20f
-.option method=gear reltol=1e-4
+* the NOR latch fires while CLK is low, so at t = 0 it is bistable: start it resolved
+.nodeset v(xdut.xr)={vdd} v(xdut.yr)=0
+* rshunt: 1 Tohm from every node to ground (about 1 pA a node, under 1 nA in all) lets the
+* operating point converge at slow_cold, where it failed with all blocks together
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0) i(VDD)
 .tran 0.1n 540n
 .control

@@ -18,7 +18,8 @@
 *   power_pair_a.txt  NAND 0,    NOR -1   (nominal flip pair: balance at -0.5)
 *   power_pair_b.txt  NAND -1,   NOR 0
 *   power_pair_a_r6.txt  as pair_a at reltol 1e-6 (design-review R5)
-* Each file holds the simulator's own time points (no linearize), so the
+* Each file holds the simulator's own time points and the sign and bit-0 pins
+* of both words, from which the script checks that each run has its case's trims (no linearize), so the
 * average of i(VDD) is integrated on them. tools/meas/power.py reads the five
 * files, classifies every firing (undecided fails), and prints p_uw,
 * p_full_uw, p_pair_uw, t_rest_nand_ns, t_rest_nor_ns, i_reset_na,
@@ -65,13 +66,15 @@ CWQF QF 0 20f
 CWBIT BIT 0 20f
 .option method=gear reltol=1e-4
 .save v(VDD) i(VDD) v(CLK) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd)
-+ v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr)
++ v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(TN7) v(TN0) v(TR7) v(TR0)
+* tstep 0.1 ns also caps the time step: with a 1 ns cap, power moved 2 % and the
+* rest times up to 3.5x (notes/supply-benches.md)
 .tran 0.1n 730n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set vecs = ( v(vdd) i(vdd) v(clk) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) )
+set vecs = ( v(vdd) i(vdd) v(clk) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(tn7) v(tn0) v(tr7) v(tr0) )
 run
 wrdata power_full_a.txt $vecs
 alterparam nsg=1

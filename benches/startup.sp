@@ -19,8 +19,10 @@
 * P3, S, LK) at 0 V by .ic, with VDD up and EN low (headers off); no uic
 * (notes/bias-startup.md, 3). EN rises at 100 ns; I(2 us) is read at 2.1 us.
 * Run 2, operating point of circuit A with its EN held high (VENON altered to
-* vdd; circuit B stays in standby) and a .nodeset of the working state:
-* I_settled.
+* vdd) and a .nodeset of its working state: I_settled. Circuit B's sources
+* (VMDD, VDRV, VLO) are set to 0 V for it, so B sits at 0 V and takes no part:
+* with B powered, in standby or awake, this operating point did not converge
+* at slow_cold (notes/supply-benches.md).
 * Designed range of I_settled: 0.5x to 2x of the tt target of 0.30 uA, i.e.
 * 0.15 to 0.60 uA. Only inside it is bias_ratio = I(2 us)/I_settled printed; a
 * reference that never starts or a run-2 operating point in the zero state
@@ -40,10 +42,12 @@
 * shared enable edge
 VENS ens 0 PWL(0 0 100n 0 100.2n {vdd})
 
+* run 2 raises circuit A's EN through VENON
+VENON ens2 ens 0
+
 * --- A: header + bias with probe ------------------------------------------
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
-VENON ens2 ens 0
 REN ens2 en 5k
 
 XH en vdd vvdd 0 header
@@ -126,10 +130,15 @@ echo "header_rise_ns = $&hr_ns"
 let i_ref_ua = -i_2us * 1e6
 echo "bias_i_ref_ua = $&i_ref_ua"
 set iref = $&i_ref_ua
+* linearize makes a new plot: the supply value moves on as a variable
+set vdd_v = $&vddv
 linearize v(ens) v(men) v(clk) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(qr) v(qf) v(bit) v(tn7) v(tn0) v(tr7) v(tr0)
 wrdata startup.txt v(ens) v(men) v(clk) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(qr) v(qf) v(bit) v(tn7) v(tn0) v(tr7) v(tr0)
-* run 2: circuit A's EN held high, operating point from the working-state nodeset
-alter VENON dc = $&vddv
+* run 2: circuit A's EN held high, circuit B at 0 V, operating point from the working-state nodeset
+alter VENON dc = $vdd_v
+alter VMDD dc = 0
+alter VDRV dc = 0
+alter VLO dc = 0
 op
 let i_set_ua = -i(vim) * 1e6
 echo "bias_i_settled_ua = $&i_set_ua"

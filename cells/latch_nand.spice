@@ -10,7 +10,7 @@
 * Side A (node X) carries A6..A0 and a permanent half unit; side B (node Y)
 * carries B6..B0, B7 (one unit) and a matching half unit that is off.
 * More current on side A pulls X down first: X low, Y high, D = 1 (code up,
-* P(1) up). D is X through an inverter with a low trip point, so it stays 0
+* P(1) up). D is NOT X through a low-trip inverter and two more, so it stays 0
 * while X sits at the saddle and through the reset; an equal dummy loads Y.
 * Tail and units are mirrored from the bias reference's VBN (W=1u L=1u carries
 * about 0.3 uA): tail 6u/1u ~ 5 uA, unit ~ 19 nA (tt, .dc of the stack).
@@ -197,14 +197,26 @@ XMB71 ty gb7 b7u1 VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98
 XMB72 b7u1 gb7 b7u2 VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB73 b7u2 gb7 b7u3 VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB74 b7u3 gb7 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* --- output: D = NOT X with a low trip point (~0.3 V, below the saddle at every corner)
-* weak stacked PMOS 2 x 0.15u/0.5u: little crowbar while X rests at the saddle (R12)
-XMDP1 dp1 X VVDD VVDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDP2 D X dp1 VVDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* strong NMOS holds D at 0 in reset and at the saddle
-XMDN D X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* dummy of the D inverter on Y: equal load on both nodes
-XMEP1 ep1 Y VVDD VVDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMEP2 DY Y ep1 VVDD sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMEN DY Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* --- output: D = NOT X through three inverters. The first has a low trip point
+* (~0.5 V at every corner, below the saddle: 0.74 V at tt) so it holds its output
+* low while X rests at the saddle and through the reset; it drives only the
+* second inverter, so the weak stacked PMOS that sets the trip is not slowed by
+* the capture flop's load (one weak stage driving D took 1.5 ns at slow_cold).
+* first inverter: PMOS 2 x 0.15u/0.13u in series against NMOS 0.6u: low trip, and
+* little crowbar while X rests at the saddle (R12)
+XMD1P1 d1p X VVDD VVDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1P2 d1 X d1p VVDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1N d1 X VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* second inverter: minimum, a light load for the first
+XMD2P d2 d1 VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMD2N d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* output inverter: drives capture_ddr's input and its wire (~6 fF) in ~100 ps
+XMD3P D d2 VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMD3N D d2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* dummy of the first two inverters on Y: equal load and equal kick-back on both nodes
+XME1P1 e1p Y VVDD VVDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XME1P2 e1 Y e1p VVDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XME1N e1 Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XME2P e2 e1 VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XME2N e2 e1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends latch_nand

@@ -9,9 +9,9 @@
 * Side A (node X) carries A6..A0 and a permanent half unit; side B (node Y)
 * carries B6..B0, B7 (one unit) and a matching half unit that is off.
 * More current on side A pulls X up first: X high, Y low, D = 1 (code up,
-* P(1) up). D is X through a high-trip inverter (~0.8 V, above the saddle at
-* every corner) and a second inverter, so D is 0 in reset and at the saddle;
-* a dummy of the first inverter loads Y.
+* P(1) up). D is X through a high-trip inverter (above the saddle at every
+* corner) and a second inverter, so D is 0 in reset and at the saddle; a dummy
+* of both inverters loads Y.
 * Ports: CK VBP A6..A0 B7..B0 X Y D VVDD VSS
 .subckt latch_nor CK VBP A6 A5 A4 A3 A2 A1 A0 B7 B6 B5 B4 B3 B2 B1 B0 X Y D VVDD VSS
 * reset pull-downs: minimum NMOS restores X, Y in a 50 ns phase; small to keep C(X) low
@@ -189,16 +189,21 @@ XMB71 ty gb7 b7u1 VVDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.9
 XMB72 b7u1 gb7 b7u2 VVDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB73 b7u2 gb7 b7u3 VVDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMB74 b7u3 gb7 VVDD VVDD sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* --- output: high-trip inverter on X (weak stacked NMOS 2 x 0.15u/0.5u, PMOS 0.3u):
-* its output stays high while X rests at the saddle, little crowbar there (R12)
-XMDP DN X VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDN1 DN X dn1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDN2 dn1 X VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* second inverter: D = X, drives capture_ddr and its wire (~5 fF)
-XMOP D DN VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMON D DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* dummy of the first inverter on Y: equal load on both nodes
-XMEP DYN Y VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMEN1 DYN Y en1 VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMEN2 en1 Y VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* --- output: D = X through two inverters. The first has a high trip point (~0.66 V
+* at tt, 0.58 V at slow_cold, 0.75 V at fast_hot, above the saddle) so it holds
+* its output high while X rests at the saddle and through the reset.
+* first inverter: PMOS 0.6u against NMOS 2 x 0.15u/0.13u in series: high trip, and
+* little crowbar while X rests at the saddle (R12)
+XMD1P dn X VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMD1N1 dn X dn1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1N2 dn1 X VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* output inverter: D = X, drives capture_ddr's input and its wire (~6 fF)
+XMD2P D dn VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMD2N D dn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* dummy of both inverters on Y: equal load and equal kick-back on both nodes
+XME1P en Y VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XME1N1 en Y en1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XME1N2 en1 Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XME2P eo en VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XME2N eo en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends latch_nor

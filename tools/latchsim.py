@@ -36,6 +36,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -173,13 +174,23 @@ def tran_deck(latch, env):
 """
 
 
+# noise shunt across the injection port (ohm): holds the .noise operating point on
+# the saddle (see dc_deck); its own noise is off (noisy=0) and its loading is
+# taken out of the transimpedance afterwards (noise_sigma)
+R_SHUNT = 2e3
+
+
 def dc_deck(latch, env):
-    """CK static in the firing state. VSH (0 V) and RSH (param rsh) join the two
-    injection nodes: with rsh small, X = Y is forced and the current through VSH,
-    from the node the injection leaves to the node it enters, is half the DC
-    injection that holds the latch at X = Y: i_dc = 2 I(VSH). With rsh open
-    (1e15 ohm, negligible noise) .op finds the saddle from .nodeset, and .noise
-    takes INZ (ac 1, a floating source along the injection, i = 2 I(INZ)) as input."""
+    """CK static in the firing state. VSH (0 V) and RSH (param rsh, noiseless)
+    join the two injection nodes. With rsh = 1 mohm, X = Y is forced and the
+    current through VSH, from the node the injection leaves to the node it
+    enters, is half the DC injection that holds the latch at X = Y: i_dc = 2 I(VSH).
+    For .noise, rsh = R_SHUNT and the code's DC injection is applied: X = Y is
+    still the solution (no current in RSH there), and the shunt's conductance,
+    larger than the saddle's negative one, makes it the only one near, so .op
+    lands on it (with RSH open, 1e15 ohm, .op fell to a resolved state on
+    latch_nor: notes/latchbench-saddle-op.md). INZ (ac 1, a floating source
+    along the injection, i = 2 I(INZ)) is the input of .noise and .ac."""
     info = latch_info(latch)
     src_out, src_in = info["inj"]
     vfire = "{vdd}" if info["fire"] == "rise" else "0"
@@ -187,7 +198,7 @@ def dc_deck(latch, env):
     return _circuit(latch, env, ck, "latchsim saddle, " + latch) + f"""
 .param rsh=1m vx0=0.6
 VSH {src_out} SH 0
-RSH SH {src_in} {{rsh}}
+RSH SH {src_in} {{rsh}} noisy=0
 INZ {src_out} {src_in} dc 0 ac 1
 .nodeset v(x)={{vx0}} v(y)={{vx0}}
 .end
@@ -301,6 +312,24 @@ def write_spiceinit(folder):
         f.write(text + "\nset num_threads=1\n")
 
 
+_COPY_LOCK = threading.Lock()
+_COPIED = set()
+
+
+def prepare_folder(env):
+    """$SIGNOFF_DIR/latchsim with the copies of the header and the netlist and the
+    kit start-up file, made once per folder (two searches may start at once)."""
+    folder = os.path.join(env["dir"], "latchsim")
+    with _COPY_LOCK:
+        if folder not in _COPIED:
+            os.makedirs(folder, exist_ok=True)
+            shutil.copyfile(env["header"], os.path.join(folder, HEADER_COPY))
+            shutil.copyfile(env["netlist"], os.path.join(folder, NETLIST_COPY))
+            write_spiceinit(folder)
+            _COPIED.add(folder)
+    return folder
+
+
 class Ngspice:
     """An ngspice process in pipe mode on one deck: the circuit is parsed once."""
 
@@ -308,16 +337,12 @@ class Ngspice:
         # a subfolder with copies of signoff's header and netlist: included from
         # $SIGNOFF_DIR, signoff's header.spice (the models) shadowed
         # cells/header.spice in cells/aurbit.spice's '.include header.spice'
-        folder = os.path.join(env["dir"], "latchsim")
-        os.makedirs(folder, exist_ok=True)
-        shutil.copyfile(env["header"], os.path.join(folder, HEADER_COPY))
-        shutil.copyfile(env["netlist"], os.path.join(folder, NETLIST_COPY))
+        folder = prepare_folder(env)
         self.folder = folder
         self.name = name
         self.deck = os.path.join(folder, name + ".sp")
         with open(self.deck, "w") as f:
             f.write(deck_text)
-        write_spiceinit(folder)
         self.logf = open(os.path.join(folder, name + ".log"), "w")
         env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         cmd = ["ngspice", "-p", self.deck]
@@ -472,6 +497,54 @@ def balance_injection(decide, code, lo, hi, tol, max_count=40):
     return 0.5 * (lo + hi), count
 
 
+def balance_near(decide, code, pred, half, tol, max_count=14):
+    """Balance injection of code from a prediction: decide(code, inj) -> 0/1,
+    rising with inj. Fires at pred, then at pred -+ half on the side the balance
+    lies (doubling the distance until the decision flips), then bisects until
+    the bracket is at most tol wide. Returns (balance, count, bracket width):
+    the balance is the bracket's midpoint, within tol/2 of the flip. About
+    2 + log2(half/tol) firings when the prediction is within half. Fails past
+    max_count firings or if the decision falls with the injection."""
+    if not half > 0 or not tol > 0:
+        raise LatchsimError("bad search: half %g, tol %g" % (half, tol))
+    if not math.isfinite(pred):
+        raise LatchsimError("code %d: prediction %r is not a number" % (code, pred))
+    count = 0
+
+    def d(i):
+        nonlocal count
+        if count >= max_count:
+            raise LatchsimError("code %d: balance search reached %d firings" % (code, max_count))
+        count += 1
+        return decide(code, i)
+
+    first = d(pred)
+    step = half
+    if first == 1:                 # balance below pred
+        hi = pred
+        while True:
+            lo = pred - step
+            if d(lo) == 0:
+                break
+            hi = lo
+            step *= 2
+    else:                          # balance above pred
+        lo = pred
+        while True:
+            hi = pred + step
+            if d(hi) == 1:
+                break
+            lo = hi
+            step *= 2
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if d(mid) == 1:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi), count, hi - lo
+
+
 def flip_code(decide, predicted, lo=CODE_MIN, hi=CODE_MAX, max_count=40):
     """Lower code k of the adjacent pair (k, k+1) whose decisions differ, searched
     from the prediction outwards (gallop, then bisect). decide(code) -> 0/1, rising
@@ -555,6 +628,75 @@ def parse_print(text, names):
     return out
 
 
+def _interp_log(fq, xs, ys):
+    """ys at fq, linear in log(f) between the neighbouring points of xs (rising)."""
+    if not xs[0] * (1 - 1e-9) <= fq <= xs[-1] * (1 + 1e-9):
+        raise LatchsimError("frequency %g outside %g..%g" % (fq, xs[0], xs[-1]))
+    lo, hi = 0, len(xs) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if xs[mid] <= fq:
+            lo = mid
+        else:
+            hi = mid
+    t = math.log(fq / xs[lo]) / math.log(xs[hi] / xs[lo])
+    return ys[lo] + (ys[hi] - ys[lo]) * t
+
+
+def integrate_powerlaw(f, y):
+    """Integral of y(f) over f with y a power law between neighbouring points
+    (as ngspice integrates noise); straight where a value is not positive."""
+    if len(f) < 2 or len(f) != len(y):
+        raise LatchsimError("integrate_powerlaw needs two or more points")
+    s = 0.0
+    for k in range(len(f) - 1):
+        f1, f2, y1, y2 = f[k], f[k + 1], y[k], y[k + 1]
+        if not f2 > f1 > 0:
+            raise LatchsimError("frequencies not rising: %g, %g" % (f1, f2))
+        if y1 <= 0 or y2 <= 0:
+            s += 0.5 * (y1 + y2) * (f2 - f1)
+            continue
+        a = math.log(y2 / y1) / math.log(f2 / f1)
+        if abs(a + 1) < 1e-9:
+            s += y1 * f1 * math.log(f2 / f1)
+        else:
+            s += y1 * f1 / (a + 1) * ((f2 / f1) ** (a + 1) - 1)
+    return s
+
+
+def noise_sigma(f, inoise, fa, zr, zi, r_shunt):
+    """Latch noise sigma in the unit of the injection i (A rms), shunt taken out.
+
+    f, inoise: .noise's input-referred spectrum (A/sqrt(Hz) of INZ): a resistor
+      across the port (X, Y) scales every transfer to v(x,y) alike, so inoise is
+      the latch's own, with or without the shunt (whose noise is off).
+    fa, zr, zi: .ac with INZ ac 1: Z'(f) = v(in) - v(out) of the injection, the
+      port impedance with the shunt across it.
+    The latch's own port impedance is Z = 1 / (1/Z' - 1/r_shunt) (negative at DC:
+    the saddle). sigma_INZ^2 = integral of inoise^2 |Z(f)/Z(f0)|^2 over f, f0 the
+    lowest frequency: the output noise of the unshunted saddle over its DC
+    transimpedance, as the conventions define it. i = 2 I(INZ), so sigma = 2 sigma_INZ.
+    Returns (sigma, Z(f0) complex)."""
+    if not r_shunt > 0:
+        raise LatchsimError("shunt %r ohm" % (r_shunt,))
+    if len(f) < 2 or len(f) != len(inoise) or not (len(fa) == len(zr) == len(zi)) or len(fa) < 2:
+        raise LatchsimError("noise or ac vectors empty or of unequal length")
+    z = []
+    for q in f:
+        zs = complex(_interp_log(q, fa, zr), _interp_log(q, fa, zi))
+        if zs == 0:
+            raise LatchsimError("port impedance zero at %g Hz" % q)
+        y = 1.0 / zs - 1.0 / r_shunt
+        if y == 0:
+            raise LatchsimError("port admittance zero at %g Hz" % q)
+        z.append(1.0 / y)
+    z0 = abs(z[0])
+    if not z0 > 0:
+        raise LatchsimError("zero DC transimpedance")
+    y2 = [(inoise[k] * abs(z[k]) / z0) ** 2 for k in range(len(f))]
+    return 2.0 * math.sqrt(integrate_powerlaw(f, y2)), z[0]
+
+
 class Saddle:
     """DC at the saddle (CK in its firing state): the DC injection that holds
     X = Y per code, and .noise at the saddle."""
@@ -564,41 +706,70 @@ class Saddle:
         self.env = env
         self.name = "saddle_%s%s" % (latch, tag)
         self.sim = Ngspice(dc_deck(latch, env), env, self.name)
+        self.joined = False      # circuit loaded with rsh = 1 mohm, no injection
+        self.count = 0
+
+    def code_alters(self, code):
+        """The trim word set on the loaded circuit (alter: no reload, ~3x faster
+        per .op than alterparam and reset)."""
+        bits = code_bits(code)
+        return ["alter vt%d dc=%.6g" % (7 - j, b * self.env["vdd"]) for j, b in enumerate(bits)]
 
     def dc_injection(self, code):
         """DC injection i (A) that holds the latch at X = Y at this code (one .op
         with X and Y joined through VSH), and the node voltage there."""
-        out = self.sim.send(alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset", "op",
-                            "print v(x) v(y) i(vsh)", "destroy all"])
+        lines = []
+        if not self.joined:
+            lines += alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset"]
+            self.joined = True
+        self.count += 1
+        out = self.sim.send(lines + self.code_alters(code) + [
+            "op", "print v(x) v(y) i(vsh)", "destroy all"])
         v = parse_print(out, ["v(x)", "v(y)", "i(vsh)"])
+        if abs(v["v(x)"] - v["v(y)"]) > 1e-3:
+            raise LatchsimError("%s code %d: joined .op has V(X) %.4f, V(Y) %.4f" %
+                                (self.latch, code, v["v(x)"], v["v(y)"]))
         return 2.0 * v["i(vsh)"], v["v(x)"]
 
     def noise(self, code, fmin=2e4, fmax=1e11, ppd=20):
-        """sigma of the latch noise referred to the injection i (A rms): .noise of
-        v(x,y) over fmin..fmax at the saddle, through the DC transimpedance
-        |Z_DC| = onoise/inoise at fmin. The saddle is made exact by injecting the
-        code's DC injection (X = Y) and starting .op there (.nodeset).
-        i = 2 I(INZ), so sigma_i = 2 sigma_INZ. Returns (sigma, details)."""
+        """sigma of the latch noise referred to the injection i (A rms) at the
+        saddle over fmin..fmax (noise_sigma). The saddle is made exact by injecting
+        the code's DC injection (X = Y) with R_SHUNT across the port and starting
+        .op there (.nodeset); .ac gives the shunted port impedance. Returns
+        (sigma, details: zdc (|Z| at fmin, INZ unit), i_dc, v(x), v(y))."""
+        info = latch_info(self.latch)
+        src_out, src_in = info["inj"]
         i_dc, vs = self.dc_injection(code)
+        nfile = os.path.join(self.sim.folder, "%s_noise.txt" % self.name)
+        afile = os.path.join(self.sim.folder, "%s_ac.txt" % self.name)
+        for fn in (nfile, afile):
+            if os.path.exists(fn):
+                os.remove(fn)
+        self.joined = False
         out = self.sim.send(alter_lines(code, i_dc) + [
-            "alterparam rsh=1e15", "alterparam vx0=%.6f" % vs,
+            "alterparam rsh=%g" % R_SHUNT, "alterparam vx0=%.6f" % vs,
             "reset", "op", "print v(x) v(y)",
             "noise v(x,y) inz dec %d %g %g" % (ppd, fmin, fmax),
-            "setplot noise1",
-            "let zdc = onoise_spectrum[0]/inoise_spectrum[0]",
-            "print zdc",
-            "setplot noise2",
             "print onoise_total",
+            "setplot previous",
+            "wrdata %s inoise_spectrum" % nfile,
+            "ac dec %d %g %g" % (ppd, fmin, fmax),
+            "wrdata %s real(v(%s)-v(%s)) imag(v(%s)-v(%s))" % (afile, src_in, src_out,
+                                                               src_in, src_out),
             "destroy all"])
-        v = parse_print(out, ["v(x)", "v(y)", "zdc", "onoise_total"])
+        v = parse_print(out, ["v(x)", "v(y)", "onoise_total"])
         if abs(v["v(x)"] - v["v(y)"]) > 0.01:
             raise LatchsimError("%s code %d: .noise not at the saddle (V(X) %.3f, V(Y) %.3f)" %
                                 (self.latch, code, v["v(x)"], v["v(y)"]))
-        if not v["zdc"] > 0 or not v["onoise_total"] > 0:
-            raise LatchsimError("%s: .noise gave zdc %g, onoise %g" %
-                                (self.latch, v["zdc"], v["onoise_total"]))
-        v["i_dc"] = i_dc
-        return 2.0 * v["onoise_total"] / v["zdc"], v
+        nz = read_wrdata(nfile, ["inoise"])
+        ac = read_wrdata(afile, ["zr", "zi"])
+        sigma, z0 = noise_sigma(nz["time"], nz["inoise"], ac["time"], ac["zr"], ac["zi"],
+                                R_SHUNT)
+        if not z0.real < 0:
+            raise LatchsimError("%s code %d: port impedance at %g Hz is %s, not negative: "
+                                "not a saddle" % (self.latch, code, fmin, z0))
+        v.update(zdc=abs(z0), i_dc=i_dc)
+        return sigma, v
 
     def close(self):
         self.sim.close()

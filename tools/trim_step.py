@@ -1,42 +1,132 @@
 """Command bench trim_step: trim step over noise sigma and DNL of each latch, no mismatch.
 
-Per latch (tools/latchsim.py for the circuit and the injection's sign):
-  sigma  .noise of v(x,y) at the saddle (CK firing, X = Y) over 20 kHz..100 GHz,
-         referred to the injection through the DC transimpedance (code 0).
-  shape  the DC injection that holds X = Y at each of the 256 codes (one .op a
-         code, X and Y joined through a 0 V source; one ngspice process).
-  anchors transient balance injections (bisection of the firing) at -128, -64, -1,
-         0, 63, 127 and at both codes of the large carries 15/16, 31/32, 63/64,
-         -17/-16, -33/-32, -65/-64 (second review, case 3).
-  transfer  balance(c) = a + s * shape(c), a and s by least squares over the
-         anchors (the DC shape scaled and shifted to the transient balances).
-  step   |transfer(127) - transfer(-128)| / 255 / sigma.
-  DNL    trim effect e(c) = -transfer(c) (it rises with the code); LSB =
-         (e(127) - e(-128)) / 255; DNL_k = (e(k+1) - e(k)) / LSB - 1 over the 255
-         steps of the table, with the transient-measured carry steps folded into
-         the minimum.
-Prints nand_step_sigma, nand_dnl_min, nand_step_max_lsb, nand_step_63_64,
-nand_step_m65_m64 (carry steps in LSB, transient), nand_sigma_na, the raw anchor
-balances nand_bal_<code>_na (m for minus), the fit's largest residual, and the
-same for nor. Thermal-only sigma is not printed (see thermal_note).
+The two latches run in parallel, one ngspice process each at a time (a thread
+per latch: first the saddle deck, then the firing deck; tools/latchsim.py has
+the circuit and the injection's sign).
+
+Per latch:
+  sigma  .noise of v(x,y) at the saddle of code 0 (CK firing, X = Y) over
+         20 kHz..100 GHz, referred to the injection through the DC
+         transimpedance; a noiseless 2 kohm shunt across the port holds the
+         .op on the saddle and is taken out of the transimpedance afterwards
+         (latchsim.noise_sigma).
+  shape  S(c): the DC injection that holds X = Y (one .op a code, X and Y joined
+         through a 0 V source) at every DC_EVERY-th code from -128, at 127 and
+         at every anchor; linear between those codes (the DC shape is straight to
+         about 0.001 LSB at tt over all 256 codes, see notes/latchbench-trim-speed.md).
+  anchors transient balance injections B(a) at -128, -64, -1, 0, 63, 127 and both
+         codes of the carries 15/16, 31/32, 63/64, -17/-16, -33/-32, -65/-64
+         (second review, case 3; --carries large keeps only 63/64 and -65/-64).
+         Each by latchsim.balance_near from a prediction (the DC shape scaled
+         through the nearest measured anchors), bisected to a bracket of
+         TOL_LSB of the step at -1/0 (codes -1 and 0: DC_TOL of the DC step).
+  transfer T(c), piecewise-linear scaling of the DC shape between neighbouring
+         anchors a < b:  T(c) = B(a) + (B(b) - B(a)) (S(c) - S(a)) / (S(b) - S(a)).
+         T agrees with every anchor; inside a segment the steps are the DC
+         shape's, scaled to the segment's transient end points; a carry pair is
+         a one-step segment, so its step is the transient one.
+  step   |T(127) - T(-128)| / 255 / sigma.
+  DNL    trim effect e(c) = -T(c) (it rises with the code); LSB =
+         (e(127) - e(-128)) / 255; DNL_k = (e(k+1) - e(k)) / LSB - 1 over the
+         255 steps; the minimum is nand_dnl_min. A step's resolution is one
+         bracket width (both ends bisected): printed as <l>_dnl_res_lsb.
+  fit    for reference, the single straight fit B = a + s S over the anchors and
+         its largest residual (<l>_fit_residual_lsb): what one scale factor misses.
+Prints per latch (<l> = nand, nor): <l>_step_sigma, <l>_dnl_min, <l>_step_max_lsb,
+<l>_step_63_64, <l>_step_m65_m64 (and the other carries), <l>_sigma_na, the
+anchors <l>_bal_<code>_na (m for minus), the fit and search figures. No offset
+figure without mismatch: offset over noise is left to flip and model.
 """
+import argparse
 import os
 import sys
+import threading
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import latchsim as L  # noqa: E402
 
-ANCHORS = [-128, -64, 0, 63, 127]
-CARRIES = [(15, 16), (31, 32), (63, 64), (-17, -16), (-33, -32), (-65, -64)]
-TOL = 1e-9            # A, bisection resolution of a balance injection
-FIRST_BRACKET = 100e-9  # A, around zero for the first two anchors
+BASE_ANCHORS = [-128, -64, -1, 0, 63, 127]
+CARRIES_ALL = [(15, 16), (31, 32), (63, 64), (-17, -16), (-33, -32), (-65, -64)]
+CARRIES_LARGE = [(63, 64), (-65, -64)]
+DC_EVERY = 4        # DC shape at every 4th code (and anchors, -128, 127)
+TOL_LSB = 1.0 / 16  # bracket of a balance search, in steps measured at -1/0
+DC_TOL = 1.0 / 8    # bracket for codes -1 and 0, in DC steps
+SCALE0 = 2.5        # first guess of transient over DC balance per code (tt: 2.4)
+MAX_FIRINGS = 14    # per anchor
 
 
-def anchor_codes():
-    codes = set(ANCHORS)
-    for a, b in CARRIES:
+def anchor_codes(carries=CARRIES_ALL):
+    codes = set(BASE_ANCHORS)
+    for a, b in carries:
         codes.update((a, b))
     return sorted(codes)
+
+
+def search_order(codes):
+    """-1 and 0 first, then outwards from the nominal balance at -0.5, so every
+    code is predicted from a measured neighbour."""
+    rest = sorted((c for c in codes if c not in (-1, 0)), key=lambda c: (abs(c + 0.5), c))
+    return [-1, 0] + rest
+
+
+def dc_codes(anchors, every=DC_EVERY):
+    codes = set(range(L.CODE_MIN, L.CODE_MAX + 1, every))
+    codes.update(anchors)
+    codes.update((L.CODE_MIN, L.CODE_MAX))
+    return sorted(codes)
+
+
+def interpolate_shape(samples):
+    """The DC shape at all 256 codes from samples {code: A}, linear between the
+    sampled codes (which must include -128 and 127)."""
+    ks = sorted(samples)
+    if not ks or ks[0] != L.CODE_MIN or ks[-1] != L.CODE_MAX:
+        raise L.LatchsimError("DC shape must be sampled at %d and %d" % (L.CODE_MIN, L.CODE_MAX))
+    out = {}
+    for a, b in zip(ks, ks[1:]):
+        for c in range(a, b + 1):
+            out[c] = samples[a] + (samples[b] - samples[a]) * (c - a) / float(b - a)
+    return out
+
+
+def dc_dnl_max(samples):
+    """Largest |DNL| of the sampled DC shape, per sample interval (mean step over
+    the interval against the end-point LSB): how far from straight it is."""
+    ks = sorted(samples)
+    lsb = (samples[ks[0]] - samples[ks[-1]]) / float(ks[-1] - ks[0])
+    if lsb == 0:
+        raise L.LatchsimError("flat DC shape")
+    return max(abs((samples[a] - samples[b]) / float(b - a) / lsb - 1.0)
+               for a, b in zip(ks, ks[1:]))
+
+
+def pwl_transfer(shape, balances):
+    """Transfer {code: A} at all 256 codes: the DC shape scaled piecewise-linearly
+    between neighbouring anchors. Anchors must include -128 and 127; it equals
+    the measured balance at every anchor."""
+    ks = sorted(balances)
+    if not ks or ks[0] != L.CODE_MIN or ks[-1] != L.CODE_MAX:
+        raise L.LatchsimError("anchors must include %d and %d" % (L.CODE_MIN, L.CODE_MAX))
+    for c in range(L.CODE_MIN, L.CODE_MAX + 1):
+        if c not in shape:
+            raise L.LatchsimError("DC shape misses code %d" % c)
+    out = {}
+    for a, b in zip(ks, ks[1:]):
+        ds = shape[b] - shape[a]
+        if ds == 0:
+            raise L.LatchsimError("DC shape flat between anchors %d and %d" % (a, b))
+        g = (balances[b] - balances[a]) / ds
+        for c in range(a, b + 1):
+            out[c] = balances[a] + g * (shape[c] - shape[a])
+    return out
+
+
+def segment_scales(shape, balances):
+    """Transient over DC balance change per segment {(a, b): scale}."""
+    ks = sorted(balances)
+    return {(a, b): (balances[b] - balances[a]) / (shape[b] - shape[a])
+            for a, b in zip(ks, ks[1:])}
 
 
 def fit_scale(shape, balances):
@@ -76,10 +166,10 @@ def dnl_table(transfer):
     return lsb, dnl, max(dnl.values()) + 1.0
 
 
-def carry_steps(balances, lsb):
+def carry_steps(balances, lsb, carries=CARRIES_ALL):
     """Transient-measured carry steps in LSB {(k, k+1): step}."""
     out = {}
-    for a, b in CARRIES:
+    for a, b in carries:
         if a not in balances or b not in balances:
             raise L.LatchsimError("carry %d/%d not measured" % (a, b))
         out[(a, b)] = (balances[a] - balances[b]) / lsb
@@ -90,23 +180,60 @@ def code_name(c):
     return ("m%d" % -c) if c < 0 else str(c)
 
 
-def measure_balances(sim, shape):
-    """Transient balance injections at every anchor code. Codes 0 and -1 first,
-    with a wide bracket around zero; the rest from the line through them (DC
-    shape scaled), bracket +-max(10 nA, 5 %)."""
-    bal = {}
-    for c in (0, -1):
-        bal[c], _ = L.balance_injection(sim.decide, c, -FIRST_BRACKET, FIRST_BRACKET, TOL)
-    a, s, _ = fit_scale(shape, bal)
-    for c in anchor_codes():
-        if c in bal:
-            continue
-        pred = a + s * shape[c]
-        w = max(10e-9, 0.05 * abs(pred))
-        bal[c], _ = L.balance_injection(sim.decide, c, pred - w, pred + w, TOL)
-        if len(bal) >= 4:
-            a, s, _ = fit_scale(shape, bal)
-    return bal
+def predict(code, bal, shape):
+    """Prediction of code's balance from the measured anchors bal: the DC shape
+    scaled through the two measured anchors around code, or, outside them,
+    through the nearest one with the scale of its neighbouring segment. Returns
+    (prediction, distance in A from the nearest measured anchor, scale)."""
+    ks = sorted(bal)
+    if len(ks) < 2:
+        raise L.LatchsimError("prediction needs two measured anchors")
+    below = [k for k in ks if k < code]
+    above = [k for k in ks if k > code]
+    if below and above:
+        a, b = below[-1], above[0]
+        near = a if code - a <= b - code else b
+    elif above:                    # code below every anchor
+        a, b = above[0], above[1]
+        near = a
+    else:
+        a, b = below[-2], below[-1]
+        near = b
+    s = (bal[b] - bal[a]) / (shape[b] - shape[a])
+    pred = bal[a] + s * (shape[code] - shape[a])
+    return pred, abs(pred - bal[near]), s
+
+
+def measure_balances(decide, shape, codes, log=None):
+    """Transient balance injections at codes (decide(code, inj) -> 0/1). Returns
+    ({code: A}, {code: bracket width}, firings, tol)."""
+    dc_step = (shape[L.CODE_MIN] - shape[L.CODE_MAX]) / 255.0
+    if not dc_step > 0:
+        raise L.LatchsimError("DC shape does not fall with the code (step %g A): "
+                              "injection sign or trim polarity wrong" % dc_step)
+    bal, width, total = {}, {}, 0
+    tol = DC_TOL * dc_step
+    for c in search_order(codes):
+        if c == -1:
+            pred, half = 0.0, 2.0 * dc_step
+        elif c == 0:
+            pred = bal[-1] + SCALE0 * (shape[0] - shape[-1])
+            half = 1.5 * dc_step
+        else:
+            pred, dist, s = predict(c, bal, shape)
+            half = max(0.6 * abs(s) * dc_step, 0.1 * dist)
+        bal[c], n, width[c] = L.balance_near(decide, c, pred, half, tol, MAX_FIRINGS)
+        total += n
+        if log:
+            log("balance at code %d: %.4e A (predicted %.4e, %d firings, bracket %.2e)" %
+                (c, bal[c], pred, n, width[c]))
+        if c == 0:
+            lsb0 = bal[-1] - bal[0]
+            if not lsb0 > 0:
+                raise L.LatchsimError("balance does not fall from code -1 to 0 (%.3e, %.3e A)" %
+                                      (bal[-1], bal[0]))
+            tol = TOL_LSB * lsb0
+    return bal, width, total, tol
 
 
 def thermal_note():
@@ -114,44 +241,96 @@ def thermal_note():
             "total noise per device in .noise, and flicker cannot be switched off per run")
 
 
-def run():
+def run_latch(latch, env, carries, every):
+    """Everything for one latch; returns its printed lines."""
+    t0 = time.time()
+    codes = anchor_codes(carries)
+    sad = L.Saddle(latch, env)
+    try:
+        sigma, nz = sad.noise(0)
+        L.log("%s: sigma %.3f nA at code 0, |Z_DC| %.1f kohm (INZ), %.0f s" %
+              (latch, sigma * 1e9, nz["zdc"] / 1e3, time.time() - t0))
+        samples = {}
+        for c in dc_codes(codes, every):
+            samples[c], _ = sad.dc_injection(c)
+    finally:
+        sad.close()
+    t_dc = time.time() - t0
+    L.log("%s: DC shape at %d codes, %.0f s" % (latch, len(samples), t_dc))
+    shape = interpolate_shape(samples)
+    sim = L.Latch(latch, env)
+    try:
+        bal, width, firings, tol = measure_balances(
+            sim.decide, shape, codes, lambda m: L.log("%s %s" % (latch, m)))
+    finally:
+        sim.close()
+    transfer = pwl_transfer(shape, bal)
+    lsb, dnl, step_max = dnl_table(transfer)
+    carry = carry_steps(bal, lsb, carries)
+    kmin = min(dnl, key=lambda k: dnl[k])
+    _, s_fit, res = fit_scale(shape, bal)
+    scales = segment_scales(shape, bal).values()
+    step_sigma = abs(transfer[L.CODE_MAX] - transfer[L.CODE_MIN]) / 255.0 / sigma
+    p = latch
+    out = ["%s_step_sigma = %.4f" % (p, step_sigma),
+           "%s_dnl_min = %.4f" % (p, dnl[kmin]),
+           "%s_dnl_min_step = %d" % (p, kmin),
+           "%s_step_max_lsb = %.4f" % (p, step_max),
+           "%s_sigma_na = %.3f" % (p, sigma * 1e9),
+           "%s_zdc_kohm = %.3f" % (p, nz["zdc"] / 2e3),
+           "%s_step_na = %.3f" % (p, lsb * 1e9)]
+    for (ca, cb), v in sorted(carry.items()):
+        out.append("%s_step_%s_%s = %.4f" % (p, code_name(ca), code_name(cb), v))
+    for c in sorted(bal):
+        out.append("%s_bal_%s_na = %.3f" % (p, code_name(c), bal[c] * 1e9))
+    out += ["%s_bal_tol_na = %.3f" % (p, tol * 1e9),
+            "%s_dnl_res_lsb = %.4f" % (p, max(width.values()) / lsb),
+            "%s_dc_step_na = %.3f" % (p, (shape[L.CODE_MIN] - shape[L.CODE_MAX]) / 255.0 * 1e9),
+            "%s_dc_points = %d" % (p, len(samples)),
+            "%s_dc_dnl_max = %.4f" % (p, dc_dnl_max(samples)),
+            "%s_fit_scale = %.4f" % (p, s_fit),
+            "%s_fit_residual_lsb = %.3f" % (p, res / lsb),
+            "%s_segment_scale_min = %.4f" % (p, min(scales)),
+            "%s_segment_scale_max = %.4f" % (p, max(scales)),
+            "%s_firings = %d" % (p, firings),
+            "%s_seconds = %.0f" % (p, time.time() - t0)]
+    return out
+
+
+def run(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--carries", choices=["all", "large"], default="all",
+                    help="carry anchors: all six pairs, or 63/64 and -65/-64 only")
+    ap.add_argument("--dc-every", type=int, default=DC_EVERY,
+                    help="DC shape at every N-th code (1: all 256)")
+    args = ap.parse_args(argv)
+    if args.dc_every < 1:
+        raise L.LatchsimError("--dc-every must be 1 or more")
+    carries = CARRIES_ALL if args.carries == "all" else CARRIES_LARGE
     env = L.signoff_env()
+    L.prepare_folder(env)
+    results, errors = {}, {}
+
+    def work(latch):
+        try:
+            results[latch] = run_latch(latch, env, carries, args.dc_every)
+        except L.LatchsimError as e:
+            errors[latch] = e
+        except Exception as e:  # noqa: BLE001 - reported as a failed run below
+            errors[latch] = L.LatchsimError("%s: %s: %s" % (latch, type(e).__name__, e))
+
+    threads = [threading.Thread(target=work, args=(lt,)) for lt in ("nand", "nor")]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
     for latch in ("nand", "nor"):
-        sad = L.Saddle(latch, env)
-        try:
-            sigma, nz = sad.noise(0)
-            shape = {}
-            for c in range(L.CODE_MIN, L.CODE_MAX + 1):
-                shape[c], _ = sad.dc_injection(c)
-        finally:
-            sad.close()
-        sim = L.Latch(latch, env)
-        try:
-            bal = measure_balances(sim, shape)
-        finally:
-            sim.close()
-        a, s, res = fit_scale(shape, bal)
-        transfer = {c: a + s * shape[c] for c in shape}
-        lsb, dnl, step_max = dnl_table(transfer)
-        carries = carry_steps(bal, lsb)
-        dnl_min = min(min(dnl.values()), min(v - 1.0 for v in carries.values()))
-        step_sigma = abs(transfer[L.CODE_MAX] - transfer[L.CODE_MIN]) / 255.0 / sigma
-        p = latch
-        print("%s_sigma_na = %.3f" % (p, sigma * 1e9))
-        print("%s_zdc_kohm = %.3f" % (p, nz["zdc"] / 2e3))
-        print("%s_step_na = %.3f" % (p, lsb * 1e9))
-        print("%s_step_sigma = %.4f" % (p, step_sigma))
-        print("%s_dnl_min = %.4f" % (p, dnl_min))
-        print("%s_dnl_min_table = %.4f" % (p, min(dnl.values())))
-        print("%s_step_max_lsb = %.4f" % (p, step_max))
-        for (ca, cb), v in sorted(carries.items()):
-            print("%s_step_%s_%s = %.4f" % (p, code_name(ca), code_name(cb), v))
-        for c in sorted(bal):
-            print("%s_bal_%s_na = %.3f" % (p, code_name(c), bal[c] * 1e9))
-        print("%s_dc_step_na = %.3f" % (p, (shape[L.CODE_MIN] - shape[L.CODE_MAX]) / 255.0 * 1e9))
-        print("%s_fit_scale = %.4f" % (p, s))
-        print("%s_fit_residual_na = %.3f" % (p, res * 1e9), flush=True)
-        L.log("%s: %s" % (p, thermal_note()))
+        if latch in errors:
+            raise L.LatchsimError("%s latch: %s" % (latch, errors[latch]))
+    for latch in ("nand", "nor"):
+        for ln in results[latch]:
+            print(ln, flush=True)
+    L.log(thermal_note())
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ linearize). In each run:
   fall; the NOR latch fires on CKL's fall and is captured on CKC's next rise.
   D (DR, DF) below 10 % of VVDD is 0, above 90 % is 1, else undecided: any
   undecided firing fails the run. At full scale the decision must also follow
-  the trim (+127 gives 1, -128 gives 0), or the run fails.
+  the trim (+127 gives 1, -128 gives 0), or the run fails. Each run's trim
+  words are read back from the sign and bit-0 pins and must be its case's.
 * Rest time of a firing: from the firing CKL edge to the output decided, that
   is D past 90 % of VVDD for a 1; for a 0, D never leaves 0 and the time is
   taken when the latch's nodes are 90 % of VVDD apart (|X - Y|).
@@ -49,10 +50,13 @@ CASES = (
     ("pair_a", "power_pair_a.txt", None, None),  # NAND 0, NOR -1
     ("pair_b", "power_pair_b.txt", None, None),  # NAND -1, NOR 0
 )
+# trim words of each case (NAND, NOR), read back from the sign and bit-0 pins
+CODES = {"full_a": (127, -128), "full_b": (-128, 127), "pair_a": (0, -1), "pair_b": (-1, 0)}
+PIN_CODE = {(0, 1): 127, (1, 0): -128, (0, 0): 0, (1, 1): -1}
 R6_FILE = "power_pair_a_r6.txt"
 VECTORS = ("time", "v(vdd)", "i(vdd)", "v(clk)", "v(xdut.ckc)", "v(xdut.ckl)",
            "v(xdut.dr)", "v(xdut.df)", "v(xdut.vvdd)", "v(xdut.xn)", "v(xdut.yn)",
-           "v(xdut.xr)", "v(xdut.yr)")
+           "v(xdut.xr)", "v(xdut.yr)", "v(tn7)", "v(tn0)", "v(tr7)", "v(tr0)")
 
 
 def integral(t, y, a, b):
@@ -92,8 +96,17 @@ def first_time(t, f, start, stop):
     return None
 
 
+def trim_codes(w, vdd_v):
+    """(NAND, NOR) trim words read from the sign and bit-0 pins at the end of the record."""
+    out = []
+    for sign, low in (("v(tn7)", "v(tn0)"), ("v(tr7)", "v(tr0)")):
+        s, lo = (wave.need(w, n)[0][-1] for n in (sign, low))
+        out.append(PIN_CODE[(int(s > vdd_v / 2), int(lo > vdd_v / 2))])
+    return tuple(out)
+
+
 def analyse(w, expect_nand=None, expect_nor=None):
-    (t, vdd, idd, clk, ckc, ckl, dr, df, vv, xn, yn, xr, yr) = wave.need(w, *VECTORS)
+    (t, vdd, idd, clk, ckc, ckl, dr, df, vv, xn, yn, xr, yr) = wave.need(w, *VECTORS)[:13]
     vdd_v = sum(vdd) / len(vdd)
     if not 0.5 < vdd_v < 2.0:
         raise wave.WaveError(f"v(vdd) averages {vdd_v:.3f} V: not a supply")
@@ -160,8 +173,8 @@ def analyse(w, expect_nand=None, expect_nor=None):
             resets.append((latch, lo, i_avg, dev))
     if not resets:
         raise wave.WaveError("no whole reset window in the record")
-    return {"p_w": p_w, "periods": len(rises) - 1 - SKIP_PERIODS, "firings": firings,
-            "undecided": undecided, "wrong": wrong, "resets": resets}
+    return {"p_w": p_w, "codes": trim_codes(w, vdd_v), "periods": len(rises) - 1 - SKIP_PERIODS,
+            "firings": firings, "undecided": undecided, "wrong": wrong, "resets": resets}
 
 
 def worst_rest(results, latch):
@@ -181,9 +194,13 @@ def main():
             for latch, tf, got, rest in res["firings"]:
                 print(f"{case}: {latch} fired at {tf * 1e9:.1f} ns -> {got}, rest {rest * 1e9:.3f} ns")
             print(f"{case}: power {res['p_w'] * 1e6:.4f} uW over {res['periods']} periods")
+            if res["codes"] != CODES[case]:
+                errors.append(f"{case}: trims read {res['codes']} (NAND, NOR), the case sets {CODES[case]}")
             errors += [f"{case}: undecided {u}" for u in res["undecided"]]
             errors += [f"{case}: {u}" for u in res["wrong"]]
         r6 = analyse(wave.read(os.path.join(folder, R6_FILE)))
+        if r6["codes"] != CODES["pair_a"]:
+            errors.append(f"pair_a reltol 1e-6: trims read {r6['codes']}, the case sets {CODES['pair_a']}")
         errors += [f"pair_a reltol 1e-6: undecided {u}" for u in r6["undecided"]]
     except wave.WaveError as e:
         print(f"power: ERROR: {e}")

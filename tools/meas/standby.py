@@ -52,7 +52,7 @@ def read_op(path):
         if key not in out:
             raise wave.WaveError(f"{path}: no {key}")
     if not 1e-15 < out["c_vvdd_f"] < 1e-9:
-        raise wave.WaveError(f"{path}: C_VVDD = {out['c_vvdd_f']:.3g} F is not a plausible capacitance")
+        raise wave.WaveError(f"{path}: C_VVDD of {out['c_vvdd_f']:.3g} F is not a plausible capacitance")
     return out
 
 
@@ -90,8 +90,8 @@ def main():
     print(f"dvvdd_dt_mv_per_us = {res['slope_v_per_s'] * 1e-3:.4g}")
     print(f"i_drift_bound_na = {res['bound_a'] * 1e9:.4g}")
     if not res["settled"]:
-        print(f"standby: ERROR: VVDD not settled in the window: C_VVDD*|dV/dt| = "
-              f"{res['bound_a'] * 1e9:.3g} nA exceeds {res['allowed_a'] * 1e9:.3g} nA; no i_na")
+        print(f"standby: ERROR: VVDD not settled in the window: C_VVDD*|dV/dt|, "
+              f"{res['bound_a'] * 1e9:.3g} nA, exceeds {res['allowed_a'] * 1e9:.3g} nA; no i_na")
         return 1
     print(f"i_na = {res['i_a'] * 1e9:.4g}")
     return 0
