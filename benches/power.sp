@@ -18,12 +18,12 @@
 *   power_pair_a.txt  NAND 0,    NOR -1   (nominal flip pair: balance at -0.5)
 *   power_pair_b.txt  NAND -1,   NOR 0
 *   power_pair_a_r6.txt  as pair_a at reltol 1e-6 (design-review R5)
-* Each file holds the simulator's own time points and the sign and bit-0 pins
-* of both words, from which the script checks that each run has its case's trims (no linearize), so the
-* average of i(VDD) is integrated on them. tools/meas/power.py reads the five
-* files, classifies every firing (undecided fails), and prints p_uw,
-* p_full_uw, p_pair_uw, t_rest_nand_ns, t_rest_nor_ns, i_reset_na,
-* x_reset_mv and the reltol ratio.
+* Each file holds the simulator's own time points (no linearize), so the
+* average of i(VDD) is integrated on them, and the sign and bit-0 pins of both
+* words, from which the script checks that each run has its case's trims.
+* tools/meas/power.py reads the five files, classifies every firing (undecided
+* fails), and prints p_uw, p_full_uw, p_pair_uw, t_rest_nand_ns,
+* t_rest_nor_ns, i_reset_na, x_reset_mv and the reltol comparison.
 .include cells/aurbit.spice
 .include sg13g2_stdcell.spice
 VDD VDD 0 {vdd}
@@ -64,7 +64,12 @@ XFBIT FBIT FBITN CLK BIT VDRV VDRV 0 sg13g2_dfrbp_1
 CWQR QR 0 20f
 CWQF QF 0 20f
 CWBIT BIT 0 20f
-.option method=gear reltol=1e-4
+* the NOR latch fires while CLK is low, so at t = 0 it is bistable: start it resolved
+.nodeset v(xdut.xr)={vdd} v(xdut.yr)=0
+* rshunt: 1 Tohm from every node to ground (about 1 pA a node, under 1 nA in all, a
+* thousandth of the figure) lets the operating point converge at slow_cold, where it
+* failed with all blocks together (as in benches/macro.sp)
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(VDD) i(VDD) v(CLK) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd)
 + v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(TN7) v(TN0) v(TR7) v(TR0)
 * tstep 0.1 ns also caps the time step: with a 1 ns cap, power moved 2 % and the

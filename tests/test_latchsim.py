@@ -322,13 +322,329 @@ def test_anchor_codes_cover_carries():
         assert c in codes
 
 
+def fake_transfer_latch(transfer):
+    """decide(code, inj) of a latch whose balance injection at code is transfer[code]."""
+    calls = []
+
+    def decide(code, inj=0.0):
+        calls.append((code, inj))
+        return 1 if inj > transfer[code] else 0
+    return decide, calls
+
+
+def bowed_carry_transfer(step=40e-9):
+    """A transient-like transfer: steps shrink toward the ends (R10) and the
+    63/64 and -65/-64 carries step 1.5 units, the 15/16 carry 0.3 unit."""
+    t, v = {}, 0.0
+    t[-128] = 0.0
+    for c in range(-128, 127):
+        u = 1.0 - 0.2 * (abs(c + 0.5) / 128.0) ** 2
+        if c in (63, -65):
+            u = 1.5
+        if c == 15:
+            u = 0.3
+        v -= step * u
+        t[c + 1] = v
+    off = t[-1] - 3e-9
+    return {c: x - off for c, x in t.items()}
+
+
 def test_measure_balances_on_fake_latch():
-    class Fake:
-        def __init__(self):
-            self.decide, self.calls = fake_latch(-0.5, step=7e-9)
     shape = {c: -16e-9 * (c + 0.5) for c in range(-128, 128)}
-    f = Fake()
-    bal = trim_step.measure_balances(f, shape)
-    for c in trim_step.anchor_codes():
-        assert bal[c] == pytest.approx(-7e-9 * (c + 0.5), abs=0.2e-9)
-    assert len(f.calls) < 12 * len(bal)
+    true = bowed_carry_transfer()
+    decide, calls = fake_transfer_latch(true)
+    codes = trim_step.anchor_codes()
+    bal, width, n, tol = trim_step.measure_balances(decide, shape, codes)
+    lsb0 = true[-1] - true[0]
+    assert tol == pytest.approx(lsb0 * trim_step.TOL_LSB, rel=0.05)
+    for c in codes:
+        assert bal[c] == pytest.approx(true[c], abs=0.5 * width[c] + 1e-15)
+        assert width[c] <= max(tol, 16e-9 / 8) + 1e-15
+    assert n == len(calls) <= 8 * len(codes)
+
+
+def test_measure_balances_wrong_shape_sign():
+    shape = {c: 16e-9 * (c + 0.5) for c in range(-128, 128)}    # rising: sign wrong
+    decide, _ = fake_transfer_latch(bowed_carry_transfer())
+    with pytest.raises(L.LatchsimError, match="sign"):
+        trim_step.measure_balances(decide, shape, trim_step.anchor_codes())
+
+
+def test_search_order_and_anchor_sets():
+    codes = trim_step.anchor_codes()
+    order = trim_step.search_order(codes)
+    assert order[:2] == [-1, 0] and sorted(order) == codes
+    assert order.index(63) < order.index(64) and order.index(-64) < order.index(-65)
+    large = trim_step.anchor_codes(trim_step.CARRIES_LARGE)
+    assert 15 not in large and 63 in large and 64 in large and -65 in large
+    for c in (-128, -64, -1, 0, 63, 127):
+        assert c in large
+
+
+def test_pwl_transfer_agrees_with_every_anchor():
+    shape = {c: -16e-9 * (c + 0.5) for c in range(-128, 128)}
+    true = bowed_carry_transfer()
+    anchors = trim_step.anchor_codes()
+    bal = {c: true[c] for c in anchors}
+    t = trim_step.pwl_transfer(shape, bal)
+    for c in anchors:
+        assert t[c] == pytest.approx(bal[c], abs=1e-18)
+    lsb, dnl, smax = trim_step.dnl_table(t)
+    assert lsb == pytest.approx((true[-128] - true[127]) / 255)
+    # carries are one-step segments: their steps are the transient ones
+    assert dnl[63] + 1 == pytest.approx(1.5 * 40e-9 / lsb)
+    assert dnl[15] + 1 == pytest.approx(0.3 * 40e-9 / lsb)
+    assert min(dnl.values()) == pytest.approx(dnl[15])
+    assert smax == pytest.approx(1.5 * 40e-9 / lsb)
+    # the single straight fit misses the transients by whole steps
+    _, _, res = trim_step.fit_scale(shape, bal)
+    assert res / lsb > 1.0
+
+
+def test_pwl_transfer_non_monotonic_carry_below_minus_one():
+    shape = {c: -16e-9 * (c + 0.5) for c in range(-128, 128)}
+    true = bowed_carry_transfer()
+    true = {c: (v + (80e-9 if c >= 64 else 0.0)) for c, v in true.items()}  # 63/64 steps back
+    bal = {c: true[c] for c in trim_step.anchor_codes()}
+    _, dnl, _ = trim_step.dnl_table(trim_step.pwl_transfer(shape, bal))
+    assert dnl[63] < -1.0
+
+
+def test_pwl_transfer_needs_end_anchors():
+    shape = {c: -16e-9 * c for c in range(-128, 128)}
+    with pytest.raises(L.LatchsimError, match="anchors"):
+        trim_step.pwl_transfer(shape, {-1: 1e-9, 0: -1e-9, 127: -2e-6})
+    bal = {-128: 1e-6, 0: 0.0, 127: -1e-6}
+    del shape[5]
+    with pytest.raises(L.LatchsimError, match="misses code 5"):
+        trim_step.pwl_transfer(shape, bal)
+
+
+def test_interpolate_shape_and_dc_dnl():
+    samples = {c: -16e-9 * c for c in trim_step.dc_codes(trim_step.anchor_codes(), 4)}
+    full = trim_step.interpolate_shape(samples)
+    assert len(full) == 256 and full[5] == pytest.approx(-80e-9)
+    assert trim_step.dc_dnl_max(samples) < 1e-9
+    bent = dict(samples)
+    bent[4] = bent[4] - 8e-9         # half a DC step off at code 4: steps 0->4, 4->8 are +-1/8
+    assert trim_step.dc_dnl_max(bent) == pytest.approx(0.125, rel=1e-6)
+    assert trim_step.interpolate_shape(bent)[2] == pytest.approx(-36e-9)
+    del samples[127]
+    with pytest.raises(L.LatchsimError):
+        trim_step.interpolate_shape(samples)
+
+
+def test_dc_codes_cover_anchors():
+    codes = trim_step.dc_codes(trim_step.anchor_codes(), 4)
+    for c in trim_step.anchor_codes() + [-128, -124, 0, 124, 127]:
+        assert c in codes
+    assert len(codes) < 90
+    assert len(trim_step.dc_codes([], 1)) == 256
+
+
+def test_predict_inside_and_outside():
+    shape = {c: -16e-9 * c for c in range(-128, 128)}
+    bal = {-1: 40e-9, 0: 0.0, 63: -2.52e-6}
+    p, dist, s = trim_step.predict(31, bal, shape)
+    assert s == pytest.approx(2.5) and p == pytest.approx(-40e-9 * 31)
+    p, dist, s = trim_step.predict(127, bal, shape)
+    assert p == pytest.approx(-2.52e-6 - 2.5 * 16e-9 * 64)
+    assert dist == pytest.approx(2.5 * 16e-9 * 64)
+    p, _, _ = trim_step.predict(-128, bal, shape)
+    assert p == pytest.approx(40e-9 * 128)
+    # outside a carry pair: the scale comes from 8 or more codes inwards, not the pair
+    bal = {-1: 40e-9, 0: 0.0, 63: -2.52e-6, 64: -2.60e-6}
+    p, _, s = trim_step.predict(127, bal, shape)
+    assert s == pytest.approx((2.60e-6 - 0.0) / (16e-9 * 64))
+    assert p == pytest.approx(-2.60e-6 - s * 16e-9 * 63)
+
+
+# --- balance_near -----------------------------------------------------------------
+
+@pytest.mark.parametrize("true,pred,half", [(-44e-9, -40e-9, 10e-9), (3e-9, 0.0, 32e-9),
+                                            (-2.7e-6, -2.4e-6, 100e-9), (5e-6, 5.3e-6, 20e-9)])
+def test_balance_near_known_answer(true, pred, half):
+    calls = []
+
+    def decide(code, inj):
+        calls.append(inj)
+        return 1 if inj > true else 0
+    b, n, w = L.balance_near(decide, 7, pred, half, 1e-9, max_count=20)
+    assert abs(b - true) <= w / 2 and w <= 1e-9
+    assert n == len(calls)
+
+
+def test_balance_near_cheap_when_prediction_good():
+    def decide(code, inj):
+        return 1 if inj > -44e-9 else 0
+    _, n, _ = L.balance_near(decide, 0, -43e-9, 2.5e-9, 2.5e-9 / 1.9)
+    assert n <= 3
+
+
+def test_balance_near_sign_and_limits():
+    def inverted(code, inj):
+        return 0 if inj > 0 else 1
+    with pytest.raises(L.LatchsimError, match="reached"):
+        L.balance_near(inverted, 0, 0.0, 1e-9, 1e-10)
+    with pytest.raises(L.LatchsimError):
+        L.balance_near(inverted, 0, float("nan"), 1e-9, 1e-10)
+    with pytest.raises(L.LatchsimError):
+        L.balance_near(inverted, 0, 0.0, 0.0, 1e-10)
+
+
+# --- noise at the saddle --------------------------------------------------------------
+
+def saddle_vectors(g=-2.1e-5, c=15e-15, i0=6e-12, r=2e3, ppd=20, fmin=2e4, fmax=1e11,
+                   ac_offset=0.37):
+    """.noise and .ac vectors of a one-pole saddle (port conductance g < 0,
+    capacitance c) with a shunt r across the port; white input noise i0.
+    The .ac grid is offset from the noise grid, as ngspice's are."""
+    import math as m
+    n = int(round(ppd * m.log10(fmax / fmin)))
+    f = [fmin * 10 ** (k / ppd) for k in range(n + 1)]
+    fa = [fmin * 10 ** ((k + (ac_offset if 0 < k < n else 0)) / ppd) for k in range(n + 1)]
+    zr, zi = [], []
+    for q in fa:
+        zp = 1 / (complex(g, 2 * m.pi * q * c) + 1 / r)
+        zr.append(zp.real)
+        zi.append(zp.imag)
+    return f, [i0] * len(f), fa, zr, zi
+
+
+def test_noise_sigma_one_pole_known_answer():
+    import math as m
+    g, c, i0 = -2.1e-5, 15e-15, 6e-12
+    f, inz, fa, zr, zi = saddle_vectors(g, c, i0)
+    sigma, z0 = L.noise_sigma(f, inz, fa, zr, zi, 2e3)
+    fc = abs(g) / (2 * m.pi * c)
+    # |Z/Z0|^2 = 1 / (1 + (f/fc)^2) (Z0 at 20 kHz ~ DC): integral fc (atan(fmax/fc) - atan(fmin/fc))
+    want = 2 * i0 * m.sqrt(fc * (m.atan(1e11 / fc) - m.atan(2e4 / fc)))
+    assert sigma == pytest.approx(want, rel=0.01)          # catches the x2 unit
+    assert z0.real == pytest.approx(1 / g, rel=1e-3) and z0.real < 0
+    # .ac read across the port the wrong way round (v(out) - v(in)): the shunt is
+    # then taken out with the wrong sign; |Z| at 20 kHz comes out below the
+    # shunt, which Saddle.noise rejects, and sigma is far off
+    wrong, zw = L.noise_sigma(f, inz, fa, [-x for x in zr], [-x for x in zi], 2e3)
+    assert abs(zw) < 2e3 and abs(wrong / want - 1) > 0.5
+
+
+def test_noise_sigma_independent_of_shunt():
+    a, _ = L.noise_sigma(*saddle_vectors(r=2e3), 2e3)
+    b, _ = L.noise_sigma(*saddle_vectors(r=5e3), 5e3)
+    assert a == pytest.approx(b, rel=2e-3)
+
+
+def test_noise_sigma_garbled_inputs():
+    f, inz, fa, zr, zi = saddle_vectors()
+    with pytest.raises(L.LatchsimError):
+        L.noise_sigma(f, inz[:-1], fa, zr, zi, 2e3)
+    with pytest.raises(L.LatchsimError):
+        L.noise_sigma(f, inz, fa, zr[:-1], zi, 2e3)
+    with pytest.raises(L.LatchsimError):
+        L.noise_sigma([2e3] + f[1:], inz, fa, zr, zi, 2e3)    # below the .ac range
+    with pytest.raises(L.LatchsimError):
+        L.noise_sigma(f, inz, fa, zr, zi, 0)
+
+
+def test_integrate_powerlaw_known_answers():
+    f = [1e3 * 10 ** (k / 10) for k in range(41)]
+    assert L.integrate_powerlaw(f, [2.0] * len(f)) == pytest.approx(2.0 * (f[-1] - f[0]))
+    assert L.integrate_powerlaw(f, [1 / x for x in f]) == pytest.approx(4 * 2.302585093)
+    assert L.integrate_powerlaw(f, [x ** -2 for x in f]) == pytest.approx(1 / f[0] - 1 / f[-1])
+    with pytest.raises(L.LatchsimError):
+        L.integrate_powerlaw([1.0, 1.0], [1.0, 1.0])
+
+
+def test_saddle_deck_shunt_is_noiseless():
+    d = L.dc_deck("nor", ENV)
+    assert "RSH SH X {rsh} noisy=0" in d and "VSH Y SH 0" in d
+    assert "INZ Y X dc 0 ac 1" in d
+
+
+# --- firing retry after 'timestep too small' ------------------------------------------
+
+class FakeSim:
+    """Stands in for Ngspice: fails the first 'run' with ngspice's step message,
+    then writes a waveform where D rises (a 1)."""
+
+    def __init__(self, folder, fail_times=1):
+        self.folder = str(folder)
+        self.fail_times = fail_times
+        self.sent = []
+
+    def send(self, lines, timeout=600, allow=()):
+        self.sent.append(lines)
+        if self.fail_times > 0:
+            self.fail_times -= 1
+            raise L.LatchsimError("ngspice (x): 'simulation(s) aborted', 'Timestep too small'; "
+                                 "see x.log")
+        wline = [ln for ln in lines if ln.startswith("wrdata")][0]
+        path = wline.split()[1]
+        w = ramp_wave("nand", 2.05e-9, 4.0e-9)
+        with open(path, "w") as f:
+            f.write(" time v(ckl) v(d) v(vvdd)\n")
+            for k in range(0, len(w["time"]), 10):
+                f.write(" %g %g %g %g\n" % (w["time"][k], w["ckl"][k], w["d"][k], w["vvdd"][k]))
+        return ""
+
+
+def make_latch(tmp_path, fail_times):
+    lt = L.Latch.__new__(L.Latch)
+    lt.latch, lt.env, lt.name = "nand", dict(ENV, vdd=1.2), "fake"
+    lt.sim = FakeSim(tmp_path, fail_times)
+    lt.points, lt.n, lt.retries = [], 0, 0
+    return lt
+
+
+def test_fire_retries_once_on_timestep(tmp_path):
+    lt = make_latch(tmp_path, 1)
+    assert lt.decide(15, -6.811728e-7) == 1
+    assert lt.retries == 1
+    first, retry = lt.sim.sent
+    assert "run" in first
+    assert any(ln.startswith("tran ") and ln.endswith(" 0 4e-10") for ln in retry)
+    assert "alter iinjo dc=-3.405864000e-07" in retry and "alter iinji dc=-3.405864000e-07" in retry
+    assert "alter vt7 dc=0" in retry and "alter vt3 dc=1.2" in retry and "alter vt4 dc=0" in retry
+
+
+def test_source_alters_word_and_injection():
+    lines = L.source_alters(-2, 4e-9, 1.2)
+    assert lines[0] == "alter vt7 dc=1.2" and lines[6] == "alter vt1 dc=1.2"
+    assert lines[7] == "alter vt0 dc=0"                         # -2 = 11111110
+    assert lines[8] == "alter iinjo dc=2.000000000e-09"          # i/2 each source
+    assert lines[9] == "alter iinji dc=2.000000000e-09"
+    assert L.source_alters(5, 0.0, 1.08)[5] == "alter vt2 dc=1.08"
+    with pytest.raises(L.LatchsimError):
+        L.source_alters(0, float("nan"), 1.2)
+    with pytest.raises(L.LatchsimError):
+        L.source_alters(128, 0.0, 1.2)
+
+
+def test_fire_fails_when_retry_fails(tmp_path):
+    lt = make_latch(tmp_path, 2)
+    with pytest.raises(L.LatchsimError, match="imestep"):
+        lt.decide(15, -6.811728e-7)
+
+
+def test_fire_other_errors_not_retried(tmp_path):
+    lt = make_latch(tmp_path, 0)
+
+    def bad(lines, timeout=600, allow=()):
+        raise L.LatchsimError("ngspice (x): 'singular matrix'")
+    lt.sim.send = bad
+    with pytest.raises(L.LatchsimError, match="singular"):
+        lt.decide(0, 0.0)
+    assert lt.retries == 0
+
+
+def test_parse_nodes_and_nodeset_deck():
+    out = ("ngspice 12 -> print all\na0 = 4.8e-08\nvsh#branch = -4.0e-09\nx = 7.446e-01\n"
+           "xl.xmd1n1.dn1 = 1.2e-01\ny = 7.446e-01\n")
+    n = L.parse_nodes(out)
+    assert n == {"a0": 4.8e-08, "x": 0.7446, "xl.xmd1n1.dn1": 0.12, "y": 0.7446}
+    with pytest.raises(L.LatchsimError, match="V\\(X\\)"):
+        L.parse_nodes("a0 = 1.0\n")
+    d = L.dc_deck("nand", ENV, n)
+    assert ".nodeset v(a0)=4.8e-08\n+ v(x)=0.7446" in d
+    assert "{vx0} v(y)" not in d
+    assert ".nodeset v(x)={vx0} v(y)={vx0}" in L.dc_deck("nand", ENV)

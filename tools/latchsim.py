@@ -21,9 +21,10 @@ The test circuit (one deck per search, run in $SIGNOFF_DIR):
   as the code rises (a higher code already favours 1).
 
 A firing: the operating point is solved with CK in its reset state (each trial
-from its own operating point: alterparam, reset, run; a code is never stepped
+from its own operating point: the sources set by alter, then run; a code is never stepped
 inside one transient, since VBN/VBP need about 1 us to recover from the
-switched units' gate charge), the firing edge comes at TFIRE at the CK pin, and
+switched units' gate charge; .tran solves the operating point at the new
+code each time), the firing edge comes at TFIRE at the CK pin, and
 D is read at the capture time TFIRE + HALF, the opposite CK edge at the pin
 (capture_ddr samples on CKC, which leads CKL: the pin edge is the earlier,
 stricter time). D below 10 % of VVDD is 0, above 90 % is 1, between is
@@ -45,6 +46,7 @@ TFIRE = 2e-9        # firing edge at the CK pin (reset state before it)
 HALF = 50e-9        # half period at 10 MHz: the capture edge comes this much later
 EDGE = 100e-12      # CK pin edges
 TSTEP = 0.5e-9      # .tran step (ngspice's largest step where nothing moves)
+RETRY_TMAX = 0.4e-9  # largest step of a firing retried after 'timestep too small'
 LOW, HIGH = 0.1, 0.9  # classification thresholds, fraction of VVDD
 CODE_MIN, CODE_MAX = -128, 127
 
@@ -162,11 +164,19 @@ IINJI 0 {src_in} {{inj/2}}
 """
 
 
-def tran_deck(latch, env):
+def nodeset_lines(nodeset, what):
+    return ("* start of every operating point: all nodes of %s\n.nodeset " % what +
+            "\n+ ".join("v(%s)=%.9g" % (n, v) for n, v in sorted(nodeset.items())) + "\n")
+
+
+def tran_deck(latch, env, nodeset=None):
+    """nodeset {node: V}, if given, starts each firing's operating point there
+    (all nodes of the reset state at one code)."""
     info = latch_info(latch)
     v0, v1 = ("0", "{vdd}") if info["fire"] == "rise" else ("{vdd}", "0")
     ck = "VCK CKS 0 PULSE(%s %s %g %g %g 1 2)" % (v0, v1, TFIRE, EDGE, EDGE)
-    return _circuit(latch, env, ck, "latchsim firing transient, " + latch) + f"""
+    ns = nodeset_lines(nodeset, "the reset state at one code") if nodeset else ""
+    return _circuit(latch, env, ck, "latchsim firing transient, " + latch) + f"""{ns}
 .option method=gear reltol=1e-4
 .save v(ckl) v(d) v(vvdd)
 .tran {TSTEP:g} {TFIRE + HALF + 0.5e-9:g}
@@ -180,7 +190,7 @@ def tran_deck(latch, env):
 R_SHUNT = 2e3
 
 
-def dc_deck(latch, env):
+def dc_deck(latch, env, nodeset=None):
     """CK static in the firing state. VSH (0 V) and RSH (param rsh, noiseless)
     join the two injection nodes. With rsh = 1 mohm, X = Y is forced and the
     current through VSH, from the node the injection leaves to the node it
@@ -190,19 +200,36 @@ def dc_deck(latch, env):
     larger than the saddle's negative one, makes it the only one near, so .op
     lands on it (with RSH open, 1e15 ohm, .op fell to a resolved state on
     latch_nor: notes/latchbench-saddle-op.md). INZ (ac 1, a floating source
-    along the injection, i = 2 I(INZ)) is the input of .noise and .ac."""
+    along the injection, i = 2 I(INZ)) is the input of .noise and .ac.
+    nodeset {node: V}, if given, starts every .op there (all nodes, from a joined
+    .op at one code) instead of X = Y = vx0."""
     info = latch_info(latch)
     src_out, src_in = info["inj"]
     vfire = "{vdd}" if info["fire"] == "rise" else "0"
     ck = "VCK CKS 0 %s" % vfire
+    if nodeset:
+        ns = nodeset_lines(nodeset, "a joined .op at one code").rstrip("\n")
+    else:
+        ns = ".nodeset v(x)={vx0} v(y)={vx0}"
     return _circuit(latch, env, ck, "latchsim saddle, " + latch) + f"""
 .param rsh=1m vx0=0.6
 VSH {src_out} SH 0
 RSH SH {src_in} {{rsh}} noisy=0
 INZ {src_out} {src_in} dc 0 ac 1
-.nodeset v(x)={{vx0}} v(y)={{vx0}}
+{ns}
 .end
 """
+
+
+def parse_nodes(text):
+    """Node voltages from ngspice's 'print all' after .op: {node: V}; branch
+    currents (#branch) and device values (@...) are left out."""
+    out = {}
+    for m in re.finditer(r"^\s*([^\s=#@]+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        out[m.group(1)] = float(m.group(2))
+    if "x" not in out or "y" not in out:
+        raise LatchsimError("'print all' gave no V(X), V(Y)")
+    return out
 
 
 # --------------------------------------------------------------------------
@@ -356,8 +383,9 @@ class Ngspice:
         self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                    "option numdgt=9"])
 
-    def send(self, lines, timeout=600):
-        """Send control lines, return ngspice's output up to a marker."""
+    def send(self, lines, timeout=600, allow=()):
+        """Send control lines, return ngspice's output up to a marker. A failure
+        message in the output raises LatchsimError, except the ones in allow."""
         self.count += 1
         mark = "@@latchsim%d" % self.count
         text = "\n".join(lines) + "\necho %s\n" % mark
@@ -381,10 +409,12 @@ class Ngspice:
                 raise LatchsimError("ngspice (%s) timed out" % self.name)
         self.logf.flush()
         text = "".join(out)
-        for bad in ("simulation(s) aborted", "Timestep too small", "timestep too small",
-                    "singular matrix", "Error:", "error:"):
-            if bad in text:
-                raise LatchsimError("ngspice (%s): '%s'; see %s" % (self.name, bad, self.logf.name))
+        found = [bad for bad in ("simulation(s) aborted", "Timestep too small",
+                                 "timestep too small", "singular matrix", "Error:", "error:")
+                 if bad in text and bad not in allow]
+        if found:
+            raise LatchsimError("ngspice (%s): %s; see %s" % (
+                self.name, ", ".join("'%s'" % b for b in found), self.logf.name))
         return text
 
     def close(self):
@@ -406,10 +436,22 @@ def alter_lines(code, inj):
     return lines
 
 
+def source_alters(code, inj, vdd, inj_nodes=None):
+    """The trim word and the injection set on the loaded circuit by alter (no
+    reload: a firing costs about 1.1 s at tt against 1.7 s with alterparam and
+    reset; each .tran still solves its own operating point at the new code)."""
+    bits = code_bits(code)
+    if not math.isfinite(inj):
+        raise LatchsimError("injection %r is not a number" % (inj,))
+    lines = ["alter vt%d dc=%.6g" % (7 - j, b * vdd) for j, b in enumerate(bits)]
+    lines += ["alter iinjo dc=%.9e" % (inj / 2), "alter iinji dc=%.9e" % (inj / 2)]
+    return lines
+
+
 class Latch:
     """One latch's firing transient in one ngspice process. decide() logs every point."""
 
-    def __init__(self, latch, env, tag=""):
+    def __init__(self, latch, env, tag="", warm=True):
         latch_info(latch)
         self.latch = latch
         self.env = env
@@ -417,6 +459,20 @@ class Latch:
         self.sim = Ngspice(tran_deck(latch, env), env, self.name)
         self.points = []
         self.n = 0
+        self.retries = 0
+        if warm:
+            self._warm_start()
+
+    def _warm_start(self, code=0):
+        """The reset-state operating point at code, then the deck again with a
+        .nodeset of all its nodes: each firing's operating point converges from
+        there (latch_nor at tt needed source stepping at most firings without it)."""
+        out = self.sim.send(source_alters(code, 0.0, self.env["vdd"]) +
+                            ["save all", "op", "print all", "destroy all"],
+                            allow=("singular matrix",))
+        nodes = parse_nodes(out)
+        self.sim.close()
+        self.sim = Ngspice(tran_deck(self.latch, self.env, nodes), self.env, self.name + "_ns")
 
     def fire(self, code, inj):
         """Simulate one firing; returns the firing() dict (bit may be None)."""
@@ -425,8 +481,24 @@ class Latch:
         if os.path.exists(wfile):
             os.remove(wfile)
         t0 = time.time()
-        self.sim.send(alter_lines(code, inj) + ["reset", "run",
-                      "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
+        setup = source_alters(code, inj, self.env["vdd"], latch_info(self.latch)["inj"])
+        try:
+            self.sim.send(setup + ["run", "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
+                                   "destroy all"])
+        except LatchsimError as e:
+            if "imestep too small" not in str(e):
+                raise
+            # the kit's devices stall the step control at a few firings (tt, code 15,
+            # -681.1728 nA: 'trouble with node en' at the decision); the same firing
+            # on a finer largest step passes (notes/latchbench-timestep-retry.md)
+            self.retries += 1
+            log("%s: timestep too small at code %d, inj %.6e A: again with a %g s "
+                "largest step" % (self.latch, code, inj, RETRY_TMAX))
+            if os.path.exists(wfile):
+                os.remove(wfile)
+            self.sim.send(setup + [
+                "tran %g %g 0 %g" % (TSTEP, TFIRE + HALF + 0.5e-9, RETRY_TMAX),
+                "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
         wave = read_wrdata(wfile, ["ckl", "d", "vvdd"])
         if wave["time"][-1] < TFIRE + HALF:
             raise LatchsimError("%s: transient stopped at %g s" % (self.name, wave["time"][-1]))
@@ -701,30 +773,51 @@ class Saddle:
     """DC at the saddle (CK in its firing state): the DC injection that holds
     X = Y per code, and .noise at the saddle."""
 
-    def __init__(self, latch, env, tag=""):
+    def __init__(self, latch, env, tag="", warm=True):
         self.latch = latch
         self.env = env
         self.name = "saddle_%s%s" % (latch, tag)
         self.sim = Ngspice(dc_deck(latch, env), env, self.name)
         self.joined = False      # circuit loaded with rsh = 1 mohm, no injection
         self.count = 0
+        self.warm = warm         # restart once with a .nodeset of every node
+
+    def _warm_start(self, code):
+        """One joined .op at code, then the deck again with a .nodeset of all its
+        node voltages: later .op converge from there (latch_nor at tt: 0.3 s an
+        .op against 1.5 s from X = Y = vx0 alone, which needed source stepping;
+        the results agree to 2e-5 of the injection, a thousandth of a DC step)."""
+        out = self.sim.send(alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset", "op",
+                            "print all", "destroy all"], allow=("singular matrix",))
+        nodes = parse_nodes(out)
+        if abs(nodes["x"] - nodes["y"]) > 1e-3:
+            raise LatchsimError("%s code %d: joined .op has V(X) %.4f, V(Y) %.4f" %
+                                (self.latch, code, nodes["x"], nodes["y"]))
+        self.sim.close()
+        self.sim = Ngspice(dc_deck(self.latch, self.env, nodes), self.env, self.name + "_ns")
+        self.warm = False
+        self.joined = False
 
     def code_alters(self, code):
         """The trim word set on the loaded circuit (alter: no reload, ~3x faster
         per .op than alterparam and reset)."""
-        bits = code_bits(code)
-        return ["alter vt%d dc=%.6g" % (7 - j, b * self.env["vdd"]) for j, b in enumerate(bits)]
+        return source_alters(code, 0.0, self.env["vdd"])[:8]
 
     def dc_injection(self, code):
         """DC injection i (A) that holds the latch at X = Y at this code (one .op
         with X and Y joined through VSH), and the node voltage there."""
+        if self.warm:
+            self._warm_start(code)
         lines = []
         if not self.joined:
             lines += alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset"]
             self.joined = True
         self.count += 1
+        # a 'singular matrix' warning inside gmin stepping is passed over (latch_nor
+        # at some codes; source stepping then converges): the result is checked
+        # below, and a failed .op still stops the run ('simulation(s) aborted')
         out = self.sim.send(lines + self.code_alters(code) + [
-            "op", "print v(x) v(y) i(vsh)", "destroy all"])
+            "op", "print v(x) v(y) i(vsh)", "destroy all"], allow=("singular matrix",))
         v = parse_print(out, ["v(x)", "v(y)", "i(vsh)"])
         if abs(v["v(x)"] - v["v(y)"]) > 1e-3:
             raise LatchsimError("%s code %d: joined .op has V(X) %.4f, V(Y) %.4f" %
@@ -765,9 +858,11 @@ class Saddle:
         ac = read_wrdata(afile, ["zr", "zi"])
         sigma, z0 = noise_sigma(nz["time"], nz["inoise"], ac["time"], ac["zr"], ac["zi"],
                                 R_SHUNT)
-        if not z0.real < 0:
-            raise LatchsimError("%s code %d: port impedance at %g Hz is %s, not negative: "
-                                "not a saddle" % (self.latch, code, fmin, z0))
+        if not z0.real < 0 or not abs(z0) > R_SHUNT:
+            raise LatchsimError("%s code %d: port impedance at %g Hz is %s ohm: a saddle has "
+                                "a negative one larger than the %g ohm shunt (not a saddle, "
+                                "or .ac read the wrong way)" % (self.latch, code, fmin, z0,
+                                                                R_SHUNT))
         v.update(zdc=abs(z0), i_dc=i_dc)
         return sigma, v
 

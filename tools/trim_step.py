@@ -11,9 +11,11 @@ Per latch:
          .op on the saddle and is taken out of the transimpedance afterwards
          (latchsim.noise_sigma).
   shape  S(c): the DC injection that holds X = Y (one .op a code, X and Y joined
-         through a 0 V source) at every DC_EVERY-th code from -128, at 127 and
-         at every anchor; linear between those codes (the DC shape is straight to
-         about 0.001 LSB at tt over all 256 codes, see notes/latchbench-trim-speed.md).
+         through a 0 V source) at every DC_EVERY-th (8th) code from -128, at 127 and
+         at every anchor; linear between those codes (at tt all 256 codes of
+         latch_nand gave DC steps within 0.001 of their mean; the largest DNL
+         over the sample intervals is printed as <l>_dc_dnl_max; a DC carry
+         between samples is not seen: notes/latchbench-trim-speed.md).
   anchors transient balance injections B(a) at -128, -64, -1, 0, 63, 127 and both
          codes of the carries 15/16, 31/32, 63/64, -17/-16, -33/-32, -65/-64
          (second review, case 3; --carries large keeps only 63/64 and -65/-64).
@@ -29,7 +31,10 @@ Per latch:
   DNL    trim effect e(c) = -T(c) (it rises with the code); LSB =
          (e(127) - e(-128)) / 255; DNL_k = (e(k+1) - e(k)) / LSB - 1 over the
          255 steps; the minimum is nand_dnl_min. A step's resolution is one
-         bracket width (both ends bisected): printed as <l>_dnl_res_lsb.
+         bracket width (both ends bisected): printed as <l>_dnl_res_lsb. The
+         firing itself decides non-monotonically within a few nA of balance
+         (transient reltol 1e-4): up to about 0.17 LSB between runs at tt
+         (notes/latchbench-trim-speed.md).
   fit    for reference, the single straight fit B = a + s S over the anchors and
          its largest residual (<l>_fit_residual_lsb): what one scale factor misses.
 Prints per latch (<l> = nand, nor): <l>_step_sigma, <l>_dnl_min, <l>_step_max_lsb,
@@ -49,11 +54,11 @@ import latchsim as L  # noqa: E402
 BASE_ANCHORS = [-128, -64, -1, 0, 63, 127]
 CARRIES_ALL = [(15, 16), (31, 32), (63, 64), (-17, -16), (-33, -32), (-65, -64)]
 CARRIES_LARGE = [(63, 64), (-65, -64)]
-DC_EVERY = 4        # DC shape at every 4th code (and anchors, -128, 127)
-TOL_LSB = 1.0 / 16  # bracket of a balance search, in steps measured at -1/0
+DC_EVERY = 8        # DC shape at every 8th code (and anchors, -128, 127)
+TOL_LSB = 1.0 / 12  # bracket of a balance search, in steps measured at -1/0
 DC_TOL = 1.0 / 8    # bracket for codes -1 and 0, in DC steps
 SCALE0 = 2.5        # first guess of transient over DC balance per code (tt: 2.4)
-MAX_FIRINGS = 14    # per anchor
+MAX_FIRINGS = 20    # per anchor
 
 
 def anchor_codes(carries=CARRIES_ALL):
@@ -180,11 +185,13 @@ def code_name(c):
     return ("m%d" % -c) if c < 0 else str(c)
 
 
-def predict(code, bal, shape):
+def predict(code, bal, shape, reach=8):
     """Prediction of code's balance from the measured anchors bal: the DC shape
     scaled through the two measured anchors around code, or, outside them,
-    through the nearest one with the scale of its neighbouring segment. Returns
-    (prediction, distance in A from the nearest measured anchor, scale)."""
+    through the nearest one with the scale taken to the nearest measured anchor
+    at least reach codes inwards (a carry pair's one step is no scale to
+    extrapolate with). Returns (prediction, distance in A from the nearest
+    measured anchor, scale)."""
     ks = sorted(bal)
     if len(ks) < 2:
         raise L.LatchsimError("prediction needs two measured anchors")
@@ -194,13 +201,15 @@ def predict(code, bal, shape):
         a, b = below[-1], above[0]
         near = a if code - a <= b - code else b
     elif above:                    # code below every anchor
-        a, b = above[0], above[1]
-        near = a
+        near = a = above[0]
+        far = [k for k in above if k >= a + reach]
+        b = far[0] if far else above[1]
     else:
-        a, b = below[-2], below[-1]
-        near = b
+        near = b = below[-1]
+        far = [k for k in below if k <= b - reach]
+        a = far[-1] if far else below[-2]
     s = (bal[b] - bal[a]) / (shape[b] - shape[a])
-    pred = bal[a] + s * (shape[code] - shape[a])
+    pred = bal[near] + s * (shape[code] - shape[near])
     return pred, abs(pred - bal[near]), s
 
 
@@ -241,9 +250,14 @@ def thermal_note():
             "total noise per device in .noise, and flicker cannot be switched off per run")
 
 
-def run_latch(latch, env, carries, every):
-    """Everything for one latch; returns its printed lines."""
+def run_latch(latch, env, carries, every, stop=None):
+    """Everything for one latch; returns its printed lines. stop (an Event):
+    set when the other latch has failed; this one then stops at its next point."""
     t0 = time.time()
+
+    def check():
+        if stop is not None and stop.is_set():
+            raise L.LatchsimError("stopped: the other latch failed")
     codes = anchor_codes(carries)
     sad = L.Saddle(latch, env)
     try:
@@ -252,6 +266,7 @@ def run_latch(latch, env, carries, every):
               (latch, sigma * 1e9, nz["zdc"] / 1e3, time.time() - t0))
         samples = {}
         for c in dc_codes(codes, every):
+            check()
             samples[c], _ = sad.dc_injection(c)
     finally:
         sad.close()
@@ -260,8 +275,12 @@ def run_latch(latch, env, carries, every):
     shape = interpolate_shape(samples)
     sim = L.Latch(latch, env)
     try:
+        def decide(code, inj):
+            check()
+            return sim.decide(code, inj)
         bal, width, firings, tol = measure_balances(
-            sim.decide, shape, codes, lambda m: L.log("%s %s" % (latch, m)))
+            decide, shape, codes, lambda m: L.log("%s %s" % (latch, m)))
+        retries = sim.retries
     finally:
         sim.close()
     transfer = pwl_transfer(shape, bal)
@@ -293,6 +312,7 @@ def run_latch(latch, env, carries, every):
             "%s_segment_scale_min = %.4f" % (p, min(scales)),
             "%s_segment_scale_max = %.4f" % (p, max(scales)),
             "%s_firings = %d" % (p, firings),
+            "%s_firing_retries = %d" % (p, retries),
             "%s_seconds = %.0f" % (p, time.time() - t0)]
     return out
 
@@ -310,23 +330,27 @@ def run(argv=None):
     env = L.signoff_env()
     L.prepare_folder(env)
     results, errors = {}, {}
+    stop = threading.Event()
 
     def work(latch):
         try:
-            results[latch] = run_latch(latch, env, carries, args.dc_every)
+            results[latch] = run_latch(latch, env, carries, args.dc_every, stop)
         except L.LatchsimError as e:
             errors[latch] = e
-        except Exception as e:  # noqa: BLE001 - reported as a failed run below
-            errors[latch] = L.LatchsimError("%s: %s: %s" % (latch, type(e).__name__, e))
+            L.log("%s latch stopped: %s" % (latch, e))
+        except BaseException as e:  # noqa: BLE001 - reported as a failed run below
+            errors[latch] = L.LatchsimError("%s: %s" % (type(e).__name__, e))
+            L.log("%s latch stopped: %s: %s" % (latch, type(e).__name__, e))
+        if latch in errors:
+            stop.set()
 
     threads = [threading.Thread(target=work, args=(lt,)) for lt in ("nand", "nor")]
     for t in threads:
         t.start()
     for t in threads:
         t.join()
-    for latch in ("nand", "nor"):
-        if latch in errors:
-            raise L.LatchsimError("%s latch: %s" % (latch, errors[latch]))
+    if errors:
+        raise L.LatchsimError("; ".join("%s latch: %s" % (lt, errors[lt]) for lt in sorted(errors)))
     for latch in ("nand", "nor"):
         for ln in results[latch]:
             print(ln, flush=True)

@@ -27,3 +27,26 @@ Still open: 44 nA is about 1.5 sigma of the latch's noise (sigma about 30 nA,
 the specification asks 0.2 to 0.35 sigma. Longer unit stacks made it worse
 (L=4u devices: 196 nA a step): the on unit's channel charge moves with t's step
 and grows with gate area. Listed in signoff/pending.
+
+## Mid-rise half unit (R5, R12): tried, still open
+What failed: the permanent half unit does not weigh half a unit in the firing
+transient. Balance injection at tt (latch_nand alone, bench bias 0.3 uA into a
+1u/1u diode, bisection to 6 nA): code 0 -44 nA, code -1 +3 nA, so the latch
+sits on balance at code -1 and rests there (power bench: NOR latch 8 ns at -1).
+Tried, each by the same bisection:
+- half unit as two unit stacks in series on VBN (the committed cell): -44 / +3;
+- half unit as a unit stack at half current, gate from a 2:1 replica (unit stack
+  on VBN mirrored into a double-width diode stack): -44 / -3;
+- every unit a single 0.15u/4u device, half unit the same on the replica gate:
+  -167 / -20 (one step 146 nA);
+- the side-A dummy of B7 removed: +3 / +50; the dummy cut to two devices:
+  -44 / +3.
+Cause: the step is charge-dominated. A stack's drain junction and first inner
+node on t weigh about one step whether the stack is on or off, and the charge
+that sets up an on stack's inner nodes at t's step does not scale with its
+current (weak-inversion stack voltages are set by ratios and UT), so a stack
+at half current still weighs a whole step.
+Fix: none in this cut. A trim whose effect does not depend on t's step (for
+instance units that are steered, not switched, so t's load is the same at
+every code, or t held at its firing voltage in reset) is the next design
+question; listed in signoff/pending.

@@ -10,8 +10,8 @@
    inverter (on VDD), and the node sat at 0.41 V (ngspice .op, all nodes
    printed, nodes between 0.05 V and 1.1 V listed).
    Fix: the top netlist now names the inner nets qr_v qf_v bit_v (changed in
-   cells/aurbit.spice while this bench was first run; not by this bench's
-   author). Rerun: 2.70 uW in the same case, 0.74 uA in the reset windows,
+   cells/aurbit.spice while this bench was first run, by the top's author:
+   notes/top-case-folding.md). Rerun: 2.70 uW in the same case, 0.74 uA in the reset windows,
    which is the bias reference's own current.
 
 2. Standby: the ac run that measures C_VVDD had one frequency point, so
@@ -45,3 +45,12 @@
    Fix: kept the 0.1 ns cap; the reltol 1e-6 rerun (R5) agrees with it to
    0.35 %. The bench takes about 7 minutes at tt (the reltol 1e-6 run about
    half of it).
+
+6. Power at slow_cold: the operating point with EN high did not converge
+   (dynamic gmin, true gmin and source stepping failed, "trouble with node
+   en"), so no run started. Fix, as benches/macro.sp does: `.option
+   rshunt=1e12` (about 1 pA a node, under 1 nA in all, a thousandth of the
+   power figure) and a .nodeset that starts the NOR latch resolved (it fires
+   while CLK is low, so it is bistable at t = 0). standby.sp and startup.sp
+   do not use rshunt: their nA figures would feel it, and their operating
+   points converge without it.

@@ -1,0 +1,19 @@
+# latch_nand: carries step backwards at fast_hot
+
+What failed: trim_step at fast_hot (ff, 1.32 V, 85 C), no mismatch: the
+transient balance injection of latch_nand steps the wrong way at every large
+carry, so monotonic_nand reads nand_dnl_min = -3.07 (step 31/32).
+Carry steps in mean steps (mean step 85.9 nA; DC step 65.2 nA):
+15/16 -1.09, 31/32 -2.07, 63/64 -1.61, -17/-16 -1.08, -33/-32 -2.07,
+-65/-64 -1.61; the step -1/0 (B7 unit off) is +3.4. At tt and slow_cold the
+same carries step +1.2 to +2.6 (forward, larger than the mean), and
+latch_nor at fast_hot steps +1.25 to +1.42. The DC shape of the same run is
+straight (largest interval DNL 0.015): DC does not see it.
+
+Cause: not found in this task. The pattern (a carry turns n groups off and one
+on; the half-LSB-scale errors grow with temperature and supply) points at the
+per-group charge the firing edge draws, as in notes/latch-trim-dynamic.md,
+not at the unit currents.
+
+Fix: none yet (the latch is the lead's); the figures are from
+`signoff sim signoff/dev_latch.toml trim_step --corner fast_hot`.
