@@ -3,6 +3,7 @@
 #   make check    build from source, run pytest, run `signoff run` on every
 #                 configuration in signoff/, then print signoff/pending
 #   make tables   rerun the gm/ID and delay sweeps into tools/tables/
+#   make plots    the README's plots from the last signoff run (build/signoff/aurbit)
 # Each target does its own set-up (a Python venv in .venv from requirements.txt).
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -11,7 +12,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all macro check venv tools-check tables sizes test signoff pending clean
+.PHONY: all macro check venv tools-check tables sizes test signoff pending plots clean
 
 all: macro
 
@@ -48,6 +49,9 @@ pending:
 	@cat signoff/pending
 
 check: sizes test signoff pending
+
+plots: venv
+	$(VPY) tools/plots.py
 
 clean:
 	rm -rf build $(VENV)

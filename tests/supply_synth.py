@@ -52,3 +52,21 @@ def write(path, names, cols):
         f.write(" ".join(f"{n:<18}" for n in names) + "\n")
         for row in zip(*cols):
             f.write(" ".join(f"{v: .10e}" for v in row) + "\n")
+
+
+def run_post(main, folder, monkeypatch, vdd=None):
+    """Run a post script's main() on a folder; (exit code, {figure: value}, text)."""
+    import io
+    from contextlib import redirect_stdout
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if vdd is not None:
+        monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    out = io.StringIO()
+    with redirect_stdout(out):
+        rc = main()
+    figs = {}
+    for ln in out.getvalue().splitlines():
+        parts = ln.split(" = ")
+        if len(parts) == 2 and " " not in parts[0]:
+            figs[parts[0]] = float(parts[1])
+    return rc, figs, out.getvalue()

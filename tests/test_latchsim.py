@@ -648,3 +648,14 @@ def test_parse_nodes_and_nodeset_deck():
     assert ".nodeset v(a0)=4.8e-08\n+ v(x)=0.7446" in d
     assert "{vx0} v(y)" not in d
     assert ".nodeset v(x)={vx0} v(y)={vx0}" in L.dc_deck("nand", ENV)
+
+
+def test_ngspice_problems_singular_matrix_cleared_or_not():
+    cleared = ("Warning: singular matrix:  check nodes b5 and b2\n"
+               "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert L.ngspice_problems(cleared) == []
+    stuck = "Warning: singular matrix:  check nodes b5 and b2\nError: no convergence\n"
+    assert L.ngspice_problems(stuck) == ["singular matrix", "Error:"]
+    # a cleared warning does not hide a later real failure
+    assert L.ngspice_problems(cleared + "doAnalyses: Timestep too small\n") == ["Timestep too small"]
+    assert L.ngspice_problems("all fine\n") == []

@@ -1,7 +1,5 @@
 """tools/meas/standby.py on synthetic runs with known current, drift and capacitance."""
-import io
 import sys
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import pytest
@@ -35,16 +33,7 @@ def make_run(folder, i0, v0, slope, c=1.85e-12, ripple_v=4e-3, ripple_i=20e-9):
 
 
 def run_main(folder, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    out = io.StringIO()
-    with redirect_stdout(out):
-        rc = standby.main()
-    figs = {}
-    for ln in out.getvalue().splitlines():
-        parts = ln.split(" = ")
-        if len(parts) == 2 and " " not in parts[0]:
-            figs[parts[0]] = float(parts[1])
-    return rc, figs, out.getvalue()
+    return S.run_post(standby.main, folder, monkeypatch)
 
 
 @pytest.mark.parametrize("i0,slope", [(12.5e-9, -150.0), (30e-9, 300.0)])

@@ -1,7 +1,5 @@
 """tools/meas/startup.py on synthetic wake-ups with a known first correct cycle."""
-import io
 import sys
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import pytest
@@ -71,17 +69,7 @@ def make_run(path, nand_exp=1, nor_exp=1, nand_from=3, nor_from=3, nand_wrong=()
 
 
 def run_main(folder, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(S.VDD))
-    out = io.StringIO()
-    with redirect_stdout(out):
-        rc = startup.main()
-    figs = {}
-    for ln in out.getvalue().splitlines():
-        parts = ln.split(" = ")
-        if len(parts) == 2 and " " not in parts[0]:
-            figs[parts[0]] = float(parts[1])
-    return rc, figs, out.getvalue()
+    return S.run_post(startup.main, folder, monkeypatch, vdd=S.VDD)
 
 
 def wake_ns(n):

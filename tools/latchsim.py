@@ -357,6 +357,19 @@ def prepare_folder(env):
     return folder
 
 
+def ngspice_problems(text, allow=()):
+    """The failure messages in ngspice's output, less those in `allow`. A
+    'singular matrix' warning that ngspice's own gmin or source stepping then
+    cleared ('... stepping completed') is no failure: that operating point
+    converged."""
+    found = [bad for bad in ("simulation(s) aborted", "Timestep too small",
+                             "timestep too small", "singular matrix", "Error:", "error:")
+             if bad in text and bad not in allow]
+    if "singular matrix" in found and "stepping completed" in text:
+        found.remove("singular matrix")
+    return found
+
+
 class Ngspice:
     """An ngspice process in pipe mode on one deck: the circuit is parsed once."""
 
@@ -409,12 +422,10 @@ class Ngspice:
                 raise LatchsimError("ngspice (%s) timed out" % self.name)
         self.logf.flush()
         text = "".join(out)
-        found = [bad for bad in ("simulation(s) aborted", "Timestep too small",
-                                 "timestep too small", "singular matrix", "Error:", "error:")
-                 if bad in text and bad not in allow]
-        if found:
+        problems = ngspice_problems(text, allow)
+        if problems:
             raise LatchsimError("ngspice (%s): %s; see %s" % (
-                self.name, ", ".join("'%s'" % b for b in found), self.logf.name))
+                self.name, ", ".join("'%s'" % b for b in problems), self.logf.name))
         return text
 
     def close(self):

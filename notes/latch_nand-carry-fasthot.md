@@ -17,3 +17,14 @@ not at the unit currents.
 
 Fix: none yet (the latch is the lead's); the figures are from
 `signoff sim signoff/dev_latch.toml trim_step --corner fast_hot`.
+
+## Rerun (lead, after the 'singular matrix' handling of tools/latchsim.py)
+The same bench at fast_hot, run twice after tools/latchsim.py stopped failing a
+firing on a 'singular matrix' warning that ngspice's gmin stepping had cleared
+(`signoff sim signoff/aurbit.toml trim_step --corner fast_hot`, folders
+lead.ts.fh and lead.ts.fh2): nand_dnl_min -0.189 both times, every large carry
+stepping forward (15/16 1.23, 31/32 1.26, 63/64 1.31, -17/-16 1.33,
+-33/-32 1.26, -65/-64 1.30 LSB), mean step 84.9 nA. What made the earlier
+run's carries step backwards was not established (the bench code changed
+between the two; the circuit did not). monotonic_nand is met on the schematic
+at the three corners in these runs; the row is watched in CI.

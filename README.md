@@ -1,0 +1,143 @@
+# Aurbit: metastability entropy source for IHP SG13G2
+
+Aurbit is an analog macro on IHP SG13G2 (1.2 V sg13_lv MOS only) that gives a
+battery-management PMIC raw random bits for authenticating its battery pack. A
+NAND SR latch fired into metastability on the rising clock edge and a NOR SR
+latch fired on the falling edge give two raw bits per period of a 10 MHz clock
+(20 Mb/s). Each latch has a signed 8-bit trim of binary-weighted unit sinks on
+its tail node, biased from an all-MOS self-biased reference at a fixed
+inversion level; a dual-edge TSPC capture flop with a hold-stage multiplexer
+delivers QR, QF and the double-rate stream BIT; a PMOS header with an enable
+pin switches the macro's supply, and isolation cells hold the outputs at 0 while
+it is off. This is the first cut: every block is a hand-written transistor
+netlist simulated as a schematic (junction areas, estimated wire loads); no
+block is drawn yet, and the Python model and the test-mode logic are not built.
+
+## Block diagram
+
+```
+ VDD ─► header ─► VVDD (switched by EN) ── powers every block below but iso
+ EN  ─┘
+                    bias (self-biased, fixed inversion level) ─ VBN VBP ─┐
+ CLK ─► clkbuf ─ CKL ───────────────────────────────────────────────┐    │
+              └─ CKC ─────────────────────────────┐                 ▼    ▼
+ TRIM_NAND[7:0] ─► trim_decode ─ AN BN ─► latch_nand (rise) ─ DR ─┐ capture_ddr ─ qr qf bit ─► iso (VDD, EN) ─► QR QF BIT
+ TRIM_NOR[7:0]  ─► trim_decode ─ AR BR ─► latch_nor  (fall) ─ DF ─┘
+ aurbit_test (not built yet; SO and ALARM are tied low at iso's inputs) ─► SO ALARM
+```
+
+Blocks, one hand-written SPICE subcircuit a file in `cells/`, with the reasons
+for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
+`latch_nand`, `latch_nor`, `capture_ddr`, `iso`; `cells/aurbit.spice` wires them
+(ports: CLK EN TRIM_NAND7..0 TRIM_NOR7..0 QR QF BIT SO ALARM VDD VSS).
+
+## Results
+
+Every figure below is a schematic simulation (hand-written netlists with
+junction areas and estimated wire loads; nothing is extracted yet) made by
+`signoff run signoff/aurbit.toml` on this design, 2026-12-24 (the lead's run
+before the closing commit, folder build/signoff/aurbit), except where the run
+column names a `signoff sim` rerun. Nothing here comes from a model: the model
+is not built. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
+fast_hot (ff, 1.32 V, 85 C). CI's own run of `make check` prints the same rows.
+
+| row (specification) | limit | figure | corners | bench (run) | state |
+|---|---|---|---|---|---|
+| function_typical: bits per 10 MHz period | 2 | 2 | tt | macro | met |
+| function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met |
+| bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met |
+| flip_nand: flip code, 30 seeds | -128 to 126 | -23..40, -79..116, -16..23 | tt, slow_cold, fast_hot | flip (tt: rerun lead.flip.tt; one tt seed of the full run had stopped on a cleared 'singular matrix' warning) | met |
+| flip_nor: flip code, 30 seeds | -128 to 126 | -20..23, -20..24, -17..17 | tt, slow_cold, fast_hot | flip (as above) | met |
+| step_nand: step / noise sigma | 0.2 to 0.35 | 0.73, 0.18, 1.30 | tt, slow_cold, fast_hot | trim_step (fast_hot: rerun lead.ts.fh2) | missed, pending |
+| step_nor: step / noise sigma | 0.2 to 0.35 | 1.37, 0.53, 2.56 | tt, slow_cold, fast_hot | trim_step (as above) | missed, pending |
+| monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.07, -0.19 | tt, slow_cold, fast_hot | trim_step (as above) | met on the schematic |
+| monotonic_nor: DNL minimum | >= -1 LSB | -0.09, -0.27, -0.12 | tt, slow_cold, fast_hot | trim_step (as above) | met on the schematic |
+| decision_time | <= 4 ns | 2.92 (NAND; NOR 2.70) | slow_cold | decision | met |
+| power at 10 MHz | <= 16 uW | 3.00 (full scale 2.79) | tt | power | met |
+| standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met |
+| bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
+| model_agreement | <= 1 LSB | - | tt | model | not built, pending |
+| entropy, no_repetition_alarm (stretch) | 0.995 bit/bit, 0 alarms | - | | model | not built |
+| logic_bench, logic_bench_ran, logic_reset, logic_cosim | | - | | logic_sim, cosim | not built, pending |
+| flow_violations, slack_slow, slack_fast, flow_derate | | - | | logic_flow | not built, pending |
+
+The project's own rows (review findings kept as rows):
+
+| row | limit | figure | corners | bench | state |
+|---|---|---|---|---|---|
+| capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met |
+| bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met |
+| bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met |
+| reset_current (R1, second review case 2) | <= 1000 nA | 744 (the bias reference's own) | tt | power | met |
+| reset_rails (R1) | <= 10 mV | 0.009 | tt | power | met |
+| rest_nand (R5) | <= 1.5 ns | 2.12 | tt | power | missed, pending |
+| rest_nor (R5) | <= 1.5 ns | 8.40 | tt | power | missed, pending |
+| power_reltol (R5) | <= 1 % | 0.19 | tt | power | met |
+| vvdd_droop (header) | <= 30 mV | 22.6 (worst) | tt, slow_cold, fast_hot | header | met |
+
+Other figures of the same runs: wake-up to the first correct bit, cycle 1, 2, 1
+(20, 120, 20 ns after EN) at tt, slow_cold, fast_hot (startup); noise sigma in
+injection units 53 / 35 nA (NAND / NOR, tt; trim_step); one trim step 39 / 47 nA
+at tt and 7.9 / 13.6 nA at slow_cold; bias reference 0.30 uA in its 1u/1u unit
+load at tt; supply of the bias block 0.74 uA. Sizing: `python3 tools/size.py`.
+
+![macro bench waveforms at tt](docs/macro_waves.png)
+
+![flip codes of 30 seeds a corner](docs/flip_codes.png)
+
+Made by `make plots` (tools/plots.py) from the run folder named above; schematic.
+
+## Commands
+
+    make          # simulates the whole macro at typical (macro bench) and prints its figures
+    make check    # the test command: gm/ID tables rebuilt and compared, sizes, pytest,
+                  # signoff run on every configuration in signoff/, then signoff/pending
+
+`.ci/run` calls `make check`. Each command does its own set-up (a Python venv
+in `.venv` from the pinned `requirements.txt`).
+
+Tools the project needs, found on the machine and not installed by it:
+`signoff` (the project's sign-off command), ngspice 45 with the IHP SG13G2 kit
+under `$PDK_ROOT` (OSDI PSP models), Python 3.11 with venv, GNU make. The
+sign-off verdict is the last line of `signoff run`: only **SIGNOFF PASS** is
+signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN:
+this macro is not signed off.
+
+## Bench wall times (8 cores)
+
+From the lead's `signoff run` of this design on this 8-core machine, every
+bench sharing the cores with the others (signoff runs about eight simulations at
+once), so a lone run is faster:
+
+| bench | runs | wall time of one run | CPU in all |
+|---|---|---|---|
+| macro | 3 corners | about 2.1 min | 6.5 min |
+| startup | 3 corners | 1.4 to 1.9 min | 4.8 min |
+| flip | 30 seeds x 3 corners | median 43 s, worst 72 s | 64 min |
+| trim_step | 3 corners | 1.1 to 4.2 min | 8.8 min |
+| decision | slow_cold | 1.4 min | 1.4 min |
+| power | tt | 8.7 min (half of it the reltol 1e-6 case) | 8.7 min |
+| standby | fast_hot | 2.2 min | 2.2 min |
+| capture_block | 3 corners | about 2.1 min | 6.3 min |
+| header | 3 corners | under 1 s | - |
+| fault trim_sides_swapped (macro at tt) | 1 | 2.5 min | 2.5 min |
+| whole `signoff run` | | 20.5 min | 106 min |
+
+`make check` adds the gm/ID table rebuild and comparison (about 25 s) and pytest
+(about 25 s).
+
+## Where things are
+- `cells/` the blocks and the top; `benches/` plain ngspice decks;
+  `tools/meas/` post scripts of the plain decks; `tools/latchsim.py`,
+  `tools/flip.py`, `tools/trim_step.py`, `tools/decision.py` the command benches
+  (latch-level searches); `tools/gmid.py` gm/ID and delay tables from ngspice
+  sweeps (`tools/tables/`, generated, with their generator); `tools/size.py`
+  the latch sizes from the tables and the budgets (held to the netlists by
+  `tests/test_size.py`).
+- `signoff/aurbit.toml` the sign-off configuration (it includes the locked
+  limits `signoff/aurbit.limits.toml` and adds the project's own rows);
+  `signoff/pending` every row, block and planted fault not met or not built.
+- `tests/` pytest for every measurement script; `tests/faults/` planted bugs.
+- `notes/` each design failure met, with its cause and fix.
+- `docs/review.md` the review table; `doc/design_review.rst` the second
+  review's cases.
