@@ -35,23 +35,22 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 Every figure below is a schematic simulation (hand-written netlists with
 junction areas and estimated wire loads; nothing is extracted yet) made by
-`signoff run signoff/aurbit.toml` on this design, 2026-12-24 (the lead's run
-before the closing commit, folder build/signoff/aurbit), except where the run
-column names a `signoff sim` rerun. Nothing here comes from a model: the model
-is not built. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
-fast_hot (ff, 1.32 V, 85 C). CI's own run of `make check` prints the same rows.
+`make check` on a fresh clone of commit f166470 with an empty HOME (`bash .ci/run`,
+2026-12-24, 29 minutes on 8 cores, verdict SIGNOFF OPEN), whose design is this
+commit's. Nothing here comes from a model: the model is not built. Corners: tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
 
 | row (specification) | limit | figure | corners | bench (run) | state |
 |---|---|---|---|---|---|
 | function_typical: bits per 10 MHz period | 2 | 2 | tt | macro | met |
 | function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met |
 | bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met |
-| flip_nand: flip code, 30 seeds | -128 to 126 | -23..40, -79..116, -16..23 | tt, slow_cold, fast_hot | flip (tt: rerun lead.flip.tt; one tt seed of the full run had stopped on a cleared 'singular matrix' warning) | met |
+| flip_nand: flip code, 30 seeds | -128 to 126 | -23..40, -79..116, -16..23 | tt, slow_cold, fast_hot | flip | met |
 | flip_nor: flip code, 30 seeds | -128 to 126 | -20..23, -20..24, -17..17 | tt, slow_cold, fast_hot | flip (as above) | met |
-| step_nand: step / noise sigma | 0.2 to 0.35 | 0.73, 0.18, 1.30 | tt, slow_cold, fast_hot | trim_step (fast_hot: rerun lead.ts.fh2) | missed, pending |
-| step_nor: step / noise sigma | 0.2 to 0.35 | 1.37, 0.53, 2.56 | tt, slow_cold, fast_hot | trim_step (as above) | missed, pending |
-| monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.07, -0.19 | tt, slow_cold, fast_hot | trim_step (as above) | met on the schematic |
-| monotonic_nor: DNL minimum | >= -1 LSB | -0.09, -0.27, -0.12 | tt, slow_cold, fast_hot | trim_step (as above) | met on the schematic |
+| step_nand: step / noise sigma | 0.2 to 0.35 | 0.73, 0.18, 1.30 | tt, slow_cold, fast_hot | trim_step | missed, pending |
+| step_nor: step / noise sigma | 0.2 to 0.35 | 1.37, 0.53, 2.56 | tt, slow_cold, fast_hot | trim_step | missed, pending |
+| monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.07, -0.19 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
+| monotonic_nor: DNL minimum | >= -1 LSB | -0.09, -0.27, -0.12 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
 | decision_time | <= 4 ns | 2.92 (NAND; NOR 2.70) | slow_cold | decision | met |
 | power at 10 MHz | <= 16 uW | 3.00 (full scale 2.79) | tt | power | met |
 | standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met |
@@ -85,7 +84,7 @@ load at tt; supply of the bias block 0.74 uA. Sizing: `python3 tools/size.py`.
 
 ![flip codes of 30 seeds a corner](docs/flip_codes.png)
 
-Made by `make plots` (tools/plots.py) from the run folder named above; schematic.
+Made by `make plots` (tools/plots.py) from that clone's run folder; schematic.
 
 ## Commands
 
@@ -105,9 +104,10 @@ this macro is not signed off.
 
 ## Bench wall times (8 cores)
 
-From the lead's `signoff run` of this design on this 8-core machine, every
-bench sharing the cores with the others (signoff runs about eight simulations at
-once), so a lone run is faster:
+From the lead's `signoff run` of this design on this 8-core machine (the run
+before the fresh-clone check, same benches), every bench sharing the cores with
+the others (signoff runs about eight simulations at once), so a lone run is
+faster:
 
 | bench | runs | wall time of one run | CPU in all |
 |---|---|---|---|
@@ -121,7 +121,7 @@ once), so a lone run is faster:
 | capture_block | 3 corners | about 2.1 min | 6.3 min |
 | header | 3 corners | under 1 s | - |
 | fault trim_sides_swapped (macro at tt) | 1 | 2.5 min | 2.5 min |
-| whole `signoff run` | | 20.5 min | 106 min |
+| whole `signoff run` | | 20.5 min (fresh-clone `make check`: 29 min in all) | 106 min |
 
 `make check` adds the gm/ID table rebuild and comparison (about 25 s) and pytest
 (about 25 s).
