@@ -46,7 +46,7 @@ commit's. Nothing here comes from a model: the model is not built. Corners: tt
 | function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met |
 | bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met |
 | flip_nand: flip code, 30 seeds | -128 to 126 | -23..40, -79..116, -16..23 | tt, slow_cold, fast_hot | flip | met |
-| flip_nor: flip code, 30 seeds | -128 to 126 | -20..23, -20..24, -17..17 | tt, slow_cold, fast_hot | flip (as above) | met |
+| flip_nor: flip code, 30 seeds | -128 to 126 | -20..23, -20..24, -17..17 | tt, slow_cold, fast_hot | flip | met |
 | step_nand: step / noise sigma | 0.2 to 0.35 | 0.73, 0.18, 1.30 | tt, slow_cold, fast_hot | trim_step | missed, pending |
 | step_nor: step / noise sigma | 0.2 to 0.35 | 1.37, 0.53, 2.56 | tt, slow_cold, fast_hot | trim_step | missed, pending |
 | monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.07, -0.19 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
