@@ -54,7 +54,7 @@ CWQF QF 0 20f
 CWBIT BIT 0 20f
 * the NOR latch fires while CLK is low, so at t = 0 it is bistable: start it resolved
 .nodeset v(xdut.xr)={vdd} v(xdut.yr)=0
-* rshunt: 1 Tohm from every node to ground (about 1 pA a node, under 1 nA in all) lets the
+* rshunt: 1 Tohm from every node to ground (about 1 pA a node, about 1 nA in all) lets the
 * operating point converge at slow_cold, where it failed with all blocks together
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0) i(VDD)

@@ -15,7 +15,10 @@
 * from the start, 730 ns (clock rises at 20 + k*100 ns):
 *   power_full_a.txt  NAND +127, NOR -128 (full scale)
 *   power_full_b.txt  NAND -128, NOR +127 (full scale, the reverse)
-*   power_pair_a.txt  NAND 0,    NOR -1   (nominal flip pair: balance at -0.5)
+*   power_pair_a.txt  NAND 0,    NOR -1   (nominal flip pair by design, balance at -0.5;
+*                     in the transient the balance sits within a few nA of -1, so
+*                     these runs include a latch resting near the saddle:
+*                     notes/latch-trim-dynamic.md)
 *   power_pair_b.txt  NAND -1,   NOR 0
 *   power_pair_a_r6.txt  as pair_a at reltol 1e-6 (design-review R5)
 * Each file holds the simulator's own time points (no linearize), so the
@@ -66,7 +69,7 @@ CWQF QF 0 20f
 CWBIT BIT 0 20f
 * the NOR latch fires while CLK is low, so at t = 0 it is bistable: start it resolved
 .nodeset v(xdut.xr)={vdd} v(xdut.yr)=0
-* rshunt: 1 Tohm from every node to ground (about 1 pA a node, under 1 nA in all, a
+* rshunt: 1 Tohm from every node to ground (about 1 pA a node, about 1 nA in all, a
 * thousandth of the figure) lets the operating point converge at slow_cold, where it
 * failed with all blocks together (as in benches/macro.sp)
 .option method=gear reltol=1e-4 rshunt=1e12

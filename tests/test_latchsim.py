@@ -659,3 +659,12 @@ def test_ngspice_problems_singular_matrix_cleared_or_not():
     # a cleared warning does not hide a later real failure
     assert L.ngspice_problems(cleared + "doAnalyses: Timestep too small\n") == ["Timestep too small"]
     assert L.ngspice_problems("all fine\n") == []
+
+
+def test_bracket_neighbours():
+    xs = [0.0, 1.0, 2.0, 4.0]
+    assert L.bracket(xs, 0.0) == (0, 1)
+    assert L.bracket(xs, 1.5) == (1, 2)
+    assert L.bracket(xs, 2.0) == (2, 3)
+    assert L.bracket(xs, 4.0) == (2, 3)
+    assert L.value_at(xs, [0.0, 10.0, 20.0, 60.0], 3.0) == pytest.approx(40.0)

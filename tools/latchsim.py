@@ -31,6 +31,7 @@ stricter time). D below 10 % of VVDD is 0, above 90 % is 1, between is
 undecided, which fails the run (LatchsimError).
 """
 
+import bisect
 import math
 import os
 import re
@@ -262,18 +263,19 @@ def read_wrdata(path, names):
     return out
 
 
+def bracket(xs, x):
+    """Indices (lo, hi), hi = lo + 1, of the neighbours of x in the rising list xs
+    (x inside [xs[0], xs[-1]]: the callers check)."""
+    hi = min(max(bisect.bisect_right(xs, x), 1), len(xs) - 1)
+    return hi - 1, hi
+
+
 def value_at(t, v, tx):
     """Linear interpolation of v at time tx (inside the record)."""
     if not t or tx < t[0] or tx > t[-1]:
         raise LatchsimError("time %g outside the record %g..%g" %
                             (tx, t[0] if t else 0, t[-1] if t else 0))
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= tx:
-            lo = mid
-        else:
-            hi = mid
+    lo, hi = bracket(t, tx)
     if t[hi] == t[lo]:
         return v[hi]
     return v[lo] + (v[hi] - v[lo]) * (tx - t[lo]) / (t[hi] - t[lo])
@@ -715,13 +717,7 @@ def _interp_log(fq, xs, ys):
     """ys at fq, linear in log(f) between the neighbouring points of xs (rising)."""
     if not xs[0] * (1 - 1e-9) <= fq <= xs[-1] * (1 + 1e-9):
         raise LatchsimError("frequency %g outside %g..%g" % (fq, xs[0], xs[-1]))
-    lo, hi = 0, len(xs) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if xs[mid] <= fq:
-            lo = mid
-        else:
-            hi = mid
+    lo, hi = bracket(xs, fq)
     t = math.log(fq / xs[lo]) / math.log(xs[hi] / xs[lo])
     return ys[lo] + (ys[hi] - ys[lo]) * t
 

@@ -77,8 +77,10 @@ The project's own rows (review findings kept as rows):
 Other figures of the same runs: wake-up to the first correct bit, cycle 1, 2, 1
 (20, 120, 20 ns after EN) at tt, slow_cold, fast_hot (startup); noise sigma in
 injection units 53 / 35 nA (NAND / NOR, tt; trim_step); one trim step 39 / 47 nA
-at tt and 7.9 / 13.6 nA at slow_cold; bias reference 0.30 uA in its 1u/1u unit
-load at tt; supply of the bias block 0.74 uA. Sizing: `python3 tools/size.py`.
+at tt and 7.9 / 13.6 nA at slow_cold; bias reference 0.295 uA in its 1u/1u unit
+load at tt (startup bench, settled run); reset-phase supply current of the
+macro 744 nA at tt (power bench), nearly all of it the bias block (0.74 uA in
+that block's own .op at tt, a hand run while it was designed, schematic). Sizing: `python3 tools/size.py`.
 
 ![macro bench waveforms at tt](docs/macro_waves.png)
 
