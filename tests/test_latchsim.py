@@ -668,3 +668,12 @@ def test_bracket_neighbours():
     assert L.bracket(xs, 2.0) == (2, 3)
     assert L.bracket(xs, 4.0) == (2, 3)
     assert L.value_at(xs, [0.0, 10.0, 20.0, 60.0], 3.0) == pytest.approx(40.0)
+
+
+def test_counted_remembers_and_stops_at_its_count():
+    calls = []
+    f = L.Counted(lambda x: calls.append(x) or 2 * x, 2, "test search", "firings")
+    assert (f(1), f(1), f(3)) == (2, 2, 6)
+    assert calls == [1, 3] and f.seen == {1: 2, 3: 6}
+    with pytest.raises(L.LatchsimError, match="test search reached 2 firings"):
+        f(5)

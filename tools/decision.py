@@ -50,11 +50,7 @@ def run():
     env = L.signoff_env()
     times = {}
     for latch in ("nand", "nor"):
-        sad = L.Saddle(latch, env)
-        try:
-            pred, _ = L.dc_prediction(sad)
-        finally:
-            sad.close()
+        pred, _ = L.predict_flip(latch, env)
         sim = L.Latch(latch, env)
         try:
             k, n, _ = L.flip_code(lambda c: sim.decide(c, 0.0), pred)

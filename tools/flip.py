@@ -20,11 +20,7 @@ def run():
     env = L.signoff_env()
     L.log("flip: corner %s seed %s" % (env["corner"], env["seed"]))
     for latch in ("nand", "nor"):
-        sad = L.Saddle(latch, env)
-        try:
-            pred, table = L.dc_prediction(sad)
-        finally:
-            sad.close()
+        pred, table = L.predict_flip(latch, env)
         for c, i in sorted(table.items()):
             L.log("%s DC injection at code %d: %.4e A" % (latch, c, i))
         sim = L.Latch(latch, env)

@@ -630,19 +630,29 @@ def balance_near(decide, code, pred, half, tol, max_count=14):
     return 0.5 * (lo + hi), count, hi - lo
 
 
+class Counted:
+    """fn(x) remembered by x; asking for more than max_count distinct x fails, so a
+    search is bounded by its count of simulations, not by time."""
+
+    def __init__(self, fn, max_count, what, unit):
+        self.fn, self.max_count, self.what, self.unit = fn, max_count, what, unit
+        self.seen = {}
+
+    def __call__(self, x):
+        if x not in self.seen:
+            if len(self.seen) >= self.max_count:
+                raise LatchsimError("%s reached %d %s" % (self.what, self.max_count, self.unit))
+            self.seen[x] = self.fn(x)
+        return self.seen[x]
+
+
 def flip_code(decide, predicted, lo=CODE_MIN, hi=CODE_MAX, max_count=40):
     """Lower code k of the adjacent pair (k, k+1) whose decisions differ, searched
     from the prediction outwards (gallop, then bisect). decide(code) -> 0/1, rising
     with code. -129 if every code gives 1, 127 if every code gives 0 (conventions).
     Returns (k, count, {code: bit})."""
-    seen = {}
-
-    def d(c):
-        if c not in seen:
-            if len(seen) >= max_count:
-                raise LatchsimError("flip search reached %d firings" % max_count)
-            seen[c] = decide(c)
-        return seen[c]
+    d = Counted(decide, max_count, "flip search", "firings")
+    seen = d.seen
 
     try:
         k0 = int(math.floor(predicted))
@@ -887,14 +897,8 @@ def dc_zero(dc, lo=CODE_MIN, hi=CODE_MAX, max_count=16):
     end sticks), from the ends and code 0, until the sign change lies between adjacent codes, then the linear
     zero between them. lo - 0.5 if every code needs a negative injection (all
     ones), hi + 0.5 if every code needs a positive one. Returns (zero, {code: A})."""
-    table = {}
-
-    def f(c):
-        if c not in table:
-            if len(table) >= max_count:
-                raise LatchsimError("DC zero search reached %d operating points" % max_count)
-            table[c] = dc(c)
-        return table[c]
+    f = Counted(dc, max_count, "DC zero search", "operating points")
+    table = f.seen
 
     if f(lo) <= 0:
         return lo - 0.5, table
@@ -932,6 +936,15 @@ def dc_prediction(saddle):
     """DC flip prediction: the code where the DC injection that holds X = Y
     (saddle.dc_injection) crosses zero. Returns (predicted code, {code: A})."""
     return dc_zero(lambda c: saddle.dc_injection(c)[0])
+
+
+def predict_flip(latch, env):
+    """dc_prediction on a saddle deck of its own, closed afterwards."""
+    sad = Saddle(latch, env)
+    try:
+        return dc_prediction(sad)
+    finally:
+        sad.close()
 
 
 def main_wrapper(body):
