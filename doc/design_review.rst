@@ -26,8 +26,9 @@ was tried here, the run is named. Status words: fixed, not built yet, still open
    A related failure was found here and fixed: units whose drains were switched
    trimmed by charge, not current (notes/latch-trim-dynamic.md); the units now
    keep their drains on t and only their gates are switched.
-   Kept as the row ``reset_leakage`` of signoff/aurbit.toml (power bench,
-   reset-phase current at full-scale codes).
+   Kept as the rows ``reset_current`` (macro supply current in the reset
+   phase at full-scale trims) and ``reset_rails`` (latch nodes' distance from
+   their reset rail) of the project's sign-off configuration (power bench).
 
 3. Monotonicity judged from a DC table that cannot see dynamic carries
    A DC shape scaled by a few transient anchors cannot see a carry at which

@@ -35,9 +35,10 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 Every figure below is a schematic simulation (hand-written netlists with
 junction areas and estimated wire loads; nothing is extracted yet) made by
-`make check` on a fresh clone of commit f166470 with an empty HOME (`bash .ci/run`,
-2026-12-24, 29 minutes on 8 cores, verdict SIGNOFF OPEN), whose design is this
-commit's. Nothing here comes from a model: the model is not built. Corners: tt
+`make check` on a fresh clone of commit 3299ed9 with an empty HOME (`bash .ci/run`,
+2026-12-24, 17 minutes on 8 cores, verdict SIGNOFF OPEN), whose design is this
+commit's; an earlier fresh-clone run of commit f166470 (same design) printed the
+same figures. Nothing here comes from a model: the model is not built. Corners: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
 
 | row (specification) | limit | figure | corners | bench (run) | state |
@@ -86,7 +87,8 @@ that block's own .op at tt, a hand run while it was designed, schematic). Sizing
 
 ![flip codes of 30 seeds a corner](docs/flip_codes.png)
 
-Made by `make plots` (tools/plots.py) from that clone's run folder; schematic.
+Made by `make plots` (tools/plots.py) from the run folder of the fresh-clone
+run of f166470; schematic.
 
 ## Commands
 
@@ -123,7 +125,7 @@ faster:
 | capture_block | 3 corners | about 2.1 min | 6.3 min |
 | header | 3 corners | under 1 s | - |
 | fault trim_sides_swapped (macro at tt) | 1 | 2.5 min | 2.5 min |
-| whole `signoff run` | | 20.5 min (fresh-clone `make check`: 29 min in all) | 106 min |
+| whole `signoff run` | | 20.5 min (fresh-clone `make check` of 3299ed9: 16.6 min of signoff, spec 885 s and faults 109 s, 17 min in all) | 106 min |
 
 `make check` adds the gm/ID table rebuild and comparison (about 25 s) and pytest
 (about 25 s).
