@@ -449,7 +449,7 @@ def alter_lines(code, inj):
     return lines
 
 
-def source_alters(code, inj, vdd, inj_nodes=None):
+def source_alters(code, inj, vdd):
     """The trim word and the injection set on the loaded circuit by alter (no
     reload: a firing costs about 1.1 s at tt against 1.7 s with alterparam and
     reset; each .tran still solves its own operating point at the new code)."""
@@ -494,7 +494,7 @@ class Latch:
         if os.path.exists(wfile):
             os.remove(wfile)
         t0 = time.time()
-        setup = source_alters(code, inj, self.env["vdd"], latch_info(self.latch)["inj"])
+        setup = source_alters(code, inj, self.env["vdd"])
         try:
             self.sim.send(setup + ["run", "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
                                    "destroy all"])

@@ -11,11 +11,11 @@ Per latch:
          .op on the saddle and is taken out of the transimpedance afterwards
          (latchsim.noise_sigma).
   shape  S(c): the DC injection that holds X = Y (one .op a code, X and Y joined
-         through a 0 V source) at every DC_EVERY-th (8th) code from -128, at 127 and
-         at every anchor; linear between those codes (at tt all 256 codes of
-         latch_nand gave DC steps within 0.001 of their mean; the largest DNL
-         over the sample intervals is printed as <l>_dc_dnl_max; a DC carry
-         between samples is not seen: notes/latchbench-trim-speed.md).
+         through a 0 V source) at each of the 256 codes, as the conventions ask
+         (--dc-every N, for runs by hand only, samples every N-th code and the
+         anchors and is linear between them: a DC carry between samples is then
+         not seen). The largest DNL of the DC shape alone is printed as
+         <l>_dc_dnl_max.
   anchors transient balance injections B(a) at -128, -64, -1, 0, 63, 127 and both
          codes of the carries 15/16, 31/32, 63/64, -17/-16, -33/-32, -65/-64
          (second review, case 3; --carries large keeps only 63/64 and -65/-64).
@@ -54,7 +54,7 @@ import latchsim as L  # noqa: E402
 BASE_ANCHORS = [-128, -64, -1, 0, 63, 127]
 CARRIES_ALL = [(15, 16), (31, 32), (63, 64), (-17, -16), (-33, -32), (-65, -64)]
 CARRIES_LARGE = [(63, 64), (-65, -64)]
-DC_EVERY = 8        # DC shape at every 8th code (and anchors, -128, 127)
+DC_EVERY = 1        # DC shape at every code (the conventions' 256-code shape)
 TOL_LSB = 1.0 / 12  # bracket of a balance search, in steps measured at -1/0
 DC_TOL = 1.0 / 8    # bracket for codes -1 and 0, in DC steps
 SCALE0 = 2.5        # first guess of transient over DC balance per code (tt: 2.4)
@@ -322,7 +322,7 @@ def run(argv=None):
     ap.add_argument("--carries", choices=["all", "large"], default="all",
                     help="carry anchors: all six pairs, or 63/64 and -65/-64 only")
     ap.add_argument("--dc-every", type=int, default=DC_EVERY,
-                    help="DC shape at every N-th code (1: all 256)")
+                    help="DC shape at every N-th code; 1, the default, is all 256 (runs by hand only)")
     args = ap.parse_args(argv)
     if args.dc_every < 1:
         raise L.LatchsimError("--dc-every must be 1 or more")

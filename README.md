@@ -108,7 +108,7 @@ this macro is not signed off.
 
 ## Bench wall times (8 cores)
 
-From the lead's `signoff run` of this design on this 8-core machine (the run
+From a `signoff run` of this design on this 8-core machine (the run
 before the fresh-clone check, same benches), every bench sharing the cores with
 the others (signoff runs about eight simulations at once), so a lone run is
 faster:

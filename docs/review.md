@@ -17,7 +17,7 @@ unless a row says otherwise. "Open" rows stay in signoff/pending.
 | R11 Offset/noise budget too loose | flip bench, 30 seeds at tt, slow_cold, fast_hot (rows flip_nand, flip_nor) | every flip code inside -128..126; widest NAND at slow_cold, -79..116, where the step is smallest | flip rows met; the offset/noise ratio per corner waits for the model bench |
 | R12 Metastable crowbar not budgeted | every bench classifies each firing as 0, 1 or undecided and fails on undecided (macro_bits, power, latchsim); power bench prints rest times | no undecided firing in any run; power 3.0 uW at tt with the flip pair | partly open: undecided fails everywhere, D chains sense through a low-trip (NAND) and a high-trip (NOR) first stage with little crowbar at the saddle, but the mid-rise half unit does not hold (see R5) |
 | R14 Decision-time budget too optimistic | decision bench at slow_cold (row decision_time), flip-pair code farther from balance, worse latch | 2.92 ns (NAND; NOR 2.70 ns) against 4 ns | closed on the schematic at slow_cold; slow and cold at 1.32 V (crossings) not run |
-| R15 CI time does not close | CI's signoff run on 8 cores, wall time per bench logged in the README | whole signoff run 20.5 min (spec 18 min, fault 2.5 min) in the lead's run; `make check` on a fresh clone of 3299ed9 with an empty HOME 17 min in all (spec 885 s, faults 109 s) | closed for the first cut; the model, logic, cosim and layout checks will add to it |
+| R15 CI time does not close | CI's signoff run on 8 cores, wall time per bench logged in the README | whole signoff run 20.5 min (spec 18 min, fault 2.5 min) in a `signoff run` of this design before the fresh-clone check; `make check` on a fresh clone of 3299ed9 with an empty HOME 17 min in all (spec 885 s, faults 109 s) | closed for the first cut; the model, logic, cosim and layout checks will add to it |
 
 Findings R3, R4, R6, R10 and R13 concern the model, the test-mode logic and the
 mixed-signal run, which are not built yet; they are listed in signoff/pending

@@ -15,10 +15,11 @@ on; the half-LSB-scale errors grow with temperature and supply) points at the
 per-group charge the firing edge draws, as in notes/latch-trim-dynamic.md,
 not at the unit currents.
 
-Fix: none yet (the latch is the lead's); the figures are from
-`signoff sim signoff/dev_latch.toml trim_step --corner fast_hot`.
+Fix: none in that work (the latch cell was outside the bench work's files); the
+figures are from `signoff sim` of trim_step at fast_hot through a development
+configuration of the latches alone (signoff/dev_latch.toml, not committed).
 
-## Rerun (lead, after the 'singular matrix' handling of tools/latchsim.py)
+## Rerun (after the 'singular matrix' handling of tools/latchsim.py)
 The same bench at fast_hot, run twice after tools/latchsim.py stopped failing a
 firing on a 'singular matrix' warning that ngspice's gmin stepping had cleared
 (`signoff sim signoff/aurbit.toml trim_step --corner fast_hot`, folders

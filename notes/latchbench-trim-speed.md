@@ -36,3 +36,18 @@ decision's code-0 balances differ by 3.7 nA for that reason (-41.2 and
 (0.17 step), and the carry steps carry that uncertainty (63/64 of
 latch_nand: 1.53 and 1.71 steps in two runs). A tighter transient reltol
 was not tried.
+
+## The DC shape back at all 256 codes
+What failed: sampling the DC shape at every 8th code departs from the
+architecture's conventions (the trim transfer is the 256-code DC shape scaled
+to the transient balances; DNL from the 256-code table): the minor carries
+(1/2, 3/4, 7/8 of each group of eight) were interpolated, not simulated, so
+monotonic_nand and monotonic_nor did not judge them. The evidence for leaving
+them out was one latch at one corner with an earlier output chain.
+
+Fix: trim_step takes the DC shape at each of the 256 codes again (DC_EVERY = 1;
+--dc-every stays for runs by hand only). tt, `signoff sim signoff/aurbit.toml
+trim_step --corner tt` alone on the machine: 5.6 min wall (DC shape 104 s for
+latch_nand, 197 s for latch_nor); nand_dnl_min -0.088, nor_dnl_min -0.086
+(were -0.09 and -0.09 with the sampled shape), largest DNL of the DC shape
+alone 0.001 (NAND) and 0.027 (NOR).
