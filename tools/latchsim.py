@@ -185,6 +185,15 @@ def tran_deck(latch, env, nodeset=None):
 """
 
 
+# join of X and Y for the DC injection (ohm). 1 ohm, not less: with 1 mohm the
+# join's 1000 S stood beside device conductances of nS and the matrix was so
+# ill-conditioned that a few .op converged to a wrong point (latch_nand,
+# slow_cold, code 85: i(vsh) 17 % off, gate nodes mV past the rails; 1 ohm gives
+# the smooth value: notes/latchbench-join-conditioning.md). At 1 ohm the port
+# keeps I(VSH) x 1 ohm, about 0.1 uV: a few pA of injection through the saddle's
+# tens of kohm, a thousandth of the smallest DC step.
+R_JOIN = 1.0
+
 # noise shunt across the injection port (ohm): holds the .noise operating point on
 # the saddle (see dc_deck); its own noise is off (noisy=0) and its loading is
 # taken out of the transimpedance afterwards (noise_sigma)
@@ -193,7 +202,7 @@ R_SHUNT = 2e3
 
 def dc_deck(latch, env, nodeset=None):
     """CK static in the firing state. VSH (0 V) and RSH (param rsh, noiseless)
-    join the two injection nodes. With rsh = 1 mohm, X = Y is forced and the
+    join the two injection nodes. With rsh = R_JOIN, X = Y is forced and the
     current through VSH, from the node the injection leaves to the node it
     enters, is half the DC injection that holds the latch at X = Y: i_dc = 2 I(VSH).
     For .noise, rsh = R_SHUNT and the code's DC injection is applied: X = Y is
@@ -213,7 +222,7 @@ def dc_deck(latch, env, nodeset=None):
     else:
         ns = ".nodeset v(x)={vx0} v(y)={vx0}"
     return _circuit(latch, env, ck, "latchsim saddle, " + latch) + f"""
-.param rsh=1m vx0=0.6
+.param rsh={R_JOIN:g} vx0=0.6
 VSH {src_out} SH 0
 RSH SH {src_in} {{rsh}} noisy=0
 INZ {src_out} {src_in} dc 0 ac 1
@@ -795,7 +804,7 @@ class Saddle:
         self.env = env
         self.name = "saddle_%s%s" % (latch, tag)
         self.sim = Ngspice(dc_deck(latch, env), env, self.name)
-        self.joined = False      # circuit loaded with rsh = 1 mohm, no injection
+        self.joined = False      # circuit loaded with rsh = R_JOIN, no injection
         self.count = 0
         self.warm = warm         # restart once with a .nodeset of every node
 
@@ -804,7 +813,7 @@ class Saddle:
         node voltages: later .op converge from there (latch_nor at tt: 0.3 s an
         .op against 1.5 s from X = Y = vx0 alone, which needed source stepping;
         the results agree to 2e-5 of the injection, a thousandth of a DC step)."""
-        out = self.sim.send(alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset", "op",
+        out = self.sim.send(alter_lines(code, 0.0) + ["alterparam rsh=%g" % R_JOIN, "reset", "op",
                             "print all", "destroy all"], allow=("singular matrix",))
         nodes = parse_nodes(out)
         if abs(nodes["x"] - nodes["y"]) > 1e-3:
@@ -827,7 +836,7 @@ class Saddle:
             self._warm_start(code)
         lines = []
         if not self.joined:
-            lines += alter_lines(code, 0.0) + ["alterparam rsh=1m", "reset"]
+            lines += alter_lines(code, 0.0) + ["alterparam rsh=%g" % R_JOIN, "reset"]
             self.joined = True
         self.count += 1
         # a 'singular matrix' warning inside gmin stepping is passed over (latch_nor
