@@ -35,10 +35,13 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 Every figure below is a schematic simulation (hand-written netlists with
 junction areas and estimated wire loads; nothing is extracted yet) made by
-`make check` on a fresh clone of commit 3299ed9 with an empty HOME (`bash .ci/run`,
-2026-12-24, 17 minutes on 8 cores, verdict SIGNOFF OPEN), whose design is this
-commit's; an earlier fresh-clone run of commit f166470 (same design) printed the
-same figures. Nothing here comes from a model: the model is not built. Corners: tt
+`make check` on a fresh clone of commit 4207578 with an empty HOME (`bash .ci/run`,
+2026-12-24, 19 minutes on 8 cores, verdict SIGNOFF OPEN), whose design and
+benches are this commit's. That run has the trim_step bench's DC shape at all
+256 codes and the 1 ohm join of notes/latchbench-join-conditioning.md; the
+earlier fresh-clone run of 3299ed9 printed the same figures but for
+monotonic_nand at slow_cold (-0.07 then, from a shape sampled at every 8th
+code). Nothing here comes from a model: the model is not built. Corners: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
 
 | row (specification) | limit | figure | corners | bench (run) | state |
@@ -50,7 +53,7 @@ same figures. Nothing here comes from a model: the model is not built. Corners: 
 | flip_nor: flip code, 30 seeds | -128 to 126 | -20..23, -20..24, -17..17 | tt, slow_cold, fast_hot | flip | met |
 | step_nand: step / noise sigma | 0.2 to 0.35 | 0.73, 0.18, 1.30 | tt, slow_cold, fast_hot | trim_step | missed, pending |
 | step_nor: step / noise sigma | 0.2 to 0.35 | 1.37, 0.53, 2.56 | tt, slow_cold, fast_hot | trim_step | missed, pending |
-| monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.07, -0.19 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
+| monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.08, -0.19 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
 | monotonic_nor: DNL minimum | >= -1 LSB | -0.09, -0.27, -0.12 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
 | decision_time | <= 4 ns | 2.92 (NAND; NOR 2.70) | slow_cold | decision | met |
 | power at 10 MHz | <= 16 uW | 3.00 (full scale 2.79) | tt | power | met |
@@ -109,7 +112,8 @@ this macro is not signed off.
 ## Bench wall times (8 cores)
 
 From a `signoff run` of this design on this 8-core machine (the run
-before the fresh-clone check, same benches), every bench sharing the cores with
+before the fresh-clone check, same benches; the trim_step row and the whole
+run's fresh-clone figure are from the fresh-clone run of 4207578), every bench sharing the cores with
 the others (signoff runs about eight simulations at once), so a lone run is
 faster:
 
@@ -118,14 +122,14 @@ faster:
 | macro | 3 corners | about 2.1 min | 6.5 min |
 | startup | 3 corners | 1.4 to 1.9 min | 4.8 min |
 | flip | 30 seeds x 3 corners | median 43 s, worst 72 s | 64 min |
-| trim_step | 3 corners | 1.1 to 4.2 min | 8.8 min |
+| trim_step | 3 corners | 6.2, 8.6, 6.7 min (tt, slow_cold, fast_hot; fresh-clone run of 4207578, DC shape at all 256 codes) | 35 min (two latches in parallel) |
 | decision | slow_cold | 1.4 min | 1.4 min |
 | power | tt | 8.7 min (half of it the reltol 1e-6 case) | 8.7 min |
 | standby | fast_hot | 2.2 min | 2.2 min |
 | capture_block | 3 corners | about 2.1 min | 6.3 min |
 | header | 3 corners | under 1 s | - |
 | fault trim_sides_swapped (macro at tt) | 1 | 2.5 min | 2.5 min |
-| whole `signoff run` | | 20.5 min (fresh-clone `make check` of 3299ed9: 16.6 min of signoff, spec 885 s and faults 109 s, 17 min in all) | 106 min |
+| whole `signoff run` | | 20.5 min (fresh-clone `make check` of 4207578: spec 990 s and faults 100 s, 19 min in all) | 106 min (before the 256-code DC shape) |
 
 `make check` adds the gm/ID table rebuild and comparison (about 25 s) and pytest
 (about 25 s).

@@ -51,3 +51,7 @@ trim_step --corner tt` alone on the machine: 5.6 min wall (DC shape 104 s for
 latch_nand, 197 s for latch_nor); nand_dnl_min -0.088, nor_dnl_min -0.086
 (were -0.09 and -0.09 with the sampled shape), largest DNL of the DC shape
 alone 0.001 (NAND) and 0.027 (NOR).
+The full shape then showed single wrong DC points at slow_cold that the
+sampled one had stepped over (notes/latchbench-join-conditioning.md). CI with
+both fixes (fresh clone of 4207578): trim_step 6.2, 8.6 and 6.7 min at tt,
+slow_cold and fast_hot, whole `make check` 19 min.
