@@ -1,0 +1,264 @@
+"""Aurbit core layout: one gdstk script, kit layers of IHP SG13G2, wires placed here.
+
+    python layout/core.py [OUTDIR]      writes OUTDIR/capture_ddr.gds (default build/gds)
+
+A block is one function that returns its gdstk cell. Shared helpers below draw
+a MOS strip with its contacts, a tap row with its rail, and a Via1 on a track.
+Later blocks (latch_nand, latch_nor, the trim banks) join as functions of their
+own. All coordinates are integer nanometres, turned to um only in rect().
+
+Plan of a block (capture_ddr): a VSS rail on a substrate-tie row at the bottom,
+the NMOS row, a channel of horizontal Metal2 tracks, the PMOS row in one NWell,
+and a VVDD rail on an n-well-tie row at the top. Gates are vertical poly; each
+terminal that leaves its row (a drain, a source that is no supply, a gate) is a
+vertical Metal1 stub on a 0.4 um column grid, ending on its net's track with a
+Via1. Sources on a supply run straight to their rail on Metal1. The NMOS and
+PMOS rows never put two different nets on one column, so stubs from above and
+below never meet; the script checks that, and the tracks' spans, as it draws.
+"""
+import sys
+from pathlib import Path
+
+import gdstk
+
+# --- kit layers (libs.tech/klayout/tech/sg13g2.map and sg13g2.lyp) ----------
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+
+# --- dimensions, nm (kit rule names from main_rules.md and the kit deck) -----
+UNIT = 200            # half a column; terminals sit on whole columns (400 nm)
+CONT_W = 160          # Cnt.a
+CONT_ENC = 70         # Cnt.c (Activ), Cnt.d (GatPoly)
+PAD = CONT_W + 2 * CONT_ENC   # 300: Activ or poly square round one contact
+M1_STUB = 210         # Metal1 on a contact or a Via1: Via1 0.19 + 2 x 0.01 (V1.c)
+M1_END = 50           # M1.c1 and V1.c1 end caps
+VIA_W = 190           # V1.a
+M2_W = 200            # Via1 + 2 x 0.005 (M2.c)
+M2_END = 50           # M2.c1
+TRACK_PITCH = 420     # M2 0.20 + 0.22 (M2.b 0.21)
+GATE_END = 180        # Gat.c end cap over Activ
+POLY_ACT = 70         # Gat.d; also Cont on poly 0.14 from Activ (Cnt.e)
+LEVEL_STEP = 480      # two poly pads of neighbouring gates: 0.30 + 0.18 (Gat.b)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                             (max(x0, x1) / 1000, max(y0, y1) / 1000),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+
+
+def label(cell, metal, pin, text, name, x, y, w=M1_STUB, h=M1_STUB):
+    """A port: a pin shape and its name on the metal's text layer, in the top cell."""
+    rect(cell, metal, x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    rect(cell, pin, x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    cell.add(gdstk.Label(name, (x / 1000, y / 1000), layer=text[0], texttype=text[1]))
+
+
+def via1(cell, x, y):
+    """Via1 on a vertical Metal1 stub and a horizontal Metal2 track (their own shapes drawn apart)."""
+    square(cell, VIA1, x, y, VIA_W)
+
+
+def terminals(items):
+    """x offsets (in UNIT) of a strip's items: contact to gate 2 units, 3 for a long gate, gate to gate 2."""
+    out, x, prev = [], 0, None
+    for kind, net, *length in items:
+        if prev is not None:
+            long_gate = any(k == "g" and (ln or [130])[0] > 130 for k, ln in ((kind, length), prev))
+            x += 3 if long_gate else 2
+        out.append([x, kind, net, (length or [130])[0]])
+        prev = (kind, length)
+    return out, x
+
+
+def mos_strip(cell, items, x0, yc, w, pmos, flip=False):
+    """One diffusion strip: ('c', net) a contacted node, ('g', net[, L]) a gate; uncontacted
+    nodes between two gates are the series nodes. Returns the terminals that leave the row:
+    (x, net, kind, y of the Metal1 end at the device, level)."""
+    terms, length = terminals(items)
+    if flip:
+        terms = sorted(([length - x, k, n, ln] for x, k, n, ln in terms), key=lambda t: t[0])
+    for t in terms:
+        t[0] = x0 + t[0] * UNIT
+    xs = [t[0] for t in terms if t[1] == "c"]
+    dog = w < PAD                                  # narrow device: square pads round the contacts
+    if dog:
+        rect(cell, ACTIV, xs[0], yc - w // 2, xs[-1], yc + w // 2)
+        for x in xs:
+            square(cell, ACTIV, x, yc, PAD)
+    else:
+        rect(cell, ACTIV, xs[0] - PAD // 2, yc - w // 2, xs[-1] + PAD // 2, yc + w // 2)
+    half = max(w, PAD) // 2 if dog else w // 2
+    out = []
+    sgn = -1 if pmos else 1                        # gates and stubs leave towards the channel
+    edge = yc + sgn * ROW_HALF                     # the row's outermost Activ towards the channel
+    prev_level = None
+    for x, kind, net, ln in terms:
+        if kind == "c":
+            square(cell, CONT, x, yc, CONT_W)
+            out.append((x, net, "c", yc - sgn * (CONT_W // 2 + M1_END), None))
+            prev_level = None
+            continue
+        level = 1 if prev_level == 0 else 0        # a gate beside a gate puts its pad one step further
+        prev_level = level
+        pad_near = edge + sgn * (POLY_ACT + level * LEVEL_STEP)
+        pad_far = pad_near + sgn * PAD
+        pw = max(PAD, ln)
+        rect(cell, GATPOLY, x - ln // 2, yc - sgn * (w // 2 + GATE_END), x + ln // 2, pad_near)
+        rect(cell, GATPOLY, x - pw // 2, pad_near, x + pw // 2, pad_far)
+        cy = (pad_near + pad_far) // 2
+        square(cell, CONT, x, cy, CONT_W)
+        out.append((x, net, "g", cy - sgn * (CONT_W // 2 + M1_END), level))
+    assert half <= ROW_HALF
+    return out, (xs[0] - PAD // 2, xs[-1] + PAD // 2)
+
+
+ROW_HALF = 300        # Activ half-height reserved in a row (widest device 0.6 um)
+
+
+def tap_row(cell, x0, x1, y, ptap, contact_xs):
+    """A tie row under its Metal1 rail: p+ (substrate tie) or n+ in the NWell (well tie)."""
+    rect(cell, ACTIV, x0, y - PAD // 2, x1, y + PAD // 2)
+    if ptap:
+        rect(cell, PSD, x0 - 30, y - PAD // 2 - 30, x1 + 30, y + PAD // 2 + 30)   # pSD.c1, pSD.a
+    for x in contact_xs:
+        square(cell, CONT, x, y, CONT_W)
+    rect(cell, METAL1, x0 - 150, y - 220, x1 + 150, y + 220)
+
+
+# --- capture_ddr ----------------------------------------------------------------
+# Strips of cells/capture_ddr.spice; widths in nm. Series nodes (ar, br, cr, af,
+# bf, cf, m1 to m4) are the uncontacted diffusion between two gates.
+CAPTURE_N = {   # name: (W, items)  all sg13_lv_nmos, L 0.13
+    "N1": (150, [("c", "xr"), ("g", "CK"), ("g", "DR"), ("c", "VSS"), ("g", "DF"), ("c", "xf")]),   # MR2 MR3 | MF3
+    "N2": (150, [("c", "yr"), ("g", "CK"), ("c", "VSS"), ("g", "yr"), ("c", "qrb")]),              # MR4 | MR7
+    "N3": (150, [("c", "QR"), ("g", "qrb"), ("c", "VSS"), ("g", "CK"), ("c", "ckb")]),             # MR10 | MS1
+    "N4": (150, [("c", "VSS"), ("g", "QR"), ("g", "CK"), ("c", "m"), ("g", "ckb"), ("g", "QF"), ("c", "VSS")]),  # MS6 MS5 | MS9 MS10
+    "N5": (300, [("c", "yf"), ("g", "xf"), ("g", "CK"), ("c", "VSS")]),                            # MF5 MF6
+    "N6": (300, [("c", "BIT"), ("g", "m"), ("c", "VSS"), ("g", "qfb"), ("c", "QF")]),              # MS11 | MF10
+    "N7": (150, [("c", "qfb"), ("g", "CK"), ("g", "yf"), ("c", "VSS")]),                           # MF8 MF9
+}
+CAPTURE_P = {   # all sg13_lv_pmos, L 0.13 but the keeper MFK (0.5)
+    "P1": (150, [("c", "xr"), ("g", "DR"), ("c", "VVDD"), ("g", "CK"), ("c", "yf"), ("g", "qfb", 500),
+                 ("c", "VVDD"), ("g", "yr"), ("g", "CK"), ("c", "qrb")]),                          # MR1 | MF4 | MFK | MR8 MR9
+    "P2": (500, [("c", "yr"), ("g", "xr"), ("g", "CK"), ("c", "VVDD"), ("g", "qrb"), ("c", "QR")]),  # MR5 MR6 | MR11
+    "P3": (500, [("c", "qfb"), ("g", "yf"), ("c", "VVDD")]),                                       # MF7
+    "P4": (300, [("c", "QF"), ("g", "qfb"), ("c", "VVDD"), ("g", "DF"), ("g", "CK"), ("c", "xf")]),  # MF11 | MF1 MF2
+    "P5": (300, [("c", "ckb"), ("g", "CK"), ("c", "VVDD"), ("g", "QR"), ("g", "ckb"), ("c", "m"),
+                 ("g", "CK"), ("g", "QF"), ("c", "VVDD")]),                                        # MS2 | MS3 MS4 | MS8 MS7
+    "P6": (600, [("c", "BIT"), ("g", "m"), ("c", "VVDD")]),                                        # MS12
+}
+# Placement: (strip, mirrored, first column in UNIT). Chosen so that no column
+# carries two nets (checked below); 20 um wide, 7 tracks.
+CAPTURE_PLACE = [("P6", False, 0), ("N4", False, 2), ("P5", True, 10), ("N3", True, 22),
+                 ("P2", True, 30), ("N6", False, 42), ("P4", False, 46), ("N1", True, 56),
+                 ("P1", False, 66), ("N7", False, 70), ("N2", False, 82), ("P3", True, 90),
+                 ("N5", True, 94)]
+# Channel tracks, bottom up; nets sharing a track have spans apart.
+CAPTURE_TRACKS = {"BIT": 0, "qfb": 0, "m": 1, "DF": 1, "DR": 1, "yf": 1, "QR": 2, "xr": 2,
+                  "CK": 3, "ckb": 4, "yr": 4, "QF": 5, "xf": 5, "qrb": 6}
+CAPTURE_PORTS = ["CK", "DR", "DF", "QR", "QF", "BIT"]
+
+
+def capture_ddr():
+    cell = gdstk.Cell("capture_ddr")
+    x0 = 600                                   # column 0
+    y_vss = 0                                  # VSS rail and substrate ties
+    y_n = 650                                  # NMOS row centre: gates 0.30 from the tie's pSD (pSD.j)
+    n_edge = y_n + ROW_HALF
+    y_track0 = n_edge + POLY_ACT + LEVEL_STEP + PAD + 330
+    y_tracks = [y_track0 + i * TRACK_PITCH for i in range(max(CAPTURE_TRACKS.values()) + 1)]
+    y_p = y_tracks[-1] + 330 + PAD + LEVEL_STEP + POLY_ACT + ROW_HALF   # PMOS row centre
+    y_vdd = y_p + ROW_HALF + 300 + 30 + PAD // 2 + 20   # pSD 0.30 past the gates, 0.03 to the tie (pSD.d1)
+
+    stubs, extent = [], [None, None]
+    for name, flipped, col in CAPTURE_PLACE:
+        pmos = name.startswith("P")
+        w, items = (CAPTURE_P if pmos else CAPTURE_N)[name]
+        terms, (a, b) = mos_strip(cell, items, x0 + col * UNIT, y_p if pmos else y_n, w, pmos, flipped)
+        extent = [a if extent[0] is None else min(extent[0], a), b if extent[1] is None else max(extent[1], b)]
+        for x, net, kind, y_dev, level in terms:
+            stubs.append((x, net, pmos, y_dev))
+    width = extent[1] + 600
+
+    # no column may carry two nets: stubs of different nets 0.4 um apart at least
+    channel = [s for s in stubs if s[1] not in ("VSS", "VVDD")]
+    for i, (xa, na, pa, _) in enumerate(channel):
+        for xb, nb, pb, _ in channel[i + 1:]:
+            d = abs(xa - xb)
+            assert d >= 2 * UNIT or (na == nb and d == 0), f"column clash {na}@{xa} {nb}@{xb}"
+
+    # supplies: stubs straight to their rail
+    for x, net, pmos, y_dev in stubs:
+        if net == "VSS":
+            rect(cell, METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W)
+        elif net == "VVDD":
+            rect(cell, METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W)
+    # signals: stub to the net's track, Via1, and the track on Metal2
+    spans = {}
+    for x, net, pmos, y_dev in channel:
+        y = y_tracks[CAPTURE_TRACKS[net]]
+        end = y - (VIA_W // 2 + M1_END) if pmos else y + VIA_W // 2 + M1_END
+        rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end)
+        via1(cell, x, y)
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    by_track = {}
+    for net, (lo, hi) in spans.items():
+        by_track.setdefault(CAPTURE_TRACKS[net], []).append((lo, hi, net))
+    for t, nets in by_track.items():
+        nets.sort()
+        for (lo1, hi1, n1), (lo2, hi2, n2) in zip(nets, nets[1:]):
+            assert lo2 - hi1 >= 4 * UNIT, f"track {t}: {n1} and {n2} overlap"
+        for lo, hi, net in nets:
+            y = y_tracks[t]
+            rect(cell, METAL2, lo - VIA_W // 2 - M2_END, y - M2_W // 2, hi + VIA_W // 2 + M2_END, y + M2_W // 2)
+
+    # substrate ties under VSS; the NWell with its ties under VVDD; pSD over the PMOS row
+    ties = [x for x in range(400, width - 399, 2 * UNIT)]
+    tap_row(cell, 250, width - 250, y_vss, True, ties)
+    tap_row(cell, 250, width - 250, y_vdd, False, ties)
+    rect(cell, PSD, 120, y_p - ROW_HALF - 300, width - 120, y_p + ROW_HALF + 300)       # pSD.c, pSD.i
+    rect(cell, NWELL, 0, y_p - ROW_HALF - 310 - 100, width, y_vdd + PAD // 2 + 250)      # NW.c, NW.e
+
+    # ports
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", width // 2, y_vss, 420, 420)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", width // 2, y_vdd, 420, 420)
+    for net in CAPTURE_PORTS:
+        lo, hi = spans[net]
+        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, (lo + hi) // 2 // 10 * 10, y_tracks[CAPTURE_TRACKS[net]], 400, M2_W)
+    return cell
+
+
+BLOCKS = [capture_ddr]
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+    for block in BLOCKS:
+        lib = gdstk.Library("aurbit", unit=1e-6, precision=1e-9)
+        cell = block()
+        lib.add(cell)
+        path = out / f"{cell.name}.gds"
+        lib.write_gds(str(path))
+        print(f"{path}: {cell.name}, {cell.bounding_box()[1][0] - cell.bounding_box()[0][0]:.2f} x "
+              f"{cell.bounding_box()[1][1] - cell.bounding_box()[0][1]:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
