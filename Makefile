@@ -1,6 +1,8 @@
 # Aurbit: metastability entropy-source macro on IHP SG13G2.
 #   make          simulate the whole macro at typical and print its figures
-#   make check    build from source, run pytest, run `signoff run` on every
+#   make gds      draw the core's layout (layout/core.py) into build/gds/
+#   make check    build from source (GDS included), run pytest and the project's
+#                 own layout rules (layout/rules.py), run `signoff run` on every
 #                 configuration in signoff/, then print signoff/pending
 #   make tables   rerun the gm/ID and delay sweeps into tools/tables/
 #   make plots    the README's plots from the last signoff run (build/signoff/aurbit)
@@ -11,8 +13,12 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
+# the Python that has KLayout's module (layout/rules.py and its tests)
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+GDS := build/gds/capture_ddr.gds
 
-.PHONY: all macro check venv tools-check tables sizes test signoff pending plots clean
+.PHONY: all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
 all: macro
 
@@ -41,6 +47,16 @@ sizes: venv tools-check
 test: venv
 	$(VPY) -m pytest -q tests
 
+# the drawn blocks, from the one layout script
+gds: venv
+	$(VPY) layout/core.py build/gds
+
+# the project's own measurement of LU.b and the wide-line spacing rules
+# (a missing tool fails, as in tools-check)
+rules: gds
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/rules.py $(GDS) capture_ddr
+
 signoff: tools-check
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
@@ -48,7 +64,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: sizes test signoff pending
+check: gds sizes test rules signoff pending
 
 plots: venv
 	$(VPY) tools/plots.py
