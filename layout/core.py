@@ -45,6 +45,7 @@ M1_END = 50           # M1.c1 and V1.c1 end caps
 VIA_W = 190           # V1.a
 M2_W = 200            # Via1 + 2 x 0.005 (M2.c)
 M2_END = 50           # M2.c1
+M2_MIN_LEN = 800      # M2.d: 0.144 um2 at 0.2 um wide is 0.72 um
 TRACK_PITCH = 420     # M2 0.20 + 0.22 (M2.b 0.21)
 GATE_END = 180        # Gat.c end cap over Activ
 POLY_ACT = 70         # Gat.d; also Cont on poly 0.14 from Activ (Cnt.e)
@@ -154,23 +155,25 @@ CAPTURE_N = {   # name: (W, items)  all sg13_lv_nmos, L 0.13
 }
 CAPTURE_P = {   # all sg13_lv_pmos, L 0.13 but the keeper MFK (0.5)
     "P1": (150, [("c", "xr"), ("g", "DR"), ("c", "VVDD"), ("g", "CK"), ("c", "yf"), ("g", "qfb", 500),
-                 ("c", "VVDD"), ("g", "yr"), ("g", "CK"), ("c", "qrb")]),                          # MR1 | MF4 | MFK | MR8 MR9
+                 ("c", "VVDD")]),                                                                  # MR1 | MF4 | MFK
     "P2": (500, [("c", "yr"), ("g", "xr"), ("g", "CK"), ("c", "VVDD"), ("g", "qrb"), ("c", "QR")]),  # MR5 MR6 | MR11
     "P3": (500, [("c", "qfb"), ("g", "yf"), ("c", "VVDD")]),                                       # MF7
     "P4": (300, [("c", "QF"), ("g", "qfb"), ("c", "VVDD"), ("g", "DF"), ("g", "CK"), ("c", "xf")]),  # MF11 | MF1 MF2
     "P5": (300, [("c", "ckb"), ("g", "CK"), ("c", "VVDD"), ("g", "QR"), ("g", "ckb"), ("c", "m"),
                  ("g", "CK"), ("g", "QF"), ("c", "VVDD")]),                                        # MS2 | MS3 MS4 | MS8 MS7
     "P6": (600, [("c", "BIT"), ("g", "m"), ("c", "VVDD")]),                                        # MS12
+    "P7": (150, [("c", "VVDD"), ("g", "yr"), ("g", "CK"), ("c", "qrb")]),                          # MR8 MR9
 }
 # Placement: (strip, mirrored, first column in UNIT). Chosen so that no column
-# carries two nets (checked below); 20 um wide, 7 tracks.
-CAPTURE_PLACE = [("P6", False, 0), ("N4", False, 2), ("P5", True, 10), ("N3", True, 22),
-                 ("P2", True, 30), ("N6", False, 42), ("P4", False, 46), ("N1", True, 56),
-                 ("P1", False, 66), ("N7", False, 70), ("N2", False, 82), ("P3", True, 90),
-                 ("N5", True, 94)]
+# carries two nets (checked below), with short spans for the dynamic nodes (xr,
+# yr, qrb, xf, yf, qfb): 20.4 um of columns, 7 tracks.
+CAPTURE_PLACE = [("N6", False, 0), ("P6", False, 0), ("P4", False, 8), ("N1", True, 18),
+                 ("P1", False, 28), ("N7", False, 32), ("N5", False, 41), ("P3", True, 45),
+                 ("P7", False, 52), ("N2", False, 54), ("P2", False, 64), ("N3", False, 70),
+                 ("P5", False, 78), ("N4", True, 90)]
 # Channel tracks, bottom up; nets sharing a track have spans apart.
-CAPTURE_TRACKS = {"BIT": 0, "qfb": 0, "m": 1, "DF": 1, "DR": 1, "yf": 1, "QR": 2, "xr": 2,
-                  "CK": 3, "ckb": 4, "yr": 4, "QF": 5, "xf": 5, "qrb": 6}
+CAPTURE_TRACKS = {"BIT": 0, "qfb": 0, "yr": 0, "QR": 0, "m": 1, "QF": 2, "DF": 3, "DR": 3,
+                  "yf": 3, "qrb": 3, "ckb": 3, "CK": 4, "xf": 5, "xr": 6}
 CAPTURE_PORTS = ["CK", "DR", "DF", "QR", "QF", "BIT"]
 
 
@@ -221,12 +224,16 @@ def capture_ddr():
     for net, (lo, hi) in spans.items():
         by_track.setdefault(CAPTURE_TRACKS[net], []).append((lo, hi, net))
     for t, nets in by_track.items():
-        nets.sort()
-        for (lo1, hi1, n1), (lo2, hi2, n2) in zip(nets, nets[1:]):
-            assert lo2 - hi1 >= 4 * UNIT, f"track {t}: {n1} and {n2} overlap"
-        for lo, hi, net in nets:
+        drawn = []
+        for lo, hi, net in sorted(nets):
+            a, b = lo - VIA_W // 2 - M2_END, hi + VIA_W // 2 + M2_END
+            grow = max(0, M2_MIN_LEN - (b - a)) // 2      # M2.d: a net on one column still gets 0.144 um2
+            drawn.append((a - grow, b + grow, net))
+        for (a1, b1, n1), (a2, b2, n2) in zip(drawn, drawn[1:]):
+            assert a2 - b1 >= 400, f"track {t}: {n1} and {n2} too close"
+        for a, b, net in drawn:
             y = y_tracks[t]
-            rect(cell, METAL2, lo - VIA_W // 2 - M2_END, y - M2_W // 2, hi + VIA_W // 2 + M2_END, y + M2_W // 2)
+            rect(cell, METAL2, a, y - M2_W // 2, b, y + M2_W // 2)
 
     # substrate ties under VSS; the NWell with its ties under VVDD; pSD over the PMOS row
     ties = [x for x in range(400, width - 399, 2 * UNIT)]
