@@ -147,5 +147,5 @@ faster:
   `signoff/pending` every row, block and planted fault not met or not built.
 - `tests/` pytest for every measurement script; `tests/faults/` planted bugs.
 - `notes/` each design failure met, with its cause and fix.
-- `docs/review.md` the review table; `doc/design_review.rst` the second
+- `docs/review.md` the review table; `docs/design_review.rst` the second
   review's cases.

@@ -21,4 +21,4 @@ unless a row says otherwise. "Open" rows stay in signoff/pending.
 
 Findings R3, R4, R6, R10 and R13 concern the model, the test-mode logic and the
 mixed-signal run, which are not built yet; they are listed in signoff/pending
-under those parts. The second review's cases are in doc/design_review.rst.
+under those parts. The second review's cases are in docs/design_review.rst.
