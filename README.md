@@ -10,8 +10,12 @@ inversion level; a dual-edge TSPC capture flop with a hold-stage multiplexer
 delivers QR, QF and the double-rate stream BIT; a PMOS header with an enable
 pin switches the macro's supply, and isolation cells hold the outputs at 0 while
 it is off. This is the first cut: every block is a hand-written transistor
-netlist simulated as a schematic (junction areas, estimated wire loads); no
-block is drawn yet, and the Python model and the test-mode logic are not built.
+netlist; all but one are simulated as schematics (junction areas, estimated wire
+loads). The capture flop capture_ddr is drawn (layout/core.py, gdstk on the
+kit's layers) and every bench simulates its extracted netlist. The revised trim
+of the architecture (a trim bank of static unit sources mirrored onto each
+output) is not on main yet, and the Python model and the test-mode logic are
+not built.
 
 ## Block diagram
 
@@ -33,8 +37,13 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 ## Results
 
-Every figure below is a schematic simulation (hand-written netlists with
-junction areas and estimated wire loads; nothing is extracted yet) made by
+The power, reset_current, rest and power_reltol figures below come from `make check` on a
+fresh clone of commit 7e63c15 with an empty HOME (2026-12-24, 26 minutes on 8 cores,
+verdict SIGNOFF OPEN for aurbit and SIGNOFF PASS for capture_ddr), in which capture_ddr
+is simulated as its extraction and every other block as its schematic; that run gave
+every other figure of the tables unchanged to the digits shown. The rest are from a
+schematic simulation (hand-written netlists with junction areas and estimated wire
+loads) made by
 `make check` on a fresh clone of commit 4207578 with an empty HOME (`bash .ci/run`,
 2026-12-24, 19 minutes on 8 cores, verdict SIGNOFF OPEN), whose design and
 benches are this commit's. That run has the trim_step bench's DC shape at all
@@ -56,7 +65,7 @@ code). Nothing here comes from a model: the model is not built. Corners: tt
 | monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.08, -0.19 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
 | monotonic_nor: DNL minimum | >= -1 LSB | -0.09, -0.27, -0.12 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
 | decision_time | <= 4 ns | 2.92 (NAND; NOR 2.70) | slow_cold | decision | met |
-| power at 10 MHz | <= 16 uW | 3.00 (full scale 2.79) | tt | power | met |
+| power at 10 MHz | <= 16 uW | 3.77 | tt | power | met (capture_ddr extracted) |
 | standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met |
 | bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
 | model_agreement | <= 1 LSB | - | tt | model | not built, pending |
@@ -71,11 +80,11 @@ The project's own rows (review findings kept as rows):
 | capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met |
 | bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met |
 | bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met |
-| reset_current (R1, second review case 2) | <= 1000 nA | 744 (the bias reference's own) | tt | power | met |
+| reset_current (R1, second review case 2) | <= 1000 nA | 742.7 (the bias reference's own) | tt | power | met |
 | reset_rails (R1) | <= 10 mV | 0.009 | tt | power | met |
-| rest_nand (R5) | <= 1.5 ns | 2.12 | tt | power | missed, pending |
-| rest_nor (R5) | <= 1.5 ns | 8.40 | tt | power | missed, pending |
-| power_reltol (R5) | <= 1 % | 0.19 | tt | power | met |
+| rest_nand (R5) | <= 1.5 ns | 5.56 (2.12 before capture_ddr was drawn) | tt | power | missed, pending |
+| rest_nor (R5) | <= 1.5 ns | 8.45 | tt | power | missed, pending |
+| power_reltol (R5) | <= 1 % | 0.105 | tt | power | met |
 | vvdd_droop (header) | <= 30 mV | 22.6 (worst) | tt, slow_cold, fast_hot | header | met |
 
 Other figures of the same runs: wake-up to the first correct bit, cycle 1, 2, 1
@@ -93,10 +102,29 @@ that block's own .op at tt, a hand run while it was designed, schematic). Sizing
 Made by `make plots` (tools/plots.py) from the run folder of the fresh-clone
 run of f166470; schematic.
 
+## Layout
+
+![capture_ddr as drawn](docs/capture_ddr_layout.png)
+
+| block | area | DRC | LVS | extracted wiring | row on the block alone |
+|---|---|---|---|---|---|
+| capture_ddr | 164.21 um2 | clean (kit KLayout deck) | match, 35 devices, 8 ports | 46.48 fF | capture_alone_bits 22 of 22 at tt, slow_cold, fast_hot |
+
+From `signoff run signoff/capture_ddr.toml` (kind analog) in the CI run of this
+commit described under Results; extracted. Clock-to-Q of the drawn flop alone
+(bench capture_ddr_alone, extracted, a run while it was drawn): 0.48 / 0.43 ns
+(QR / QF) at tt, 0.81 / 0.72 ns at slow_cold, 0.32 / 0.30 ns at fast_hot,
+against 0.14 / 0.15 ns of the schematic at tt: the 46 fF of wiring and the
+larger junctions. `layout/rules.py` measures LU.b and the wide-line spacing
+rules on the GDS (0 violations). The latches and their trim are not drawn yet,
+so the area of the core is not reported.
+
 ## Commands
 
     make          # simulates the whole macro at typical (macro bench) and prints its figures
-    make check    # the test command: gm/ID tables rebuilt and compared, sizes, pytest,
+    make gds      # draws the core's drawn blocks into build/gds/ (layout/core.py)
+    make check    # the test command: GDS drawn, gm/ID tables rebuilt and compared, sizes, pytest,
+                  # layout/rules.py on the GDS,
                   # signoff run on every configuration in signoff/, then signoff/pending
 
 `.ci/run` calls `make check`. Each command does its own set-up (a Python venv
@@ -128,8 +156,9 @@ faster:
 | standby | fast_hot | 2.2 min | 2.2 min |
 | capture_block | 3 corners | about 2.1 min | 6.3 min |
 | header | 3 corners | under 1 s | - |
+| signoff/capture_ddr.toml (DRC, LVS, extraction, capture_alone at 3 corners) | 1 | about 20 s (fresh-clone run of 7e63c15) | under 1 min |
 | fault trim_sides_swapped (macro at tt) | 1 | 2.5 min | 2.5 min |
-| whole `signoff run` | | 20.5 min (fresh-clone `make check` of 4207578: spec 990 s and faults 100 s, 19 min in all) | 106 min (before the 256-code DC shape) |
+| whole `signoff run` | | 20.5 min (fresh-clone `make check` of 7e63c15: spec 1328 s and faults 138 s, 26 min in all with the capture_ddr configuration; earlier fresh-clone `make check` of 4207578: spec 990 s and faults 100 s, 19 min in all) | 106 min (before the 256-code DC shape) |
 
 `make check` adds the gm/ID table rebuild and comparison (about 25 s) and pytest
 (about 25 s).
@@ -145,6 +174,10 @@ faster:
 - `signoff/aurbit.toml` the sign-off configuration (it includes the locked
   limits `signoff/aurbit.limits.toml` and adds the project's own rows);
   `signoff/pending` every row, block and planted fault not met or not built.
+- `layout/core.py` the gdstk script of the drawn blocks (capture_ddr so far),
+  `layout/rules.py` the project's own LU.b and wide-line spacing measurement,
+  `layout/png.py` the layout picture; `signoff/capture_ddr.toml` the drawn
+  flop's kind-analog configuration (DRC, LVS, extraction, one row).
 - `tests/` pytest for every measurement script; `tests/faults/` planted bugs.
 - `notes/` each design failure met, with its cause and fix.
 - `docs/review.md` the review table; `docs/design_review.rst` the second

@@ -22,3 +22,13 @@ unless a row says otherwise. "Open" rows stay in signoff/pending.
 Findings R3, R4, R6, R10 and R13 concern the model, the test-mode logic and the
 mixed-signal run, which are not built yet; they are listed in signoff/pending
 under those parts. The second review's cases are in docs/design_review.rst.
+
+Second round and the review of the revision (R16 to R27): none is shown closed
+yet. Their fix is the trim bank of the architecture's Trim section (static unit
+sources from a unit bias of the bank's own, mirrored onto each output by one
+short pull-down, the NAND's through a steering pair) and the matching sizes of
+R21; that circuit is not on main, so the first cut's unit sinks still stand and
+no run of this project speaks for R16 to R27. They stand in signoff/pending
+(trim_bank, memory, and the missed rows step_nand, step_nor, rest_nand,
+rest_nor). R22's change to the row reset_current waits for the same circuit:
+the row still measures the macro's supply current in reset.
