@@ -110,8 +110,8 @@ run of f166470; schematic.
 |---|---|---|---|---|---|
 | capture_ddr | 164.21 um2 | clean (kit KLayout deck) | match, 35 devices, 8 ports | 46.48 fF | capture_alone_bits 22 of 22 at tt, slow_cold, fast_hot |
 
-From `signoff run signoff/capture_ddr.toml` (kind analog) in the CI run of this
-commit described under Results; extracted. Clock-to-Q of the drawn flop alone
+From `signoff run signoff/capture_ddr.toml` (kind analog) in the CI run of
+commit 7e63c15 described under Results (fresh clone, `make check`); extracted. Clock-to-Q of the drawn flop alone
 (bench capture_ddr_alone, extracted, a run while it was drawn): 0.48 / 0.43 ns
 (QR / QF) at tt, 0.81 / 0.72 ns at slow_cold, 0.32 / 0.30 ns at fast_hot,
 against 0.14 / 0.15 ns of the schematic at tt: the 46 fF of wiring and the
