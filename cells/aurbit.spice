@@ -1,4 +1,4 @@
-* aurbit: the whole entropy-source macro, first cut, schematic.
+* aurbit: the whole entropy-source macro, schematic.
 * Included by every bench (`.include cells/aurbit.spice`). The leaf blocks are
 * included here for stand-alone use; ngspice keeps a subcircuit's first
 * definition, so a bench run by signoff simulates the configured leaves.
@@ -23,6 +23,7 @@
 .include bias.spice
 .include clkbuf.spice
 .include trim_decode.spice
+.include trim_bank.spice
 .include latch_nand.spice
 .include latch_nor.spice
 .include capture_ddr.spice
@@ -38,8 +39,10 @@ XDECN TRIM_NAND7 TRIM_NAND6 TRIM_NAND5 TRIM_NAND4 TRIM_NAND3 TRIM_NAND2 TRIM_NAN
 + AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VVDD VSS trim_decode
 XDECR TRIM_NOR7 TRIM_NOR6 TRIM_NOR5 TRIM_NOR4 TRIM_NOR3 TRIM_NOR2 TRIM_NOR1 TRIM_NOR0
 + AR6 AR5 AR4 AR3 AR2 AR1 AR0 BR7 BR6 BR5 BR4 BR3 BR2 BR1 BR0 VVDD VSS trim_decode
-XLNAND CKL VBN AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 XN YN DR VVDD VSS latch_nand
-XLNOR CKL VBP AR6 AR5 AR4 AR3 AR2 AR1 AR0 BR7 BR6 BR5 BR4 BR3 BR2 BR1 BR0 XR YR DF VVDD VSS latch_nor
+XBKN VBN AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 GAN GBN VVDD VSS trim_bank
+XBKR VBN AR6 AR5 AR4 AR3 AR2 AR1 AR0 BR7 BR6 BR5 BR4 BR3 BR2 BR1 BR0 GAR GBR VVDD VSS trim_bank
+XLNAND CKL VBN GAN GBN XN YN DR VVDD VSS latch_nand
+XLNOR CKL VBP GAR GBR XR YR DF VVDD VSS latch_nor
 XCAP CKC DR DF qr_v qf_v bit_v VVDD VSS capture_ddr
 XISO EN qr_v qf_v bit_v VSS VSS QR QF BIT SO ALARM VDD VSS iso
 * estimated wire loads (schematic only)
@@ -53,6 +56,11 @@ CWVBP VBP VSS 12f
 * latch outputs to the capture flop: ~20 um
 CWDR DR VSS 3f
 CWDF DF VSS 3f
+* gate lines from each bank to its latch: ~20 um each
+CWGAN GAN VSS 3f
+CWGBN GBN VSS 3f
+CWGAR GAR VSS 3f
+CWGBR GBR VSS 3f
 * regenerating nodes: the short symmetric wires inside each latch pair, ~5 um
 CWXN XN VSS 0.75f
 CWYN YN VSS 0.75f

@@ -150,13 +150,16 @@ RCK CKS CK 2k
 XCKB CK CKL CKC VVDD 0 clkbuf
 {trim}
 XDEC {tports} {aports} {bports} VVDD 0 trim_decode
-XL CKL {info['bias']} {aports} {bports} X Y D VVDD 0 {info['cell']}
+XBK VBN {aports} {bports} GA GB VVDD 0 trim_bank
+XL CKL {info['bias']} GA GB X Y D VVDD 0 {info['cell']}
 * D: capture_ddr input (~3 fF) and its estimated wire (3 fF)
 CD D 0 6f
 * the parent's estimated wire loads (cells/aurbit.spice)
 CWCKL CKL 0 9f
 CWCKC CKC 0 4.5f
 CWBIAS {info['bias']} 0 12f
+CWGA GA 0 3f
+CWGB GB 0 3f
 CWX X 0 0.75f
 CWY Y 0 0.75f
 * bench stimulus: differential injection at the test ports
