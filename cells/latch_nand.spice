@@ -7,25 +7,38 @@
 * P(1) up). D is NOT X through a low-trip inverter and two more, so it stays 0
 * while X sits at the saddle and through the reset; an equal dummy loads Y.
 * Tails are mirrored from the bias reference's VBN (W=1u L=1u carries
-* about 0.3 uA): tail 6u/1u ~ 5 uA.
+* about 0.3 uA): tail 7u/1u ~ 6 uA.
+* Matching (design review, R21): no device in the regenerating loop or in series
+* with it has the minimum length. Per output node, about 11 fF of the ~17 fF (hand
+* estimate from the sizes) is gate of the other side's cross pair, the rest
+* drains, the output inverter's gate and wire.
 * Ports: CK VBN GA GB X Y D VVDD VSS
 .subckt latch_nand CK VBN GA GB X Y D VVDD VSS
 * reset pull-ups: 0.3u is enough to restore X, Y in a 50 ns phase; small to keep C(X) low
 XMPRX X CK VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPRY Y CK VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* cross-coupled PMOS: the regenerating gm; 5 uA at IC ~ 3, L=0.3u for matching (offset/noise <= 8)
-XMPX X Y VVDD VVDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPY Y X VVDD VVDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cross-coupled NMOS: cascode on the tail, 1u so it does not limit the race current
-XMNX X Y nx VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNY Y X ny VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* CK switches: 1u, a few hundred ohm in series with a 5 uA tail
-XMCX nx CK tx VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCY ny CK ty VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* tails: 6 squares of L=1u on VBN ~ 5 uA (wide devices carry ~0.8 uA per um here), below what
-* the cross pair would carry at the saddle, so the tail sets the race current and stays saturated
-XMTX tx VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMTY ty VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* cross-coupled PMOS: the regenerating gm. L=0.3u for matching (offset/noise <= 7,
+* R21); 1.5u, not 2u: less gate on the other node (faster firing) while the saddle
+* stays above the first output inverter's low trip (0.55 V at slow_cold)
+XMPX X Y VVDD VVDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPY Y X VVDD VVDD sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* cross-coupled NMOS: cascode on the tail. L=0.3u, not 0.13u: area 0.3 um2 for
+* matching (R21); the tail (VDS ~90 mV at the slow_cold saddle, edge of
+* saturation) takes up part of its Vth error as a shift of nx.
+* 1u: wide enough not to limit the race current, small gate on the other node
+XMNX X Y nx VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNY Y X ny VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* CK switches: in series with the loop, in triode on top of the tail. L=0.2u, not
+* minimum (R21): it drops ~5 mV at the saddle, so its Vth error is a small share.
+* 0.6u: small channel and junction on nx/tx, which fall with X at the firing
+XMCX nx CK tx VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMCY ny CK ty VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* tails: 7 squares of L=1u on VBN ~ 6 uA (wide devices carry ~0.8 uA per um here), below what
+* the cross pair would carry at the saddle, so the tail sets the race current and stays
+* saturated; L=1u for matching. 7u, not 6u: current per node capacitance for the
+* decision time (slow_cold within its 3.2 ns budget with the longer cross pair)
+XMTX tx VBN VSS VSS sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMTY ty VBN VSS VSS sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 * --- trim pull-downs (architecture, Trim; R16, R22, R23). One bare short NMOS per
 * output on the bank's gate line (GA on X, the node that must fall for D = 1; GB on
 * Y), the same W and L as the bank's diode (1:1 mirror); L = 0.4u: short enough to
