@@ -12,18 +12,30 @@
 * reset pull-downs: minimum NMOS restores X, Y in a 50 ns phase; small to keep C(X) low
 XMNRX X CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMNRY Y CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* cross-coupled NMOS: the regenerating gm, ~5 uA at IC ~ 3; L=0.4u for matching
+* Regenerating loop (design review, R21): no minimum-length device in it or in
+* series with it. The node capacitance is mostly the two cross pairs' gates; the
+* race runs at tail current into it (0 V to the saddle, then to the inverter's
+* trip), so the tail current and a small PMOS gate set the decision time.
+* cross-coupled NMOS: the regenerating gm at the tail current; 1u/0.4u, 0.4 um2 of
+* gate for matching, the larger part of each node's capacitance
 XMNX X Y VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNY Y X VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cross-coupled PMOS: cascode under the tail, 2u so it does not limit the race current
-XMPX X Y px VVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPY Y X py VVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* CK switches: 2u PMOS, a few hundred ohm in series with the tail
-XMCX px CK tx VVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCY py CK ty VVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tails: 6 squares of L=1u PMOS on VBP ~ 5 uA (VBP sets 0.3 uA in 1u/1u), saturated at the saddle
-XMTX tx VBP VVDD VVDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMTY ty VBP VVDD VVDD sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* cross-coupled PMOS: cascode under the tail that cuts the losing side off. L = 2x
+* minimum (R21); narrow, because its gate loads the other node and adds no gm under
+* a saturated tail (2u/0.26u: 10 % slower, 4u/0.26u: 55 % slower at slow_cold);
+* 1.2u keeps the tail saturated at the saddle (tail VSD ~0.15 V at slow_cold)
+XMPX X Y px VVDD sg13_lv_pmos w=1.2u l=0.26u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPY Y X py VVDD sg13_lv_pmos w=1.2u l=0.26u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* CK switches: L = 2x minimum (R21); on at VSG ~0.9 V, a few mV in series with the
+* tail; 2u so that tx's charge reaches px at the edge (1u: 15 % slower)
+XMCX px CK tx VVDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCY py CK ty VVDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tails: 12 squares of L=1u PMOS on VBP (the bias's 1u/1u carries 0.2 / 0.3 /
+* 0.44 uA at slow_cold / tt / fast_hot): 2x the first version's 6u/1u for the
+* race current (slow_cold near balance 3.0 ns, was 5.8 ns); 12 um2 each, since
+* their mismatch enters the offset directly; saturated at the saddle
+XMTX tx VBP VVDD VVDD sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMTY ty VBP VVDD VVDD sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * --- trim pull-downs (architecture, Trim; R16, R24). One bare short NMOS per
 * output on the bank's gate line, drain on the output: GA on Y (the node that must
 * fall, i.e. rise slower, for D = 1), GB on X. Same W and L as the bank's diode
