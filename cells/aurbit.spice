@@ -39,9 +39,9 @@ XDECN TRIM_NAND7 TRIM_NAND6 TRIM_NAND5 TRIM_NAND4 TRIM_NAND3 TRIM_NAND2 TRIM_NAN
 + AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VVDD VSS trim_decode
 XDECR TRIM_NOR7 TRIM_NOR6 TRIM_NOR5 TRIM_NOR4 TRIM_NOR3 TRIM_NOR2 TRIM_NOR1 TRIM_NOR0
 + AR6 AR5 AR4 AR3 AR2 AR1 AR0 BR7 BR6 BR5 BR4 BR3 BR2 BR1 BR0 VVDD VSS trim_decode
-XBKN VBN AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 GAN GBN VVDD VSS trim_bank
-XBKR VBN AR6 AR5 AR4 AR3 AR2 AR1 AR0 BR7 BR6 BR5 BR4 BR3 BR2 BR1 BR0 GAR GBR VVDD VSS trim_bank
-XLNAND CKL VBN GAN GBN XN YN DR VVDD VSS latch_nand
+XBKN VBN VCN AN6 AN5 AN4 AN3 AN2 AN1 AN0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 GAN GBN VVDD VSS trim_bank
+XBKR VBN VCR AR6 AR5 AR4 AR3 AR2 AR1 AR0 BR7 BR6 BR5 BR4 BR3 BR2 BR1 BR0 GAR GBR VVDD VSS trim_bank
+XLNAND CKL VBN VCN GAN GBN XN YN DR VVDD VSS latch_nand
 XLNOR CKL VBP GAR GBR XR YR DF VVDD VSS latch_nor
 XCAP CKC DR DF qr_v qf_v bit_v VVDD VSS capture_ddr
 XISO EN qr_v qf_v bit_v VSS VSS QR QF BIT SO ALARM VDD VSS iso

@@ -12,8 +12,8 @@
 * with it has the minimum length. Per output node, about 11 fF of the ~17 fF (hand
 * estimate from the sizes) is gate of the other side's cross pair, the rest
 * drains, the output inverter's gate and wire.
-* Ports: CK VBN GA GB X Y D VVDD VSS
-.subckt latch_nand CK VBN GA GB X Y D VVDD VSS
+* Ports: CK VBN VC GA GB X Y D VVDD VSS
+.subckt latch_nand CK VBN VC GA GB X Y D VVDD VSS
 * reset pull-ups: 0.3u is enough to restore X, Y in a 50 ns phase; small to keep C(X) low
 XMPRX X CK VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPRY Y CK VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -48,15 +48,24 @@ XMTY ty VBN VSS VSS sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=1
 * hand-over and never starts a firing from 0 V.
 XMPDA pa GA VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDB pb GB VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* steering to the output while CK is high: minimum, it carries at most ~2 uA
-XMSXA X CK pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSXB Y CK pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* steering to VVDD while CK is low (gate CKB)
-XMSVA VVDD CKB pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMSVB VVDD CKB pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* CKB: local minimum inverter of CK, drives the two steering gates only
-XMCBP CKB CK VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCBN CKB CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The steering devices are also the pull-down's cascode (R18): their gates swing
+* between 0 and VC (the bank's cascode level, not VVDD), so pa sits at VC - Vgs(I)
+* whether the current goes to VVDD (reset) or to the output (firing): pa does not
+* move at the hand-over, and the bank's mirror input has an identical cascode on
+* the same VC, so the diode's drain equals pa at every code (the saddle is at
+* least 0.1 V above pa at every corner, so the steering device stays saturated).
+* steering to the output while CK is high: gate ckv = VC
+XMSXA X ckv pa VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSXB Y ckv pb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* steering to VVDD while CK is low: gate ckbv = VC
+XMSVA VVDD ckbv pa VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSVB VVDD ckbv pb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* steering gate drivers on the VC rail: ckbv = NOT CK, ckv = NOT ckbv, minimum
+* (each drives two steering gates; the bank's capacitor on VC takes the charge)
+XMV1P ckbv CK VC VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMV1N ckbv CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMV2P ckv ckbv VC VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMV2N ckv ckbv VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * --- output: D = NOT X through three inverters. The first has a low trip point
 * (~0.5 V at every corner, below the saddle: 0.74 V at tt) so it holds its output
 * low while X rests at the saddle and through the reset; it drives only the

@@ -150,8 +150,8 @@ RCK CKS CK 2k
 XCKB CK CKL CKC VVDD 0 clkbuf
 {trim}
 XDEC {tports} {aports} {bports} VVDD 0 trim_decode
-XBK VBN {aports} {bports} GA GB VVDD 0 trim_bank
-XL CKL {info['bias']} GA GB X Y D VVDD 0 {info['cell']}
+XBK VBN VC {aports} {bports} GA GB VVDD 0 trim_bank
+XL CKL {info['bias']} {'VC ' if latch == 'nand' else ''}GA GB X Y D VVDD 0 {info['cell']}
 * D: capture_ddr input (~3 fF) and its estimated wire (3 fF)
 CD D 0 6f
 * the parent's estimated wire loads (cells/aurbit.spice)
