@@ -677,3 +677,90 @@ def test_counted_remembers_and_stops_at_its_count():
     assert calls == [1, 3] and f.seen == {1: 2, 3: 6}
     with pytest.raises(L.LatchsimError, match="test search reached 2 firings"):
         f(5)
+
+
+# --- trim_step: transient-to-DC ratio and trim settling -----------------------
+
+def test_tdc_ratios_and_worst():
+    shape = {c: -16e-9 * (c + 0.5) for c in range(-128, 128)}
+    bal = {c: -16e-9 * (c + 0.5) for c in range(-128, 128)}
+    bal[-64] = bal[-65] - 0.85 * 16e-9          # the -65/-64 carry weighs 0.85 step
+    bal[64] = bal[63] - 1.08 * 16e-9
+    r, worst = trim_step.tdc_ratios(shape, bal)
+    assert r[(-65, -64)] == pytest.approx(0.85)
+    assert r[(-1, 0)] == pytest.approx(1.0)
+    assert r[(63, 64)] == pytest.approx(1.08)
+    assert worst == pytest.approx(0.85)         # farthest from 1
+    with pytest.raises(L.LatchsimError, match="not measured"):
+        trim_step.tdc_ratios(shape, {-1: 0.0, 0: -1e-9})
+
+
+def exp_settle(t_step, i0, i1, tau, t):
+    import math as m
+    return i0 if t < t_step else i1 + (i0 - i1) * m.exp(-(t - t_step) / tau)
+
+
+def test_settle_time_exponential():
+    import math as m
+    ts = [k * 1e-8 for k in range(0, 2001)]            # 0..20 us
+    i = [exp_settle(1e-6, 100e-9, 0.0, 1e-6, t) for t in ts]
+    # within 0.1 nA of 0 after tau ln(100 / 0.1)
+    got = trim_step.settle_time(ts, i, 1e-6, 20e-6, 0.1e-9)
+    assert got == pytest.approx(1e-6 * m.log(1000), rel=2e-3)
+    # inside the band from the start
+    assert trim_step.settle_time(ts, [5e-9] * len(ts), 1e-6, 20e-6, 0.1e-9) == 0.0
+
+
+def settle_wave(seg, tau, codes, unit=16e-9, t0=1e-9, n=4000):
+    """Pull-down currents of an ideal bank: side A (c + 0.5 units for c >= 0,
+    0.5 below), side B (-c units for c < 0, 0 above), each settling with tau."""
+    def side(c, s):
+        if s == "ia":
+            return unit * (c + 0.5 if c >= 0 else 0.5)
+        return unit * (-c if c < 0 else 0.0)
+    tend = t0 + len(codes) * seg
+    ts = [tend * k / n for k in range(n + 1)]
+    w = {"time": ts}
+    for s in ("ia", "ib"):
+        ys = []
+        for t in ts:
+            j = min(max(int((t - t0) // seg), 0), len(codes) - 1)
+            if j == 0:
+                ys.append(side(codes[0], s))
+                continue
+            ys.append(exp_settle(t0 + j * seg, side(codes[j - 1], s), side(codes[j], s), tau, t))
+        w[s] = ys
+    return w
+
+
+def test_settling_known_answer():
+    import math as m
+    seg, tau = 400e-6, 10e-6
+    w = settle_wave(seg, tau, trim_step.SETTLE_CODES)
+    worst, times, units = trim_step.settling(w, seg=seg)
+    assert units["ia"] == pytest.approx(16e-9, rel=1e-3)
+    assert units["ib"] == pytest.approx(16e-9, rel=1e-3)
+    # the worst step is side B's full-scale one: 128 units into 1 % of a unit
+    assert worst == pytest.approx(tau * m.log(128 / 0.01), rel=0.02)
+    assert set(j for j, _ in times) == set(trim_step.SETTLE_COUNTED)
+
+
+def test_settling_fails_loudly_when_slow():
+    seg = 400e-6
+    w = settle_wave(seg, 40e-6, trim_step.SETTLE_CODES)   # 128 units need ~380 us
+    with pytest.raises(L.LatchsimError, match="not settled within the transient"):
+        trim_step.settling(w, seg=seg)
+
+
+def test_pwl_word_steps_every_bit():
+    lines = L.pwl_word([-128, 127, -1], 100e-6, 1.2)
+    assert len(lines) == 8
+    # T7: 1 at -128, 0 at 127, 1 at -1; times keep their digits
+    assert lines[7] == ("VT7 TS7 0 PWL(0 1.2 0.000100001 1.2 0.0001000011 0 "
+                        "0.000200001 0 0.0002000011 1.2)")
+    assert lines[0].startswith("VT0 TS0 0 PWL(0 0 0.000100001 0 0.0001000011 1.2")
+    deck = L.settle_deck("nor", ENV, [-128, 127], 100e-6, hold=0.34)
+    assert "VHX X 0 0.340000" in deck and "VT7 TS7 0 PWL(" in deck and "RT7 TS7 T7 1k" in deck
+    assert "{b7*vdd}" not in deck
+    assert "VCK CKS 0 {vdd}" in deck                     # NOR reset: CK high
+    assert "VCK CKS 0 0" in L.settle_deck("nand", ENV, [-128, 127], 100e-6)

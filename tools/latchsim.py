@@ -124,11 +124,15 @@ HEADER_COPY = "signoff_header.spice"
 NETLIST_COPY = "signoff_cells.spice"
 
 
-def _circuit(latch, env, ck_line, title):
+def _circuit(latch, env, ck_line, title, trim_sources=None):
+    """trim_sources {k: source line of bit k}, if given, replaces the static
+    source of each trim bit (VTk TSk 0 ...); the 1 kohm to the pin stays."""
     info = latch_info(latch)
     src_out, src_in = info["inj"]
-    trim = "\n".join("VT%d TS%d 0 {b%d*vdd}\nRT%d TS%d T%d 1k" % (k, k, k, k, k, k)
-                     for k in range(7, -1, -1))
+    trim_sources = trim_sources or {}
+    trim = "\n".join("%s\nRT%d TS%d T%d 1k" % (
+        trim_sources.get(k, "VT%d TS%d 0 {b%d*vdd}" % (k, k, k)), k, k, k)
+        for k in range(7, -1, -1))
     bits = " ".join("b%d=0" % k for k in range(7, -1, -1))
     tports = " ".join("T%d" % k for k in range(7, -1, -1))
     aports = " ".join("A%d" % k for k in range(6, -1, -1))
@@ -186,6 +190,48 @@ def tran_deck(latch, env, nodeset=None):
 .tran {TSTEP:g} {TFIRE + HALF + 0.5e-9:g}
 .end
 """
+
+
+def pwl_word(codes, seg, vdd, edge=EDGE, t0=1e-9):
+    """PWL trim sources {k: line} that hold codes[0] from the start and step to
+    codes[j] at t0 + j * seg (edges of `edge`)."""
+    if len(codes) < 2 or not seg > 10 * edge:
+        raise LatchsimError("pwl_word needs two or more codes and a segment longer than its edges")
+    bits = [code_bits(c) for c in codes]
+    out = {}
+    for k in range(8):
+        j7 = 7 - k                       # code_bits lists T7 first
+        pts = ["0 %g" % (bits[0][j7] * vdd)]
+        for j in range(1, len(codes)):
+            t = t0 + j * seg
+            pts.append("%.12g %g %.12g %g" % (t, bits[j - 1][j7] * vdd, t + edge, bits[j][j7] * vdd))
+        out[k] = "VT%d TS%d 0 PWL(%s)" % (k, k, " ".join(pts))
+    return out
+
+
+PULLDOWN_IDS = ("@n.xl.xmpda.nsg13_lv_nmos[ids]", "@n.xl.xmpdb.nsg13_lv_nmos[ids]")
+
+
+def settle_deck(latch, env, codes, seg, hold=None, points=500):
+    """Trim settling (architecture, Conventions): CK static in the reset state, the
+    trim word stepped by its sources (through the same 1 kohm) to codes[j] at
+    1 ns + j * seg; the pull-downs' drain currents saved. hold (V), if given,
+    holds X and Y at that voltage by two ideal sources (latch_nor: its outputs
+    sit at VSS in reset, where its pull-downs carry nothing). Largest step
+    seg / points."""
+    info = latch_info(latch)
+    vck = "0" if info["fire"] == "rise" else "{vdd}"
+    deck = _circuit(latch, env, "VCK CKS 0 %s" % vck, "latchsim trim settling, " + latch,
+                    pwl_word(codes, seg, env["vdd"]))
+    if hold is not None:
+        deck += "* bench: X and Y held at %.4f V (the saddle of code 0)\nVHX X 0 %.6f\nVHY Y 0 %.6f\n" % (
+            hold, hold, hold)
+    tstop = 1e-9 + len(codes) * seg
+    return deck + """.option method=gear reltol=1e-4
+.save %s %s
+.tran %g %.12g 0 %g
+.end
+""" % (PULLDOWN_IDS[0], PULLDOWN_IDS[1], seg / points, tstop, seg / points)
 
 
 # join of X and Y for the DC injection (ohm). 1 ohm, not less: with 1 mohm the
@@ -853,12 +899,13 @@ class Saddle:
                                 (self.latch, code, v["v(x)"], v["v(y)"]))
         return 2.0 * v["i(vsh)"], v["v(x)"]
 
-    def noise(self, code, fmin=2e4, fmax=1e11, ppd=20):
+    def noise(self, code, fmin=2e4, fmax=1e11, ppd=20, probes=()):
         """sigma of the latch noise referred to the injection i (A rms) at the
         saddle over fmin..fmax (noise_sigma). The saddle is made exact by injecting
         the code's DC injection (X = Y) with R_SHUNT across the port and starting
         .op there (.nodeset); .ac gives the shunted port impedance. Returns
-        (sigma, details: zdc (|Z| at fmin, INZ unit), i_dc, v(x), v(y))."""
+        (sigma, details: zdc (|Z| at fmin, INZ unit), i_dc, v(x), v(y), and each
+        of probes, vectors such as @n.xl.xmtx.nsg13_lv_nmos[ids], at the saddle .op)."""
         info = latch_info(self.latch)
         src_out, src_in = info["inj"]
         i_dc, vs = self.dc_injection(code)
@@ -870,7 +917,7 @@ class Saddle:
         self.joined = False
         out = self.sim.send(alter_lines(code, i_dc) + [
             "alterparam rsh=%g" % R_SHUNT, "alterparam vx0=%.6f" % vs,
-            "reset", "op", "print v(x) v(y)",
+            "reset", "op", "print v(x) v(y)"] + ["print %s" % p for p in probes] + [
             "noise v(x,y) inz dec %d %g %g" % (ppd, fmin, fmax),
             "print onoise_total",
             "setplot previous",
@@ -879,7 +926,7 @@ class Saddle:
             "wrdata %s real(v(%s)-v(%s)) imag(v(%s)-v(%s))" % (afile, src_in, src_out,
                                                                src_in, src_out),
             "destroy all"])
-        v = parse_print(out, ["v(x)", "v(y)", "onoise_total"])
+        v = parse_print(out, ["v(x)", "v(y)", "onoise_total"] + list(probes))
         if abs(v["v(x)"] - v["v(y)"]) > 0.01:
             raise LatchsimError("%s code %d: .noise not at the saddle (V(X) %.3f, V(Y) %.3f)" %
                                 (self.latch, code, v["v(x)"], v["v(y)"]))

@@ -37,6 +37,34 @@ Per latch:
          (notes/latchbench-trim-speed.md).
   fit    for reference, the single straight fit B = a + s S over the anchors and
          its largest residual (<l>_fit_residual_lsb): what one scale factor misses.
+  tdc    transient-to-DC step ratio at the carry pairs (-65, -64), (-1, 0) and
+         (63, 64): (B(b) - B(a)) / (S(b) - S(a)), from the anchors above; 1.0 for a
+         quasi-static trim (design review R16, R24). Printed as <l>_tdc_m65_m64,
+         <l>_tdc_m1_0, <l>_tdc_63_64, <l>_tdc_min, <l>_tdc_max and <l>_tdc_worst,
+         the one farthest from 1 (rows tdc_nand, tdc_nor: 0.9 to 1.1, a window
+         symmetric about 1, so the worst ratio is in it only if all three are).
+  local  the largest local step over the mean step is <l>_step_max_lsb (the
+         largest of the 255 steps of the transfer in LSB; rows local_step_nand,
+         local_step_nor, design review R18).
+  bias   at the saddle .op of code 0 (the .noise one): the unit-bias diode's
+         current (XMUBP of the bank, the device every unit copies) <l>_iunit_na,
+         the tail's (XMTX) <l>_itail_ua, and <l>_iunit_itail, <l>_sigma_itail
+         (design review R17, R25; printed only: their ratios over the corners
+         are the README's).
+  settle trim settling (architecture, Conventions): one transient per latch,
+         CK held in its reset state, the trim word stepped by its sources
+         (through 1 kohm, as in the firing deck) -128 -> 127 -> -128, then
+         -> -1 (set-up, not counted) -> 0 -> -1, SETTLE_SEG apart. For each
+         counted step and each pull-down (XMPDA, XMPDB drain current): the
+         time from the step until the current stays within 1 % of one unit of
+         its value at the segment's end; one unit is that pull-down's
+         full-scale change over 127 (side A) or 128 (side B) units. A segment
+         whose current is not inside that band by half the segment (set-up
+         included) fails the bench: the end value would not be final.
+         latch_nor's outputs sit at VSS in reset, where its pull-downs carry
+         nothing; its transient holds X and Y at the saddle voltage of code 0
+         by two ideal sources, so the drains sit where they work at the firing.
+         Printed: <l>_settle_ns (worst step and pull-down), <l>_settle_unit_na.
 Prints per latch (<l> = nand, nor): <l>_step_sigma, <l>_dnl_min, <l>_step_max_lsb,
 <l>_step_63_64, <l>_step_m65_m64 (and the other carries), <l>_sigma_na, the
 anchors <l>_bal_<code>_na (m for minus), the fit and search figures. No offset
@@ -57,7 +85,17 @@ CARRIES_LARGE = [(63, 64), (-65, -64)]
 DC_EVERY = 1        # DC shape at every code (the conventions' 256-code shape)
 TOL_LSB = 1.0 / 12  # bracket of a balance search, in steps measured at -1/0
 DC_TOL = 1.0 / 8    # bracket for codes -1 and 0, in DC steps
-SCALE0 = 2.5        # first guess of transient over DC balance per code (tt: 2.4)
+SCALE0 = 1.0        # first guess of transient over DC balance per code: 1 for the
+                    # quasi-static trim (architecture, Trim, rule 1; the first cut's
+                    # tail-node sinks gave 2.4 at tt)
+TDC_PAIRS = [(-65, -64), (-1, 0), (63, 64)]   # transient-to-DC ratio (R16, R24)
+SETTLE_CODES = [-128, 127, -128, -1, 0, -1]   # trim word per segment
+SETTLE_COUNTED = [1, 2, 4, 5]                 # segments whose step is timed (3: set-up)
+SETTLE_SEG = 400e-6  # segment length (tt: the full-scale steps settle in about 100 us)
+SETTLE_TOL = 0.01    # of one unit
+UNIT_IDS = "@n.xbk.xmubp.nsg13_lv_pmos[ids]"          # the bank's unit-bias diode
+TAIL_IDS = {"nand": "@n.xl.xmtx.nsg13_lv_nmos[ids]",  # the latch's tail
+            "nor": "@n.xl.xmtx.nsg13_lv_pmos[ids]"}
 MAX_FIRINGS = 20    # per anchor
 
 
@@ -181,6 +219,98 @@ def carry_steps(balances, lsb, carries=CARRIES_ALL):
     return out
 
 
+def tdc_ratios(shape, balances, pairs=TDC_PAIRS):
+    """Transient-to-DC step ratio {(a, b): (B(b) - B(a)) / (S(b) - S(a))} at the
+    given code pairs, and the one farthest from 1."""
+    out = {}
+    for a, b in pairs:
+        if a not in balances or b not in balances:
+            raise L.LatchsimError("transient-to-DC ratio: pair %d/%d not measured" % (a, b))
+        ds = shape[b] - shape[a]
+        if ds == 0:
+            raise L.LatchsimError("transient-to-DC ratio: DC shape flat from %d to %d" % (a, b))
+        out[(a, b)] = (balances[b] - balances[a]) / ds
+    worst = max(out.values(), key=lambda r: abs(r - 1.0))
+    return out, worst
+
+
+def settle_time(t, i, t_step, t_end, tol):
+    """Time from t_step until i stays within tol of its value at t_end (the
+    segment's end), on the samples in [t_step, t_end] (the crossing interpolated).
+    0 if it is inside from the start."""
+    ks = [k for k, tk in enumerate(t) if t_step <= tk <= t_end]
+    if len(ks) < 2:
+        raise L.LatchsimError("settling: fewer than two points from %g to %g s" % (t_step, t_end))
+    final = L.value_at(t, i, t_end)
+    last_out = None
+    for k in ks:
+        if abs(i[k] - final) > tol:
+            last_out = k
+    if last_out is None:
+        return 0.0
+    k = last_out
+    if k + 1 >= len(t) or t[k + 1] > t_end:
+        return t_end - t_step
+    # crossing into the band between k (outside) and k + 1 (inside)
+    d0, d1 = abs(i[k] - final) - tol, abs(i[k + 1] - final) - tol
+    tc = t[k] + (t[k + 1] - t[k]) * d0 / (d0 - d1) if d0 != d1 else t[k + 1]
+    return tc - t_step
+
+
+def settling(wave, codes=SETTLE_CODES, counted=SETTLE_COUNTED, seg=SETTLE_SEG, t0=1e-9,
+             tol=SETTLE_TOL):
+    """Trim settling from wave {time, ia, ib} (the two pull-downs' currents) of the
+    settle transient. One unit per side from its full-scale change (side A:
+    127 units from -128 to 127; side B: 128). Returns (worst settling time over
+    the counted steps and both sides, {(segment, side): time}, {side: unit}).
+    Fails if a segment (counted or set-up) is not settled by half its length, or
+    the full-scale segments are missing."""
+    t = wave["time"]
+    ends = {j: t0 + (j + 1) * seg - 0.002 * seg for j in range(len(codes))}
+    if t[-1] < ends[len(codes) - 1]:
+        raise L.LatchsimError("settling transient stopped at %g s" % t[-1])
+    try:
+        j_lo = codes.index(L.CODE_MIN)
+        j_hi = codes.index(L.CODE_MAX)
+    except ValueError:
+        raise L.LatchsimError("settling: the codes must include -128 and 127")
+    units = {}
+    for side, n in (("ia", 127.0), ("ib", 128.0)):
+        i = wave[side]
+        units[side] = abs(L.value_at(t, i, ends[j_hi]) - L.value_at(t, i, ends[j_lo])) / n
+        if not units[side] > 0:
+            raise L.LatchsimError("settling: pull-down %s does not change with the code" % side)
+    times = {}
+    for j in range(1, len(codes)):
+        for side in ("ia", "ib"):
+            ts = settle_time(t, wave[side], t0 + j * seg, ends[j], tol * units[side])
+            if ts > 0.5 * seg:
+                raise L.LatchsimError(
+                    "trim settling: pull-down %s not within %g of a unit (%.3g nA) of its "
+                    "final value by %.0f us after the step %d -> %d (segment %.0f us): "
+                    "not settled within the transient" % (
+                        "XMPDA" if side == "ia" else "XMPDB", tol, tol * units[side] * 1e9,
+                        0.5 * seg * 1e6, codes[j - 1], codes[j], seg * 1e6))
+            if j in counted:
+                times[(j, side)] = ts
+    return max(times.values()), times, units
+
+
+def run_settle(latch, env, hold):
+    """The settle transient of one latch (its own ngspice process); returns settling()."""
+    sim = L.Ngspice(L.settle_deck(latch, env, SETTLE_CODES, SETTLE_SEG, hold), env,
+                    "settle_%s" % latch)
+    try:
+        wfile = os.path.join(sim.folder, "settle_%s_w.txt" % latch)
+        if os.path.exists(wfile):
+            os.remove(wfile)
+        sim.send(["run", "wrdata %s %s %s" % (wfile, L.PULLDOWN_IDS[0], L.PULLDOWN_IDS[1]),
+                  "destroy all"])
+    finally:
+        sim.close()
+    return settling(L.read_wrdata(wfile, ["ia", "ib"]))
+
+
 def code_name(c):
     return ("m%d" % -c) if c < 0 else str(c)
 
@@ -261,7 +391,10 @@ def run_latch(latch, env, carries, every, stop=None):
     codes = anchor_codes(carries)
     sad = L.Saddle(latch, env)
     try:
-        sigma, nz = sad.noise(0)
+        sigma, nz = sad.noise(0, probes=(UNIT_IDS, TAIL_IDS[latch]))
+        i_unit, i_tail = abs(nz[UNIT_IDS]), abs(nz[TAIL_IDS[latch]])
+        if not i_unit > 0 or not i_tail > 0:
+            raise L.LatchsimError("%s: unit bias %g A, tail %g A at the saddle" % (latch, i_unit, i_tail))
         L.log("%s: sigma %.3f nA at code 0, |Z_DC| %.1f kohm (INZ), %.0f s" %
               (latch, sigma * 1e9, nz["zdc"] / 1e3, time.time() - t0))
         samples = {}
@@ -272,6 +405,10 @@ def run_latch(latch, env, carries, every, stop=None):
         sad.close()
     t_dc = time.time() - t0
     L.log("%s: DC shape at %d codes, %.0f s" % (latch, len(samples), t_dc))
+    check()
+    t1 = time.time()
+    settle, _, settle_units = run_settle(latch, env, nz["v(x)"] if latch == "nor" else None)
+    L.log("%s: trim settling %.0f ns, %.0f s" % (latch, settle * 1e9, time.time() - t1))
     shape = interpolate_shape(samples)
     sim = L.Latch(latch, env)
     try:
@@ -290,6 +427,7 @@ def run_latch(latch, env, carries, every, stop=None):
     _, s_fit, res = fit_scale(shape, bal)
     scales = segment_scales(shape, bal).values()
     step_sigma = abs(transfer[L.CODE_MAX] - transfer[L.CODE_MIN]) / 255.0 / sigma
+    tdc, tdc_worst = tdc_ratios(shape, bal)
     p = latch
     out = ["%s_step_sigma = %.4f" % (p, step_sigma),
            "%s_dnl_min = %.4f" % (p, dnl[kmin]),
@@ -300,6 +438,17 @@ def run_latch(latch, env, carries, every, stop=None):
            "%s_step_na = %.3f" % (p, lsb * 1e9)]
     for (ca, cb), v in sorted(carry.items()):
         out.append("%s_step_%s_%s = %.4f" % (p, code_name(ca), code_name(cb), v))
+    for (ca, cb), v in sorted(tdc.items()):
+        out.append("%s_tdc_%s_%s = %.4f" % (p, code_name(ca), code_name(cb), v))
+    out += ["%s_tdc_min = %.4f" % (p, min(tdc.values())),
+            "%s_tdc_max = %.4f" % (p, max(tdc.values())),
+            "%s_tdc_worst = %.4f" % (p, tdc_worst),
+            "%s_iunit_na = %.4f" % (p, i_unit * 1e9),
+            "%s_itail_ua = %.4f" % (p, i_tail * 1e6),
+            "%s_iunit_itail = %.5g" % (p, i_unit / i_tail),
+            "%s_sigma_itail = %.5g" % (p, sigma / i_tail),
+            "%s_settle_ns = %.1f" % (p, settle * 1e9),
+            "%s_settle_unit_na = %.3f" % (p, 0.5 * (settle_units["ia"] + settle_units["ib"]) * 1e9)]
     for c in sorted(bal):
         out.append("%s_bal_%s_na = %.3f" % (p, code_name(c), bal[c] * 1e9))
     out += ["%s_bal_tol_na = %.3f" % (p, tol * 1e9),
