@@ -764,3 +764,51 @@ def test_pwl_word_steps_every_bit():
     assert "{b7*vdd}" not in deck
     assert "VCK CKS 0 {vdd}" in deck                     # NOR reset: CK high
     assert "VCK CKS 0 0" in L.settle_deck("nand", ENV, [-128, 127], 100e-6)
+
+
+# --- memory bench -------------------------------------------------------------
+
+import memory  # noqa: E402
+
+
+def test_memory_figures_known_answer():
+    f = memory.memory_figures(11e-9, -0.5e-9, 0.5e-9, 0.6e-9, 50e-9)
+    assert f["memory_sigma"] == pytest.approx(0.23)
+    assert f["memory_na"] == pytest.approx(-11.5)
+    assert f["memory_res_sigma"] == pytest.approx(0.022)
+    with pytest.raises(L.LatchsimError):
+        memory.memory_figures(0, 0, 0, 0, 0.0)
+
+
+def test_balances_after_finds_both_on_a_fake_latch():
+    # the second firing's balance depends on the first decision: +11 nA after a 0,
+    # -0.7 nA after a 1
+    true = {0: 11e-9, 1: -0.7e-9}
+    calls = []
+
+    def decide(first, inj):
+        calls.append((first, inj))
+        return 1 if inj >= true[first] else 0
+    (b0, w0), (b1, w1), n = memory.balances_after(decide, -1, 8e-9, 8e-9, 0.5e-9)
+    assert b0 == pytest.approx(true[0], abs=0.5 * w0 + 1e-18) and w0 <= 0.5e-9
+    assert b1 == pytest.approx(true[1], abs=0.5 * w1 + 1e-18) and w1 <= 0.5e-9
+    assert n == len(calls) <= 2 * memory.MAX_FIRINGS
+    f = memory.memory_figures(b0, b1, w0, w1, 50e-9)
+    assert f["memory_sigma"] == pytest.approx(11.7e-9 / 50e-9, abs=(w0 + w1) / 50e-9)
+
+
+def test_memory_deck_two_firings_and_windows():
+    nand = memory.memory_deck("nand", ENV)
+    nor = memory.memory_deck("nor", ENV)
+    # CK fires every 100 ns: the second firing one period after the first
+    assert "PULSE(0 {vdd} 2e-09 1e-10 1e-10 4.99e-08 1e-07)" in nand
+    assert "PULSE({vdd} 0 2e-09 1e-10 1e-10 4.99e-08 1e-07)" in nor
+    # forcing pulse around the first firing only, balance window before the second
+    assert "VFW FW 0 PULSE(0 1 1.5e-09" in nand
+    assert "VWIN WIN 0 PULSE(0 1 8.2e-08" in nand
+    # latchsim's injection sign: out of X, into Y for the NAND; out of Y, into X for the NOR
+    assert "BMO X 0 I =" in nand and "BMI 0 Y I =" in nand
+    assert "BMO Y 0 I =" in nor and "BMI 0 X I =" in nor
+    assert "reltol=1e-06" in nand
+    # the second capture is inside the record
+    assert ".tran 5e-10 1.525e-07" in nand
