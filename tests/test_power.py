@@ -19,7 +19,12 @@ DEV_NAND = 3e-3          # NAND X, Y below VVDD in reset
 DEV_NOR = 2e-3           # NOR X, Y above VSS in reset
 NAMES = ["time", "v(vdd)", "i(vdd)", "v(clk)", "v(xdut.ckc)", "v(xdut.ckl)", "v(xdut.dr)",
          "v(xdut.df)", "v(xdut.vvdd)", "v(xdut.xn)", "v(xdut.yn)", "v(xdut.xr)", "v(xdut.yr)",
-         "v(tn7)", "v(tn0)", "v(tr7)", "v(tr0)"]
+         "v(tn7)", "v(tn0)", "v(tr7)", "v(tr0)"] + list(power.RESET_DEVICES["NAND"]) + \
+    list(power.RESET_DEVICES["NOR"]) + list(power.BANK_DEVICES)
+I_RST_NAND = -4e-9       # each NAND reset PMOS (sign as ngspice gives it: taken as |ids|)
+I_RST_NOR = 6e-9         # each NOR reset NMOS
+I_RST_FIRING = 1e-6      # outside the reset windows (must not count)
+BANK = {"full_a": 1.8e-6, "full_b": 2.1e-6, "pair_a": 0.1e-6, "pair_b": 0.12e-6}
 # sign and bit-0 pin levels (0/1) of a trim word
 PINS = {127: (0, 1), -128: (1, 0), 0: (0, 0), -1: (1, 1)}
 
@@ -34,9 +39,11 @@ def spike(t, q):
     return peak * (x / 0.5 if x < 0.5 else (1 - x) / 0.5)
 
 
-def make_run(path, nand_bit, nor_bit, rest_nand, rest_nor, i0, q, bad=None, codes=(127, -128)):
+def make_run(path, nand_bit, nor_bit, rest_nand, rest_nor, i0, q, bad=None, codes=(127, -128),
+             bank=1.8e-6):
     """bad = ('NAND' or 'NOR', k): firing k of that latch stops at mid-rail (undecided).
-    codes: the (NAND, NOR) trim words on the pins."""
+    codes: the (NAND, NOR) trim words on the pins. bank: both banks' static current,
+    split over the six device currents."""
     pins = [S.VDD * b for b in PINS[codes[0]] + PINS[codes[1]]]
     t = S.grid(T_END)
     edges = S.edge_times(T_END, S.CKL_DELAY)
@@ -67,8 +74,13 @@ def make_run(path, nand_bit, nor_bit, rest_nand, rest_nor, i0, q, bad=None, code
             yr = 0.0 if nor_bit else S.VVDD * frac
         else:
             d_f, xr, yr = 0.0, DEV_NOR, DEV_NOR
+        # reset devices: their reset current while their latch is in reset (CKL low for
+        # the NAND, high for the NOR), a firing's current otherwise
+        rn = I_RST_NAND if not ckl_high else I_RST_FIRING
+        rr = I_RST_NOR if ckl_high or r is None else I_RST_FIRING
         vals = [tk, S.VDD, -(i0 + spike(tk, q)), S.square(tk), S.square(tk, S.CKC_DELAY, S.VVDD),
-                S.square(tk, S.CKL_DELAY, S.VVDD), d_n, d_f, S.VVDD, xn, yn, xr, yr] + pins
+                S.square(tk, S.CKL_DELAY, S.VVDD), d_n, d_f, S.VVDD, xn, yn, xr, yr] + pins + \
+            [rn, rn, rr, rr] + [bank / 6] * 6
         for n, v in zip(NAMES, vals):
             cols[n].append(v)
     S.write(path, NAMES, [cols[n] for n in NAMES])
@@ -103,7 +115,7 @@ def build(folder, spec, r6=None, bad=None):
     for case, (rn, rr, i0, q) in spec.items():
         nb, rb = BITS[case]
         make_run(folder / f"power_{case}.txt", nb, rb, rn, rr, i0, q,
-                 bad[1] if bad and bad[0] == case else None, CODES[case])
+                 bad[1] if bad and bad[0] == case else None, CODES[case], BANK[case])
     rn, rr, i0, q = r6 or spec["pair_a"]
     make_run(folder / "power_pair_a_r6.txt", *BITS["pair_a"], rn, rr, i0, q, codes=CODES["pair_a"])
 
@@ -143,9 +155,15 @@ def test_reset_figures_and_reltol(tmp_path, monkeypatch):
     build(tmp_path, SPEC_1, r6=(3.0e-9, 0.7e-9, 1.5e-6, 90e-15 * 1.05))
     rc, figs, text = run_main(tmp_path, monkeypatch)
     assert rc == 0, text
-    # reset windows hold no edge: the full-scale cases' worst static current
-    assert figs["i_reset_na"] == pytest.approx(3000, rel=1e-3)
-    assert figs["i_reset_pair_na"] == pytest.approx(1500, rel=1e-3)
+    # reset windows hold no edge: the full-scale cases' worst static supply current
+    assert figs["i_reset_supply_na"] == pytest.approx(3000, rel=1e-3)
+    # the reset devices of the latch in reset, |ids| of both added (R22)
+    assert figs["i_reset_nand_na"] == pytest.approx(8, rel=1e-3)
+    assert figs["i_reset_nor_na"] == pytest.approx(12, rel=1e-3)
+    assert figs["i_reset_na"] == pytest.approx(12, rel=1e-3)
+    assert figs["i_reset_pair_na"] == pytest.approx(12, rel=1e-3)
+    # both banks, worse full-scale case
+    assert figs["bank_static_ua"] == pytest.approx(2.1, rel=1e-3)
     assert figs["x_reset_mv"] == pytest.approx(3.0, rel=1e-3)
     p4 = p_uw(1.5e-6, 90e-15)
     p6 = p_uw(1.5e-6, 90e-15 * 1.05)

@@ -20,15 +20,26 @@ linearize). In each run:
 * Reset windows (design-review R1): in each whole period, CLK high from rise +
   RESET_DELAY to fall - RESET_GUARD (NOR latch in reset, NAND holding its bit)
   and CLK low from fall + RESET_DELAY to the next rise - RESET_GUARD (NAND in
-  reset, NOR holding): nothing switches there. The average supply current in
-  each window, and how far X and Y of the latch in reset are from its reset
-  rail (NAND: VVDD, NOR: VSS).
+  reset, NOR holding): nothing switches there. In each window: the current
+  through the reset devices of the latch in reset (NAND: PMOS XMPRX + XMPRY
+  from VVDD to X and Y; NOR: NMOS XMNRX + XMNRY from X and Y to VSS), the
+  average of the two |drain currents| added: trim current through an output in
+  reset would flow there (design review R22, R23); the average supply current;
+  and how far X and Y of the latch in reset are from its reset rail (NAND:
+  VVDD, NOR: VSS).
+* Banks' static current: the two banks' unit-bias diodes (XMUBP) and mirror
+  diodes (XMDA, XMDB) added, the bank's whole supply current, averaged over
+  the whole periods of each full-scale run (static: it does not move with the
+  clock).
 
 Figures: p_uw (worse of the two), p_full_uw, p_pair_uw, t_rest_nand_ns,
-t_rest_nor_ns (worst firing of all four cases), i_reset_na and x_reset_mv
-(full-scale cases, worst window), i_reset_pair_na (flip-pair cases, for
-comparison), p_pair_a_r4_uw, p_pair_a_r6_uw, reltol_dev_pct (R5: the flip-pair
-case at reltol 1e-4 and 1e-6).
+t_rest_nor_ns (worst firing of all four cases), i_reset_na (reset devices) and
+x_reset_mv (full-scale cases, worst window), i_reset_pair_na (reset devices,
+flip-pair cases, for comparison), i_reset_supply_na (the macro's supply current
+in reset at full scale, R1's old figure: the bias reference's and the banks'
+static currents), bank_static_ua (both banks, worse full-scale case),
+p_pair_a_r4_uw, p_pair_a_r6_uw, reltol_dev_pct (R5: the flip-pair case at
+reltol 1e-4 and 1e-6).
 """
 import os
 import sys
@@ -57,6 +68,14 @@ R6_FILE = "power_pair_a_r6.txt"
 VECTORS = ("time", "v(vdd)", "i(vdd)", "v(clk)", "v(xdut.ckc)", "v(xdut.ckl)",
            "v(xdut.dr)", "v(xdut.df)", "v(xdut.vvdd)", "v(xdut.xn)", "v(xdut.yn)",
            "v(xdut.xr)", "v(xdut.yr)", "v(tn7)", "v(tn0)", "v(tr7)", "v(tr0)")
+# drain currents of the outputs' reset devices, per latch
+RESET_DEVICES = {
+    "NAND": ("@n.xdut.xlnand.xmprx.nsg13_lv_pmos[ids]", "@n.xdut.xlnand.xmpry.nsg13_lv_pmos[ids]"),
+    "NOR": ("@n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids]", "@n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids]"),
+}
+# every path of a bank's static supply current: unit-bias diode, side A and B diodes
+BANK_DEVICES = tuple("@n.xdut.%s.%s[ids]" % (bank, dev) for bank in ("xbkn", "xbkr")
+                     for dev in ("xmubp.nsg13_lv_pmos", "xmda.nsg13_lv_nmos", "xmdb.nsg13_lv_nmos"))
 
 
 def integral(t, y, a, b):
@@ -156,6 +175,9 @@ def analyse(w, expect_nand=None, expect_nor=None):
             firings.append((name, tf, got, done - tf))
 
     resets = []
+    reset_ids = {latch: [[abs(v) for v in c] for c in wave.need(w, *names)]
+                 for latch, names in RESET_DEVICES.items()}
+    bank = [sum(abs(c[k]) for c in wave.need(w, *BANK_DEVICES)) for k in range(len(t))]
     for r in rises[1:]:
         f = first_after(falls, r)
         r1 = first_after(rises, r)
@@ -170,11 +192,13 @@ def analyse(w, expect_nand=None, expect_nor=None):
                 dev = max(max(vv[k] - xn[k], vv[k] - yn[k]) for k in ks)
             else:
                 dev = max(max(xr[k], yr[k]) for k in ks)
-            resets.append((latch, lo, i_avg, dev))
+            i_dev = sum(average(t, c, lo, hi) for c in reset_ids[latch])
+            resets.append((latch, lo, i_avg, dev, i_dev))
     if not resets:
         raise wave.WaveError("no whole reset window in the record")
     return {"p_w": p_w, "codes": trim_codes(w, vdd_v), "periods": len(rises) - 1 - SKIP_PERIODS,
-            "firings": firings, "undecided": undecided, "wrong": wrong, "resets": resets}
+            "firings": firings, "undecided": undecided, "wrong": wrong, "resets": resets,
+            "bank_a": average(t, bank, a, b)}
 
 
 def worst_rest(results, latch):
@@ -217,9 +241,13 @@ def main():
     print(f"p_pair_uw = {p_pair * 1e6:.4g}")
     print(f"t_rest_nand_ns = {worst_rest(results.values(), 'NAND') * 1e9:.4g}")
     print(f"t_rest_nor_ns = {worst_rest(results.values(), 'NOR') * 1e9:.4g}")
-    print(f"i_reset_na = {max(r[2] for r in full_resets) * 1e9:.4g}")
-    print(f"i_reset_pair_na = {max(r[2] for r in pair_resets) * 1e9:.4g}")
+    for latch in ("NAND", "NOR"):
+        print(f"i_reset_{latch.lower()}_na = {max(r[4] for r in full_resets if r[0] == latch) * 1e9:.4g}")
+    print(f"i_reset_na = {max(r[4] for r in full_resets) * 1e9:.4g}")
+    print(f"i_reset_pair_na = {max(r[4] for r in pair_resets) * 1e9:.4g}")
+    print(f"i_reset_supply_na = {max(r[2] for r in full_resets) * 1e9:.4g}")
     print(f"x_reset_mv = {max(r[3] for r in full_resets) * 1e3:.4g}")
+    print(f"bank_static_ua = {max(results['full_a']['bank_a'], results['full_b']['bank_a']) * 1e6:.4g}")
     print(f"p_pair_a_r4_uw = {p_r4 * 1e6:.5g}")
     print(f"p_pair_a_r6_uw = {p_r6 * 1e6:.5g}")
     print(f"reltol_dev_pct = {abs(p_r6 / p_r4 - 1) * 100:.3g}")

@@ -30,5 +30,18 @@ short pull-down, the NAND's through a steering pair) and the matching sizes of
 R21; that circuit is not on main, so the first cut's unit sinks still stand and
 no run of this project speaks for R16 to R27. They stand in signoff/pending
 (trim_bank, memory, and the missed rows step_nand, step_nor, rest_nand,
-rest_nor). R22's change to the row reset_current waits for the same circuit:
-the row still measures the macro's supply current in reset.
+rest_nor).
+
+R22, the row reset_current changed: with the trim bank, the macro draws the
+banks' static current in every phase on purpose (budgeted in the power row), so
+the macro's supply current in reset no longer tells whether trim current flows
+through an output in reset, which is R1's risk. The row's figure (power.i_reset_na)
+is now the current through the outputs' reset devices (latch_nand's reset PMOS,
+latch_nor's reset NMOS, both outputs) averaged over each quiet reset window at
+full scale (+127 on one latch, -128 on the other, and the other way), the worse
+latch and window, under the same 1000 nA; reset_rails stays. The old figure is
+printed as i_reset_supply_na, and the banks' static current as bank_static_ua
+beside the power row. `signoff sim signoff/aurbit.toml power --corner tt` on the
+trim bank's first version (branch h-benches, capture_ddr extracted): reset devices
+3.7 nA (NOR; NAND 2.3 nA), supply current in reset 6.18 uA, banks 3.37 uA (both,
+full scale), X and Y 9 uV from their reset rail, power 9.06 uW.
