@@ -8,6 +8,14 @@
 * the gate charge of the switched units redistributes: notes/):
 *   run 1: TRIM_NAND = +127 (QR = 1), TRIM_NOR = -128 (QF = 0)
 *   run 2: TRIM_NAND = -128 (QR = 0), TRIM_NOR = +127 (QF = 1)
+*   run 3 (design review R20): as run 1 from its operating point, then both words
+*     step inside the transient at TSW = 145 ns (a quiet phase, 200 ps edges on
+*     the pins' sources) to run 2's; VBN and VBP are written to macro3.txt, and
+*     the script prints the largest excursion of each from its mean over the
+*     whole period before the step, after the step (vbn_step_mv, vbp_step_mv)
+*     and, for comparison, in that period itself (the clock's own kicks:
+*     vbn_clock_mv, vbp_clock_mv). Its bits are not counted: the banks take
+*     about 100 us to settle after a full-scale step (trim_step's settling).
 * EN is high from the start; the wake-up from EN low is the startup bench's.
 * tools/meas/macro_bits.py reads macro1.txt and macro2.txt and prints
 * bits_per_cycle (correct
@@ -24,9 +32,9 @@ VCLK CLKS 0 PULSE(0 {vdd} 20n 200p 200p 49.8n 100n)
 XCLKDRV CLK CLKS VDD 0 sg13g2_buf_4
 * trim words: +127 = 0111_1111 and -128 = 1000_0000, so every low bit is the
 * complement of the sign bit: run 1 has UP low and DN high, run 2 the reverse
-.param sw=0
-VUP UP 0 {sw*vdd}
-VDN DN 0 {(1-sw)*vdd}
+.param sw=0 tsw=1
+VUP UP 0 PWL(0 {sw*vdd} {tsw} {sw*vdd} {tsw+200p} {(1-sw)*vdd})
+VDN DN 0 PWL(0 {(1-sw)*vdd} {tsw} {(1-sw)*vdd} {tsw+200p} {sw*vdd})
 RN7 UP TN7 1k
 RN6 DN TN6 1k
 RN5 DN TN5 1k
@@ -58,6 +66,7 @@ CWBIT BIT 0 20f
 * operating point converge at slow_cold, where it failed with all blocks together
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0) i(VDD)
++ v(xdut.vbn) v(xdut.vbp)
 .tran 0.1n 540n
 .control
 set num_threads=1
@@ -71,5 +80,11 @@ reset
 run
 linearize
 wrdata macro2.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
+* R20: run 1's words, stepped to run 2's at 145 ns inside the transient
+alterparam sw=0
+alterparam tsw=145n
+reset
+run
+wrdata macro3.txt v(CLK) v(TN7) v(TR7) v(xdut.vbn) v(xdut.vbp)
 .endc
 .end

@@ -150,3 +150,43 @@ def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert macro_bits.main() == 1
     assert "ERROR" in capsys.readouterr().out
+
+
+def step_run(kick, step_kick, t_step=145e-9, t_end=540e-9):
+    """Run 3: CLK, sign pins stepping once at t_step, VBN with a clock kick of `kick`
+    V for 2 ns after each rise and a decaying step kick of `step_kick` V."""
+    import math
+    t = [i * 0.25e-9 for i in range(int(t_end / 0.25e-9) + 1)]
+    w = {n: [] for n in ("time", "v(clk)", "v(tn7)", "v(tr7)", "v(xdut.vbn)", "v(xdut.vbp)")}
+    for x in t:
+        ph = (x - 20e-9) % PER
+        on = x >= 20e-9 and ph < PER / 2
+        w["time"].append(x)
+        w["v(clk)"].append(VDD if on else 0.0)
+        w["v(tn7)"].append(0.0 if x < t_step else VDD)
+        w["v(tr7)"].append(VDD if x < t_step else 0.0)
+        clock = kick if x >= 20e-9 and ph < 2e-9 else 0.0
+        stepk = step_kick * math.exp(-(x - t_step) / 50e-9) if x >= t_step else 0.0
+        w["v(xdut.vbn)"].append(0.45 + clock + stepk)
+        w["v(xdut.vbp)"].append(0.70 - clock)
+    return w
+
+
+def test_step_figures_known_answer():
+    f = macro_bits.step_figures(step_run(2e-3, 10e-3), VDD)
+    # reference: the mean over the period 20..120 ns holds 2 ns of the 2 mV kick
+    ref_shift = 2e-3 * 2e-9 / PER
+    assert f["vbn_step_mv"] == pytest.approx((10e-3 + 2e-3 * 0 - ref_shift) * 1e3, rel=0.02)
+    assert f["vbn_clock_mv"] == pytest.approx((2e-3 - ref_shift) * 1e3, rel=0.02)
+    assert f["vbp_step_mv"] == pytest.approx((2e-3 - ref_shift) * 1e3, rel=0.02)
+    # the step's kick over the first whole period after it (220..320 ns), its mean
+    import math
+    mean = 10e-3 * 50e-9 / PER * (math.exp(-75e-9 / 50e-9) - math.exp(-175e-9 / 50e-9))
+    assert f["vbn_shift_mv"] == pytest.approx(mean * 1e3, rel=0.03)
+    assert f["vbp_shift_mv"] == pytest.approx(0.0, abs=0.01)    # sampling of the kicks only
+
+
+def test_step_figures_need_one_step():
+    w = step_run(1e-3, 0.0, t_step=1.0)          # the words never step
+    with pytest.raises(wave.WaveError, match="step 0 and 0 times"):
+        macro_bits.step_figures(w, VDD)

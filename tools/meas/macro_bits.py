@@ -11,6 +11,14 @@ QR is sampled 25 ns after rise k+1 (CK high, BIT must equal QR there) and QF
 25 ns after fall k+1 (CK low, BIT must equal QF). A bit counts as correct when
 the firing, the captured output and BIT all equal the expected bit.
 bits_per_cycle = correct bits / whole cycles; 2 is the specification's figure.
+
+Run 3 (macro3.txt, design review R20): both trim words step inside the
+transient (sign pins TN7, TR7 cross mid-supply at the step). For VBN and VBP:
+the mean over the whole clock period before the step (CLK rise to rise) is the
+reference; the largest |V - reference| after the step is <b>_step_mv, and in
+that period itself <b>_clock_mv (what the clock alone moves it); the largest
+|mean over a whole period after the step - reference| is <b>_shift_mv (a slow
+disturbance that the clock's kicks would hide in the peak).
 """
 import os
 import sys
@@ -20,6 +28,7 @@ from tools.meas import wave  # noqa: E402
 
 SAMPLE_DELAY = 25e-9
 RUNS = ("macro1.txt", "macro2.txt")  # trims +127/-128, then -128/+127
+STEP_RUN = "macro3.txt"              # trims stepped inside the transient (R20)
 
 
 def classify(d, vvdd):
@@ -95,6 +104,53 @@ def analyse(w, vdd):
             "bit_errors": bit_errors, "undecided": undecided, "log": log}
 
 
+def period_mean(t, v, a, b):
+    """Mean of v over [a, b] by trapezoids on the samples inside."""
+    ks = [k for k, tk in enumerate(t) if a <= tk <= b]
+    if len(ks) < 2:
+        raise wave.WaveError(f"fewer than two points from {a * 1e9:.1f} to {b * 1e9:.1f} ns")
+    return sum((t[k + 1] - t[k]) * (v[k] + v[k + 1]) / 2 for k in ks[:-1]) / (t[ks[-1]] - t[ks[0]])
+
+
+def bias_excursion(t, v, rises, t_step):
+    """(largest |v - ref| after t_step, largest |v - ref| in the reference period,
+    largest |mean over a whole period after t_step - ref|): ref is v's mean over
+    the last whole period (rise to rise of rises) before t_step."""
+    before = [r for r in rises if r <= t_step]
+    if len(before) < 2:
+        raise wave.WaveError(f"no whole clock period before the trim step at {t_step * 1e9:.1f} ns")
+    a, b = before[-2], before[-1]
+    ref = period_mean(t, v, a, b)
+    after = [abs(v[k] - ref) for k, tk in enumerate(t) if tk >= t_step]
+    if len(after) < 2:
+        raise wave.WaveError("the record ends at the trim step")
+    later = [r for r in rises if r > t_step]
+    if len(later) < 2:
+        raise wave.WaveError("no whole clock period after the trim step")
+    shift = max(abs(period_mean(t, v, p, q) - ref) for p, q in zip(later, later[1:]))
+    clock = max(abs(v[k] - ref) for k, tk in enumerate(t) if a <= tk <= b)
+    return max(after), clock, shift
+
+
+def step_figures(w, vdd):
+    """R20 figures of run 3: {name: mV}."""
+    t, clk, tn7, tr7, vbn, vbp = wave.need(w, "time", "v(clk)", "v(tn7)", "v(tr7)",
+                                         "v(xdut.vbn)", "v(xdut.vbp)")
+    steps = wave.crossings(t, tn7, vdd / 2, True) + wave.crossings(t, tn7, vdd / 2, False)
+    steps_r = wave.crossings(t, tr7, vdd / 2, True) + wave.crossings(t, tr7, vdd / 2, False)
+    if len(steps) != 1 or len(steps_r) != 1:
+        raise wave.WaveError(f"run 3: the trim words step {len(steps)} and {len(steps_r)} times, not once")
+    t_step = min(steps[0], steps_r[0])
+    rises = wave.crossings(t, clk, vdd / 2, True)
+    out = {}
+    for name, v in (("vbn", vbn), ("vbp", vbp)):
+        after, clock, shift = bias_excursion(t, v, rises, t_step)
+        out[f"{name}_step_mv"] = after * 1e3
+        out[f"{name}_clock_mv"] = clock * 1e3
+        out[f"{name}_shift_mv"] = shift * 1e3
+    return out
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
@@ -108,9 +164,13 @@ def main():
                 print(f"{name}: {line}")
             for key in total:
                 total[key] += res[key]
+        w3 = wave.read(os.path.join(folder, STEP_RUN))
+        step = step_figures(w3, vdd if vdd is not None else max(wave.need(w3, "v(clk)")[0]))
     except wave.WaveError as e:
         print(f"macro_bits: ERROR: {e}")
         return 1
+    for name, value in step.items():
+        print(f"{name} = {value:.4g}")
     print(f"cycles = {total['cycles']}")
     print(f"bit_stream_errors = {total['bit_errors']}")
     if total["undecided"]:
