@@ -26,9 +26,10 @@
 * words, from which the script checks that each run has its case's trims.
 * The files also hold the drain currents of the outputs' reset devices (latch_nand's
 * PMOS XMPRX, XMPRY; latch_nor's NMOS XMNRX, XMNRY: design review R22) and the
-* banks' static current: each bank's unit-bias diode XMUBP and its two mirror
-* diodes XMDA, XMDB, through which all of a bank's supply current flows (the
-* units' sums reach VSS through the diodes; the gate switches are static CMOS).
+* banks' static current: each bank's unit-bias diode XMUBP, VC's units XMVCP,
+* its two mirror inputs XMDA, XMDB (each side's unit sum reaches VSS through its
+* cascode and input) and its two followers XMFA, XMFB: every path of a bank's
+* supply current (the gate switches are static CMOS).
 * tools/meas/power.py reads the five files, classifies every firing (undecided
 * fails), and prints p_uw, p_full_uw, p_pair_uw, t_rest_nand_ns,
 * t_rest_nor_ns, i_reset_na (reset devices), i_reset_supply_na, x_reset_mv,
@@ -83,8 +84,8 @@ CWBIT BIT 0 20f
 + v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(TN7) v(TN0) v(TR7) v(TR0)
 + @n.xdut.xlnand.xmprx.nsg13_lv_pmos[ids] @n.xdut.xlnand.xmpry.nsg13_lv_pmos[ids]
 + @n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids] @n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids]
-+ @n.xdut.xbkn.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmdb.nsg13_lv_nmos[ids]
-+ @n.xdut.xbkr.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmdb.nsg13_lv_nmos[ids]
++ @n.xdut.xbkn.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfb.nsg13_lv_nmos[ids]
++ @n.xdut.xbkr.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfb.nsg13_lv_nmos[ids]
 * tstep 0.1 ns also caps the time step: with a 1 ns cap, power moved 2 % and the
 * rest times up to 3.5x (notes/supply-benches.md)
 .tran 0.1n 730n
@@ -92,7 +93,7 @@ CWBIT BIT 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set vecs = ( v(vdd) i(vdd) v(clk) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(tn7) v(tn0) v(tr7) v(tr0) @n.xdut.xlnand.xmprx.nsg13_lv_pmos[ids] @n.xdut.xlnand.xmpry.nsg13_lv_pmos[ids] @n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids] @n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmdb.nsg13_lv_nmos[ids] )
+set vecs = ( v(vdd) i(vdd) v(clk) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(tn7) v(tn0) v(tr7) v(tr0) @n.xdut.xlnand.xmprx.nsg13_lv_pmos[ids] @n.xdut.xlnand.xmpry.nsg13_lv_pmos[ids] @n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids] @n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfb.nsg13_lv_nmos[ids] )
 run
 wrdata power_full_a.txt $vecs
 alterparam nsg=1

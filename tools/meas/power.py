@@ -27,8 +27,9 @@ linearize). In each run:
   reset would flow there (design review R22, R23); the average supply current;
   and how far X and Y of the latch in reset are from its reset rail (NAND:
   VVDD, NOR: VSS).
-* Banks' static current: the two banks' unit-bias diodes (XMUBP) and mirror
-  diodes (XMDA, XMDB) added, the bank's whole supply current, averaged over
+* Banks' static current: the two banks' unit-bias diodes (XMUBP), VC's units
+  (XMVCP), mirror inputs (XMDA, XMDB) and followers (XMFA, XMFB) added, the
+  bank's whole supply current, averaged over
   the whole periods of each full-scale run (static: it does not move with the
   clock).
 
@@ -73,9 +74,12 @@ RESET_DEVICES = {
     "NAND": ("@n.xdut.xlnand.xmprx.nsg13_lv_pmos[ids]", "@n.xdut.xlnand.xmpry.nsg13_lv_pmos[ids]"),
     "NOR": ("@n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids]", "@n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids]"),
 }
-# every path of a bank's static supply current: unit-bias diode, side A and B diodes
+# every path of a bank's static supply current: unit-bias diode, VC's units, the
+# side A and B mirror inputs (each side's unit sum) and the two followers
 BANK_DEVICES = tuple("@n.xdut.%s.%s[ids]" % (bank, dev) for bank in ("xbkn", "xbkr")
-                     for dev in ("xmubp.nsg13_lv_pmos", "xmda.nsg13_lv_nmos", "xmdb.nsg13_lv_nmos"))
+                     for dev in ("xmubp.nsg13_lv_pmos", "xmvcp.nsg13_lv_pmos",
+                                 "xmda.nsg13_lv_nmos", "xmdb.nsg13_lv_nmos",
+                                 "xmfa.nsg13_lv_nmos", "xmfb.nsg13_lv_nmos"))
 
 
 def integral(t, y, a, b):
