@@ -42,30 +42,27 @@ XMTY ty VBN VSS VSS sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=1
 * --- trim pull-downs (architecture, Trim; R16, R22, R23). One bare short NMOS per
 * output on the bank's gate line (GA on X, the node that must fall for D = 1; GB on
 * Y), the same W and L as the bank's diode (1:1 mirror); L = 0.4u: short enough to
-* follow the firing edge (Trim rule 1). A current-steering pair on its drain sends
-* the current to VVDD while CK is low (reset: no trim current through an output)
-* and to the output while CK is high, so the drain stays near VVDD - Vgs at the
-* hand-over and never starts a firing from 0 V.
-XMPDA pa GA VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDB pb GB VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The steering devices are also the pull-down's cascode (R18): their gates swing
-* between 0 and VC (the bank's cascode level, not VVDD), so pa sits at VC - Vgs(I)
-* whether the current goes to VVDD (reset) or to the output (firing): pa does not
-* move at the hand-over, and the bank's mirror input has an identical cascode on
-* the same VC, so the diode's drain equals pa at every code (the saddle is at
-* least 0.1 V above pa at every corner, so the steering device stays saturated).
-* steering to the output while CK is high: gate ckv = VC
-XMSXA X ckv pa VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSXB Y ckv pb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* steering to VVDD while CK is low: gate ckbv = VC
-XMSVA VVDD ckbv pa VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSVB VVDD ckbv pb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* steering gate drivers on the VC rail: ckbv = NOT CK, ckv = NOT ckbv, minimum
-* (each drives two steering gates; the bank's capacitor on VC takes the charge)
-XMV1P ckbv CK VC VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMV1N ckbv CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMV2P ckv ckbv VC VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMV2N ckv ckbv VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* follow the firing edge (Trim rule 1). Above it a cascode (XMK) and a
+* current-steering pair that sends the current to VVDD while CK is low (reset: no
+* trim current through an output, R22, R23) and to the output while CK is high.
+XMPDA ka GA VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPDB kb GB VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode on the pull-down's drain (R18): an identical copy of the bank's mirror
+* cascode XMC (1u/0.13u) on the same VC, so the pull-down's drain ka sits at
+* VC - Vgs(I), equal to the bank's input drain at every code, whatever the output
+* does; ka never starts a firing from 0 V (Trim rule 1), and the steering pair
+* above it switches without moving it
+XMKA pa VC ka VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKB pb VC kb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* steering to the output while CK is high: minimum switches (a few tens of mV at 2 uA)
+XMSXA X CK pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSXB Y CK pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* steering to VVDD while CK is low (gate CKB)
+XMSVA VVDD CKB pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSVB VVDD CKB pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* CKB: local minimum inverter of CK, drives the two steering gates only
+XMCBP CKB CK VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCBN CKB CK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * --- output: D = NOT X through three inverters. The first has a low trip point
 * (~0.5 V at every corner, below the saddle: 0.74 V at tt) so it holds its output
 * low while X rests at the saddle and through the reset; it drives only the

@@ -23,8 +23,8 @@
 * mirror input XMD (1u/0.4u, the pull-down's W and L), whose gate line GA or GB
 * is driven by a source follower XMF from S (its sink XMI on VBN), so the input's
 * drain sits at VC - Vgs(I) instead of at its own gate. In latch_nand the
-* pull-down's drain sits behind the steering device, an identical copy of XMC whose
-* gate is also VC while the current flows: the two drains are equal at every code.
+* pull-down's drain sits behind a cascode XMK, an identical copy of XMC on the
+* same VC: the two drains are equal at every code.
 * In latch_nor the pull-down's drain is the output at the saddle (about 0.31 to
 * 0.43 V); VC puts the input's drain within about 0.2 V of it over the range,
 * where the plain diode (drain at its gate, 0.02 to 0.4 V) bent the transfer
@@ -34,7 +34,8 @@
 * line near 0 V, never floating.
 * VC: four units into two 0.15u/8u NMOS diodes in series, about 0.67 V at tt,
 * 0.78 V at slow_cold and 0.55 V at fast_hot; a 120 fF MIM capacitor holds it
-* against the charge latch_nand's steering drivers draw at each clock edge.
+* against the kicks of the cascodes' gates (latch_nand's XMK see the steering
+* node move at each clock edge).
 * Ports: VBN VC A6..A0 B7..B0 GA GB VVDD VSS
 .subckt trim_bank VBN VC A6 A5 A4 A3 A2 A1 A0 B7 B6 B5 B4 B3 B2 B1 B0 GA GB VVDD VSS
 * --- unit bias: 1u/3u on VBN (slope over the corners, above); diode of 16 units
@@ -144,7 +145,7 @@ XMGB7P gb7 b7n vu VVDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 XMGB7O gb7 B7 VVDD VVDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMUB7 SB gb7 VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * --- mirror input of each side (R18): cascode, input, follower and its sink
-* cascode: the copy of latch_nand's steering device (1u/0.13u, gate at VC)
+* cascode: the copy of latch_nand's XMK (1u/0.13u, gate at VC)
 XMCA SA VC ddA VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCB SB VC ddB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input: the pull-down's W and L (1:1 mirror)

@@ -47,7 +47,10 @@ TFIRE = 2e-9        # firing edge at the CK pin (reset state before it)
 HALF = 50e-9        # half period at 10 MHz: the capture edge comes this much later
 EDGE = 100e-12      # CK pin edges
 TSTEP = 0.5e-9      # .tran step (ngspice's largest step where nothing moves)
-RETRY_TMAX = 0.4e-9  # largest step of a firing retried after 'timestep too small'
+# largest steps of a firing retried after 'timestep too small', in turn: one
+# finer step was not always enough (trim_step at tt, latch_nor, code 64 near
+# -1.2 uA, and 3 of 90 flip seeds of latch_nand failed twice)
+RETRY_TMAX = (0.4e-9, 0.1e-9, 0.02e-9)
 LOW, HIGH = 0.1, 0.9  # classification thresholds, fraction of VVDD
 CODE_MIN, CODE_MAX = -128, 127
 
@@ -562,14 +565,20 @@ class Latch:
             # the kit's devices stall the step control at a few firings (tt, code 15,
             # -681.1728 nA: 'trouble with node en' at the decision); the same firing
             # on a finer largest step passes (notes/latchbench-timestep-retry.md)
-            self.retries += 1
-            log("%s: timestep too small at code %d, inj %.6e A: again with a %g s "
-                "largest step" % (self.latch, code, inj, RETRY_TMAX))
-            if os.path.exists(wfile):
-                os.remove(wfile)
-            self.sim.send(setup + [
-                "tran %g %g 0 %g" % (TSTEP, TFIRE + HALF + 0.5e-9, RETRY_TMAX),
-                "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
+            for k, tmax in enumerate(RETRY_TMAX):
+                self.retries += 1
+                log("%s: timestep too small at code %d, inj %.6e A: again with a %g s "
+                    "largest step" % (self.latch, code, inj, tmax))
+                if os.path.exists(wfile):
+                    os.remove(wfile)
+                try:
+                    self.sim.send(setup + [
+                        "tran %g %g 0 %g" % (TSTEP, TFIRE + HALF + 0.5e-9, tmax),
+                        "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
+                    break
+                except LatchsimError as e2:
+                    if "imestep too small" not in str(e2) or k == len(RETRY_TMAX) - 1:
+                        raise
         wave = read_wrdata(wfile, ["ckl", "d", "vvdd"])
         if wave["time"][-1] < TFIRE + HALF:
             raise LatchsimError("%s: transient stopped at %g s" % (self.name, wave["time"][-1]))
