@@ -1,4 +1,4 @@
-"""The latch netlists hold the sizes that tools/size.py derives."""
+"""The latch and trim-bank netlists hold the sizes that tools/size.py derives."""
 import os
 import re
 import sys
@@ -24,51 +24,97 @@ def devices(cell):
     return out
 
 
+def misfits(cell, sizes):
+    """Devices of `sizes` ({name: size.Size}) that the netlist lacks or draws outside
+    their window, as messages."""
+    dev = devices(cell)
+    bad = []
+    for name, s in sizes.items():
+        if name not in dev:
+            bad.append(f"{cell} {name}: not in the netlist")
+        elif not s.holds(*dev[name][:2]):
+            bad.append(f"{cell} {name}: drawn {dev[name][0]:g}u/{dev[name][1]:g}u, derived {s!r}")
+    return bad
+
+
 SIZES = size.derive()
-# (cell, regenerating pair, tails, first unit stack's device-name prefix)
-CASES = [("latch_nand", ("XMPX", "XMPY"), ("XMTX", "XMTY")),
-         ("latch_nor", ("XMNX", "XMNY"), ("XMTX", "XMTY"))]
+LATCHES = ("latch_nand", "latch_nor")
+TRIM = SIZES["trim_bank"]
 
 
-@pytest.mark.parametrize("cell,pair,tails", CASES)
-def test_pair_and_tail(cell, pair, tails):
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_sizes(cell):
+    assert misfits(cell, SIZES[cell]["devices"]) == []
     dev = devices(cell)
-    for name in pair:
-        assert dev[name][:2] == pytest.approx(SIZES[cell]["pair"]), name
-    for name in tails:
-        assert dev[name][:2] == pytest.approx(SIZES[cell]["tail"]), name
+    for name in SIZES[cell]["devices"]:
+        assert dev[name][2] == 1, f"{cell} {name}: m={dev[name][2]}"
+    # the two sides are drawn alike
+    for a, b in size.LATCH[cell]["names"].values():
+        assert dev[a] == dev[b], f"{cell}: {a} {dev[a]} against {b} {dev[b]}"
 
 
-@pytest.mark.parametrize("cell", ["latch_nand", "latch_nor"])
-def test_unit_stacks(cell):
-    dev = devices(cell)
-    n = SIZES[cell]["n_stack"]
-    for side, groups in (("A", range(7)), ("B", range(8))):
-        for g in groups:
-            stack = [dev.get(f"XM{side}{g}{k}") for k in range(1, n + 2)]
-            assert all(s is not None for s in stack[:n]), f"{cell} {side}{g}: stack shorter than {n}"
-            assert stack[n] is None, f"{cell} {side}{g}: stack longer than {n}"
-            for w, l, m in stack[:n]:
-                assert (w, l) == pytest.approx(SIZES[cell]["unit"])
-                assert m == (1 if (side, g) == ("B", 7) else 2 ** g)
-    # the permanent half unit is two unit stacks in series
-    half = [k for k in dev if k.startswith("XMAH")]
-    assert len(half) == 2 * n
+@pytest.mark.parametrize("cell", LATCHES)
+def test_latch_budgets_at_the_drawn_sizes(cell):
+    """tau, saddle, tail headroom, CK drop and offset/noise at the netlist's sizes."""
+    dev, names = devices(cell), size.LATCH[cell]["names"]
+    (wp, lp, _), (wc, lc, _) = dev[names["pair"][0]], dev[names["casc"][0]]
+    wk, wt = dev[names["ck"][0]][0], dev[names["tail"][0]][0]
+    f = size.figures(cell, wp, lp, wc, lc, wk, SIZES[cell]["sizes"]["tail"].w, wt)
+    assert f["tau"] <= size.TAU_MAX
+    assert f["tail_vds"] >= f["tail_vdsat"]
+    assert f["ck_drop"] <= f["tail_vds"] - f["tail_vdsat"]
+    assert f["ratio"][2] <= size.RATIO_MAX
+    if cell == "latch_nand":
+        assert f["saddle"]["slow_cold"] >= size.V_SADDLE_MIN_NAND
+    assert 1e-6 < f["i_tail"]["tt"] < 8e-6            # a few uA a side at tt
+    assert f["i_tail"]["slow_cold"] < f["i_tail"]["tt"]
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+def test_pair_length_inside_the_matching_window(cell):
+    lo, hi = SIZES[cell]["l_window"]
+    assert size.L_MIN < lo <= size.L_PAIR[cell] <= hi
+
+
+def test_trim_bank_sizes():
+    dev = devices("trim_bank")
+    units = [n for n in dev if re.match(r"XMU[AB]\d$|XMAH\d$|XMAD$|XMBH\d$|XMVCP$|XMUBP$", n)]
+    assert len(units) == 7 + 8 + 2 + 1 + 2 + 1 + 1
+    for n in units:
+        assert TRIM["unit"].holds(*dev[n][:2]), f"{n}: {dev[n]} against {TRIM['unit']!r}"
+    for g in range(7):
+        assert dev[f"XMUA{g}"][2] == dev[f"XMUB{g}"][2] == 2 ** g
+    lo, hi = TRIM["nub_window"]
+    assert lo <= dev["XMUBP"][2] <= hi, f"unit-bias diode of {dev['XMUBP'][2]} units"
+    assert TRIM["ub_ref"].holds(*dev["XMUBN"][:2])
+    for n in ("XMDA", "XMDB"):
+        assert TRIM["mirror"].holds(*dev[n][:2]), n
+    # 1:1 mirror: each latch's pull-downs are the bank's input device
+    for cell in LATCHES:
+        for n in ("XMPDA", "XMPDB"):
+            assert devices(cell)[n][:2] == dev["XMDA"][:2], f"{cell} {n}"
+
+
+def test_trim_budgets_at_the_drawn_sizes():
+    dev = devices("trim_bank")
+    nub = dev["XMUBP"][2]
+    for cell, sigma in size.SIGMA_TT.items():
+        step = size.I_UB / nub / sigma
+        assert size.STEP_WINDOW[0] <= step <= size.STEP_WINDOW[1], f"{cell}: step/sigma {step:.3f}"
+    assert TRIM["unit_sigma"]["rule"] <= size.UNIT_SIGMA_MAX + 1e-9
+    assert TRIM["mirror_drain"] < size.MIRROR_DRAIN_MAX
+    assert dev["XMVCP"][2] == 4
+    total, _ = size.power_sum(nub, vc_units=dev["XMVCP"][2])
+    assert total <= size.POWER_LIMIT
 
 
 def test_parser_sees_a_wrong_width(tmp_path, monkeypatch):
-    """A netlist with a halved pair width fails the comparison."""
+    """A netlist with a narrower NAND cross PMOS fails the comparison."""
     src = open(os.path.join(ROOT, "cells", "latch_nand.spice")).read()
-    bad = re.sub(r"(XMPX X Y VVDD VVDD sg13_lv_pmos w=)2u", r"\g<1>1u", src)
+    bad = re.sub(r"(XMPX X Y VVDD VVDD sg13_lv_pmos w=)1\.5u", r"\g<1>1u", src)
     assert bad != src
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "latch_nand.spice").write_text(bad)
     monkeypatch.setattr(sys.modules[__name__], "ROOT", str(tmp_path))
-    assert devices("latch_nand")["XMPX"][0] != pytest.approx(SIZES["latch_nand"]["pair"][0])
-
-
-def test_derived_currents_are_in_budget():
-    for cell in ("latch_nand", "latch_nor"):
-        d = SIZES[cell]
-        assert 3e-6 < d["i_tail"] < 8e-6          # ~5 uA a side (architecture: Budgets)
-        assert d["gm_min"] == pytest.approx(75e-6)
+    assert devices("latch_nand")["XMPX"][0] == pytest.approx(1.0)
+    assert [m for m in misfits("latch_nand", SIZES["latch_nand"]["devices"]) if "XMPX" in m]
