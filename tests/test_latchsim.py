@@ -620,10 +620,20 @@ def test_source_alters_word_and_injection():
         L.source_alters(128, 0.0, 1.2)
 
 
-def test_fire_fails_when_retry_fails(tmp_path):
+def test_fire_retries_on_finer_steps_in_turn(tmp_path):
     lt = make_latch(tmp_path, 2)
+    assert lt.decide(15, -6.811728e-7) == 1
+    assert lt.retries == 2
+    first, retry1, retry2 = lt.sim.sent
+    assert any(ln.startswith("tran ") and ln.endswith(" 0 4e-10") for ln in retry1)
+    assert any(ln.startswith("tran ") and ln.endswith(" 0 1e-10") for ln in retry2)
+
+
+def test_fire_fails_when_every_retry_fails(tmp_path):
+    lt = make_latch(tmp_path, 1 + len(L.RETRY_TMAX))
     with pytest.raises(L.LatchsimError, match="imestep"):
         lt.decide(15, -6.811728e-7)
+    assert lt.retries == len(L.RETRY_TMAX)
 
 
 def test_fire_other_errors_not_retried(tmp_path):

@@ -43,7 +43,7 @@ def make_run(path, nand_bit, nor_bit, rest_nand, rest_nor, i0, q, bad=None, code
              bank=1.8e-6):
     """bad = ('NAND' or 'NOR', k): firing k of that latch stops at mid-rail (undecided).
     codes: the (NAND, NOR) trim words on the pins. bank: both banks' static current,
-    split over the six device currents."""
+    split evenly over the bank device currents."""
     pins = [S.VDD * b for b in PINS[codes[0]] + PINS[codes[1]]]
     t = S.grid(T_END)
     edges = S.edge_times(T_END, S.CKL_DELAY)
@@ -80,7 +80,7 @@ def make_run(path, nand_bit, nor_bit, rest_nand, rest_nor, i0, q, bad=None, code
         rr = I_RST_NOR if ckl_high or r is None else I_RST_FIRING
         vals = [tk, S.VDD, -(i0 + spike(tk, q)), S.square(tk), S.square(tk, S.CKC_DELAY, S.VVDD),
                 S.square(tk, S.CKL_DELAY, S.VVDD), d_n, d_f, S.VVDD, xn, yn, xr, yr] + pins + \
-            [rn, rn, rr, rr] + [bank / 6] * 6
+            [rn, rn, rr, rr] + [bank / len(power.BANK_DEVICES)] * len(power.BANK_DEVICES)
         for n, v in zip(NAMES, vals):
             cols[n].append(v)
     S.write(path, NAMES, [cols[n] for n in NAMES])
