@@ -41,19 +41,23 @@ XMTX tx VBN VSS VSS sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=1
 XMTY ty VBN VSS VSS sg13_lv_nmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 * --- trim pull-downs (architecture, Trim; R16, R22, R23). One bare short NMOS per
 * output on the bank's gate line (GA on X, the node that must fall for D = 1; GB on
-* Y), the same W and L as the bank's diode (1:1 mirror); L = 0.4u: short enough to
+* Y), 1.2 times the bank's mirror input (1u/0.4u): a 1.2:1 mirror, since this
+* latch's transient weighs its trim 0.93 of the DC shape and its sigma is the
+* larger (66 against 62 nA at tt), so the two latches' steps sit near 0.26 sigma
+* with one bank (the NOR's mirror runs 1.17 from DIBL); L = 0.4u: short enough to
 * follow the firing edge (Trim rule 1). Above it a cascode (XMK) and a
 * current-steering pair that sends the current to VVDD while CK is low (reset: no
 * trim current through an output, R22, R23) and to the output while CK is high.
-XMPDA ka GA VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPDB kb GB VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cascode on the pull-down's drain (R18): an identical copy of the bank's mirror
-* cascode XMC (1u/0.13u) on the same VC, so the pull-down's drain ka sits at
+XMPDA ka GA VSS VSS sg13_lv_nmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPDB kb GB VSS VSS sg13_lv_nmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* cascode on the pull-down's drain (R18): a copy of the bank's mirror cascode XMC
+* (1u/0.13u) at the pull-down's ratio, 1.2u, on the same VC: at the same current
+* density as XMC, so the pull-down's drain ka sits at
 * VC - Vgs(I), equal to the bank's input drain at every code, whatever the output
 * does; ka never starts a firing from 0 V (Trim rule 1), and the steering pair
 * above it switches without moving it
-XMKA pa VC ka VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKB pb VC kb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKA pa VC ka VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMKB pb VC kb VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * steering to the output while CK is high: minimum switches (a few tens of mV at 2 uA)
 XMSXA X CK pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSXB Y CK pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

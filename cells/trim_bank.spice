@@ -157,4 +157,11 @@ XMFB VVDD SB GB VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u p
 * follower sink: about 80 nA at tt on VBN (0.3u/2u)
 XMIA GA VBN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIB GB VBN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* gate-line capacitors (R16, R24): latch_nor's outputs rise from 0 V at the firing
+* and kick GA and GB through the pull-downs' gate-drain capacitance; without these
+* the kick raised the NOR's trim current for the decision (transient-to-DC step
+* 1.14 at tt), with 37 fF the pull-downs' triode start showed (0.87); 13.5 fF gives
+* 0.94 (hand balances at codes 63 and -64, notes/trim-bank-mirror-drain.md)
+XCGA GA VSS cap_cmim w=3u l=3u
+XCGB GB VSS cap_cmim w=3u l=3u
 .ends trim_bank

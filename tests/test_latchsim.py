@@ -41,9 +41,11 @@ def test_injection_sign_favours_one():
     nand = L.tran_deck("nand", ENV)
     nor = L.tran_deck("nor", ENV)
     # nand: D = 1 when X falls first -> draw out of X, drive into Y
-    assert "IINJO X 0 {inj/2}" in nand and "IINJI 0 Y {inj/2}" in nand
+    assert "VINJO INJO 0 {inj/2}" in nand and "BINJO X 0 I = v(injo) * max(0, min(1, v(ckl) / 1.2))" in nand
+    assert "BINJI 0 Y I = v(inji) * max(0, min(1, v(ckl) / 1.2))" in nand
     # nor: D = 1 when X rises first -> drive into X, draw out of Y
-    assert "IINJO Y 0 {inj/2}" in nor and "IINJI 0 X {inj/2}" in nor
+    assert "BINJO Y 0 I = v(injo) * (1 - max(0, min(1, v(ckl) / 1.2)))" in nor
+    assert "BINJI 0 X I = v(inji) * (1 - max(0, min(1, v(ckl) / 1.2)))" in nor
 
 
 def test_clock_edges_fire_each_latch():
@@ -603,7 +605,7 @@ def test_fire_retries_once_on_timestep(tmp_path):
     first, retry = lt.sim.sent
     assert "run" in first
     assert any(ln.startswith("tran ") and ln.endswith(" 0 4e-10") for ln in retry)
-    assert "alter iinjo dc=-3.405864000e-07" in retry and "alter iinji dc=-3.405864000e-07" in retry
+    assert "alter vinjo dc=-3.405864000e-07" in retry and "alter vinji dc=-3.405864000e-07" in retry
     assert "alter vt7 dc=0" in retry and "alter vt3 dc=1.2" in retry and "alter vt4 dc=0" in retry
 
 
@@ -611,8 +613,8 @@ def test_source_alters_word_and_injection():
     lines = L.source_alters(-2, 4e-9, 1.2)
     assert lines[0] == "alter vt7 dc=1.2" and lines[6] == "alter vt1 dc=1.2"
     assert lines[7] == "alter vt0 dc=0"                         # -2 = 11111110
-    assert lines[8] == "alter iinjo dc=2.000000000e-09"          # i/2 each source
-    assert lines[9] == "alter iinji dc=2.000000000e-09"
+    assert lines[8] == "alter vinjo dc=2.000000000e-09"          # i/2 each source
+    assert lines[9] == "alter vinji dc=2.000000000e-09"
     assert L.source_alters(5, 0.0, 1.08)[5] == "alter vt2 dc=1.08"
     with pytest.raises(L.LatchsimError):
         L.source_alters(0, float("nan"), 1.2)

@@ -89,10 +89,17 @@ def test_trim_bank_sizes():
     assert TRIM["ub_ref"].holds(*dev["XMUBN"][:2])
     for n in ("XMDA", "XMDB"):
         assert TRIM["mirror"].holds(*dev[n][:2]), n
-    # 1:1 mirror: each latch's pull-downs are the bank's input device
+    # each latch's pull-downs are the bank's input device at the latch's mirror ratio
     for cell in LATCHES:
+        k = size.MIRROR_RATIO[cell]
+        w, l = dev["XMDA"][:2]
         for n in ("XMPDA", "XMPDB"):
-            assert devices(cell)[n][:2] == dev["XMDA"][:2], f"{cell} {n}"
+            assert devices(cell)[n][:2] == (pytest.approx(k * w), l), f"{cell} {n}"
+    # latch_nand's cascodes are the bank's mirror cascode at the same ratio
+    wc, lc = dev["XMCA"][:2]
+    assert dev["XMCB"][:2] == (wc, lc)
+    for n in ("XMKA", "XMKB"):
+        assert devices("latch_nand")[n][:2] == (pytest.approx(size.MIRROR_RATIO["latch_nand"] * wc), lc), n
 
 
 def test_trim_budgets_at_the_drawn_sizes():

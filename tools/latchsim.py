@@ -19,6 +19,14 @@ The test circuit (one deck per search, run in $SIGNOFF_DIR):
     latch_nor : i/2 into X, i/2 out of Y (X pulled up first -> D = 1)
   The balance injection of a code is the i at which the firing flips; it falls
   as the code rises (a higher code already favours 1).
+  The injection flows in the firing phase only, gated by the latch's own clock
+  CKL (v(ckl)/VVDD for the NAND, 1 - v(ckl)/VVDD for the NOR, clamped to 0..1),
+  like the trim: latch_nand steers its trim current to VVDD in reset (R22, R23)
+  and latch_nor's pull-downs carry nothing at 0 V. An injection left on in reset
+  pulled X and Y apart by its drop over the reset devices (a few mV at 0.7 uA)
+  before the edge, a head start no trim unit has: the NAND's transient balances
+  came out 0.76 of the trim's DC step instead of 0.93
+  (notes/latchbench-injection-gated.md).
 
 A firing: the operating point is solved with CK in its reset state (each trial
 from its own operating point: the sources set by alter, then run; a code is never stepped
@@ -140,6 +148,8 @@ def _circuit(latch, env, ck_line, title, trim_sources=None):
     tports = " ".join("T%d" % k for k in range(7, -1, -1))
     aports = " ".join("A%d" % k for k in range(6, -1, -1))
     bports = " ".join("B%d" % k for k in range(7, -1, -1))
+    g = "max(0, min(1, v(ckl) / %g))" % env["vdd"]
+    gate = g if info["fire"] == "rise" else "(1 - %s)" % g
     return f"""* {title}
 * written by tools/latchsim.py: one {info['cell']} with the real header, bias,
 * clkbuf and trim_decode; injection i/2 out of {src_out}, i/2 into {src_in} (i > 0 favours D = 1)
@@ -170,8 +180,11 @@ CWGB GB 0 3f
 CWX X 0 0.75f
 CWY Y 0 0.75f
 * bench stimulus: differential injection at the test ports
-IINJO {src_out} 0 {{inj/2}}
-IINJI 0 {src_in} {{inj/2}}
+* in the firing phase only (gate g from CKL, see latchsim)
+VINJO INJO 0 {{inj/2}}
+VINJI INJI 0 {{inj/2}}
+BINJO {src_out} 0 I = v(injo) * {gate}
+BINJI 0 {src_in} I = v(inji) * {gate}
 """
 
 
@@ -518,7 +531,7 @@ def source_alters(code, inj, vdd):
     if not math.isfinite(inj):
         raise LatchsimError("injection %r is not a number" % (inj,))
     lines = ["alter vt%d dc=%.6g" % (7 - j, b * vdd) for j, b in enumerate(bits)]
-    lines += ["alter iinjo dc=%.9e" % (inj / 2), "alter iinji dc=%.9e" % (inj / 2)]
+    lines += ["alter vinjo dc=%.9e" % (inj / 2), "alter vinji dc=%.9e" % (inj / 2)]
     return lines
 
 

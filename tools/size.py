@@ -153,6 +153,14 @@ W_CK = {"latch_nand": 0.6, "latch_nor": 2.0}
 L_CK = {"latch_nand": 0.2, "latch_nor": 2 * L_MIN}
 W_CASC_NOR_DRAWN, W_CASC_NOR_SLOWER = 1.2, 2.0
 # Trim mirror: L chosen inside rule 1's window; W = 1u (rule 2's least width).
+# Pull-down over bank input, per latch (measured at tt, trim_step and hand
+# balances on the trim-bank branch): latch_nand's transient weighs its trim 0.93
+# of the DC shape and its sigma is 66 nA; latch_nor's mirror runs at a DC gain of
+# about 1.17 (DIBL: its pull-down's drain is the output at the saddle) with a
+# transient weight of about 0.94 and sigma 62 nA. 1.2:1 for the NAND puts both
+# steps near 0.26 to 0.28 sigma with one bank. latch_nand's cascode XMK is the
+# bank's XMC at the same ratio (same current density, equal drain voltages).
+MIRROR_RATIO = {"latch_nand": 1.2, "latch_nor": 1.0}
 L_MIRROR, W_MIRROR = 0.4, 1.0
 
 
