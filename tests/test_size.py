@@ -84,6 +84,9 @@ def test_trim_bank_sizes():
         assert TRIM["unit"].holds(*dev[n][:2]), f"{n}: {dev[n]} against {TRIM['unit']!r}"
     for g in range(7):
         assert dev[f"XMUA{g}"][2] == dev[f"XMUB{g}"][2] == 2 ** g
+    # trim_step divides the diode's current by its unit count
+    import trim_step
+    assert dev["XMUBP"][2] == trim_step.UB_UNITS
     lo, hi = TRIM["nub_window"]
     assert lo <= dev["XMUBP"][2] <= hi, f"unit-bias diode of {dev['XMUBP'][2]} units"
     assert TRIM["ub_ref"].holds(*dev["XMUBN"][:2])

@@ -193,7 +193,11 @@ def nodeset_lines(nodeset, what):
             "\n+ ".join("v(%s)=%.9g" % (n, v) for n, v in sorted(nodeset.items())) + "\n")
 
 
-def tran_deck(latch, env, nodeset=None):
+RELTOL = 1e-4       # firing transients (flip, decision)
+RELTOL_FINE = 1e-6  # firings whose balance must resolve a fraction of a step (trim_step)
+
+
+def tran_deck(latch, env, nodeset=None, reltol=RELTOL):
     """nodeset {node: V}, if given, starts each firing's operating point there
     (all nodes of the reset state at one code)."""
     info = latch_info(latch)
@@ -201,7 +205,7 @@ def tran_deck(latch, env, nodeset=None):
     ck = "VCK CKS 0 PULSE(%s %s %g %g %g 1 2)" % (v0, v1, TFIRE, EDGE, EDGE)
     ns = nodeset_lines(nodeset, "the reset state at one code") if nodeset else ""
     return _circuit(latch, env, ck, "latchsim firing transient, " + latch) + f"""{ns}
-.option method=gear reltol=1e-4
+.option method=gear reltol={reltol:g}
 .save v(ckl) v(d) v(vvdd)
 .tran {TSTEP:g} {TFIRE + HALF + 0.5e-9:g}
 .end
@@ -538,12 +542,13 @@ def source_alters(code, inj, vdd):
 class Latch:
     """One latch's firing transient in one ngspice process. decide() logs every point."""
 
-    def __init__(self, latch, env, tag="", warm=True):
+    def __init__(self, latch, env, tag="", warm=True, reltol=RELTOL):
         latch_info(latch)
         self.latch = latch
         self.env = env
+        self.reltol = reltol
         self.name = "latchsim_%s%s" % (latch, tag)
-        self.sim = Ngspice(tran_deck(latch, env), env, self.name)
+        self.sim = Ngspice(tran_deck(latch, env, reltol=reltol), env, self.name)
         self.points = []
         self.n = 0
         self.retries = 0
@@ -559,7 +564,8 @@ class Latch:
                             allow=("singular matrix",))
         nodes = parse_nodes(out)
         self.sim.close()
-        self.sim = Ngspice(tran_deck(self.latch, self.env, nodes), self.env, self.name + "_ns")
+        self.sim = Ngspice(tran_deck(self.latch, self.env, nodes, self.reltol), self.env,
+                           self.name + "_ns")
 
     def fire(self, code, inj):
         """Simulate one firing; returns the firing() dict (bit may be None)."""

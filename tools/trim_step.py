@@ -46,11 +46,11 @@ Per latch:
   local  the largest local step over the mean step is <l>_step_max_lsb (the
          largest of the 255 steps of the transfer in LSB; rows local_step_nand,
          local_step_nor, design review R18).
-  bias   at the saddle .op of code 0 (the .noise one): the unit-bias diode's
-         current (XMUBP of the bank, the device every unit copies) <l>_iunit_na,
-         the tail's (XMTX) <l>_itail_ua, and <l>_iunit_itail, <l>_sigma_itail
-         (design review R17, R25; printed only: their ratios over the corners
-         are the README's).
+  bias   at the saddle .op of code 0 (the .noise one): one unit's current
+         <l>_iunit_na, the unit-bias diode's (XMUBP of the bank: UB_UNITS units
+         in parallel, each identical to every unit) over UB_UNITS; the tail's
+         (XMTX) <l>_itail_ua, and <l>_iunit_itail, <l>_sigma_itail (design review
+         R17, R25; printed only: their ratios over the corners are the README's).
   settle trim settling (architecture, Conventions): one transient per latch,
          CK held in its reset state, the trim word stepped by its sources
          (through 1 kohm, as in the firing deck) -128 -> 127 -> -128, then
@@ -94,6 +94,7 @@ SETTLE_COUNTED = [1, 2, 4, 5]                 # segments whose step is timed (3:
 SETTLE_SEG = 400e-6  # segment length (tt: the full-scale steps settle in about 100 us)
 SETTLE_TOL = 0.01    # of one unit
 UNIT_IDS = "@n.xbk.xmubp.nsg13_lv_pmos[ids]"          # the bank's unit-bias diode
+UB_UNITS = 16       # units in that diode (cells/trim_bank.spice, XMUBP m=16; tests/test_size.py)
 TAIL_IDS = {"nand": "@n.xl.xmtx.nsg13_lv_nmos[ids]",  # the latch's tail
             "nor": "@n.xl.xmtx.nsg13_lv_pmos[ids]"}
 MAX_FIRINGS = 20    # per anchor
@@ -392,7 +393,7 @@ def run_latch(latch, env, carries, every, stop=None):
     sad = L.Saddle(latch, env)
     try:
         sigma, nz = sad.noise(0, probes=(UNIT_IDS, TAIL_IDS[latch]))
-        i_unit, i_tail = abs(nz[UNIT_IDS]), abs(nz[TAIL_IDS[latch]])
+        i_unit, i_tail = abs(nz[UNIT_IDS]) / UB_UNITS, abs(nz[TAIL_IDS[latch]])
         if not i_unit > 0 or not i_tail > 0:
             raise L.LatchsimError("%s: unit bias %g A, tail %g A at the saddle" % (latch, i_unit, i_tail))
         L.log("%s: sigma %.3f nA at code 0, |Z_DC| %.1f kohm (INZ), %.0f s" %
@@ -410,7 +411,10 @@ def run_latch(latch, env, carries, every, stop=None):
     settle, _, settle_units = run_settle(latch, env, nz["v(x)"] if latch == "nor" else None)
     L.log("%s: trim settling %.0f ns, %.0f s" % (latch, settle * 1e9, time.time() - t1))
     shape = interpolate_shape(samples)
-    sim = L.Latch(latch, env)
+    # reltol 1e-6: at 1e-4 a firing's balance scatters by a few nA, a third of a
+    # step, and the transient-to-DC ratio of a one-step pair with it
+    # (notes/memory-bench-numerics.md)
+    sim = L.Latch(latch, env, reltol=L.RELTOL_FINE)
     try:
         def decide(code, inj):
             check()
