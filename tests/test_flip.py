@@ -154,7 +154,7 @@ def test_nudged_fires_again_after_timestep_too_small():
             raise L.LatchsimError("ngspice (x): 'simulation(s) aborted', 'Timestep too small'")
         return 1 if inj > -313.7e-9 else 0
     logs = []
-    d = flip.Nudged(decide, logs.append)
+    d = L.Nudged(decide, logs.append)
     assert d(0, -313.7e-9) == 1                     # decided 0.1 nA above
     assert asked == [-313.7e-9, pytest.approx(-313.6e-9)] and d.nudges == 1 and logs
     assert d(0, -400e-9) == 0 and d.nudges == 1
@@ -164,9 +164,9 @@ def test_nudged_passes_other_errors_and_a_second_failure():
     def bad(code, inj):
         raise L.LatchsimError("ngspice (x): 'singular matrix'")
     with pytest.raises(L.LatchsimError, match="singular"):
-        flip.Nudged(bad, lambda m: None)(0, 0.0)
+        L.Nudged(bad, lambda m: None)(0, 0.0)
 
     def always(code, inj):
         raise L.LatchsimError("'Timestep too small'")
     with pytest.raises(L.LatchsimError, match="imestep"):
-        flip.Nudged(always, lambda m: None)(0, 0.0)
+        L.Nudged(always, lambda m: None)(0, 0.0)

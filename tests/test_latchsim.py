@@ -256,15 +256,35 @@ def test_decision_worse_both_orders():
         decision.worse({"nand": None, "nor": 1e-9})
 
 
-def test_decision_farther_code_and_mirror():
-    # balance -2 nA at k = -1 (1 needs > -2: decides 1 at 0 inj? no: 0 > -2 -> 1)
-    assert decision.farther(-1, 30e-9, -14e-9) == -1
-    assert decision.farther(-1, 10e-9, -34e-9) == 0
-    # k farther: fire k+1 with inj so that inj - bal_k1 = bal_k
-    assert decision.mirror_injection(-1, -1, 30e-9, -14e-9) == pytest.approx(16e-9)
-    assert decision.mirror_injection(-1, 0, 10e-9, -34e-9) == 0.0
+def test_decision_timed_firings_both_codes():
+    asked = []
+
+    def balance(code):
+        asked.append(code)
+        return {-1: 9e-9, 0: 4e-9}[code]
+    # flip pair (-1, 0): code -1 balances at +9 nA (decides 0 without injection);
+    # it is timed with 18 nA, 9 nA past its balance on the 1 side; code 0 without
+    assert decision.timed_firings(-1, {-1: 0, 0: 1}, balance) == [(-1, pytest.approx(18e-9)),
+                                                                   (0, 0.0)]
+    assert asked == [-1]
+    # decisions falling with the code: code 0 decides 0 and is mirrored instead
+    assert decision.timed_firings(-1, {-1: 1, 0: 0}, balance) == [(-1, 0.0),
+                                                                   (0, pytest.approx(8e-9))]
+    assert asked == [-1, 0]
+    with pytest.raises(L.LatchsimError, match="not positive"):
+        decision.timed_firings(-1, {-1: 0, 0: 1}, lambda c: -3e-9)
+    with pytest.raises(L.LatchsimError, match="not fired"):
+        decision.timed_firings(-1, {-1: 0}, balance)
     with pytest.raises(L.LatchsimError):
-        decision.mirror_injection(-1, 5, 1e-9, -1e-9)
+        decision.timed_firings(127, {127: 0, 128: 1}, balance)
+    with pytest.raises(L.LatchsimError):
+        decision.timed_firings(-129, {-129: 0, -128: 1}, balance)
+
+
+def test_decision_worse_of_both_codes():
+    assert decision.worse({-1: 2.9e-9, 0: 3.1e-9}) == 3.1e-9
+    with pytest.raises(L.LatchsimError):
+        decision.worse({})
 
 
 # --- trim_step bench ---------------------------------------------------------
@@ -618,6 +638,24 @@ def test_source_alters_word_and_injection():
         L.source_alters(0, float("nan"), 1.2)
     with pytest.raises(L.LatchsimError):
         L.source_alters(128, 0.0, 1.2)
+
+
+def test_fire_with_a_largest_step(tmp_path):
+    lt = make_latch(tmp_path, 0)
+    r = lt.fire(0, 2e-9, tmax=10e-12)
+    (sent,) = lt.sim.sent
+    assert "run" not in sent
+    assert "tran 1e-11 5.25e-08 0 1e-11" in sent
+    assert r["tmax"] == 10e-12 and r["bit"] == 1
+    with pytest.raises(L.LatchsimError, match="largest step"):
+        lt.fire(0, 0.0, tmax=1e-9)
+
+
+def test_fire_with_a_fine_step_is_not_retried(tmp_path):
+    lt = make_latch(tmp_path, 1)
+    with pytest.raises(L.LatchsimError, match="imestep"):
+        lt.fire(0, 0.0, tmax=10e-12)
+    assert lt.retries == 0
 
 
 def test_fire_fails_when_retry_fails(tmp_path):

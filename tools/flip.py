@@ -26,7 +26,7 @@ offset_noise_nand, offset_noise_nor take the standard deviation over the seeds,
 design review R11, R21), <l>_offset_transients, <l>_flip_code_dc (the DC zero
 alone), <l>_flip_code_pred (from the offset), <l>_flip_code and
 <l>_flip_transients (the flip search's firings), <l>_firing_nudges (firings
-fired again NUDGE away after 'timestep too small'). An undecided firing or a
+fired again latchsim.NUDGE away after 'timestep too small'). An undecided firing or a
 failed simulation exits non-zero.
 """
 import math
@@ -45,13 +45,7 @@ OFFSET_TOL = 5e-9      # A: the offset's bracket (OFFSET_HALF halved five times 
                        # within a few nA of balance (notes/latchbench-trim-speed.md),
                        # so a finer one buys nothing; under 0.1 sigma at every corner
 OFFSET_MAX = 20        # transients of the offset search
-NUDGE = 0.1e-9         # A: a firing that fails on 'timestep too small' twice
-                       # (latchsim's own retry included) is fired once more with this
-                       # much more injection (fast_hot, NAND, code 0, -313.7 nA, both
-                       # failed at 3.21 ns, 'trouble with node en'; the note on the
-                       # retry found the same firing 0.1 pA away running). 0.1 nA is
-                       # far inside the few-nA band where the firing decides
-                       # non-monotonically, so the search reads it as the asked one.
+
 
 
 def predict_from_offset(dc, s0, b0):
@@ -62,27 +56,6 @@ def predict_from_offset(dc, s0, b0):
     Returns (predicted code, {code: S(code) - s0 + b0})."""
     target = s0 - b0
     return L.dc_zero(lambda c: dc(c) - target)
-
-
-class Nudged:
-    """decide(code, inj) of a Latch, fired again at inj + NUDGE when ngspice stops
-    on 'timestep too small'; count of such firings in .nudges."""
-
-    def __init__(self, decide, log=None):
-        self.decide = decide
-        self.log = log or L.log
-        self.nudges = 0
-
-    def __call__(self, code, inj=0.0):
-        try:
-            return self.decide(code, inj)
-        except L.LatchsimError as e:
-            if "imestep too small" not in str(e):
-                raise
-            self.nudges += 1
-            self.log("code %d, injection %.4e A: timestep too small; fired again at %.4e A" %
-                     (code, inj, inj + NUDGE))
-            return self.decide(code, inj + NUDGE)
 
 
 class DcTable:
@@ -110,7 +83,7 @@ def one_latch(latch, env):
         pred_dc, _ = L.dc_zero(dc)
         t2 = time.time()
         sim = L.Latch(latch, env)
-        decide = Nudged(sim.decide)
+        decide = L.Nudged(sim.decide)
         t3 = time.time()
         b0, n_off, width = L.balance_near(decide, 0, s0, OFFSET_HALF, OFFSET_TOL,
                                           max_count=OFFSET_MAX)

@@ -48,6 +48,12 @@ HALF = 50e-9        # half period at 10 MHz: the capture edge comes this much la
 EDGE = 100e-12      # CK pin edges
 TSTEP = 0.5e-9      # .tran step (ngspice's largest step where nothing moves)
 RETRY_TMAX = 0.4e-9  # largest step of a firing retried after 'timestep too small'
+NUDGE = 0.1e-9      # A: a search's firing that fails on 'timestep too small' twice
+                    # (the retry above included) is fired once more with this much
+                    # more injection (Nudged; flip at fast_hot, NAND, code 0,
+                    # -313.7 nA: both failed at 3.21 ns, 'trouble with node en').
+                    # 0.1 nA lies far inside the few-nA band where a firing decides
+                    # non-monotonically, so the search reads it as the asked one
 LOW, HIGH = 0.1, 0.9  # classification thresholds, fraction of VVDD
 CODE_MIN, CODE_MAX = -128, 127
 
@@ -545,19 +551,28 @@ class Latch:
         self.sim.close()
         self.sim = Ngspice(tran_deck(self.latch, self.env, nodes), self.env, self.name + "_ns")
 
-    def fire(self, code, inj):
-        """Simulate one firing; returns the firing() dict (bit may be None)."""
+    def fire(self, code, inj, tmax=None):
+        """Simulate one firing; returns the firing() dict (bit may be None).
+        tmax (s), if given, is the firing's largest time step (print step too) in
+        place of the deck's TSTEP: a timed firing (the decision bench) needs D's
+        90 % crossing between points a few ps apart, not up to TSTEP apart."""
         self.n += 1
         wfile = os.path.join(self.sim.folder, "%s_w.txt" % self.name)
         if os.path.exists(wfile):
             os.remove(wfile)
         t0 = time.time()
         setup = source_alters(code, inj, self.env["vdd"])
+        if tmax is None:
+            analysis = "run"
+        elif 0 < tmax <= TSTEP:
+            analysis = "tran %g %g 0 %g" % (tmax, TFIRE + HALF + 0.5e-9, tmax)
+        else:
+            raise LatchsimError("largest step %r s: it must lie in 0..%g s" % (tmax, TSTEP))
         try:
-            self.sim.send(setup + ["run", "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
+            self.sim.send(setup + [analysis, "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
                                    "destroy all"])
         except LatchsimError as e:
-            if "imestep too small" not in str(e):
+            if "imestep too small" not in str(e) or tmax is not None and tmax <= RETRY_TMAX:
                 raise
             # the kit's devices stall the step control at a few firings (tt, code 15,
             # -681.1728 nA: 'trouble with node en' at the decision); the same firing
@@ -574,11 +589,12 @@ class Latch:
         if wave["time"][-1] < TFIRE + HALF:
             raise LatchsimError("%s: transient stopped at %g s" % (self.name, wave["time"][-1]))
         r = firing(wave, self.latch)
-        r.update(code=code, inj=inj, seconds=time.time() - t0)
+        r.update(code=code, inj=inj, seconds=time.time() - t0, tmax=tmax)
         self.points.append(r)
         td = "none" if r["t_decide"] is None else "%.3f ns" % (r["t_decide"] * 1e9)
-        log("%s point %d: code %d inj %.4e A -> %s (t_decide %s, D %.3f V, %.1f s)" %
-            (self.latch, self.n, code, inj, r["bit"], td, r["d_cap"], r["seconds"]))
+        log("%s point %d: code %d inj %.4e A -> %s (t_decide %s, D %.3f V, %.1f s%s)" %
+            (self.latch, self.n, code, inj, r["bit"], td, r["d_cap"], r["seconds"],
+             "" if tmax is None else ", largest step %g s" % tmax))
         return r
 
     def decide(self, code, inj=0.0):
@@ -594,6 +610,27 @@ class Latch:
 
     def close(self):
         self.sim.close()
+
+
+class Nudged:
+    """decide(code, inj) of a Latch, fired again at inj + NUDGE when ngspice stops
+    on 'timestep too small'; count of such firings in .nudges."""
+
+    def __init__(self, decide, log=None):
+        self.decide = decide
+        self.log = log if log is not None else globals()["log"]
+        self.nudges = 0
+
+    def __call__(self, code, inj=0.0):
+        try:
+            return self.decide(code, inj)
+        except LatchsimError as e:
+            if "imestep too small" not in str(e):
+                raise
+            self.nudges += 1
+            self.log("code %d, injection %.4e A: timestep too small; fired again at %.4e A" %
+                     (code, inj, inj + NUDGE))
+            return self.decide(code, inj + NUDGE)
 
 
 # --------------------------------------------------------------------------
