@@ -1,7 +1,7 @@
 * startup: start-up of the bias reference from 0 V, and the macro's wake-up to its first correct bit
 *
-* One deck, two disjoint circuits sharing the EN source VENS (a 200 ps edge at
-* 100 ns), each through its own resistor:
+* One deck, two disjoint circuits sharing the EN source VENS (low for 10 us, then
+* a 200 ps edge at 10 us), each through its own resistor:
 *
 * A. Block level (from benches/startup_bias.sp): header and bias as in the
 *    macro, VDD from {vdd} through 1 ohm, EN through 5 kohm. VBN and VBP carry
@@ -11,13 +11,25 @@
 * B. Whole macro: an aurbit instance with both trims at +127 (both latches
 *    decide 1, so a powered-down or isolated output, held at 0, never passes),
 *    driven as in benches/macro.sp: CLK from a PULSE with 200 ps edges through a
-*    kit clock buffer, running from t = 0 (rises at 20 + k*100 ns); outputs to
-*    kit flip-flops and 20 fF each; trim pins through 1 kohm; EN through 1 kohm.
+*    kit clock buffer; outputs to kit flip-flops and 20 fF each; trim pins
+*    through 1 kohm; EN through 1 kohm. CLK is held low until 9.52 us and runs
+*    from there (rises at 9.52 us + k*100 ns: five periods of standby with the
+*    clock running, and the first rise 20 ns after EN, as in the macro bench).
 *
 * Run 1, transient to EN + 2.1 us: its initial operating point holds both
 * VVDDs and every node of both bias blocks (VBN, VBP and the inner nodes G, X,
 * P3, S, LK) at 0 V by .ic, with VDD up and EN low (headers off); no uic
-* (notes/bias-startup.md, 3). EN rises at 100 ns; I(2 us) is read at 2.1 us.
+* (notes/bias-startup.md, 3). EN stays low for 10 us (design review R7: the
+* macro wakes from standby, whatever leakage has done to VVDD and the bias
+* nodes by then) and rises at 10 us; I(2 us) is read at 12 us. The largest
+* step is 10 ns, not 1 ns: the standby holds nothing that moves faster, and after
+* EN the step is set by the edges and the local error (the same deck with EN at
+* 100 ns gave the same bias figures and took as long at 1 ns and 10 ns, tt). The
+* record starts at 9.4 us (tstart), before the clock does.
+* The clock is held for the first 9.5 us because it costs: 10 us of standby at
+* tt took 136 s with the clock running against 8 s held, and moved nothing
+* the wake-up sees (VVDD at 10 us 0.33 mV running, 0.41 mV held; fast_hot
+* 5.7 mV and 6.2 mV; hand runs of this deck's circuit B and header, EN held low).
 * Run 2, operating point of circuit A with its EN held high (VENON altered to
 * vdd) and a .nodeset of its working state: I_settled. Circuit B's sources
 * (VMDD, VDRV, VLO) are set to 0 V for it, so B sits at 0 V and takes no part:
@@ -28,19 +40,20 @@
 * reference that never starts or a run-2 operating point in the zero state
 * gives an error line and no bias_ratio.
 *
-* Figures (deck): bias_i_ref_ua (run 1 at 2.1 us), bias_i_settled_ua (run 2),
+* Figures (deck): bias_i_ref_ua (run 1 at 12 us), bias_i_settled_ua (run 2),
 * bias_ratio, header_rise_ns (circuit A's VVDD 10 % to 90 % of vdd after EN).
-* startup.txt (run 1, circuit B, linearized at 0.1 ns) goes to
+* startup.txt (run 1, circuit B, from 9.4 us, linearized at 0.1 ns) goes to
 * tools/meas/startup.py: wake_cycle (first clock cycle after EN from which
 * every bit of both latches is correct, to the end of the record; cycle 1
-* begins at the first CLK rise after EN) and wake_ns (EN to that cycle's
-* CLK rise).
+* begins at the first CLK rise after EN), wake_ns (EN to that cycle's
+* CLK rise) and standby_outputs_high (clock edges in standby at which QR, QF
+* or BIT read high: isolation holds them at 0).
 
 .include cells/aurbit.spice
 .include sg13g2_stdcell.spice
 
 * shared enable edge
-VENS ens 0 PWL(0 0 100n 0 100.2n {vdd})
+VENS ens 0 PWL(0 0 10u 0 10.0002u {vdd})
 
 * run 2 raises circuit A's EN through VENON
 VENON ens2 ens 0
@@ -72,7 +85,7 @@ VIM dim 0 0.4
 VMDD mvdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 RMEN ens men 1k
-VCLK clks 0 PULSE(0 {vdd} 20n 200p 200p 49.8n 100n)
+VCLK clks 0 PULSE(0 {vdd} 9.52u 200p 200p 49.8n 100n)
 XCLKDRV clk clks vdrv 0 sg13g2_buf_4
 * trim words: both +127 = 0111_1111 (sign pin low, low pins high)
 VSG sg 0 0
@@ -119,12 +132,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 0.1n 2.2u 0 1n
+tran 0.1n 12.1u 9.4u 10n
 let vddv = v(vsup)[length(v(vsup)) - 1]
 let v10 = 0.1 * vddv
 let v90 = 0.9 * vddv
 meas tran header_rise_s trig v(vvdd) val=$&v10 rise=1 targ v(vvdd) val=$&v90 rise=1
-meas tran i_2us find i(vim) at=2.1u
+meas tran i_2us find i(vim) at=12u
 let hr_ns = header_rise_s * 1e9
 echo "header_rise_ns = $&hr_ns"
 let i_ref_ua = -i_2us * 1e6

@@ -126,3 +126,23 @@ def test_missing_vector_fails(tmp_path, monkeypatch):
 def test_missing_file_fails(tmp_path, monkeypatch):
     rc, figs, text = run_main(tmp_path, monkeypatch)
     assert rc == 1 and "cannot read" in text and not figs
+
+
+def test_standby_outputs_read_at_edges_before_en(tmp_path, monkeypatch):
+    # the clock runs from 20 ns, EN rises at 100 ns: the rise at 20 ns and the fall
+    # at 70 ns are read in standby, and isolation holds the outputs at 0 there
+    make_run(tmp_path / "startup.txt", nand_from=2, nor_from=2)
+    rc, figs, text = run_main(tmp_path, monkeypatch)
+    assert rc == 0, text
+    assert figs["standby_edges"] == 2 and figs["standby_outputs_high"] == 0
+
+
+def test_standby_high_counts_edges_with_a_high_output():
+    t = [k * 1e-9 for k in range(101)]                    # 0 .. 100 ns
+    low = [0.0] * len(t)
+    qf = [1.2 if 40e-9 <= x <= 60e-9 else 0.0 for x in t]  # QF high for 20 ns
+    edges = [10e-9, 45e-9, 70e-9, 99e-9]
+    n, high = startup.standby_high(t, 90e-9, edges, (low, qf, low), 1.2, delay=2e-9)
+    assert (n, high) == (3, 1)                             # 99 ns + 2 ns is after EN
+    n, high = startup.standby_high(t, 90e-9, [], (low, qf, low), 1.2, delay=2e-9)
+    assert (n, high) == (0, 0)

@@ -18,6 +18,11 @@ edge (VVDD still down) makes it wrong.
 wake_cycle: the first cycle from which every cycle to the end of the record is
 correct; at least MIN_GOOD correct cycles must close the record, or the run
 fails. wake_ns: from EN's rise to the CLK rise that begins wake_cycle.
+
+standby_outputs_high (design review R7, printed): of the CLK edges in the record
+before EN's rise (standby, clock running), those at which QR, QF or BIT, read
+SAMPLE_DELAY after the edge and before EN, is above half the supply; isolation
+holds all three at 0. standby_edges is how many edges were read.
 """
 import os
 import sys
@@ -39,6 +44,14 @@ def first_between(edges, lo, hi):
     return None
 
 
+def standby_high(t, en_rise, edges, outputs, vdd, delay=SAMPLE_DELAY):
+    """(edges read, edges at which any output is above vdd / 2): the CLK edges
+    whose read time, edge + delay, falls inside the record before EN's rise."""
+    read = [e + delay for e in edges if t[0] <= e + delay < en_rise]
+    high = sum(1 for s in read if any(wave.at(t, v, s) > vdd / 2 for v in outputs))
+    return len(read), high
+
+
 def analyse(w, vdd):
     (t, ens, clk, ckc, dr, df, vv, qr, qf, bit, tn7, tn0, tr7, tr0) = wave.need(w, *VECTORS)
     half = vdd / 2
@@ -49,8 +62,10 @@ def analyse(w, vdd):
     vv_end = vv[-1]
     if vv_end < 0.8 * vdd:
         raise wave.WaveError(f"VVDD ends at {vv_end:.3f} V of {vdd:.3f} V: the macro never woke")
-    rises = [r for r in wave.crossings(t, clk, half, True) if r > t_en]
+    all_rises = wave.crossings(t, clk, half, True)
+    rises = [r for r in all_rises if r > t_en]
     falls = wave.crossings(t, clk, half, False)
+    n_sb, n_high = standby_high(t, t_en, sorted(all_rises + falls), (qr, qf, bit), vdd)
     crises = wave.crossings(t, ckc, vv_end / 2, True)
     cfalls = wave.crossings(t, ckc, vv_end / 2, False)
 
@@ -86,7 +101,8 @@ def analyse(w, vdd):
             break
         wake = c
     good = 0 if wake is None else cycles[-1]["n"] - wake["n"] + 1
-    return {"t_en": t_en, "cycles": cycles, "wake": wake, "good": good}
+    return {"t_en": t_en, "cycles": cycles, "wake": wake, "good": good,
+            "standby_edges": n_sb, "standby_high": n_high}
 
 
 def main():
@@ -99,6 +115,8 @@ def main():
     except wave.WaveError as e:
         print(f"startup: ERROR: {e}")
         return 1
+    print(f"standby_edges = {res['standby_edges']}")
+    print(f"standby_outputs_high = {res['standby_high']}")
     for c in res["cycles"]:
         print(("ok   " if c["ok"] else "WRONG ") + c["log"])
     if res["good"] < MIN_GOOD:
