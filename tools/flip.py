@@ -17,9 +17,11 @@ For each latch (tools/latchsim.py has the circuit and the injection's sign):
           table). Firing transients from there outwards (gallop, then bisect;
           latchsim.flip_code) give the lower code k of the adjacent pair whose
           decisions differ (-129 if every code gives 1, 127 if every code gives 0).
-          The DC zero alone misses the transient balance by about 200 nA rms over
-          the seeds (some 13 codes, design review R3); the offset's own search
-          costs about 8 transients, and the flip search from its prediction about 2.
+          The DC zero alone misses the transient balance by some 200 nA rms over
+          the seeds, about 13 codes (design review R3; 25 to 650 nA in eight
+          seeds at the three corners by this bench); the offset's own search
+          took 7 to 13 transients, the flip search from its prediction 2 to 5
+          (latch_nor, whose trim acts in the firing).
 Prints per latch (<l> = nand, nor): <l>_sigma_na, <l>_dc_offset_na (S(0)),
 <l>_offset_na (B(0)), <l>_offset_sigma (B(0) over this seed's sigma: rows
 offset_noise_nand, offset_noise_nor take the standard deviation over the seeds,
@@ -39,13 +41,13 @@ import latchsim as L  # noqa: E402
 
 OFFSET_HALF = 128e-9   # A: first distance of the offset search from S(0), near the
                        # transient-to-DC difference's spread over seeds (about 200 nA
-                       # rms): about 8 transients on average
+                       # rms): about 8 transients on average (a fake's mean)
 OFFSET_TOL = 5e-9      # A: the offset's bracket (OFFSET_HALF halved five times gives
                        # 4 nA). The firing at reltol 1e-4 decides non-monotonically
                        # within a few nA of balance (notes/latchbench-trim-speed.md),
-                       # so a finer one buys nothing; under 0.1 sigma at every corner
+                       # so a finer one buys nothing; about 0.1 sigma at slow_cold
+                       # (sigma 36 to 51 nA there), less elsewhere
 OFFSET_MAX = 20        # transients of the offset search
-
 
 
 def predict_from_offset(dc, s0, b0):
