@@ -59,6 +59,12 @@ TSTEP = 0.5e-9      # .tran step (ngspice's largest step where nothing moves)
 # finer step was not always enough (trim_step at tt, latch_nor, code 64 near
 # -1.2 uA, and 3 of 90 flip seeds of latch_nand failed twice)
 RETRY_TMAX = (0.4e-9, 0.1e-9, 0.02e-9)
+NUDGE = 0.1e-9      # A: a search's firing that fails on 'timestep too small' on
+                    # every retry above is fired once more with this much
+                    # more injection (Nudged; flip at fast_hot, NAND, code 0,
+                    # -313.7 nA: both failed at 3.21 ns, 'trouble with node en').
+                    # 0.1 nA lies far inside the few-nA band where a firing decides
+                    # non-monotonically, so the search reads it as the asked one
 LOW, HIGH = 0.1, 0.9  # classification thresholds, fraction of VVDD
 CODE_MIN, CODE_MAX = -128, 127
 
@@ -567,46 +573,58 @@ class Latch:
         self.sim = Ngspice(tran_deck(self.latch, self.env, nodes, self.reltol), self.env,
                            self.name + "_ns")
 
-    def fire(self, code, inj):
-        """Simulate one firing; returns the firing() dict (bit may be None)."""
+    def fire(self, code, inj, tmax=None):
+        """Simulate one firing; returns the firing() dict (bit may be None).
+        tmax (s), if given, is the firing's largest time step (print step too) in
+        place of the deck's TSTEP: a timed firing (the decision bench) needs D's
+        90 % crossing between points a few ps apart, not up to TSTEP apart."""
         self.n += 1
         wfile = os.path.join(self.sim.folder, "%s_w.txt" % self.name)
         if os.path.exists(wfile):
             os.remove(wfile)
         t0 = time.time()
         setup = source_alters(code, inj, self.env["vdd"])
+        if tmax is None:
+            analysis = "run"
+        elif 0 < tmax <= TSTEP:
+            analysis = "tran %g %g 0 %g" % (tmax, TFIRE + HALF + 0.5e-9, tmax)
+        else:
+            raise LatchsimError("largest step %r s: it must lie in 0..%g s" % (tmax, TSTEP))
         try:
-            self.sim.send(setup + ["run", "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
+            self.sim.send(setup + [analysis, "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
                                    "destroy all"])
         except LatchsimError as e:
-            if "imestep too small" not in str(e):
+            steps = [st for st in RETRY_TMAX if tmax is None or st < tmax]
+            if "imestep too small" not in str(e) or not steps:
                 raise
             # the kit's devices stall the step control at a few firings (tt, code 15,
             # -681.1728 nA: 'trouble with node en' at the decision); the same firing
             # on a finer largest step passes (notes/latchbench-timestep-retry.md)
-            for k, tmax in enumerate(RETRY_TMAX):
+            for k, step in enumerate(steps):
                 self.retries += 1
                 log("%s: timestep too small at code %d, inj %.6e A: again with a %g s "
-                    "largest step" % (self.latch, code, inj, tmax))
+                    "largest step" % (self.latch, code, inj, step))
                 if os.path.exists(wfile):
                     os.remove(wfile)
                 try:
                     self.sim.send(setup + [
-                        "tran %g %g 0 %g" % (TSTEP, TFIRE + HALF + 0.5e-9, tmax),
+                        "tran %g %g 0 %g" % (min(TSTEP, step) if tmax else TSTEP,
+                                             TFIRE + HALF + 0.5e-9, step),
                         "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
                     break
                 except LatchsimError as e2:
-                    if "imestep too small" not in str(e2) or k == len(RETRY_TMAX) - 1:
+                    if "imestep too small" not in str(e2) or k == len(steps) - 1:
                         raise
         wave = read_wrdata(wfile, ["ckl", "d", "vvdd"])
         if wave["time"][-1] < TFIRE + HALF:
             raise LatchsimError("%s: transient stopped at %g s" % (self.name, wave["time"][-1]))
         r = firing(wave, self.latch)
-        r.update(code=code, inj=inj, seconds=time.time() - t0)
+        r.update(code=code, inj=inj, seconds=time.time() - t0, tmax=tmax)
         self.points.append(r)
         td = "none" if r["t_decide"] is None else "%.3f ns" % (r["t_decide"] * 1e9)
-        log("%s point %d: code %d inj %.4e A -> %s (t_decide %s, D %.3f V, %.1f s)" %
-            (self.latch, self.n, code, inj, r["bit"], td, r["d_cap"], r["seconds"]))
+        log("%s point %d: code %d inj %.4e A -> %s (t_decide %s, D %.3f V, %.1f s%s)" %
+            (self.latch, self.n, code, inj, r["bit"], td, r["d_cap"], r["seconds"],
+             "" if tmax is None else ", largest step %g s" % tmax))
         return r
 
     def decide(self, code, inj=0.0):
@@ -622,6 +640,27 @@ class Latch:
 
     def close(self):
         self.sim.close()
+
+
+class Nudged:
+    """decide(code, inj) of a Latch, fired again at inj + NUDGE when ngspice stops
+    on 'timestep too small'; count of such firings in .nudges."""
+
+    def __init__(self, decide, log=None):
+        self.decide = decide
+        self.log = log if log is not None else globals()["log"]
+        self.nudges = 0
+
+    def __call__(self, code, inj=0.0):
+        try:
+            return self.decide(code, inj)
+        except LatchsimError as e:
+            if "imestep too small" not in str(e):
+                raise
+            self.nudges += 1
+            self.log("code %d, injection %.4e A: timestep too small; fired again at %.4e A" %
+                     (code, inj, inj + NUDGE))
+            return self.decide(code, inj + NUDGE)
 
 
 # --------------------------------------------------------------------------
