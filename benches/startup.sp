@@ -22,9 +22,13 @@
 * (notes/bias-startup.md, 3). EN stays low for 10 us (design review R7: the
 * macro wakes from standby, whatever leakage has done to VVDD and the bias
 * nodes by then) and rises at 10 us; I(2 us) is read at 12 us. The largest
-* step is 10 ns, not 1 ns: the standby holds nothing that moves faster, and after
-* EN the step is set by the edges and the local error (the same deck with EN at
-* 100 ns gave the same bias figures and took as long at 1 ns and 10 ns, tt). The
+* step is 1 ns: the standby holds nothing that moves faster, and after EN the step
+* is set by the edges and the local error (the same deck with EN at 100 ns gave
+* the same bias figures and took as long at 1 ns and 10 ns, tt). At 10 ns and at
+* 5 ns, with the trim bank in the macro, runs stopped on 'timestep too small' at
+* a rising clock edge after EN (0.12 to 1.5 us after it, tt and slow_cold; ngspice
+* named node men); the firing transients of latchsim need the same finer steps
+* (RETRY_TMAX there). The
 * record starts at 9.4 us (tstart), before the clock does.
 * The clock is held for the first 9.5 us because it costs: 10 us of standby at
 * tt took 136 s with the clock running against 8 s held, and moved nothing
@@ -132,7 +136,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 0.1n 12.1u 9.4u 10n
+tran 0.1n 12.1u 9.4u 1n
 let vddv = v(vsup)[length(v(vsup)) - 1]
 let v10 = 0.1 * vddv
 let v90 = 0.9 * vddv

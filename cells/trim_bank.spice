@@ -46,6 +46,18 @@ XMVCP VC vu VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u
 XMVC1 VC VC vc1 VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMVC2 vc1 vc1 VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCVC VC VSS cap_cmim w=9u l=9u
+* --- start-up: when VVDD rises, vu starts near VVDD (the units' gate capacitance,
+* about 5 pF, couples it) and only the 0.25 uA sink pulls it down: vu took over
+* 2 us, VC stayed near 0 V with the units off, the cascodes XMC were off, the sum
+* nodes floated to VVDD and the followers put about 0.84 V on the gate lines (the
+* NOR's outputs pulled down: every firing 0 in the startup bench). While VC is
+* below the trip of the weak inverter XMSTP/XMSTN (about 0.3 V), st is high and
+* XMSTD pulls vu down, the units conduct and VC rises; then st falls and XMSTD
+* is off (its leakage beside the 0.25 uA reference is negligible). XMSTP is long
+* and narrow: at VC's settled 0.55 to 0.78 V its crowbar is a few nA.
+XMSTP st VC VVDD VVDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSTN st VC VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSTD vu st VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * --- side A permanent half unit: two units in series on vu (mid-rise trim)
 XMAH1 ah vu VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAH2 SA vu ah VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
