@@ -1073,6 +1073,37 @@ def predict_flip(latch, env):
         sad.close()
 
 
+
+def run_both(job):
+    """Run job(latch, stop) for both latches side by side (a thread each, one
+    ngspice process each at a time) and print their lines, NAND's first. stop is
+    a threading.Event set when either fails, so the other gives up early; any
+    failure raises one LatchsimError naming both latches' errors."""
+    results, errors = {}, {}
+    stop = threading.Event()
+
+    def work(latch):
+        try:
+            results[latch] = job(latch, stop)
+        except LatchsimError as e:
+            errors[latch] = e
+        except BaseException as e:  # noqa: BLE001 - reported as a failed run below
+            errors[latch] = LatchsimError("%s: %s" % (type(e).__name__, e))
+        if latch in errors:
+            log("%s latch stopped: %s" % (latch, errors[latch]))
+            stop.set()
+
+    threads = [threading.Thread(target=work, args=(lt,)) for lt in ("nand", "nor")]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    if errors:
+        raise LatchsimError("; ".join("%s latch: %s" % (lt, errors[lt]) for lt in sorted(errors)))
+    for latch in ("nand", "nor"):
+        for ln in results[latch]:
+            print(ln, flush=True)
+
 def main_wrapper(body):
     """Run a bench body; any LatchsimError or ngspice failure exits non-zero."""
     t0 = time.time()

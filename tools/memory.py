@@ -33,7 +33,6 @@ not follow its forcing, or a failed simulation exits non-zero.
 """
 import os
 import sys
-import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -208,30 +207,7 @@ def run():
     env = L.signoff_env()
     L.prepare_folder(env)
     L.log("memory: corner %s" % env["corner"])
-    results, errors = {}, {}
-    stop = threading.Event()
-
-    def work(latch):
-        try:
-            results[latch] = run_latch(latch, env, stop)
-        except L.LatchsimError as e:
-            errors[latch] = e
-        except BaseException as e:  # noqa: BLE001 - reported as a failed run below
-            errors[latch] = L.LatchsimError("%s: %s" % (type(e).__name__, e))
-        if latch in errors:
-            L.log("%s latch stopped: %s" % (latch, errors[latch]))
-            stop.set()
-
-    threads = [threading.Thread(target=work, args=(lt,)) for lt in ("nand", "nor")]
-    for t in threads:
-        t.start()
-    for t in threads:
-        t.join()
-    if errors:
-        raise L.LatchsimError("; ".join("%s latch: %s" % (lt, errors[lt]) for lt in sorted(errors)))
-    for latch in ("nand", "nor"):
-        for ln in results[latch]:
-            print(ln, flush=True)
+    L.run_both(lambda latch, stop: run_latch(latch, env, stop))
 
 
 if __name__ == "__main__":

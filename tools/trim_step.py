@@ -73,7 +73,6 @@ figure without mismatch: offset over noise is left to flip and model.
 import argparse
 import os
 import sys
-import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -482,31 +481,7 @@ def run(argv=None):
     carries = CARRIES_ALL if args.carries == "all" else CARRIES_LARGE
     env = L.signoff_env()
     L.prepare_folder(env)
-    results, errors = {}, {}
-    stop = threading.Event()
-
-    def work(latch):
-        try:
-            results[latch] = run_latch(latch, env, carries, args.dc_every, stop)
-        except L.LatchsimError as e:
-            errors[latch] = e
-            L.log("%s latch stopped: %s" % (latch, e))
-        except BaseException as e:  # noqa: BLE001 - reported as a failed run below
-            errors[latch] = L.LatchsimError("%s: %s" % (type(e).__name__, e))
-            L.log("%s latch stopped: %s: %s" % (latch, type(e).__name__, e))
-        if latch in errors:
-            stop.set()
-
-    threads = [threading.Thread(target=work, args=(lt,)) for lt in ("nand", "nor")]
-    for t in threads:
-        t.start()
-    for t in threads:
-        t.join()
-    if errors:
-        raise L.LatchsimError("; ".join("%s latch: %s" % (lt, errors[lt]) for lt in sorted(errors)))
-    for latch in ("nand", "nor"):
-        for ln in results[latch]:
-            print(ln, flush=True)
+    L.run_both(lambda latch, stop: run_latch(latch, env, carries, args.dc_every, stop))
     L.log(thermal_note())
 
 
