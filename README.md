@@ -4,17 +4,20 @@ Aurbit is an analog macro on IHP SG13G2 (1.2 V sg13_lv MOS only) that gives a
 battery-management PMIC raw random bits for authenticating its battery pack. A
 NAND SR latch fired into metastability on the rising clock edge and a NOR SR
 latch fired on the falling edge give two raw bits per period of a 10 MHz clock
-(20 Mb/s). Each latch has a signed 8-bit trim of binary-weighted unit sinks on
-its tail node, biased from an all-MOS self-biased reference at a fixed
-inversion level; a dual-edge TSPC capture flop with a hold-stage multiplexer
-delivers QR, QF and the double-rate stream BIT; a PMOS header with an enable
-pin switches the macro's supply, and isolation cells hold the outputs at 0 while
-it is off. This is the first cut: every block is a hand-written transistor
+(20 Mb/s). Each latch has a signed 8-bit trim: a trim bank of 1u/5u PMOS unit
+sources (binary-weighted groups, a mid-rise half unit), copied from a unit bias
+of the bank's own whose slope over the corners follows the latches' noise, sums
+each side's units into a cascoded mirror input whose follower drives one short
+NMOS pull-down on each latch output (latch_nand's through a cascode and a
+current-steering pair that sends it to VVDD in reset). The latches are biased
+from an all-MOS self-biased reference; a dual-edge TSPC capture flop with a
+hold-stage multiplexer delivers QR, QF and the double-rate stream BIT; a PMOS
+header with an enable pin switches the macro's supply, and isolation cells hold
+the outputs at 0 while it is off. Every block is a hand-written transistor
 netlist; all but one are simulated as schematics (junction areas, estimated wire
 loads). The capture flop capture_ddr is drawn (layout/core.py, gdstk on the
-kit's layers) and every bench simulates its extracted netlist. The revised trim
-of the architecture (a trim bank of static unit sources mirrored onto each
-output) is not on main yet, and the Python model and the test-mode logic are
+kit's layers) and every bench simulates its extracted netlist. The latches and
+trim banks are not drawn yet, and the Python model and the test-mode logic are
 not built.
 
 ## Block diagram
@@ -25,47 +28,42 @@ not built.
                     bias (self-biased, fixed inversion level) ─ VBN VBP ─┐
  CLK ─► clkbuf ─ CKL ───────────────────────────────────────────────┐    │
               └─ CKC ─────────────────────────────┐                 ▼    ▼
- TRIM_NAND[7:0] ─► trim_decode ─ AN BN ─► latch_nand (rise) ─ DR ─┐ capture_ddr ─ qr qf bit ─► iso (VDD, EN) ─► QR QF BIT
- TRIM_NOR[7:0]  ─► trim_decode ─ AR BR ─► latch_nor  (fall) ─ DF ─┘
+ TRIM_NAND[7:0] ─► trim_decode ─ AN BN ─► trim_bank ─ GAN GBN VCN ─► latch_nand (rise) ─ DR ─┐ capture_ddr ─ qr qf bit ─► iso (VDD, EN) ─► QR QF BIT
+ TRIM_NOR[7:0]  ─► trim_decode ─ AR BR ─► trim_bank ─ GAR GBR ─────► latch_nor  (fall) ─ DF ─┘
  aurbit_test (not built yet; SO and ALARM are tied low at iso's inputs) ─► SO ALARM
 ```
 
 Blocks, one hand-written SPICE subcircuit a file in `cells/`, with the reasons
 for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
-`latch_nand`, `latch_nor`, `capture_ddr`, `iso`; `cells/aurbit.spice` wires them
+`trim_bank` (used twice), `latch_nand`, `latch_nor`, `capture_ddr`, `iso`; `cells/aurbit.spice` wires them
 (ports: CLK EN TRIM_NAND7..0 TRIM_NOR7..0 QR QF BIT SO ALARM VDD VSS).
 
 ## Results
 
-The power, reset_current, rest and power_reltol figures below come from `make check` on a
-fresh clone of commit 7e63c15 with an empty HOME (2026-12-24, 26 minutes on 8 cores,
-verdict SIGNOFF OPEN for aurbit and SIGNOFF PASS for capture_ddr), in which capture_ddr
-is simulated as its extraction and every other block as its schematic; that run gave
-every other figure of the tables unchanged to the digits shown. The rest are from a
-schematic simulation (hand-written netlists with junction areas and estimated wire
-loads) made by
-`make check` on a fresh clone of commit 4207578 with an empty HOME (`bash .ci/run`,
-2026-12-24, 19 minutes on 8 cores, verdict SIGNOFF OPEN), whose design and
-benches are this commit's. That run has the trim_step bench's DC shape at all
-256 codes and the 1 ohm join of notes/latchbench-join-conditioning.md; the
-earlier fresh-clone run of 3299ed9 printed the same figures but for
-monotonic_nand at slow_cold (-0.07 then, from a shape sampled at every 8th
-code). Nothing here comes from a model: the model is not built. Corners: tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
+Every figure below comes from `.ci/run` on a fresh clone of commit 52a6e81 (branch
+trim-bank) with an empty HOME (2026-12-24, 34 minutes on 8 cores: signoff's spec
+checks 1557 s, faults 172 s; verdict SIGNOFF OPEN for aurbit, SIGNOFF PASS for
+capture_ddr). capture_ddr is simulated as its extraction, every other block as its
+schematic (hand-written netlists with junction areas and estimated wire loads),
+so every figure is labelled schematic. Later commits change only documents, the
+pending list's reasons and a refactor of the two-latch runner (`latchsim.run_both`,
+checked by a memory bench at tt and a hand run of trim_step, both identical).
+Nothing here comes from a model: the model is not built. Corners: tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
 
-| row (specification) | limit | figure | corners | bench (run) | state |
+| row (specification) | limit | figure | corners | bench | state |
 |---|---|---|---|---|---|
 | function_typical: bits per 10 MHz period | 2 | 2 | tt | macro | met |
 | function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met |
 | bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met |
-| flip_nand: flip code, 30 seeds | -128 to 126 | -23..40, -79..116, -16..23 | tt, slow_cold, fast_hot | flip | met |
-| flip_nor: flip code, 30 seeds | -128 to 126 | -20..23, -20..24, -17..17 | tt, slow_cold, fast_hot | flip | met |
-| step_nand: step / noise sigma | 0.2 to 0.35 | 0.73, 0.18, 1.30 | tt, slow_cold, fast_hot | trim_step | missed, pending |
-| step_nor: step / noise sigma | 0.2 to 0.35 | 1.37, 0.53, 2.56 | tt, slow_cold, fast_hot | trim_step | missed, pending |
-| monotonic_nand: DNL minimum | >= -1 LSB | -0.09, -0.08, -0.19 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
-| monotonic_nor: DNL minimum | >= -1 LSB | -0.09, -0.27, -0.12 | tt, slow_cold, fast_hot | trim_step | met on the schematic |
-| decision_time | <= 4 ns | 2.92 (NAND; NOR 2.70) | slow_cold | decision | met |
-| power at 10 MHz | <= 16 uW | 3.77 | tt | power | met (capture_ddr extracted) |
+| flip_nand: flip code, 30 seeds | -128 to 126 | -52..31, -48..31, -61..31 | tt, slow_cold, fast_hot | flip | met |
+| flip_nor: flip code, 30 seeds | -128 to 126 | -23..16, -20..11, -36..22 | tt, slow_cold, fast_hot | flip | met |
+| step_nand: step / noise sigma | 0.2 to 0.35 | 0.270, 0.270, 0.286 | tt, slow_cold, fast_hot | trim_step | met |
+| step_nor: step / noise sigma | 0.2 to 0.35 | 0.276, 0.268, 0.323 | tt, slow_cold, fast_hot | trim_step | met |
+| monotonic_nand: DNL minimum | >= -1 LSB | -0.26, -0.62, -0.18 | tt, slow_cold, fast_hot | trim_step | met |
+| monotonic_nor: DNL minimum | >= -1 LSB | -0.07, -0.12, -0.08 | tt, slow_cold, fast_hot | trim_step | met |
+| decision_time | <= 4 ns | 3.40 (worse latch and code of the flip pair, 10 ps step) | slow_cold | decision | met |
+| power at 10 MHz | <= 16 uW | 11.04 | tt | power | met |
 | standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met |
 | bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
 | model_agreement | <= 1 LSB | - | tt | model | not built, pending |
@@ -77,23 +75,33 @@ The project's own rows (review findings kept as rows):
 
 | row | limit | figure | corners | bench | state |
 |---|---|---|---|---|---|
+| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 4.74, 4.42, 5.34 | tt, slow_cold, fast_hot | flip | met |
+| offset_noise_nor (R21) | <= 8 | 3.07, 1.89, 4.97 | tt, slow_cold, fast_hot | flip | met |
+| tdc_nand (R16, R24): transient-to-DC step, worst of -65/-64, -1/0, 63/64 | 0.9 to 1.1 | 0.69, 0.34, 1.06 (the -1/0 pair) | tt, slow_cold, fast_hot | trim_step | missed, pending |
+| tdc_nor (R16, R24) | 0.9 to 1.1 | 1.16, 0.83, 1.27 | tt, slow_cold, fast_hot | trim_step | missed, pending |
+| local_step_nand (R18): largest local step / mean | <= 1.2 | 1.05, 1.04, 1.07 | tt, slow_cold, fast_hot | trim_step | met |
+| local_step_nor (R18) | <= 1.2 | 1.11, 1.22, 1.09 | tt, slow_cold, fast_hot | trim_step | missed at slow_cold, pending |
+| memory_nand (R19): balance after a 0 and after a 1 | <= 0.05 sigma | 0.0044, 0.0045 | tt, slow_cold | memory | met |
+| memory_nor (R19) | <= 0.05 sigma | 0.0046, 0.0239 | tt, slow_cold | memory | met |
 | capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met |
 | bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met |
 | bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met |
-| reset_current (R1, second review case 2) | <= 1000 nA | 742.7 (the bias reference's own) | tt | power | met |
-| reset_rails (R1) | <= 10 mV | 0.009 | tt | power | met |
-| rest_nand (R5) | <= 1.5 ns | 5.56 (2.12 before capture_ddr was drawn) | tt | power | missed, pending |
-| rest_nor (R5) | <= 1.5 ns | 8.45 | tt | power | missed, pending |
-| power_reltol (R5) | <= 1 % | 0.105 | tt | power | met |
-| vvdd_droop (header) | <= 30 mV | 22.6 (worst) | tt, slow_cold, fast_hot | header | met |
+| reset_current (R1, R22: current through the outputs' reset devices in reset, full scale) | <= 1000 nA | 3.1 | tt | power | met |
+| reset_rails (R1) | <= 10 mV | 0.0075 | tt | power | met |
+| rest_nand (R5) | <= 1.5 ns | 4.91 | tt | power | missed, pending |
+| rest_nor (R5) | <= 1.5 ns | 4.36 | tt | power | missed, pending |
+| power_reltol (R5) | <= 1 % | 0.108 | tt | power | met |
+| vvdd_droop (header) | <= 30 mV | 20.9, 19.4, 22.6 | tt, slow_cold, fast_hot | header | met |
 
-Other figures of the same runs: wake-up to the first correct bit, cycle 1, 2, 1
-(20, 120, 20 ns after EN) at tt, slow_cold, fast_hot (startup); noise sigma in
-injection units 53 / 35 nA (NAND / NOR, tt; trim_step); one trim step 39 / 47 nA
-at tt and 7.9 / 13.6 nA at slow_cold; bias reference 0.295 uA in its 1u/1u unit
-load at tt (startup bench, settled run); reset-phase supply current of the
-macro 744 nA at tt (power bench), nearly all of it the bias block (0.74 uA in
-that block's own .op at tt, a hand run while it was designed, schematic). Sizing: `python3 tools/size.py`.
+Other figures (schematic): trim_step per corner (tt / slow_cold / fast_hot,
+`signoff sim` on 52a6e81's design, the same figures CI printed): one unit 15.2 /
+12.5 / 17.4 nA; noise sigma in injection units 66.1 / 52.7 / 78.1 nA (NAND) and
+61.8 / 46.7 / 72.8 nA (NOR); I_unit / I_tail over its tt value 1 / 1.24 / 0.86
+(NAND) and 1 / 1.34 / 0.84 (NOR) against sigma / I_tail 1 / 1.21 / 0.89 and 1 /
+1.23 / 0.86 (R17, R25); trim settling after a full-scale step, to 1 % of one
+unit, 21.5 / 24.4 / 6.9 us (NAND) and 16.6 / 18.3 / 6.7 us (NOR). Wake-up to the
+first correct bit after 10 us of standby: cycle 1, 2, 1 (startup, 20 / 120 / 20
+ns after EN; CI run). Sizing: `python3 tools/size.py`.
 
 ![macro bench waveforms at tt](docs/macro_waves.png)
 
@@ -139,7 +147,18 @@ this macro is not signed off.
 
 ## Bench wall times (8 cores)
 
-From a `signoff run` of this design on this 8-core machine (the run
+With the trim bank (fresh-clone `.ci/run` of 52a6e81): the whole CI took 34
+minutes, over the architecture's aim of 30: signoff's spec checks 1557 s, the
+fault 172 s, pytest 70 s. Per-bench times were not logged in that run; lone runs
+at one corner while designing took: trim_step 9 to 12 min wall and about 13
+CPU-min a corner (DC shape at 256 codes 150 to 320 s a latch, anchors at reltol
+1e-6), memory about 1 min, decision 1.8 min for tt and slow_cold, startup about
+2 min a corner at its 1 ns step, flip 40 to 66 CPU-s a seed (about 13 transients
+a latch, against the budget's two), macro about 4 min. flip and trim_step are
+over their CPU budgets (R27, open). The table below is the first cut's, kept for
+comparison:
+
+From a `signoff run` of the first cut on this 8-core machine (the run
 before the fresh-clone check, same benches; the trim_step row and the whole
 run's fresh-clone figure are from the fresh-clone run of 4207578), every bench sharing the cores with
 the others (signoff runs about eight simulations at once), so a lone run is
