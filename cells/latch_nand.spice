@@ -58,7 +58,8 @@ XMPDB kb GB VSS VSS sg13_lv_nmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u
 * above it switches without moving it
 XMKA pa VC ka VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMKB pb VC kb VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* steering to the output while CK is high: minimum switches (a few tens of mV at 2 uA)
+* steering to the output while CK is high: minimum switches in triode (their drop
+* at full scale not measured; the cascode XMK below keeps it off the pull-down)
 XMSXA X CK pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSXB Y CK pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * steering to VVDD while CK is low (gate CKB)

@@ -11,7 +11,8 @@
 * Side A's dummy of B7 is an off unit.
 *
 * Unit bias (R17, R25): one 1u/3u NMOS on VBN sinks about 0.25 uA from XMUBP, a
-* diode of 16 units: a unit carries about 15.5 nA at tt. Why 1u/3u: the ratio of
+* diode of 16 units: a unit carries about 15.2 nA at tt (12.5 slow_cold, 17.4
+* fast_hot; trim_step). Why 1u/3u: the ratio of
 * its current to the tails' (which copy VBN through L = 1u) follows the latches'
 * sigma over the corners. On this kit a 1u/1u copy of VBN moves 0.56x (slow_cold)
 * and 1.52x (fast_hot) of its tt value, a 1u/4u one 0.88x and 1.11x, a 1u/16u one
@@ -28,12 +29,15 @@
 * In latch_nor the pull-down's drain is the output at the saddle (about 0.31 to
 * 0.43 V); VC puts the input's drain within about 0.2 V of it over the range,
 * where the plain diode (drain at its gate, 0.02 to 0.4 V) bent the transfer
-* (largest local step 1.3 to 1.6x the mean; now at most 1.12x). The follower also
-* holds each gate line at about 0.4 Mohm, so a kick from the output's swing is
-* gone within a few ns (R19), and a side whose bank carries nothing keeps its gate
+* (largest local step of the DC shape 1.3 to 1.6x the mean; now at most 1.11x;
+* with the transient scaling trim_step gives at most 1.22x, the NOR at
+* slow_cold). The follower also holds each gate line at about 0.4 Mohm (estimate
+* from its 80 nA), so a kick from the output's swing decays within a few ns (R19;
+* the memory bench gives at most 0.024 sigma), and a side whose bank carries nothing keeps its gate
 * line near 0 V, never floating.
-* VC: four units into two 0.15u/8u NMOS diodes in series, about 0.67 V at tt,
-* 0.78 V at slow_cold and 0.55 V at fast_hot; a 120 fF MIM capacitor holds it
+* VC: four units into two 0.15u/8u NMOS diodes in series, 0.66 V at tt, 0.82 V at
+* slow_cold and 0.48 V at fast_hot (.op of latchsim's circuit at code 0; the startup
+* deck settles at 0.89 V at tt, a difference not explained yet); a 120 fF MIM capacitor holds it
 * against the kicks of the cascodes' gates (latch_nand's XMK see the steering
 * node move at each clock edge).
 * Ports: VBN VC A6..A0 B7..B0 GA GB VVDD VSS

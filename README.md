@@ -45,8 +45,8 @@ trim-bank) with an empty HOME (2026-12-24, 34 minutes on 8 cores: signoff's spec
 checks 1557 s, faults 172 s; verdict SIGNOFF OPEN for aurbit, SIGNOFF PASS for
 capture_ddr). capture_ddr is simulated as its extraction, every other block as its
 schematic (hand-written netlists with junction areas and estimated wire loads),
-so every figure is labelled schematic. Later commits change only documents, the
-pending list's reasons and a refactor of the two-latch runner (`latchsim.run_both`,
+so every figure is labelled schematic. Later commits change only documents, notes,
+comments in the cells, the pending list's reasons and a refactor of the two-latch runner (`latchsim.run_both`,
 checked by a memory bench at tt and a hand run of trim_step, both identical).
 Nothing here comes from a model: the model is not built. Corners: tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).

@@ -42,3 +42,27 @@ so the kick from the output's swing decays within a few ns (R19).
 as latch_nand's cascode, with gates swinging 0 to VC. That left the trim out of
 the firing (notes/latch_nand-steering-driver-well.md). A separate cascode under
 a full-swing steering pair replaced it.
+
+## Gate-line capacitors against the NOR outputs' kick
+
+**What failed.** With the gate lines driven only by the followers, latch_nor's
+transient balances at codes 63 and -64 came out 1.14 times the DC shape (hand
+balances at tt, injection gated by CKL).
+
+**Cause.** The NOR's outputs rise from 0 V at the firing. That kicks GA and GB up
+through the pull-downs' gate-drain capacitance, which raises the trim current
+during the decision.
+
+**Attempts.** The same hand balances at tt, codes 63 and -64, with a capacitor on
+each gate line:
+
+| capacitor on each gate line | transient over DC |
+|---|---|
+| none | 1.14 |
+| 37 fF | 0.87 |
+| 13.5 fF | 0.94 |
+
+At 37 fF the ratio falls below 1 because the pull-downs' start in triode shows.
+
+**Fix.** 13.5 fF, in the bank. The -1/0 pair and the corners still miss 0.9 to
+1.1 (trim_step: 1.16 / 0.83 / 1.27). The row tdc_nor stays in signoff/pending.

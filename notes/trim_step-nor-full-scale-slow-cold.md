@@ -20,3 +20,10 @@ Fix: not made here (the benches worker may not edit cells/). The other
 figures of that run, before it stopped: sigma 45.5 nA (NAND), 28.4 nA (NOR);
 trim settling 103 us for both latches; NAND anchors from -64 to 32 measured
 (balance at -1/0: +5.0 and -5.0 nA).
+
+**Later (second trim bank).** With the cascoded mirror, the followers and the start-up
+device, trim_step at slow_cold completes: latch_nor at -128 balances at 1.60 uA of
+injection (CI's slow_cold trim_step log). CI's fresh-clone run of 52a6e81 gave nor_step_sigma 0.268 and
+DNL -0.12 there. The full-scale firings are not undecided now. Their cause in the
+first bank (the bank's pull-down about as strong as the NOR's tail) was not
+confirmed before that bank was replaced.
