@@ -16,7 +16,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
 # the Python that has KLayout's module (layout/rules.py and its tests)
 PYTHON_EXE ?= python3
 export PYTHON_EXE
-GDS := build/gds/capture_ddr.gds
+# the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
+DRAWN := capture_ddr
 
 .PHONY: all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
@@ -55,7 +56,7 @@ gds: venv
 # (a missing tool fails, as in tools-check)
 rules: gds
 	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/rules.py $(GDS) capture_ddr
+	@set -e; for b in $(DRAWN); do echo "$(PYTHON_EXE) layout/rules.py build/gds/$$b.gds $$b"; $(PYTHON_EXE) layout/rules.py build/gds/$$b.gds $$b; done
 
 signoff: tools-check
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

@@ -86,10 +86,12 @@ def terminals(items):
     return out, x
 
 
-def mos_strip(cell, items, x0, yc, w, pmos, flip=False):
+def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None):
     """One diffusion strip: ('c', net) a contacted node, ('g', net[, L]) a gate; uncontacted
-    nodes between two gates are the series nodes. Returns the terminals that leave the row:
+    nodes between two gates are the series nodes. half is the Activ half-height reserved in
+    the row (default ROW_HALF). Returns the terminals that leave the row:
     (x, net, kind, y of the Metal1 end at the device, level)."""
+    half_row = ROW_HALF if half is None else half
     terms, length = terminals(items)
     if flip:
         terms = sorted(([length - x, k, n, ln] for x, k, n, ln in terms), key=lambda t: t[0])
@@ -106,7 +108,7 @@ def mos_strip(cell, items, x0, yc, w, pmos, flip=False):
     half = max(w, PAD) // 2 if dog else w // 2
     out = []
     sgn = -1 if pmos else 1                        # gates and stubs leave towards the channel
-    edge = yc + sgn * ROW_HALF                     # the row's outermost Activ towards the channel
+    edge = yc + sgn * half_row                     # the row's outermost Activ towards the channel
     prev_level = None
     for x, kind, net, ln in terms:
         if kind == "c":
@@ -124,7 +126,7 @@ def mos_strip(cell, items, x0, yc, w, pmos, flip=False):
         cy = (pad_near + pad_far) // 2
         square(cell, CONT, x, cy, CONT_W)
         out.append((x, net, "g", cy - sgn * (CONT_W // 2 + M1_END), level))
-    assert half <= ROW_HALF
+    assert half <= half_row
     return out, (xs[0] - PAD // 2, xs[-1] + PAD // 2)
 
 
@@ -251,7 +253,10 @@ def capture_ddr():
     return cell
 
 
-BLOCKS = [capture_ddr]
+# Blocks in drawing order; each writes OUTDIR/<its name>.gds.
+BLOCKS = [
+    capture_ddr,
+]
 
 
 def main(argv):
