@@ -802,18 +802,23 @@ def test_settling_fails_loudly_when_slow():
         trim_step.settling(w, seg=seg)
 
 
-def test_pwl_word_steps_every_bit():
+def test_pwl_word_steps_every_bit(tmp_path):
     lines = L.pwl_word([-128, 127, -1], 100e-6, 1.2)
     assert len(lines) == 8
     # T7: 1 at -128, 0 at 127, 1 at -1; times keep their digits
     assert lines[7] == ("VT7 TS7 0 PWL(0 1.2 0.000100001 1.2 0.0001000011 0 "
                         "0.000200001 0 0.0002000011 1.2)")
     assert lines[0].startswith("VT0 TS0 0 PWL(0 0 0.000100001 0 0.0001000011 1.2")
-    deck = L.settle_deck("nor", ENV, [-128, 127], 100e-6, hold=0.34)
+    net = tmp_path / "cells.spice"                       # the schematic as the netlist under test
+    net.write_text("".join(open(os.path.join(L.ROOT, "cells", c + ".spice")).read()
+                           for c in ("latch_nand", "latch_nor")))
+    env = dict(ENV, netlist=str(net))
+    deck = L.settle_deck("nor", env, [-128, 127], 100e-6, hold=0.34)
+    assert ".save @n.xl.xmpda.nsg13_lv_nmos[ids] @n.xl.xmpdb.nsg13_lv_nmos[ids]" in deck
     assert "VHX X 0 0.340000" in deck and "VT7 TS7 0 PWL(" in deck and "RT7 TS7 T7 1k" in deck
     assert "{b7*vdd}" not in deck
     assert "VCK CKS 0 {vdd}" in deck                     # NOR reset: CK high
-    assert "VCK CKS 0 0" in L.settle_deck("nand", ENV, [-128, 127], 100e-6)
+    assert "VCK CKS 0 0" in L.settle_deck("nand", env, [-128, 127], 100e-6)
 
 
 # --- memory bench -------------------------------------------------------------

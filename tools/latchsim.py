@@ -50,6 +50,8 @@ import threading
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import probes  # noqa: E402
 
 TFIRE = 2e-9        # firing edge at the CK pin (reset state before it)
 HALF = 50e-9        # half period at 10 MHz: the capture edge comes this much later
@@ -235,7 +237,24 @@ def pwl_word(codes, seg, vdd, edge=EDGE, t0=1e-9):
     return out
 
 
-PULLDOWN_IDS = ("@n.xl.xmpda.nsg13_lv_nmos[ids]", "@n.xl.xmpdb.nsg13_lv_nmos[ids]")
+def device_current(env, subckt, device, path):
+    """ngspice expression of a schematic device's drain current, inside instance
+    path, in the netlist under test: the device itself on the schematic, its
+    fingers or units on an extraction (tools/probes.py)."""
+    try:
+        with open(env["netlist"]) as f:
+            net = f.read()
+        with open(os.path.join(ROOT, "cells", subckt + ".spice")) as f:
+            sch = f.read()
+        return probes.current(net, sch, subckt, device, path)
+    except (OSError, probes.ProbeError) as e:
+        raise LatchsimError("probe %s.%s: %s" % (subckt, device, e))
+
+
+def pulldown_ids(latch, env):
+    """The drain currents of the latch's two pull-downs (side A, side B)."""
+    cell = latch_info(latch)["cell"]
+    return tuple(device_current(env, cell, d, "xl") for d in ("xmpda", "xmpdb"))
 
 
 def settle_deck(latch, env, codes, seg, hold=None, points=500):
@@ -253,11 +272,12 @@ def settle_deck(latch, env, codes, seg, hold=None, points=500):
         deck += "* bench: X and Y held at %.4f V (the saddle of code 0)\nVHX X 0 %.6f\nVHY Y 0 %.6f\n" % (
             hold, hold, hold)
     tstop = 1e-9 + len(codes) * seg
+    saved = [v for e in pulldown_ids(latch, env) for v in probes.vectors(e)]
     return deck + """.option method=gear reltol=1e-4
-.save %s %s
+.save %s
 .tran %g %.12g 0 %g
 .end
-""" % (PULLDOWN_IDS[0], PULLDOWN_IDS[1], seg / points, tstop, seg / points)
+""" % (" ".join(saved), seg / points, tstop, seg / points)
 
 
 # join of X and Y for the DC injection (ohm). 1 ohm, not less: with 1 mohm the
@@ -966,13 +986,14 @@ class Saddle:
                                 (self.latch, code, v["v(x)"], v["v(y)"]))
         return 2.0 * v["i(vsh)"], v["v(x)"]
 
-    def noise(self, code, fmin=2e4, fmax=1e11, ppd=20, probes=()):
+    def noise(self, code, fmin=2e4, fmax=1e11, ppd=20, probes=None):
         """sigma of the latch noise referred to the injection i (A rms) at the
         saddle over fmin..fmax (noise_sigma). The saddle is made exact by injecting
         the code's DC injection (X = Y) with R_SHUNT across the port and starting
         .op there (.nodeset); .ac gives the shunted port impedance. Returns
         (sigma, details: zdc (|Z| at fmin, INZ unit), i_dc, v(x), v(y), and each
-        of probes, vectors such as @n.xl.xmtx.nsg13_lv_nmos[ids], at the saddle .op)."""
+        of probes {name: expression}, such as a device_current(), at the saddle .op)."""
+        probes = probes or {}
         info = latch_info(self.latch)
         src_out, src_in = info["inj"]
         i_dc, vs = self.dc_injection(code)
@@ -984,7 +1005,8 @@ class Saddle:
         self.joined = False
         out = self.sim.send(alter_lines(code, i_dc) + [
             "alterparam rsh=%g" % R_SHUNT, "alterparam vx0=%.6f" % vs,
-            "reset", "op", "print v(x) v(y)"] + ["print %s" % p for p in probes] + [
+            "reset", "op", "print v(x) v(y)"] + [
+            line for k, e in probes.items() for line in ("let %s = %s" % (k, e), "print %s" % k)] + [
             "noise v(x,y) inz dec %d %g %g" % (ppd, fmin, fmax),
             "print onoise_total",
             "setplot previous",

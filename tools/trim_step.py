@@ -92,10 +92,8 @@ SETTLE_CODES = [-128, 127, -128, -1, 0, -1]   # trim word per segment
 SETTLE_COUNTED = [1, 2, 4, 5]                 # segments whose step is timed (3: set-up)
 SETTLE_SEG = 400e-6  # segment length (tt: the full-scale steps settle in about 100 us)
 SETTLE_TOL = 0.01    # of one unit
-UNIT_IDS = "@n.xbk.xmubp.nsg13_lv_pmos[ids]"          # the bank's unit-bias diode
-UB_UNITS = 16       # units in that diode (cells/trim_bank.spice, XMUBP m=16; tests/test_size.py)
-TAIL_IDS = {"nand": "@n.xl.xmtx.nsg13_lv_nmos[ids]",  # the latch's tail
-            "nor": "@n.xl.xmtx.nsg13_lv_pmos[ids]"}
+UB_UNITS = 16       # units in the bank's unit-bias diode XMUBP (cells/trim_bank.spice, m=16;
+                    # tests/test_size.py); the tail is the latch's XMTX
 MAX_FIRINGS = 20    # per anchor
 
 
@@ -304,7 +302,8 @@ def run_settle(latch, env, hold):
         wfile = os.path.join(sim.folder, "settle_%s_w.txt" % latch)
         if os.path.exists(wfile):
             os.remove(wfile)
-        sim.send(["run", "wrdata %s %s %s" % (wfile, L.PULLDOWN_IDS[0], L.PULLDOWN_IDS[1]),
+        ia, ib = L.pulldown_ids(latch, env)
+        sim.send(["run", "let ia = %s" % ia, "let ib = %s" % ib, "wrdata %s ia ib" % wfile,
                   "destroy all"])
     finally:
         sim.close()
@@ -391,8 +390,10 @@ def run_latch(latch, env, carries, every, stop=None):
     codes = anchor_codes(carries)
     sad = L.Saddle(latch, env)
     try:
-        sigma, nz = sad.noise(0, probes=(UNIT_IDS, TAIL_IDS[latch]))
-        i_unit, i_tail = abs(nz[UNIT_IDS]) / UB_UNITS, abs(nz[TAIL_IDS[latch]])
+        probe = {"iub": L.device_current(env, "trim_bank", "xmubp", "xbk"),
+                 "itail": L.device_current(env, L.latch_info(latch)["cell"], "xmtx", "xl")}
+        sigma, nz = sad.noise(0, probes=probe)
+        i_unit, i_tail = abs(nz["iub"]) / UB_UNITS, abs(nz["itail"])
         if not i_unit > 0 or not i_tail > 0:
             raise L.LatchsimError("%s: unit bias %g A, tail %g A at the saddle" % (latch, i_unit, i_tail))
         L.log("%s: sigma %.3f nA at code 0, |Z_DC| %.1f kohm (INZ), %.0f s" %

@@ -1,0 +1,47 @@
+"""tools/probes.py: a schematic device's current found again in an extraction."""
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import probes as P  # noqa: E402
+
+SCH = open(os.path.join(HERE, "cases", "probes_schematic.spice")).read()
+EXT = open(os.path.join(HERE, "cases", "probes_extracted.spice")).read()
+
+
+def test_schematic_gives_the_device_itself():
+    assert P.current(SCH, SCH, "mir", "XMO", "xm") == "(@n.xm.xmo.nsg13_lv_nmos[ids])"
+
+
+def test_fingers_and_units_with_their_signs():
+    assert P.find(EXT, SCH, "mir", "xmd") == [("x0", 1)]
+    assert P.find(EXT, SCH, "mir", "xmo") == [("x1", 1), ("x2", -1)]
+    assert P.find(EXT, SCH, "mir", "xmp") == [("x3", 1), ("x4", -1), ("x5", 1), ("x6", 1)]
+    e = P.current(EXT, SCH, "mir", "xmq", "a.b")
+    assert e == "(-@n.a.b.x7.nsg13_lv_pmos[ids])"
+    assert P.vectors(P.current(EXT, SCH, "mir", "xmo", "xm")) == [
+        "@n.xm.x1.nsg13_lv_nmos[ids]", "@n.xm.x2.nsg13_lv_nmos[ids]"]
+
+
+def test_widths_that_do_not_add_up_fail():
+    short = EXT.replace("X6 OUT VSS VVDD VVDD sg13_lv_pmos\n+ w=1u l=5u\n", "")
+    with pytest.raises(P.ProbeError, match="add up"):
+        P.find(short, SCH, "mir", "xmp")
+
+
+def test_missing_device_subckt_or_nets_fail():
+    with pytest.raises(P.ProbeError, match="no device"):
+        P.find(EXT, SCH, "mir", "xmz")
+    with pytest.raises(P.ProbeError, match="no subcircuit"):
+        P.find(EXT, SCH, "nokit_cell", "xmd")
+    with pytest.raises(P.ProbeError, match="has its nets"):
+        P.find(EXT.replace("X0 IN IN VSS", "X0 IN OUT VSS"), SCH, "mir", "xmd")
+
+
+def test_garbled_width_fails():
+    with pytest.raises(P.ProbeError, match="not a number"):
+        P.find(EXT.replace("X2 VSS IN OUT VSS sg13_lv_nmos w=1u", "X2 VSS IN OUT VSS sg13_lv_nmos w=x1u"),
+               SCH, "mir", "xmo")
