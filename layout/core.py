@@ -74,11 +74,20 @@ def via1(cell, x, y):
     square(cell, VIA1, x, y, VIA_W)
 
 
-def terminals(items):
-    """x offsets (in UNIT) of a strip's items: contact to gate 2 units, 3 for a long gate, gate to gate 2."""
+def terminals(items, fit=False):
+    """x offsets (in UNIT) of a strip's items: contact to gate 2 units, 3 for a long gate, gate to gate 2.
+    fit: each step the fewest units that keep Cnt.f (contact to gate 0.11) and Gat.b (gate to gate
+    0.18) for the gates' own lengths, at least 2 (L = 0.4u: 2 units, L = 1u: 4)."""
     out, x, prev = [], 0, None
     for kind, net, *length in items:
         if prev is not None:
+            if fit:
+                ls = [(ln or [130])[0] for k, ln in ((kind, length), prev) if k == "g"]
+                need = sum(ls) / 2 + (180 if len(ls) == 2 else CONT_W // 2 + 110)
+                x += max(2, -(-int(need) // UNIT))
+                out.append([x, kind, net, (length or [130])[0]])
+                prev = (kind, length)
+                continue
             long_gate = any(k == "g" and (ln or [130])[0] > 130 for k, ln in ((kind, length), prev))
             x += 3 if long_gate else 2
         out.append([x, kind, net, (length or [130])[0]])
@@ -86,13 +95,13 @@ def terminals(items):
     return out, x
 
 
-def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None):
+def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None, fit=False):
     """One diffusion strip: ('c', net) a contacted node, ('g', net[, L]) a gate; uncontacted
     nodes between two gates are the series nodes. half is the Activ half-height reserved in
-    the row (default ROW_HALF). Returns the terminals that leave the row:
-    (x, net, kind, y of the Metal1 end at the device, level)."""
+    the row (default ROW_HALF); fit spaces the items as terminals(fit=True) does. Returns the
+    terminals that leave the row: (x, net, kind, y of the Metal1 end at the device, level)."""
     half_row = ROW_HALF if half is None else half
-    terms, length = terminals(items)
+    terms, length = terminals(items, fit)
     if flip:
         terms = sorted(([length - x, k, n, ln] for x, k, n, ln in terms), key=lambda t: t[0])
     for t in terms:
@@ -253,9 +262,222 @@ def capture_ddr():
     return cell
 
 
+# --- latch_nor ---
+# Plan (cells/latch_nor.spice). Mirror-symmetric about a vertical axis: the X side on the
+# left, the Y side on the right, each half the mirror image of the other (the right half
+# is the left half's shapes reflected, nets X<->Y, GB<->GA, dn<->en, D<->eo, px<->py,
+# tx<->ty). Rows as capture_ddr: VSS rail on substrate ties, the NMOS row (half-height
+# 0.5 um), a channel of eight Metal2 tracks, the PMOS row (half-height 1.5 um) in one
+# NWell, VVDD rail on n-well ties. Columns in UNIT from the axis, left half:
+#   NMOS  middle strip on the axis (1u/0.4u): VSS -8, XMPDB (GB) -6, X -4, XMNX (Y) -2,
+#         VSS 0, and its mirror XMNY, XMPDA; XMNRX (0.15u) X -12, CK -10, sharing VSS -8;
+#         XMD1N1/N2 (0.15u, gates X X) dn -25 .. VSS -19; XMD2N (0.3u) VSS -19, dn -17, D -15.
+#   PMOS  XMPX (1.2u) px -8, Y -6, X -4: its drain on the NMOS drain's column; XMCX (2u)
+#         tx -12, CK -10, px -8, abutted on px (px has no wire); XMD1P/XMD2P (0.6u) dn -23,
+#         X -21, VVDD -19, dn -17, D -15 over their NMOS; XMTX as 4 fingers of 3u/1u,
+#         tx -58 .. tx -26, outermost (tx is a tail node, not a decision node).
+# So X's and Y's own wires span 4 um of their half; every device of the loop (cross
+# pairs, pull-downs, reset, CK switches, inverters) sits within 5 um of the axis.
+# Tracks, bottom up: 0 GB | GA, 1 X | Y, 2 Y | X, 3 dn | en, 4 D | eo, 5 VBP, 6 CK,
+# 7 tx | ty (left | right). CK is three tracks from the decision nodes, GA and GB
+# four from CK. X runs on track 1 in its own half and on track 2 in the other (Y the
+# mirror): the one crossing is at the axis, X through Metal1 beside its gate stub, Y
+# over it on Metal3 (the only part that is not mirrored).
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+LNOR_SWAP = {"X": "Y", "GB": "GA", "dn": "en", "D": "eo", "px": "py", "tx": "ty", "dn1": "en1"}
+LNOR_SWAP.update({v: k for k, v in list(LNOR_SWAP.items())})
+LNOR_HALF_N, LNOR_HALF_P = 500, 1500
+# the middle NMOS strip, on the axis (first item at column -8): XMPDB XMNX | XMNY XMPDA
+LNOR_MID = (1000, [("c", "VSS"), ("g", "GB", 400), ("c", "X"), ("g", "Y", 400), ("c", "VSS"),
+                   ("g", "X", 400), ("c", "Y"), ("g", "GA", 400), ("c", "VSS")], -8)
+# left-half strips: (pmos, W, items from the outside in, column of the first item)
+LNOR_LEFT = [
+    (False, 150, [("c", "X"), ("g", "CK"), ("c", "VSS")], -12),                    # XMNRX
+    (False, 150, [("c", "dn"), ("g", "X"), ("g", "X"), ("c", "VSS")], -25),        # XMD1N1 XMD1N2
+    (False, 300, [("c", "VSS"), ("g", "dn"), ("c", "D")], -19),                    # XMD2N
+    (True, 3000, [("c", "tx"), ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx"),
+                  ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx")], -58),  # XMTX
+    (True, 600, [("c", "dn"), ("g", "X"), ("c", "VVDD"), ("g", "dn"), ("c", "D")], -23),  # XMD1P XMD2P
+    (True, 2000, [("c", "tx"), ("g", "CK", 260), ("c", "px")], -12),              # XMCX
+    (True, 1200, [("c", "px"), ("g", "Y", 260), ("c", "X")], -8),                 # XMPX
+]
+LNOR_JOIN = [(False, "X", -23, -21)]   # XMD1N's two gates: one stub, the pads joined on Metal1
+LNOR_INTERNAL = ("px",)                # abutted node: Metal1 over its contacts only
+LNOR_TRACKS = {"GB": 0, "dn": 3, "D": 4, "VBP": 5, "CK": 6, "tx": 7}   # left half; X 1, Y 2
+LNOR_PORTS = ["CK", "VBP", "GA", "GB", "X", "Y", "D"]
+
+
+class _Shapes:
+    """Rectangles drawn on a cell and kept per layer with their net, for the spacing check."""
+
+    def __init__(self, cell):
+        self.cell, self.kept = cell, []
+
+    def put(self, layer, x0, y0, x1, y1, net):
+        rect(self.cell, layer, x0, y0, x1, y1)
+        self.kept.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
+
+
+def _lnor_contacts(sh, x, yc, w, net):
+    """Contacts up the whole width of a wide strip's node, under one Metal1 cover."""
+    reach = w // 2 - CONT_ENC - CONT_W // 2
+    ks = [k for k in range(-4, 5) if abs(k) * 340 <= reach]
+    for k in ks:
+        if k:
+            square(sh.cell, CONT, x, yc + k * 340, CONT_W)
+    ext = CONT_W // 2 + M1_END
+    sh.put(METAL1, x - M1_STUB // 2, yc + min(ks) * 340 - ext, x + M1_STUB // 2, yc + max(ks) * 340 + ext, net)
+
+
+def _lnor_check(kept):
+    """Different nets on one layer apart by the kit's spacing; vias apart (V1.b, V2.b)."""
+    space = {METAL1: 180, METAL2: 210, METAL3: 210, VIA1: 220, VIA2: 220}
+    by = {}
+    for layer, *r in kept:
+        by.setdefault(layer, []).append(r)
+    for layer, rs in by.items():
+        for i, (a0, b0, a1, b1, na) in enumerate(rs):
+            for c0, d0, c1, d1, nb in rs[i + 1:]:
+                if layer in (VIA1, VIA2):
+                    if (a0, b0) == (c0, d0):
+                        continue
+                elif na == nb:
+                    continue
+                dx, dy = max(c0 - a1, a0 - c1, 0), max(d0 - b1, b0 - d1, 0)
+                assert dx * dx + dy * dy >= space[layer] ** 2, f"{layer}: {na} {nb} at {a0},{b0} / {c0},{d0}"
+
+
+def latch_nor():
+    cell = gdstk.Cell("latch_nor")
+    half = gdstk.Cell("latch_nor_left")       # drawn once, reflected into the right half
+    axis = 600 + 58 * UNIT + PAD // 2 + 150   # outermost Activ 0.6 um from the NWell edge
+    col = lambda c: axis + c * UNIT
+    y_vss, y_n = 0, 1200                      # NMOS gates 0.3 um past the tie's pSD (pSD.j)
+    y_track0 = y_n + LNOR_HALF_N + POLY_ACT + LEVEL_STEP + PAD + 330
+    y_t = [y_track0 + i * TRACK_PITCH for i in range(8)]
+    y_p = y_t[-1] + 330 + PAD + LEVEL_STEP + POLY_ACT + LNOR_HALF_P
+    y_vdd = y_p + LNOR_HALF_P + 300 + 30 + PAD // 2 + 20
+    width = 2 * axis
+    hs, ms = _Shapes(half), _Shapes(cell)     # left-half shapes and the shared ones
+
+    def track(net, x):
+        if net in ("X", "Y"):
+            return 1 if (net == "X") == (x < axis) else 2
+        return LNOR_TRACKS[net]
+
+    # devices; terminals of the left half (x < axis) are routed in `half`
+    terms = []
+    w, items, c0 = LNOR_MID
+    out, _ = mos_strip(cell, items, col(c0), y_n, w, False, half=LNOR_HALF_N, fit=True)
+    for x, net, kind, y_dev, level in out:
+        if kind == "c":
+            _lnor_contacts(hs if x < axis else ms, x, y_n, w, net)
+        if x < axis or net == "VSS" and x == axis:
+            terms.append((x, net, kind, y_dev, level, False, x == axis))
+    for pmos, w, items, c0 in LNOR_LEFT:
+        yc = y_p if pmos else y_n
+        out, _ = mos_strip(half, items, col(c0), yc, w, pmos, half=LNOR_HALF_P if pmos else LNOR_HALF_N, fit=True)
+        for x, net, kind, y_dev, level in out:
+            if kind == "c" and w >= 600:
+                _lnor_contacts(hs, x, yc, w, net)
+            terms.append((x, net, kind, y_dev, level, pmos, False))
+
+    # supplies to their rails; joined gate pairs; internal nodes; the rest to their tracks
+    vias = {}
+    joined = {(p, col(a)) for p, _, a, _ in LNOR_JOIN}
+    for x, net, kind, y_dev, level, pmos, mid in terms:
+        sh = ms if mid else hs
+        if net == "VSS":
+            sh.put(METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W, net)
+        elif net == "VVDD":
+            sh.put(METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W, net)
+        elif net in LNOR_INTERNAL or (pmos, x) in joined:
+            continue
+        else:
+            y = y_t[track(net, x)]
+            end = y - (VIA_W // 2 + M1_END) if pmos else y + VIA_W // 2 + M1_END
+            sh.put(METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end, net)
+            vias.setdefault((net, track(net, x)), set()).add(x)
+    for pmos, net, a, b in LNOR_JOIN:          # pads of both gates under one Metal1 piece
+        ya = [t[3] for t in terms if t[0] == col(a) and t[1] == net and t[5] == pmos][0]
+        yb = [t[3] for t in terms if t[0] == col(b) and t[1] == net and t[5] == pmos][0]
+        sgn = -1 if pmos else 1
+        ends = [ya, yb, ya + sgn * (CONT_W + 2 * M1_END), yb + sgn * (CONT_W + 2 * M1_END)]
+        hs.put(METAL1, col(a) - M1_STUB // 2, min(ends), col(b) + M1_STUB // 2, max(ends), net)
+
+    # Via1 on each track; same-net vias closer than V1.b share one via and a Metal1 bar
+    spans = {}
+    for (net, t), xs in vias.items():
+        xs = sorted(xs)
+        kept = [xs[0]]
+        for x in xs[1:]:
+            if x - kept[-1] < VIA_W + 220:
+                hs.put(METAL1, kept[-1] - M1_STUB // 2, y_t[t] - M1_STUB // 2, x + M1_STUB // 2,
+                       y_t[t] + M1_STUB // 2, net)
+            else:
+                kept.append(x)
+        for x in kept:
+            hs.put(VIA1, x - VIA_W // 2, y_t[t] - VIA_W // 2, x + VIA_W // 2, y_t[t] + VIA_W // 2, net)
+        spans[(net, t)] = (xs[0], xs[-1])
+    for (net, t), (lo, hi) in spans.items():
+        if net in ("CK", "VBP"):
+            continue                          # shared tracks, drawn whole below
+        a, b = lo - VIA_W // 2 - M2_END, hi + VIA_W // 2 + M2_END
+        grow = max(0, M2_MIN_LEN - (b - a)) // 2
+        hs.put(METAL2, a - grow, y_t[t] - M2_W // 2, b + grow, y_t[t] + M2_W // 2, net)
+    for net in ("CK", "VBP"):
+        lo = spans[(net, LNOR_TRACKS[net])][0]
+        y = y_t[LNOR_TRACKS[net]]
+        ms.put(METAL2, lo - VIA_W // 2 - M2_END, y - M2_W // 2, 2 * axis - lo + VIA_W // 2 + M2_END, y + M2_W // 2, net)
+
+    # the right half: the left half reflected about the axis, nets swapped
+    for poly in half.polygons:
+        cell.add(gdstk.Polygon([(2 * axis / 1000 - px, py) for px, py in poly.points],
+                               layer=poly.layer, datatype=poly.datatype))
+        cell.add(poly.copy())
+    kept = list(ms.kept) + list(hs.kept)
+    kept += [(ly, 2 * axis - x1, y0, 2 * axis - x0, y1, LNOR_SWAP.get(n, n)) for ly, x0, y0, x1, y1, n in hs.kept]
+
+    # the crossing at the axis. X: track 1 carried on to column +1, Via1, Metal1 to its own
+    # gate stub at +2 (Via1 to track 2 there). Y: Via2 on its track-2 wire at -4, Metal3 over
+    # to column +7, Via2 down on its track-1 wire on the right.
+    ya, yb = y_t[1], y_t[2]
+    cross = _Shapes(cell)
+    cross.put(METAL2, col(-4), ya - M2_W // 2, col(1) + VIA_W // 2 + M2_END, ya + M2_W // 2, "X")
+    cross.put(VIA1, col(1) - VIA_W // 2, ya - VIA_W // 2, col(1) + VIA_W // 2, ya + VIA_W // 2, "X")
+    cross.put(METAL1, col(1) - M1_STUB // 2, ya - VIA_W // 2 - M1_END, col(2) + M1_STUB // 2, yb, "X")
+    ym = (ya + yb) // 2
+    for c, y in ((-4, yb), (7, ya)):
+        cross.put(VIA2, col(c) - VIA_W // 2, y - VIA_W // 2, col(c) + VIA_W // 2, y + VIA_W // 2, "Y")
+    e = VIA_W // 2 + M2_END
+    cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(-4) + M2_W // 2, yb + e, "Y")
+    cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(7) + M2_W // 2, ym + M2_W // 2, "Y")
+    cross.put(METAL3, col(7) - M2_W // 2, ya - e, col(7) + M2_W // 2, ym + M2_W // 2, "Y")
+    _lnor_check(kept + cross.kept)
+
+    # ties, rails, wells, implant
+    ties = [x for x in range(400, width - 399, 2 * UNIT)]
+    tap_row(cell, 250, width - 250, y_vss, True, ties)
+    tap_row(cell, 250, width - 250, y_vdd, False, ties)
+    rect(cell, PSD, 120, y_p - LNOR_HALF_P - 300, width - 120, y_p + LNOR_HALF_P + 300)
+    rect(cell, NWELL, 0, y_p - LNOR_HALF_P - 410, width, y_vdd + PAD // 2 + 250)
+
+    # ports: supplies on their rails at the axis, the rest on their tracks, X and Y mirrored
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", axis, y_vss, 420, 420)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", axis, y_vdd, 420, 420)
+    at = {"CK": (axis, 6), "VBP": (axis, 5), "GB": (col(-6), 0), "GA": (col(6), 0),
+          "X": (col(-12), 1), "Y": (col(12), 1), "D": (col(-15), 4)}
+    for net in LNOR_PORTS:
+        x, t = at[net]
+        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, x, y_t[t], 400, M2_W)
+    return cell
+
+
 # Blocks in drawing order; each writes OUTDIR/<its name>.gds.
 BLOCKS = [
     capture_ddr,
+    latch_nor,
 ]
 
 
