@@ -264,47 +264,55 @@ def capture_ddr():
 
 # --- latch_nor ---
 # Plan (cells/latch_nor.spice). Mirror-symmetric about a vertical axis: the X side on the
-# left, the Y side on the right, each half the mirror image of the other (the right half
-# is the left half's shapes reflected, nets X<->Y, GB<->GA, dn<->en, D<->eo, px<->py,
-# tx<->ty). Rows as capture_ddr: VSS rail on substrate ties, the NMOS row (half-height
-# 0.5 um), a channel of eight Metal2 tracks, the PMOS row (half-height 1.5 um) in one
-# NWell, VVDD rail on n-well ties. Columns in UNIT from the axis, left half:
-#   NMOS  middle strip on the axis (1u/0.4u): VSS -8, XMPDB (GB) -6, X -4, XMNX (Y) -2,
-#         VSS 0, and its mirror XMNY, XMPDA; XMNRX (0.15u) X -12, CK -10, sharing VSS -8;
-#         XMD1N1/N2 (0.15u, gates X X) dn -25 .. VSS -19; XMD2N (0.3u) VSS -19, dn -17, D -15.
-#   PMOS  XMPX (1.2u) px -8, Y -6, X -4: its drain on the NMOS drain's column; XMCX (2u)
-#         tx -12, CK -10, px -8, abutted on px (px has no wire); XMD1P/XMD2P (0.6u) dn -23,
-#         X -21, VVDD -19, dn -17, D -15 over their NMOS; XMTX as 4 fingers of 3u/1u,
-#         tx -58 .. tx -26, outermost (tx is a tail node, not a decision node).
-# So X's and Y's own wires span 4 um of their half; every device of the loop (cross
-# pairs, pull-downs, reset, CK switches, inverters) sits within 5 um of the axis.
-# Tracks, bottom up: 0 GB | GA, 1 X | Y, 2 Y | X, 3 dn | en, 4 D | eo, 5 VBP, 6 CK,
-# 7 tx | ty (left | right). CK is three tracks from the decision nodes, GA and GB
-# four from CK. X runs on track 1 in its own half and on track 2 in the other (Y the
-# mirror): the one crossing is at the axis, X through Metal1 beside its gate stub, Y
-# over it on Metal3 (the only part that is not mirrored).
+# left, the Y side on the right; the right half is the left half's shapes reflected (nets
+# X<->Y, GB<->GA, dn<->en, D<->eo, px<->py, tx<->ty). Rows: VSS rail on substrate ties,
+# the NMOS row (half-height 0.5 um), a channel of four Metal2 tracks, the PMOS row
+# (half-height 1.5 um) in one NWell, two Metal2 tracks above it (tx, VBP, one pitch
+# apart: 1.2 fF between them, 2.5 fF at the plain pitch), VVDD rail on n-well ties.
+# Narrow strips sit against the channel edge of their row, their contacts on the wide
+# strips' 0.34 um grid (abutted contacts coincide: overlapping ones make a ContBar). Columns in UNIT
+# from the axis, left half:
+#   NMOS  middle strip on the axis (1u/0.4u): VSS -12, XMPDB (GB) -9, X -6, XMNX (Y) -3,
+#         VSS 0, then its mirror XMNY, XMPDA; XMNRX (0.15u) X -16, CK -14, sharing VSS -12;
+#         XMD2N (0.3u) VSS -23, dn -21, D -19; XMD1N1/N2 (0.15u, gates X X) dn -29 .. VSS -23.
+#   PMOS  XMPX (1.2u) px -12, Y -9, X -6, its drain on the NMOS drain's column; XMCX (2u)
+#         tx -16, CK -14, px -12, abutted on px (px has no wire); XMD1P/XMD2P (0.6u)
+#         dn -27, X -25, VVDD -23, dn -21, D -19 over their NMOS; XMTX as 4 fingers of
+#         3u/1u, tx -62 .. tx -30, outermost, gates up to VBP above the row.
+# Channel tracks, bottom up: 0 X | Y, 1 dn | en, 2 Y | X, 3 CK (left | right); dn and en
+# keep off the axis, so near it tracks 0 and 2 are two pitches apart. D, GB and the
+# supplies need no track (D and eo are straight Metal1 columns from NMOS to PMOS).
+# Decision nodes: X's columns are -6 (NMOS to PMOS drain), -16 (reset drain), -25
+# (inverter gates), and on the right +3, +9 (the cross gates); no column of Y runs beside
+# one of X closer than 3 units (Metal1 0.39 um apart), since Magic gives about 0.17 fF/um
+# between two parallel stubs at 0.19 um. X runs on track 0 in its own half and on track
+# 2 in the other (Y the mirror): the one crossing is at the axis, X through Via1 on its
+# own gate stub at +3, Y over it on Metal3 (the only part that is not mirrored).
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-LNOR_SWAP = {"X": "Y", "GB": "GA", "dn": "en", "D": "eo", "px": "py", "tx": "ty", "dn1": "en1"}
+LNOR_SWAP = {"X": "Y", "GB": "GA", "dn": "en", "D": "eo", "px": "py", "tx": "ty"}
 LNOR_SWAP.update({v: k for k, v in list(LNOR_SWAP.items())})
 LNOR_HALF_N, LNOR_HALF_P = 500, 1500
-# the middle NMOS strip, on the axis (first item at column -8): XMPDB XMNX | XMNY XMPDA
+# the middle NMOS strip, on the axis (first item at column -12): XMPDB XMNX | XMNY XMPDA
 LNOR_MID = (1000, [("c", "VSS"), ("g", "GB", 400), ("c", "X"), ("g", "Y", 400), ("c", "VSS"),
-                   ("g", "X", 400), ("c", "Y"), ("g", "GA", 400), ("c", "VSS")], -8)
-# left-half strips: (pmos, W, items from the outside in, column of the first item)
+                   ("g", "X", 400), ("c", "Y"), ("g", "GA", 400), ("c", "VSS")], -12)
+# left-half strips: (pmos, gates up, W, items from the outside in, first column, fit)
 LNOR_LEFT = [
-    (False, 150, [("c", "X"), ("g", "CK"), ("c", "VSS")], -12),                    # XMNRX
-    (False, 150, [("c", "dn"), ("g", "X"), ("g", "X"), ("c", "VSS")], -25),        # XMD1N1 XMD1N2
-    (False, 300, [("c", "VSS"), ("g", "dn"), ("c", "D")], -19),                    # XMD2N
-    (True, 3000, [("c", "tx"), ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx"),
-                  ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx")], -58),  # XMTX
-    (True, 600, [("c", "dn"), ("g", "X"), ("c", "VVDD"), ("g", "dn"), ("c", "D")], -23),  # XMD1P XMD2P
-    (True, 2000, [("c", "tx"), ("g", "CK", 260), ("c", "px")], -12),              # XMCX
-    (True, 1200, [("c", "px"), ("g", "Y", 260), ("c", "X")], -8),                 # XMPX
+    (False, True, 150, [("c", "X"), ("g", "CK"), ("c", "VSS")], -16, True),               # XMNRX
+    (False, True, 300, [("c", "VSS"), ("g", "dn"), ("c", "D")], -23, True),               # XMD2N
+    (False, True, 150, [("c", "dn"), ("g", "X"), ("g", "X"), ("c", "VSS")], -29, True),   # XMD1N1 N2
+    (True, False, 1200, [("c", "px"), ("g", "Y", 260), ("c", "X")], -12, False),          # XMPX
+    (True, False, 2000, [("c", "tx"), ("g", "CK", 260), ("c", "px")], -16, True),         # XMCX
+    (True, False, 600, [("c", "dn"), ("g", "X"), ("c", "VVDD"), ("g", "dn"), ("c", "D")], -27, True),  # XMD1P XMD2P
+    (True, True, 3000, [("c", "tx"), ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx"),
+                        ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx")], -62, True),  # XMTX
 ]
-LNOR_JOIN = [(False, "X", -23, -21)]   # XMD1N's two gates: one stub, the pads joined on Metal1
+LNOR_JOIN = [(False, "X", -27, -25)]   # XMD1N's two gates: one stub, the pads joined on Metal1
 LNOR_INTERNAL = ("px",)                # abutted node: Metal1 over its contacts only
-LNOR_TRACKS = {"GB": 0, "dn": 3, "D": 4, "VBP": 5, "CK": 6, "tx": 7}   # left half; X 1, Y 2
+LNOR_DIRECT = ("D",)                   # one column from the NMOS to the PMOS contact, no track
+LNOR_STUB = ("GB",)                    # a gate with no other terminal: a short stub for its port
+LNOR_TRACKS = {"a": 0, "dn": 1, "b": 2, "CK": 3}   # channel, left half: a carries X, b carries Y
+LNOR_UPPER = {"tx": 0, "VBP": 2}                   # above the PMOS row, a pitch left empty
 LNOR_PORTS = ["CK", "VBP", "GA", "GB", "X", "Y", "D"]
 
 
@@ -351,54 +359,80 @@ def _lnor_check(kept):
 def latch_nor():
     cell = gdstk.Cell("latch_nor")
     half = gdstk.Cell("latch_nor_left")       # drawn once, reflected into the right half
-    axis = 600 + 58 * UNIT + PAD // 2 + 150   # outermost Activ 0.6 um from the NWell edge
+    axis = 600 + 62 * UNIT + PAD // 2 + 150   # outermost Activ 0.6 um from the NWell edge
     col = lambda c: axis + c * UNIT
     y_vss, y_n = 0, 1200                      # NMOS gates 0.3 um past the tie's pSD (pSD.j)
-    y_track0 = y_n + LNOR_HALF_N + POLY_ACT + LEVEL_STEP + PAD + 330
-    y_t = [y_track0 + i * TRACK_PITCH for i in range(8)]
-    y_p = y_t[-1] + 330 + PAD + LEVEL_STEP + POLY_ACT + LNOR_HALF_P
-    y_vdd = y_p + LNOR_HALF_P + 300 + 30 + PAD // 2 + 20
+    n_edge = y_n + LNOR_HALF_N
+    y_t = [n_edge + POLY_ACT + LEVEL_STEP + PAD + 330 + i * TRACK_PITCH for i in range(max(LNOR_TRACKS.values()) + 1)]
+    p_edge = y_t[-1] + 330 + PAD + POLY_ACT   # PMOS gates facing the channel are all on level 0
+    y_p = p_edge + LNOR_HALF_P
+    y_u = [y_p + LNOR_HALF_P + POLY_ACT + PAD + 330 + i * TRACK_PITCH for i in range(max(LNOR_UPPER.values()) + 1)]
+    y_vdd = y_u[-1] + VIA_W // 2 + M1_END + 180 + 220
     width = 2 * axis
     hs, ms = _Shapes(half), _Shapes(cell)     # left-half shapes and the shared ones
 
-    def track(net, x):
+    def track_y(net, x):
         if net in ("X", "Y"):
-            return 1 if (net == "X") == (x < axis) else 2
-        return LNOR_TRACKS[net]
+            return y_t[LNOR_TRACKS["a" if (net == "X") == (x < axis) else "b"]]
+        return y_u[LNOR_UPPER[net]] if net in LNOR_UPPER else y_t[LNOR_TRACKS[net]]
 
-    # devices; terminals of the left half (x < axis) are routed in `half`
-    terms = []
+    # devices; narrow strips against the channel edge of their row. Terminals of the left
+    # half (x < axis) are routed in `half`, and the axis' VSS in the cell itself.
+    terms = []                                 # (x, net, kind, y_dev, yc, pmos, up, mid)
     w, items, c0 = LNOR_MID
-    out, _ = mos_strip(cell, items, col(c0), y_n, w, False, half=LNOR_HALF_N, fit=True)
+    out, _ = mos_strip(cell, items, col(c0), y_n, w, False, half=LNOR_HALF_N)
     for x, net, kind, y_dev, level in out:
         if kind == "c":
             _lnor_contacts(hs if x < axis else ms, x, y_n, w, net)
-        if x < axis or net == "VSS" and x == axis:
-            terms.append((x, net, kind, y_dev, level, False, x == axis))
-    for pmos, w, items, c0 in LNOR_LEFT:
-        yc = y_p if pmos else y_n
-        out, _ = mos_strip(half, items, col(c0), yc, w, pmos, half=LNOR_HALF_P if pmos else LNOR_HALF_N, fit=True)
+        if x < axis or (net == "VSS" and x == axis):
+            terms.append((x, net, kind, y_dev, y_n, False, True, x == axis))
+    for pmos, up, w, items, c0, fit in LNOR_LEFT:
+        hw = max(w, PAD) // 2
+        if pmos and up:
+            yc, hrow = y_p, LNOR_HALF_P
+        elif pmos:                            # lowest contact 0.32 um over the row's edge
+            yc = p_edge + 320 + 340 * -(-(hw - 320) // 340)
+            hrow = yc - p_edge
+        else:                                 # on the middle strip's grid, y_n + k 0.34 um
+            yc = y_n + 340 * ((LNOR_HALF_N - hw) // 340)
+            hrow = n_edge - yc
+        out, _ = mos_strip(half, items, col(c0), yc, w, not up, half=hrow, fit=fit)
         for x, net, kind, y_dev, level in out:
             if kind == "c" and w >= 600:
                 _lnor_contacts(hs, x, yc, w, net)
-            terms.append((x, net, kind, y_dev, level, pmos, False))
+            terms.append((x, net, kind, y_dev, yc, pmos, up, False))
 
-    # supplies to their rails; joined gate pairs; internal nodes; the rest to their tracks
-    vias = {}
+    # supplies to their rails; joined gates, internal nodes; D straight; the rest to tracks
+    vias, direct = {}, {}
     joined = {(p, col(a)) for p, _, a, _ in LNOR_JOIN}
-    for x, net, kind, y_dev, level, pmos, mid in terms:
+    for x, net, kind, y_dev, yc, pmos, up, mid in terms:
         sh = ms if mid else hs
+        toward_top = up if not pmos else (up or net in LNOR_UPPER or net == "VVDD")
         if net == "VSS":
             sh.put(METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W, net)
         elif net == "VVDD":
-            sh.put(METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W, net)
+            lo = y_dev if up else y_dev - 2 * M1_END - CONT_W
+            sh.put(METAL1, x - M1_STUB // 2, lo, x + M1_STUB // 2, y_vdd, net)
         elif net in LNOR_INTERNAL or (pmos, x) in joined:
             continue
+        elif net in LNOR_DIRECT:
+            direct.setdefault(net, []).append((x, y_dev))
+        elif net in LNOR_STUB:
+            sh.put(METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_dev + 430, net)
         else:
-            y = y_t[track(net, x)]
-            end = y - (VIA_W // 2 + M1_END) if pmos else y + VIA_W // 2 + M1_END
-            sh.put(METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end, net)
-            vias.setdefault((net, track(net, x)), set()).add(x)
+            y = track_y(net, x)
+            if pmos and toward_top and not up:          # a contact of a down strip going up
+                lo, hi = yc, y + VIA_W // 2 + M1_END
+            elif toward_top:
+                lo, hi = y_dev, y + VIA_W // 2 + M1_END
+            else:
+                lo, hi = y - VIA_W // 2 - M1_END, y_dev
+            sh.put(METAL1, x - M1_STUB // 2, lo, x + M1_STUB // 2, hi, net)
+            vias.setdefault((net, y), set()).add(x)
+    for net, ends in direct.items():
+        (xa, ya), (xb, yb) = ends
+        assert xa == xb, f"{net} is not on one column"
+        hs.put(METAL1, xa - M1_STUB // 2, min(ya, yb), xa + M1_STUB // 2, max(ya, yb), net)
     for pmos, net, a, b in LNOR_JOIN:          # pads of both gates under one Metal1 piece
         ya = [t[3] for t in terms if t[0] == col(a) and t[1] == net and t[5] == pmos][0]
         yb = [t[3] for t in terms if t[0] == col(b) and t[1] == net and t[5] == pmos][0]
@@ -408,28 +442,24 @@ def latch_nor():
 
     # Via1 on each track; same-net vias closer than V1.b share one via and a Metal1 bar
     spans = {}
-    for (net, t), xs in vias.items():
+    for (net, y), xs in vias.items():
         xs = sorted(xs)
         kept = [xs[0]]
         for x in xs[1:]:
             if x - kept[-1] < VIA_W + 220:
-                hs.put(METAL1, kept[-1] - M1_STUB // 2, y_t[t] - M1_STUB // 2, x + M1_STUB // 2,
-                       y_t[t] + M1_STUB // 2, net)
+                hs.put(METAL1, kept[-1] - M1_STUB // 2, y - M1_STUB // 2, x + M1_STUB // 2, y + M1_STUB // 2, net)
             else:
                 kept.append(x)
         for x in kept:
-            hs.put(VIA1, x - VIA_W // 2, y_t[t] - VIA_W // 2, x + VIA_W // 2, y_t[t] + VIA_W // 2, net)
-        spans[(net, t)] = (xs[0], xs[-1])
-    for (net, t), (lo, hi) in spans.items():
-        if net in ("CK", "VBP"):
-            continue                          # shared tracks, drawn whole below
-        a, b = lo - VIA_W // 2 - M2_END, hi + VIA_W // 2 + M2_END
-        grow = max(0, M2_MIN_LEN - (b - a)) // 2
-        hs.put(METAL2, a - grow, y_t[t] - M2_W // 2, b + grow, y_t[t] + M2_W // 2, net)
-    for net in ("CK", "VBP"):
-        lo = spans[(net, LNOR_TRACKS[net])][0]
-        y = y_t[LNOR_TRACKS[net]]
-        ms.put(METAL2, lo - VIA_W // 2 - M2_END, y - M2_W // 2, 2 * axis - lo + VIA_W // 2 + M2_END, y + M2_W // 2, net)
+            hs.put(VIA1, x - VIA_W // 2, y - VIA_W // 2, x + VIA_W // 2, y + VIA_W // 2, net)
+        spans[(net, y)] = (xs[0], xs[-1])
+    for (net, y), (lo, hi) in spans.items():
+        e = VIA_W // 2 + M2_END
+        if net in ("CK", "VBP"):              # shared tracks, drawn whole across the axis
+            ms.put(METAL2, lo - e, y - M2_W // 2, 2 * axis - lo + e, y + M2_W // 2, net)
+            continue
+        grow = max(0, M2_MIN_LEN - (hi - lo + 2 * e)) // 2
+        hs.put(METAL2, lo - e - grow, y - M2_W // 2, hi + e + grow, y + M2_W // 2, net)
 
     # the right half: the left half reflected about the axis, nets swapped
     for poly in half.polygons:
@@ -439,21 +469,20 @@ def latch_nor():
     kept = list(ms.kept) + list(hs.kept)
     kept += [(ly, 2 * axis - x1, y0, 2 * axis - x0, y1, LNOR_SWAP.get(n, n)) for ly, x0, y0, x1, y1, n in hs.kept]
 
-    # the crossing at the axis. X: track 1 carried on to column +1, Via1, Metal1 to its own
-    # gate stub at +2 (Via1 to track 2 there). Y: Via2 on its track-2 wire at -4, Metal3 over
-    # to column +7, Via2 down on its track-1 wire on the right.
-    ya, yb = y_t[1], y_t[2]
-    cross = _Shapes(cell)
-    cross.put(METAL2, col(-4), ya - M2_W // 2, col(1) + VIA_W // 2 + M2_END, ya + M2_W // 2, "X")
-    cross.put(VIA1, col(1) - VIA_W // 2, ya - VIA_W // 2, col(1) + VIA_W // 2, ya + VIA_W // 2, "X")
-    cross.put(METAL1, col(1) - M1_STUB // 2, ya - VIA_W // 2 - M1_END, col(2) + M1_STUB // 2, yb, "X")
-    ym = (ya + yb) // 2
-    for c, y in ((-4, yb), (7, ya)):
-        cross.put(VIA2, col(c) - VIA_W // 2, y - VIA_W // 2, col(c) + VIA_W // 2, y + VIA_W // 2, "Y")
+    # the crossing at the axis. X: its track-0 wire carried on to column +3, Via1 there on
+    # its own gate stub, which goes on to track 2. Y: Via2 on its track-2 wire at -4,
+    # Metal3 over to column +8, Via2 down on its track-0 wire on the right.
+    ya, yb = y_t[LNOR_TRACKS["a"]], y_t[LNOR_TRACKS["b"]]
     e = VIA_W // 2 + M2_END
+    cross = _Shapes(cell)
+    cross.put(METAL2, col(-6), ya - M2_W // 2, col(3) + e, ya + M2_W // 2, "X")
+    cross.put(VIA1, col(3) - VIA_W // 2, ya - VIA_W // 2, col(3) + VIA_W // 2, ya + VIA_W // 2, "X")
+    ym = (ya + yb) // 2
+    for c, y in ((-4, yb), (8, ya)):
+        cross.put(VIA2, col(c) - VIA_W // 2, y - VIA_W // 2, col(c) + VIA_W // 2, y + VIA_W // 2, "Y")
     cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(-4) + M2_W // 2, yb + e, "Y")
-    cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(7) + M2_W // 2, ym + M2_W // 2, "Y")
-    cross.put(METAL3, col(7) - M2_W // 2, ya - e, col(7) + M2_W // 2, ym + M2_W // 2, "Y")
+    cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(8) + M2_W // 2, ym + M2_W // 2, "Y")
+    cross.put(METAL3, col(8) - M2_W // 2, ya - e, col(8) + M2_W // 2, ym + M2_W // 2, "Y")
     _lnor_check(kept + cross.kept)
 
     # ties, rails, wells, implant
@@ -463,14 +492,18 @@ def latch_nor():
     rect(cell, PSD, 120, y_p - LNOR_HALF_P - 300, width - 120, y_p + LNOR_HALF_P + 300)
     rect(cell, NWELL, 0, y_p - LNOR_HALF_P - 410, width, y_vdd + PAD // 2 + 250)
 
-    # ports: supplies on their rails at the axis, the rest on their tracks, X and Y mirrored
+    # ports: supplies on their rails at the axis, the rest on their wires, X and Y mirrored
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", axis, y_vss, 420, 420)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", axis, y_vdd, 420, 420)
-    at = {"CK": (axis, 6), "VBP": (axis, 5), "GB": (col(-6), 0), "GA": (col(6), 0),
-          "X": (col(-12), 1), "Y": (col(12), 1), "D": (col(-15), 4)}
-    for net in LNOR_PORTS:
-        x, t = at[net]
-        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, x, y_t[t], 400, M2_W)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "CK", axis, y_t[LNOR_TRACKS["CK"]], 400, M2_W)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "VBP", axis, y_u[LNOR_UPPER["VBP"]], 400, M2_W)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "X", col(-16), ya, 400, M2_W)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "Y", col(16), ya, 400, M2_W)
+    gb = [t for t in terms if t[1] == "GB"][0]
+    for net, x in (("GB", col(-9)), ("GA", col(9))):
+        label(cell, METAL1, METAL1_PIN, METAL1_TEXT, net, x, gb[3] + 215, M1_STUB, 420)
+    (xd, yd0), (_, yd1) = direct["D"]
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "D", xd, (yd0 + yd1) // 2 // 10 * 10, M1_STUB, 420)
     return cell
 
 
