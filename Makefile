@@ -5,6 +5,8 @@
 #                 own layout rules (layout/rules.py), run `signoff run` on every
 #                 configuration in signoff/, then print signoff/pending
 #   make tables   rerun the gm/ID and delay sweeps into tools/tables/
+#   make crossings  each block's shortest bench at the crossing corners (outside CI),
+#                 into docs/crossings.md
 #   make plots    the README's plots from the last signoff run (build/signoff/aurbit)
 # Each target does its own set-up (a Python venv in .venv from requirements.txt).
 SHELL := /bin/bash
@@ -12,14 +14,14 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
 # the Python that has KLayout's module (layout/rules.py and its tests)
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 # the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
-DRAWN := capture_ddr
+DRAWN := capture_ddr latch_nor
 
-.PHONY: all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
+.PHONY: crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
 all: macro
 
@@ -69,6 +71,10 @@ check: gds sizes test rules signoff pending
 
 plots: venv
 	$(VPY) tools/plots.py
+
+# outside CI: supply and temperature against the process (signoff/crossings.toml)
+crossings: tools-check gds
+	$(PYTHON) tools/crossings.py --jobs $${JOBS:-2}
 
 clean:
 	rm -rf build $(VENV)

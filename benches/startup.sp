@@ -135,7 +135,12 @@ CWBIT bit 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* rshunt: 1 Tohm from every node to ground, as in macro.sp and power.sp. Without it the
+* transient stopped 22 ps after EN at the crossing corner slow_cold_hv (ss, -20 C,
+* 1.32 V) with "timestep too small" on bias node S, which a pA leakage copy holds
+* there; with it, or with gmin 1e-13, bias_ratio is 1.0074 (docs/crossings.md,
+* notes/startup-crossing-timestep.md)
+option method=gear reltol=1e-4 rshunt=1e12
 tran 0.1n 12.1u 9.4u 1n
 let vddv = v(vsup)[length(v(vsup)) - 1]
 let v10 = 0.1 * vddv

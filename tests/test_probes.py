@@ -45,3 +45,21 @@ def test_garbled_width_fails():
     with pytest.raises(P.ProbeError, match="not a number"):
         P.find(EXT.replace("X2 VSS IN OUT VSS sg13_lv_nmos w=1u", "X2 VSS IN OUT VSS sg13_lv_nmos w=x1u"),
                SCH, "mir", "xmo")
+
+
+def test_deckrun_resolves_a_deck(tmp_path):
+    import deckrun
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "aurbit.spice").write_text("* no top here\n")
+    (tmp_path / "cells" / "mir.spice").write_text(SCH)
+    deck = ("* deck\nXD in out vdd 0 mir\n.save v(out) @n.xd.xmo.nsg13_lv_nmos[ids]\n"
+            "set vecs = ( v(out) @n.xd.xmp.nsg13_lv_pmos[ids] )\n")
+    out, found = deckrun.resolve(deck, EXT, root=str(tmp_path))
+    assert ".save v(out) @n.xd.x1.nsg13_lv_nmos[ids] @n.xd.x2.nsg13_lv_nmos[ids]\n" in out
+    assert found["@n.xd.xmo.nsg13_lv_nmos[ids]"] == [("@n.xd.x1.nsg13_lv_nmos[ids]", 1),
+                                                     ("@n.xd.x2.nsg13_lv_nmos[ids]", -1)]
+    assert len(found["@n.xd.xmp.nsg13_lv_pmos[ids]"]) == 4
+    same, _ = deckrun.resolve(deck, SCH, root=str(tmp_path))
+    assert same == deck
+    with pytest.raises(P.ProbeError, match="no instance xq"):
+        deckrun.resolve(deck.replace("@n.xd.xmo", "@n.xq.xmo"), EXT, root=str(tmp_path))

@@ -32,6 +32,9 @@ linearize). In each run:
   bank's whole supply current, averaged over
   the whole periods of each full-scale run (static: it does not move with the
   clock).
+* A device probe that tools/deckrun.py resolved on an extraction stands for
+  the vectors listed under it in probes.json (the device's fingers or units);
+  each vector's |drain current| is added, as the devices' are.
 
 Figures: p_uw (worse of the two), p_full_uw, p_pair_uw, t_rest_nand_ns,
 t_rest_nor_ns (worst firing of all four cases), i_reset_na (reset devices) and
@@ -42,6 +45,7 @@ static currents), bank_static_ua (both banks, worse full-scale case),
 p_pair_a_r4_uw, p_pair_a_r6_uw, reltol_dev_pct (R5: the flip-pair case at
 reltol 1e-4 and 1e-6).
 """
+import json
 import os
 import sys
 
@@ -80,6 +84,15 @@ BANK_DEVICES = tuple("@n.xdut.%s.%s[ids]" % (bank, dev) for bank in ("xbkn", "xb
                      for dev in ("xmubp.nsg13_lv_pmos", "xmvcp.nsg13_lv_pmos",
                                  "xmda.nsg13_lv_nmos", "xmdb.nsg13_lv_nmos",
                                  "xmfa.nsg13_lv_nmos", "xmfb.nsg13_lv_nmos"))
+
+
+# probe -> the vectors that stand for it (probes.json of tools/deckrun.py); empty: the schematic's
+PROBES = {}
+
+
+def expand(names):
+    """Each probe's vectors: its own name, or the extraction's devices that stand for it."""
+    return [v for n in names for v in ([v for v, _ in PROBES[n]] if n in PROBES else [n])]
 
 
 def integral(t, y, a, b):
@@ -179,9 +192,9 @@ def analyse(w, expect_nand=None, expect_nor=None):
             firings.append((name, tf, got, done - tf))
 
     resets = []
-    reset_ids = {latch: [[abs(v) for v in c] for c in wave.need(w, *names)]
+    reset_ids = {latch: [[abs(v) for v in c] for c in wave.need(w, *expand(names))]
                  for latch, names in RESET_DEVICES.items()}
-    bank = [sum(abs(c[k]) for c in wave.need(w, *BANK_DEVICES)) for k in range(len(t))]
+    bank = [sum(abs(c[k]) for c in wave.need(w, *expand(BANK_DEVICES))) for k in range(len(t))]
     for r in rises[1:]:
         f = first_after(falls, r)
         r1 = first_after(rises, r)
@@ -216,6 +229,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     results, errors = {}, []
     try:
+        if os.path.exists(os.path.join(folder, "probes.json")):
+            with open(os.path.join(folder, "probes.json")) as f:
+                PROBES.update(json.load(f))
         for case, name, en, er in CASES:
             res = analyse(wave.read(os.path.join(folder, name)), en, er)
             results[case] = res
@@ -230,7 +246,7 @@ def main():
         if r6["codes"] != CODES["pair_a"]:
             errors.append(f"pair_a reltol 1e-6: trims read {r6['codes']}, the case sets {CODES['pair_a']}")
         errors += [f"pair_a reltol 1e-6: undecided {u}" for u in r6["undecided"]]
-    except wave.WaveError as e:
+    except (wave.WaveError, OSError, ValueError) as e:
         print(f"power: ERROR: {e}")
         return 1
     if errors:
