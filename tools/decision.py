@@ -22,10 +22,16 @@ keep: with 0.5 ns the points around D's rise could lie up to that far apart
 and the interpolated 90 % crossing read about 0.5 ns short of a 5 ps-step firing
 at slow_cold (this bench, slow_cold, latch_nand, code 0 with 0.78 nA: 3.23 ns
 at the searches' step, 3.70 ns at 10 ps). A timed firing costs about 14 s at
-slow_cold against about 1 s. A timed firing that does not decide 1 fails the run.
+slow_cold against about 1 s. A code whose timed firing does not decide 1 lies
+within the numerical band of its balance (a few nA; an extracted latch's
+offset can put a pair code there): it is timed again half a step past its
+balance, the step being bal_k - bal_(k+1), the distance an exact mid-rise trim
+gives, and <l>_band_codes counts such codes. If that firing does not decide 1
+either, the run fails.
 Prints per latch (<l> = nand, nor): <l>_flip_pair_k, <l>_pair_monotonic,
 <l>_balance_k_na (or <l>_balance_k1_na, the code that decides 0),
 t_decide_<l>_k_ns, t_decide_<l>_k1_ns, <l>_decide_code (the worse code),
+<l>_band_codes,
 t_decide_<l>_ns (the worse), and t_decide_ns, the worse latch.
 """
 import os
@@ -92,14 +98,28 @@ def run():
             def balance(code):
                 balances[code], _ = L.balance_injection(decide, code, -BRACKET, BRACKET, TOL)
                 return balances[code]
+            band = 0
             for code, inj in timed_firings(k, bits, balance):
                 r = sim.fire(code, inj, tmax=TMAX_DECIDE)
                 if r["bit"] != 1:
-                    raise L.LatchsimError(
-                        "%s latch: timed firing at code %d with %.3e A decided %r at the "
-                        "%g s step, not 1 as the search's firings at %g s: the code lies "
-                        "within the firing's numerical band of its balance (a few nA)" %
-                        (latch, code, inj, r["bit"], TMAX_DECIDE, L.TSTEP))
+                    # within the numerical band of its balance: timed half a step past it
+                    step = balances.get(k, None)
+                    step = (balance(k) if step is None else step) - balance(k + 1)
+                    if not step > 0:
+                        raise L.LatchsimError("%s latch: pair %d/%d has a step of %.3g A" %
+                                              (latch, k, k + 1, step))
+                    half = balances.get(code, None)
+                    half = (balance(code) if half is None else half) + step / 2
+                    L.log("%s: code %d decided %r at the %g s step, not 1 as at %g s: timed "
+                          "with %.3e A, half a step (%.3e A) past its balance" %
+                          (latch, code, r["bit"], TMAX_DECIDE, L.TSTEP, half, step))
+                    r = sim.fire(code, half, tmax=TMAX_DECIDE)
+                    band += 1
+                    if r["bit"] != 1:
+                        raise L.LatchsimError(
+                            "%s latch: timed firing at code %d with %.3e A (half a step past "
+                            "its balance) decided %r at the %g s step" %
+                            (latch, code, half, r["bit"], TMAX_DECIDE))
                 times[code] = r["t_decide"]
         finally:
             sim.close()
@@ -114,6 +134,7 @@ def run():
         print("t_decide_%s_k_ns = %.4f" % (latch, times[k] * 1e9))
         print("t_decide_%s_k1_ns = %.4f" % (latch, times[k + 1] * 1e9))
         print("%s_decide_code = %d" % (latch, worst_code))
+        print("%s_band_codes = %d" % (latch, band))
         print("t_decide_%s_ns = %.4f" % (latch, t * 1e9), flush=True)
     print("t_decide_ns = %.4f" % (worse(worst) * 1e9))
 
