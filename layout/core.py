@@ -253,9 +253,631 @@ def capture_ddr():
     return cell
 
 
+# --- trim_bank ------------------------------------------------------------------
+# Plan (cells/trim_bank.spice; architecture, Layout and Trim rules 2 and 3):
+# - Unit array: every 1u/5u PMOS of the bank (the diode XMUBP's 16, XMVCP's 4, the
+#   half units XMAH1/2 and XMBH1/2, A's dummy XMAD, the groups XMUA0..6 and
+#   XMUB0..7) is one drawn unit, 280 in 20 columns x 14 rows, in a ring of dummy
+#   units (gate, source and drain on VVDD): 22 x 16 units. Column pitch 6.0 um.
+#   Rows go in pairs back to back on a VVDD rail (n-well tie row under it), the
+#   lower row of a pair facing down and the upper one up; between two pairs a
+#   channel of Metal2 tracks takes the gates and drains of the two rows facing it
+#   (channel k: active rows 2k and 2k+1). Sources and every VVDD terminal go to the
+#   rail on Metal1. All channels have the same number of tracks, so the rows sit
+#   point-symmetric about the array's centre.
+# - Assignment (BANK_TABLE, built below): the array is cut into orbits of four
+#   cells under the two mirrors, c = (x, y), P c = (19-x, 13-y), M c = (19-x, y),
+#   Y c = (x, 13-y). A group of side A takes c and P c of an orbit, its side-B twin
+#   M c and Y c, so each group of two or more units has its centroid on the
+#   array's centre in x and y (a linear gradient moves none of them) and side B is
+#   side A mirrored about the vertical axis. The central orbit holds the one-unit
+#   groups A0 (c), A's dummy XMAD (P c), B0 (M c) and B7 (Y c); the one beside it in
+#   the centre rows the half units, face to face across the middle channel so that
+#   their series node is one column (XMAH1 c, XMAH2 Y c, XMBH1 M c, XMBH2 P c: the
+#   half unit's centroid 1.5 columns from the centre, on its row line). The other
+#   68 orbits, nearest the centre first, go in turn: ranks 8, 25, 42, 59 to the
+#   diode (16 units), the outermost to XMVCP, and the k-th of the rest (k = 1..63)
+#   to groups A_i, B_i with i = 6 - (trailing zeros of k), so every group's orbits
+#   are spread over the radius (32 orbits for i = 6, 16 for 5, ... 1 for 1).
+# - Wiring: the tracks of the gates ga0..6, gb0..7, the drains SA, SB, vu (diode)
+#   and VC run to Metal3 bus lines beside the array, one line per net on each side
+#   (left and right lines mirror each other, a net's two lines joined over the
+#   array by a Metal4 line), since orbits put a side's units on the left in the
+#   lower channels and on the right in the upper ones. ah and bh stay in the
+#   middle channel.
+# - Strip under the array (VSS rail, NMOS row, channel, PMOS row, VVDD rail): the
+#   VC diodes, the unit-bias sink and the start-up devices at the axis; outward
+#   on each side the mirror input (cascode XMC and input XMD in one diffusion),
+#   follower XMF and its sink XMI, then per group the enable inverter and the two
+#   gate switches. Side A is side B mirrored about the axis (B7's group, side B's
+#   last, has no twin). Columns are chosen by bank_place so that no column carries
+#   two nets.
+# - The three MIM capacitors sit over the strip: XCVC on the axis, XCGA and XCGB
+#   mirrored; Metal5 bottom plate on VSS (via stack to the VSS rail), TopMetal1
+#   top plate over Vmim, down through TopVia1 and a via stack to its net's track.
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+# Rules used here (main_rules.md): V2.a..V4.a 0.19 vias, V2.c..V4.c 0.005
+# enclosure (0.05 at a line's end, as M1.c1), M3.a/M4.a 0.20, M3.b/M4.b 0.21,
+# TV1.a 0.42, TV1.c 0.10 (Metal5), TV1.d 0.42 (TopMetal1), TM1.a/TM1.b 1.64,
+# MIM.c 0.60 (Metal5 round MIM), MIM.d 0.36 (MIM round its via); Vmim 0.42 at
+# 0.84 apart as the kit's cmim cell draws them; the kit's Magic rules keep Via4
+# 0.81 from MIM and TopVia1 1.17 from it.
+BANK_COLS, BANK_ROWS = 20, 14          # active units; a dummy ring round them
+U_PITCH = 6000                         # unit column pitch
+U_GATE0, U_GATE1 = 200, 5200           # gate (L = 5 um) between contacts at 0 and 5400
+U_CD = 5400
+U_ACT_IN, U_ACT_OUT = 500, 1500        # unit Activ from the rail centre
+U_GCONT = 1720                         # gate contact centre from the rail (Cnt.e 0.14 past Activ)
+CH_EDGE = 2120                         # first track from the rail below it
+BANK_X0 = 10000                        # column 0's first contact
+BUS_GAP = 1300                         # array Activ to the first bus line
+BANK_MIRROR = {"SA": "SB", "ah": "bh", "GA": "GB", "ddA": "ddB"}
+for _i in range(8):
+    BANK_MIRROR.update({f"ga{_i}": f"gb{_i}", f"a{_i}n": f"b{_i}n", f"A{_i}": f"B{_i}"})
+BANK_MIRROR.update({v: k for k, v in list(BANK_MIRROR.items())})
+BUS_NETS = ["vu", "VC", "SA", "SB"] + [n for i in range(6, -1, -1) for n in (f"ga{i}", f"gb{i}")] + ["gb7"]
+
+
+def bank_mirror(net):
+    return BANK_MIRROR.get(net, net)
+
+
+def _ctz(k):
+    n = 0
+    while k % 2 == 0:
+        k, n = k // 2, n + 1
+    return n
+
+
+def bank_table():
+    """(x, y) of an active unit -> (device, gate, drain, source), by the rule in the plan."""
+    w, h = BANK_COLS, BANK_ROWS
+
+    def xphys(x):
+        return (x + 1) * U_PITCH
+
+    def yphys(y):                      # nominal pair pitch; only the order of distances is used
+        r = y + 1
+        return r // 2 * 9660 + (1000 if r % 2 else -1000)
+    cx, cy = (xphys(w / 2 - 0.5)), (yphys(h // 2 - 1) + yphys(h // 2)) / 2
+    reps = [(x, y) for y in range(h // 2) for x in range(w // 2)]
+    centre, half = (w // 2 - 1, h // 2 - 1), (w // 2 - 2, h // 2 - 1)
+    rest = sorted((c for c in reps if c not in (centre, half)),
+                  key=lambda c: ((xphys(c[0]) - cx) ** 2 + (yphys(c[1]) - cy) ** 2, c[1], c[0]))
+    unit = {  # device: (gate, drain, source)
+        "XMUBP": ("vu", "vu", "VVDD"), "XMVCP": ("vu", "VC", "VVDD"),
+        "XMAH1": ("vu", "ah", "VVDD"), "XMAH2": ("vu", "SA", "ah"), "XMAD": ("VVDD", "SA", "VVDD"),
+        "XMBH1": ("VVDD", "bh", "VVDD"), "XMBH2": ("VVDD", "SB", "bh"),
+    }
+    for i in range(8):
+        unit[f"XMUA{i}"] = (f"ga{i}", "SA", "VVDD")
+        unit[f"XMUB{i}"] = (f"gb{i}", "SB", "VVDD")
+    orbits = [(centre, ("XMUA0", "XMAD", "XMUB0", "XMUB7")), (half, ("XMAH1", "XMBH2", "XMBH1", "XMAH2"))]
+    k = 0
+    for q, rep in enumerate(rest):
+        if q % 17 == 8:
+            names = ("XMUBP",) * 4
+        elif q == len(rest) - 1:
+            names = ("XMVCP",) * 4
+        else:
+            k += 1
+            i = 6 - _ctz(k)
+            names = (f"XMUA{i}", f"XMUA{i}", f"XMUB{i}", f"XMUB{i}")
+        orbits.append((rep, names))
+    table = {}
+    for (x, y), names in orbits:
+        cells = [(x, y), (w - 1 - x, h - 1 - y), (w - 1 - x, y), (x, h - 1 - y)]
+        for c, name in zip(cells, names):
+            table[c] = (name,) + unit[name]
+    assert len(table) == w * h
+    return table
+
+
+def bank_unit_terms(col, row):
+    """A unit's terminals: [(kind, x offset from its column origin)], mirrored right of the axis.
+    Facing down (even array row): S at 0, gate contact at 2200, D at 5400; facing up: D, 3200, S."""
+    up = row % 2 == 1
+    terms = [("d", 0), ("g", 3200), ("s", U_CD)] if up else [("s", 0), ("g", 2200), ("d", U_CD)]
+    if col >= (BANK_COLS + 2) // 2:
+        terms = [(k, U_CD - x) for k, x in terms]
+    return terms
+
+
+def bank_long_terms(items):
+    """x offsets of a long-gate strip: contacts 0.30 um from each gate edge (clear of a
+    narrow strip's contact pads). items: ('c', net) or ('g', net, L). Returns (terms, length)."""
+    out, x = [], 0
+    for it in items:
+        if it[0] == "c":
+            out.append([x, "c", it[1], 130])
+        else:
+            ln = it[2]
+            out.append([x + 300 + ln // 2, "g", it[1], ln])
+            x += ln + 600
+    return out, x
+
+
+def bank_long(cell, items, x0, yc, w, pmos, flip=False, half=500):
+    """A strip of long gates (L of 1 um and more), drawn as mos_strip draws its short ones:
+    gate pads towards the channel at level 0. Returns the terminals as mos_strip does."""
+    terms, length = bank_long_terms(items)
+    if flip:
+        terms = sorted(([length - x, k, n, ln] for x, k, n, ln in terms), key=lambda t: t[0])
+    for t in terms:
+        t[0] += x0
+    xs = [t[0] for t in terms if t[1] == "c"]
+    if w < PAD:
+        rect(cell, ACTIV, xs[0], yc - w // 2, xs[-1], yc + w // 2)
+        for x in xs:
+            square(cell, ACTIV, x, yc, PAD)
+    else:
+        rect(cell, ACTIV, xs[0] - PAD // 2, yc - w // 2, xs[-1] + PAD // 2, yc + w // 2)
+    sgn = -1 if pmos else 1
+    edge = yc + sgn * half
+    out = []
+    for x, kind, net, ln in terms:
+        if kind == "c":
+            square(cell, CONT, x, yc, CONT_W)
+            out.append((x, net, "c", yc - sgn * (CONT_W // 2 + M1_END), None))
+            continue
+        pad_near = edge + sgn * POLY_ACT
+        pad_far = pad_near + sgn * PAD
+        far = yc + sgn * (w // 2 + GATE_END)               # Gat.c along the whole length
+        far = max(far, pad_near) if sgn > 0 else min(far, pad_near)
+        rect(cell, GATPOLY, x - ln // 2, yc - sgn * (w // 2 + GATE_END), x + ln // 2, far)
+        rect(cell, GATPOLY, x - PAD // 2, pad_near, x + PAD // 2, pad_far)
+        cy = (pad_near + pad_far) // 2
+        square(cell, CONT, x, cy, CONT_W)
+        out.append((x, net, "g", cy - sgn * (CONT_W // 2 + M1_END), 0))
+    return out, (xs[0] - PAD // 2, xs[-1] + PAD // 2)
+
+
+def bank_pack(spans):
+    """Tracks for a channel. spans: net -> (lo, hi) of its vias. A net and its mirror
+    twin share a track when apart (so side A's wires mirror side B's); longest first.
+    Returns net -> track and the number of tracks."""
+    def ext(net):
+        lo, hi = spans[net]
+        a, b = lo - VIA_W // 2 - M2_END, hi + VIA_W // 2 + M2_END
+        grow = max(0, M2_MIN_LEN - (b - a)) // 2
+        return a - grow, b + grow
+
+    def apart(e1, e2):
+        return e1[1] + 400 <= e2[0] or e2[1] + 400 <= e1[0]
+    items, done = [], set()
+    for net in sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), min(n, bank_mirror(n)), n)):
+        if net in done:
+            continue
+        twin = bank_mirror(net)
+        if twin != net and twin in spans and twin not in done and apart(ext(net), ext(twin)):
+            items.append([net, twin])
+        else:
+            items.append([net])
+        done.update(items[-1])
+    tracks, out = [], {}
+    for group in items:
+        t = 0
+        while t < len(tracks) and not all(apart(ext(n), e) for n in group for e in tracks[t]):
+            t += 1
+        if t == len(tracks):
+            tracks.append([])
+        tracks[t] += [ext(n) for n in group]
+        for n in group:
+            out[n] = t
+    return out, len(tracks), {n: ext(n) for n in spans}
+
+
+# The strip, side B (side A is its mirror image with bank_mirror's names).
+# ('n' or 'p' row, 's'hort via mos_strip or 'l'ong via bank_long, W, items)
+STRIP_CENTRE_N = [
+    ("l", 150, [("c", "VC"), ("g", "VC", 8000), ("c", "vc1"), ("g", "vc1", 8000), ("c", "VSS")]),  # XMVC1 XMVC2
+    ("l", 1000, [("c", "vu"), ("g", "VBN", 3000), ("c", "VSS")]),                                  # XMUBN
+    ("s", 500, [("c", "st"), ("g", "VC", 500), ("c", "VSS")]),                                     # XMSTN
+    ("s", 300, [("c", "VSS"), ("g", "st", 500), ("c", "vu")]),                                     # XMSTD
+]
+STRIP_CENTRE_P = [("l", 150, [("c", "st"), ("g", "VC", 10000), ("c", "VVDD")])]                  # XMSTP
+STRIP_SIDE_N = [
+    ("s", 1000, [("c", "SB"), ("g", "VC"), ("g", "GB", 400), ("c", "VSS")]),                       # XMCB XMDB (ddB)
+    ("l", 300, [("c", "vdd_t"), ("g", "SB", 1000), ("c", "GB")]),                                  # XMFB (drain VVDD)
+    ("l", 300, [("c", "GB"), ("g", "VBN", 2000), ("c", "VSS")]),                                   # XMIB
+]
+
+
+def strip_group(i):
+    """Group i of side B: the inverter's PMOS over its NMOS (same columns), then the switches."""
+    return [("p", "s", 300, [("c", f"b{i}n"), ("g", f"B{i}"), ("c", "VVDD")]),                   # XMIBiP
+            ("n", "s", 150, [("c", f"b{i}n"), ("g", f"B{i}"), ("c", "VSS")]),                    # XMIBiN
+            ("p", "s", 150, [("c", "VVDD"), ("g", f"B{i}"), ("c", f"gb{i}"), ("g", f"b{i}n"),   # XMGBiO
+                             ("c", "vu")])]                                                      # XMGBiP
+
+
+def strip_terms(kind, items, x0, flip):
+    """Terminal x (absolute) and nets of a strip at x0, and its Activ extent."""
+    if kind == "s":
+        t, length = terminals(items)
+        xs = [(x * UNIT, n) for x, k, n, ln in t]
+        length *= UNIT
+    else:
+        t, length = bank_long_terms(items)
+        xs = [(x, n) for x, k, n, ln in t]
+    if flip:
+        xs = [(length - x, n) for x, n in xs]
+    return [(x0 + x, n) for x, n in xs], (x0 - PAD // 2, x0 + length + PAD // 2), length
+
+
+class BankStrip:
+    """Places strips in the two rows so that no column carries two nets."""
+
+    def __init__(self):
+        self.devs = []                       # (row, kind, w, items, x0, flip)
+        self.stubs = {"n": [], "p": []}      # (x, net) of terminals that leave the row
+        self.extents = {"n": [], "p": []}
+
+    def legal(self, row, terms, ext):
+        other = self.stubs["p" if row == "n" else "n"]
+        for x, n in terms:
+            if n in ("VSS", "VVDD"):
+                continue
+            for xo, no in other:
+                if abs(x - xo) < 2 * UNIT and not (n == no and x == xo):
+                    return False
+        return all(ext[1] + 300 <= a or b + 300 <= ext[0] for a, b in self.extents[row])
+
+    def add(self, row, kind, w, items, x0, flip):
+        terms, ext, _ = strip_terms(kind, items, x0, flip)
+        self.devs.append((row, kind, w, items, x0, flip))
+        self.stubs[row] += [(x, n) for x, n in terms if n not in ("VSS", "VVDD")]
+        self.extents[row].append(ext)
+
+
+def bank_place(axis):
+    """The strip's placement: the centre devices on the axis, then side B rightwards and
+    its mirror image leftwards, each strip at the first column where both images are legal."""
+    st = BankStrip()
+    # centre rows, packed about the axis (the PMOS moved right until its columns are legal)
+    for row, devs in (("n", STRIP_CENTRE_N), ("p", STRIP_CENTRE_P)):
+        lengths = [strip_terms(k, it, 0, False)[2] for k, w, it in devs]
+        total = sum(lengths) + (len(devs) - 1) * (PAD + 400)
+        x = axis - total // 2 // UNIT * UNIT
+        for (k, w, it), ln in zip(devs, lengths):
+            while not st.legal(row, *strip_terms(k, it, x, False)[:2]):
+                x += UNIT
+            st.add(row, k, w, it, x, False)
+            x += ln + PAD + 400
+    cursor = {r: max(e[1] for e in st.extents[r]) - axis + PAD // 2 + 400 for r in ("n", "p")}
+
+    def put(row, kind, w, items, u, twin=True):
+        """Side B's strip starting u right of the axis and its mirror, if both are legal."""
+        terms, ext, length = strip_terms(kind, items, axis + u, False)
+        if not st.legal(row, terms, ext):
+            return False
+        m_items = [(it[0], bank_mirror(it[1])) + tuple(it[2:]) for it in items]
+        m_terms, m_ext, _ = strip_terms(kind, m_items, axis - u - length, True)
+        if twin and not st.legal(row, m_terms, m_ext):
+            return False
+        st.add(row, kind, w, items, axis + u, False)
+        if twin:
+            st.add(row, kind, w, m_items, axis - u - length, True)
+        return length
+
+    def place(row, kind, w, items, twin=True):
+        u = cursor[row] // UNIT * UNIT
+        while True:
+            length = put(row, kind, w, items, u, twin)
+            if length is not False:
+                cursor[row] = u + length + PAD + 400
+                return u
+            u += UNIT
+    for kind, w, items in STRIP_SIDE_N:
+        place("n", kind, w, items)
+    place("p", "s", 0, [("c", "vdd_t")])      # the feed: Metal1 from the VVDD rail to the vdd_t track
+    for i in range(8):
+        (_, k1, w1, it1), (_, k2, w2, it2), (_, k3, w3, it3) = strip_group(i)
+        twin = i < 7
+        u = max(cursor["p"], cursor["n"]) // UNIT * UNIT
+        while True:                            # inverter PMOS and NMOS on the same columns
+            snap = (list(st.devs), {r: list(v) for r, v in st.stubs.items()},
+                    {r: list(v) for r, v in st.extents.items()})
+            l1 = put("p", k1, w1, it1, u, twin)
+            l2 = l1 is not False and put("n", k2, w2, it2, u, twin)
+            if l1 is not False and l2 is not False:
+                break
+            st.devs, st.stubs, st.extents = snap
+            u += UNIT
+        cursor["n"] = u + l2 + PAD + 400
+        cursor["p"] = u + l1 + PAD + 400
+        place("p", k3, w3, it3, twin)
+    for xn, nn in st.stubs["n"]:                   # no column carries two nets
+        for xp, np_ in st.stubs["p"]:
+            assert abs(xn - xp) >= 2 * UNIT or (nn == np_ and xn == xp), f"strip column clash {nn}@{xn} {np_}@{xp}"
+    return st
+
+
+def mim_cap(cell, x0, y0, w, l, y_vss, tap_xs, tap_y):
+    """cap_cmim w x l with its MIM at (x0, y0): Metal5 bottom plate reaching down to the VSS
+    rail (via stack Via4..Via1 there, 0.81 um or more from MIM), Vmim array and TopMetal1 top
+    plate as the kit's cmim cell, and for each tap x a TopMetal1 bar to a TopVia1 on a Metal5
+    island 1.6 um past MIM, whose via stack lands on the net's Metal2 track at tap_y."""
+    rect(cell, MIM, x0, y0, x0 + w, y0 + l)
+    rect(cell, METAL5, x0 - 600, y_vss - 300, x0 + w + 600, y0 + l + 600)
+    stack(cell, x0 + w // 2, y_vss, 1, 5)
+    n = (w - 720 + 840) // 1260
+    off = (w - (n * 1260 - 840 + 720)) // 2 // 10 * 10
+    m = (l - 720 + 840) // 1260
+    offy = (l - (m * 1260 - 840 + 720)) // 2 // 10 * 10
+    for i in range(n):
+        for j in range(m):
+            x, y = x0 + off + 360 + i * 1260, y0 + offy + 360 + j * 1260
+            rect(cell, VMIM, x, y, x + 420, y + 420)
+    rect(cell, TOPMETAL1, x0 + off - 60, y0 + offy - 60, x0 + w - off + 60, y0 + l - offy + 60)
+    for tx in tap_xs:
+        inner = x0 + w // 2
+        rect(cell, TOPMETAL1, inner, tap_y - 820, tx + (630 if tx > inner else -630), tap_y + 820)
+        square(cell, TOPVIA1, tx, tap_y, 420)
+        square(cell, METAL5, tx, tap_y, 620)
+        stack(cell, tx, tap_y, 2, 5)
+
+
+def stack(cell, x, y, lo, hi):
+    """Vias from Metal`lo` up to Metal`hi` at one point, with 0.4 um pads on the metals between."""
+    vias = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+    metals = {2: METAL2, 3: METAL3, 4: METAL4}
+    for k in range(lo, hi):
+        square(cell, vias[k], x, y, VIA_W)
+        if k + 1 in metals and k + 1 < hi:
+            square(cell, metals[k + 1], x, y, 400)
+
+
+def trim_bank():
+    cell = gdstk.Cell("trim_bank")
+    ncol, nrow = BANK_COLS + 2, BANK_ROWS + 2
+    table = bank_table()
+    axis = BANK_X0 + ncol // 2 * U_PITCH - 300          # middle of the gap between the two centre columns
+
+    def unit_nets(col, row):
+        if 1 <= col <= BANK_COLS and 1 <= row <= BANK_ROWS:
+            return table[(col - 1, row - 1)]
+        return ("dummy", "VVDD", "VVDD", "VVDD")
+
+    # --- bus lines: one per net each side, the right one the mirror of the left one
+    left_x0 = BANK_X0 - PAD // 2 - BUS_GAP
+    bus_l = {n: left_x0 - i * TRACK_PITCH for i, n in enumerate(BUS_NETS)}
+    bus_r = {n: 2 * axis - bus_l[bank_mirror(n) if bank_mirror(n) in bus_l else n] for n in BUS_NETS}
+
+    # --- array channel stubs (x only) and their tracks
+    chan = {k: [] for k in range(nrow // 2 - 1)}         # k: [(x, net, from_below, col, row, kind)]
+    for row in range(nrow):
+        for col in range(ncol):
+            name, g, d, s = unit_nets(col, row)
+            nets = {"g": g, "d": d, "s": s}
+            for kind, xo in bank_unit_terms(col, row):
+                net = nets[kind]
+                if net == "VVDD":
+                    continue
+                up = row % 2 == 1
+                k = row // 2 if up else row // 2 - 1
+                assert 0 <= k < len(chan), f"unit {col},{row} faces no channel"
+                chan[k].append((BANK_X0 + col * U_PITCH + xo, net, up, col, row, kind))
+    chan_tracks, ntr = {}, 0
+    for k, stubs in chan.items():
+        xs = sorted(set((x, net) for x, net, *_ in stubs))
+        assert all(b[0] - a[0] >= 2 * UNIT for a, b in zip(xs, xs[1:])), f"channel {k}: column clash"
+        spans = {}
+        for x, net, *_ in stubs:
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+        for net in list(spans):
+            if net in bus_l:
+                lo, hi = spans[net]
+                if lo < axis:
+                    lo = bus_l[net]
+                if hi > axis:
+                    hi = bus_r[net]
+                spans[net] = (lo, hi)
+        tr, n, ext = bank_pack(spans)
+        chan_tracks[k] = (tr, ext)
+        ntr = max(ntr, n)
+
+    # --- strip placement and its tracks
+    st = bank_place(axis)
+    sstubs = [(x, n) for r in ("n", "p") for x, n in st.stubs[r]]
+    count = {}
+    for x, n in sstubs:
+        count[n] = count.get(n, 0) + 1
+    sspans = {}
+    for x, n in sstubs:
+        if count[n] < 2 and n not in bus_l:
+            continue                                        # a node of one terminal (ddA, ddB)
+        lo, hi = sspans.get(n, (x, x))
+        sspans[n] = (min(lo, x), max(hi, x))
+    def strip_sides(n):
+        """Bus lines that a strip track reaches: side A's nets the left, side B's the right."""
+        if n in ("vu", "VC"):
+            return ("l", "r")
+        if n in bus_l:
+            return ("l",) if n.startswith("ga") or n == "SA" else ("r",)
+        return ()
+    for n in list(sspans):
+        lo, hi = sspans[n]
+        for side in strip_sides(n):
+            bx = (bus_l if side == "l" else bus_r)[n]
+            lo, hi = min(lo, bx), max(hi, bx)
+        sspans[n] = (lo, hi)
+    cvc_tap = 6100                                          # XCVC's TopVia1 taps, each side of the axis
+    cg_x = 8600                                             # XCGB's MIM from the axis (XCGA mirrored)
+    cg_tap = cg_x + 3000 + 1600
+    for n, xs in (("VC", (axis - cvc_tap, axis + cvc_tap)), ("GB", (axis + cg_tap,)), ("GA", (axis - cg_tap,))):
+        lo, hi = sspans[n]
+        sspans[n] = (min(lo, *xs), max(hi, *xs))
+    s_tr, s_n, s_ext = bank_pack(sspans)
+
+    # --- heights: strip from the VSS rail up, then the array's pairs
+    y_vss = 0
+    half = 500
+    y_n = y_vss + 660 + half                          # 1 um gates 0.30 from the tie's pSD (pSD.j)
+    y_t0 = y_n + half + POLY_ACT + LEVEL_STEP + PAD + 330
+    y_strack = [y_t0 + i * TRACK_PITCH for i in range(s_n)]
+    y_p = y_strack[-1] + 330 + PAD + LEVEL_STEP + POLY_ACT + half
+    y_vdd = y_p + half + 300 + 30 + PAD // 2 + 20
+    pair = 2 * CH_EDGE + (ntr - 1) * TRACK_PITCH
+    r0 = y_vdd + 2400
+    rails = [r0 + p * pair for p in range(nrow // 2)]
+
+    def unit_yc(row):
+        return rails[row // 2] + (1 if row % 2 else -1) * (U_ACT_IN + U_ACT_OUT) // 2
+
+    # the centroid of every group of two or more units is the array's centre; one-unit
+    # groups sit in the central orbit
+    cx = (BANK_X0 + U_PITCH * (ncol - 1) + U_CD + BANK_X0) / 2
+    cy = (unit_yc(0) + unit_yc(nrow - 1)) / 2
+    assert abs(cx - axis) < 1
+    groups = {}
+    for (x, y), (name, *_) in table.items():
+        name = name.rstrip("12") if name[:4] in ("XMAH", "XMBH") else name
+        groups.setdefault(name, []).append((BANK_X0 + (x + 1) * U_PITCH + U_CD / 2, unit_yc(y + 1)))
+    for name, pts in groups.items():
+        gx, gy = sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts)
+        if name in ("XMAH", "XMBH"):
+            assert abs(gx - cx) <= 1.5 * U_PITCH and abs(gy - cy) < 1, f"{name} not beside the centre"
+        elif len(pts) > 1:
+            assert abs(gx - cx) < 1 and abs(gy - cy) < 1, f"{name} centroid off the centre"
+        else:
+            assert abs(gx - cx) <= U_PITCH and abs(gy - cy) <= pair, f"{name} not at the centre"
+
+    # --- the array: units, rails, taps, pSD, channel tracks
+    x_left = min(bus_l.values()) - 900                     # the VVDD strap's centre, each side
+    x_right = 2 * axis - x_left
+    for row in range(nrow):
+        up = row % 2 == 1
+        sgn = 1 if up else -1
+        R = rails[row // 2]
+        for col in range(ncol):
+            name, g, d, s = unit_nets(col, row)
+            nets = {"g": g, "d": d, "s": s}
+            xl = BANK_X0 + col * U_PITCH
+            rect(cell, ACTIV, xl - PAD // 2, R + sgn * U_ACT_IN, xl + U_CD + PAD // 2, R + sgn * U_ACT_OUT)
+            rect(cell, GATPOLY, xl + U_GATE0, R + sgn * (U_ACT_IN - GATE_END), xl + U_GATE1,
+                 R + sgn * (U_GCONT + CONT_W // 2 + CONT_ENC))
+            for kind, xo in bank_unit_terms(col, row):
+                x = xl + xo
+                yc = R + sgn * (U_GCONT if kind == "g" else (U_ACT_IN + U_ACT_OUT) // 2)
+                square(cell, CONT, x, yc, CONT_W)
+                if nets[kind] == "VVDD":                  # straight to the rail (over the gate for a gate)
+                    rect(cell, METAL1, x - M1_STUB // 2, R, x + M1_STUB // 2, yc + sgn * (CONT_W // 2 + M1_END))
+        rect(cell, PSD, BANK_X0 - PAD // 2 - 300, R + sgn * (U_ACT_IN - 300),
+             BANK_X0 + (ncol - 1) * U_PITCH + U_CD + PAD // 2 + 300, R + sgn * (U_ACT_OUT + 300))
+    for p, R in enumerate(rails):
+        ties = list(range(BANK_X0, BANK_X0 + (ncol - 1) * U_PITCH + U_CD + 1, 2 * UNIT))
+        tap_row(cell, BANK_X0 - PAD // 2, BANK_X0 + (ncol - 1) * U_PITCH + U_CD + PAD // 2, R, False, ties)
+        rect(cell, METAL1, x_left, R - 220, x_right, R + 220)
+    bus_pts = {("l", n): [] for n in BUS_NETS}
+    bus_pts.update({("r", n): [] for n in BUS_NETS})
+    for k, stubs in chan.items():
+        tr, ext = chan_tracks[k]
+        ytr = [rails[k] + CH_EDGE + i * TRACK_PITCH for i in range(ntr)]
+        for x, net, from_below, col, row, kind in stubs:
+            y = ytr[tr[net]]
+            yc = rails[row // 2] + (1 if from_below else -1) * (U_GCONT if kind == "g" else (U_ACT_IN + U_ACT_OUT) // 2)
+            y_dev = yc - (1 if from_below else -1) * (CONT_W // 2 + M1_END)
+            end = y + (VIA_W // 2 + M1_END) * (1 if from_below else -1)
+            rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end)
+            via1(cell, x, y)
+        for net, (a, b) in ext.items():
+            y = ytr[tr[net]]
+            rect(cell, METAL2, a, y - M2_W // 2, b, y + M2_W // 2)
+            if net in bus_l:
+                for side, bx in (("l", bus_l[net]), ("r", bus_r[net])):
+                    if a <= bx <= b:
+                        square(cell, VIA2, bx, y, VIA_W)
+                        bus_pts[(side, net)].append(y)
+
+    # --- the strip
+    for row, kind, w, items, x0, flip in st.devs:
+        pm = row == "p"
+        sgn = -1 if pm else 1
+        if len(items) == 1:                                  # the VVDD feed
+            y = y_strack[s_tr["vdd_t"]]
+            rect(cell, METAL1, x0 - M1_STUB // 2, y - VIA_W // 2 - M1_END, x0 + M1_STUB // 2, y_vdd)
+            via1(cell, x0, y)
+            continue
+        yc = y_p if pm else y_n
+        draw = mos_strip if kind == "s" else bank_long
+        terms, _ = draw(cell, items, x0, yc, w, pm, flip, half=half)
+        for x, net, k, y_dev, level in terms:
+            if net == "VSS":
+                rect(cell, METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W)
+            elif net == "VVDD":
+                rect(cell, METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W)
+            elif net not in s_tr:                            # a node of one terminal
+                rect(cell, METAL1, x - M1_STUB // 2, yc - 215, x + M1_STUB // 2, yc + 215)
+            else:
+                y = y_strack[s_tr[net]]
+                rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y + sgn * (VIA_W // 2 + M1_END))
+                via1(cell, x, y)
+    for net, (a, b) in s_ext.items():
+        y = y_strack[s_tr[net]]
+        rect(cell, METAL2, a, y - M2_W // 2, b, y + M2_W // 2)
+        for side in strip_sides(net):
+            bx = (bus_l if side == "l" else bus_r)[net]
+            square(cell, VIA2, bx, y, VIA_W)
+            bus_pts[(side, net)].append(y)
+    sx0 = min(min(e[0] for e in st.extents[r]) for r in "np") - 600
+    sx1 = max(max(e[1] for e in st.extents[r]) for r in "np") + 600
+    ties = list(range((sx0 + 400) // 400 * 400, sx1 - 399, 2 * UNIT))
+    tap_row(cell, sx0, sx1, y_vss, True, ties)
+    ties = [x for x in range((x_left + 800) // 400 * 400, x_right - 799, 2 * UNIT)]
+    tap_row(cell, x_left + 400, x_right - 400, y_vdd, False, ties)
+    rect(cell, METAL1, x_left, y_vdd - 220, x_right, y_vdd + 220)
+    rect(cell, PSD, sx0, y_p - half - 300, sx1, y_p + half + 300)
+
+    # --- bus lines (Metal3), their Metal4 joins over the array, the VVDD straps
+    y_join = rails[-1] + U_ACT_OUT
+    for i, n in enumerate(BUS_NETS):
+        yj = y_join - i * TRACK_PITCH
+        for side, bx in (("l", bus_l[n]), ("r", bus_r[n])):
+            ys = bus_pts[(side, n)] + [yj]
+            square(cell, VIA3, bx, yj, VIA_W)
+            a, b = min(ys) - VIA_W // 2 - M2_END, max(ys) + VIA_W // 2 + M2_END
+            grow = max(0, M2_MIN_LEN - (b - a))             # M3.d: 0.144 um2
+            rect(cell, METAL3, bx - M2_W // 2, a - grow, bx + M2_W // 2, b)
+        rect(cell, METAL4, bus_l[n] - VIA_W // 2 - M2_END, yj - M2_W // 2, bus_r[n] + VIA_W // 2 + M2_END, yj + M2_W // 2)
+    for x in (x_left, x_right):
+        rect(cell, METAL1, x - 220, y_vdd - 220, x + 220, rails[-1] + 220)
+
+    # --- MIM capacitors over the strip
+    ys = {n: y_strack[s_tr[n]] for n in ("VC", "GA", "GB")}
+    y_c0 = max(y_vss + 1200, ys["VC"] - 4500)
+    mim_cap(cell, axis - 4500, y_c0, 9000, 9000, y_vss, (axis - cvc_tap, axis + cvc_tap), ys["VC"])
+    mim_cap(cell, axis + cg_x, ys["GB"] - 1500, 3000, 3000, y_vss, (axis + cg_tap,), ys["GB"])
+    mim_cap(cell, axis - cg_x - 3000, ys["GA"] - 1500, 3000, 3000, y_vss, (axis - cg_tap,), ys["GA"])
+
+    # --- wells
+    top = rails[-1] + U_GCONT + 600
+    rect(cell, NWELL, x_left - 700, y_p - half - 310 - 100, x_right + 700, top)
+
+    # --- ports
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", axis, y_vss, 420, 420)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", axis, y_vdd, 420, 420)
+    ports = ["VBN", "VC", "GA", "GB"] + [f"A{i}" for i in range(7)] + [f"B{i}" for i in range(8)]
+    for net in ports:
+        a, b = s_ext[net]
+        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, (a + b) // 2 // 10 * 10, y_strack[s_tr[net]], 400, M2_W)
+    return cell
+
+
 # Blocks in drawing order; each writes OUTDIR/<its name>.gds.
 BLOCKS = [
     capture_ddr,
+    trim_bank,
 ]
 
 
