@@ -451,8 +451,8 @@ def bank_pack(spans):
         grow = max(0, M2_MIN_LEN - (b - a)) // 2
         return a - grow, b + grow
 
-    def apart(e1, e2):
-        return e1[1] + 400 <= e2[0] or e2[1] + 400 <= e1[0]
+    def apart(e1, e2):                     # M2.b 0.21, with margin
+        return e1[1] + 300 <= e2[0] or e2[1] + 300 <= e1[0]
     items, done = [], set()
     for net in sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), min(n, bank_mirror(n)), n)):
         if net in done:
@@ -627,6 +627,15 @@ def mim_cap(cell, x0, y0, w, l, y_vss, tap_xs, tap_y):
         stack(cell, tx, tap_y, 2, 5)
 
 
+def bank_ties(axis, lo, hi):
+    """Tie contacts 0.4 um apart, placed symmetrically about the axis, within [lo, hi]."""
+    xs, k = [], 0
+    while axis - 200 - 400 * k >= lo or axis + 200 + 400 * k <= hi:
+        xs += [x for x in (axis - 200 - 400 * k, axis + 200 + 400 * k) if lo <= x <= hi]
+        k += 1
+    return sorted(xs)
+
+
 def stack(cell, x, y, lo, hi):
     """Vias from Metal`lo` up to Metal`hi` at one point, with 0.4 um pads on the metals between."""
     vias = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
@@ -776,7 +785,7 @@ def trim_bank():
         rect(cell, PSD, BANK_X0 - PAD // 2 - 300, R + sgn * (U_ACT_IN - 300),
              BANK_X0 + (ncol - 1) * U_PITCH + U_CD + PAD // 2 + 300, R + sgn * (U_ACT_OUT + 300))
     for p, R in enumerate(rails):
-        ties = list(range(BANK_X0, BANK_X0 + (ncol - 1) * U_PITCH + U_CD + 1, 2 * UNIT))
+        ties = bank_ties(axis, BANK_X0, BANK_X0 + (ncol - 1) * U_PITCH + U_CD)
         tap_row(cell, BANK_X0 - PAD // 2, BANK_X0 + (ncol - 1) * U_PITCH + U_CD + PAD // 2, R, False, ties)
         rect(cell, METAL1, x_left, R - 220, x_right, R + 220)
     bus_pts = {("l", n): [] for n in BUS_NETS}
@@ -832,9 +841,8 @@ def trim_bank():
             bus_pts[(side, net)].append(y)
     sx0 = min(min(e[0] for e in st.extents[r]) for r in "np") - 600
     sx1 = max(max(e[1] for e in st.extents[r]) for r in "np") + 600
-    ties = list(range((sx0 + 400) // 400 * 400, sx1 - 399, 2 * UNIT))
-    tap_row(cell, sx0, sx1, y_vss, True, ties)
-    ties = [x for x in range((x_left + 800) // 400 * 400, x_right - 799, 2 * UNIT)]
+    tap_row(cell, sx0, sx1, y_vss, True, bank_ties(axis, sx0 + 400, sx1 - 400))
+    ties = bank_ties(axis, x_left + 800, x_right - 800)
     tap_row(cell, x_left + 400, x_right - 400, y_vdd, False, ties)
     rect(cell, METAL1, x_left, y_vdd - 220, x_right, y_vdd + 220)
     rect(cell, PSD, sx0, y_p - half - 300, sx1, y_p + half + 300)
