@@ -19,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 # the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
-DRAWN := capture_ddr latch_nor
+DRAWN := capture_ddr latch_nor trim_bank
 
 .PHONY: crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
