@@ -16,12 +16,13 @@ def test_schematic_gives_the_device_itself():
     assert P.current(SCH, SCH, "mir", "XMO", "xm") == "(@n.xm.xmo.nsg13_lv_nmos[ids])"
 
 
-def test_fingers_and_units_with_their_signs():
+def test_fingers_and_units_added_whichever_way_round():
+    # PSP's ids has the same sign both ways round (tools/probes.py), so every weight is 1
     assert P.find(EXT, SCH, "mir", "xmd") == [("x0", 1)]
-    assert P.find(EXT, SCH, "mir", "xmo") == [("x1", 1), ("x2", -1)]
-    assert P.find(EXT, SCH, "mir", "xmp") == [("x3", 1), ("x4", -1), ("x5", 1), ("x6", 1)]
+    assert P.find(EXT, SCH, "mir", "xmo") == [("x1", 1), ("x2", 1)]
+    assert P.find(EXT, SCH, "mir", "xmp") == [("x3", 1), ("x4", 1), ("x5", 1), ("x6", 1)]
     e = P.current(EXT, SCH, "mir", "xmq", "a.b")
-    assert e == "(-@n.a.b.x7.nsg13_lv_pmos[ids])"
+    assert e == "(@n.a.b.x7.nsg13_lv_pmos[ids])"
     assert P.vectors(P.current(EXT, SCH, "mir", "xmo", "xm")) == [
         "@n.xm.x1.nsg13_lv_nmos[ids]", "@n.xm.x2.nsg13_lv_nmos[ids]"]
 
@@ -57,7 +58,7 @@ def test_deckrun_resolves_a_deck(tmp_path):
     out, found = deckrun.resolve(deck, EXT, root=str(tmp_path))
     assert ".save v(out) @n.xd.x1.nsg13_lv_nmos[ids] @n.xd.x2.nsg13_lv_nmos[ids]\n" in out
     assert found["@n.xd.xmo.nsg13_lv_nmos[ids]"] == [("@n.xd.x1.nsg13_lv_nmos[ids]", 1),
-                                                     ("@n.xd.x2.nsg13_lv_nmos[ids]", -1)]
+                                                     ("@n.xd.x2.nsg13_lv_nmos[ids]", 1)]
     assert len(found["@n.xd.xmp.nsg13_lv_pmos[ids]"]) == 4
     same, _ = deckrun.resolve(deck, SCH, root=str(tmp_path))
     assert same == deck

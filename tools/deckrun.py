@@ -13,7 +13,7 @@ $SIGNOFF_DIR this writes the deck with
   - each device vector @n.PATH.DEV.nMODEL[ids] by the vectors of the devices
     that stand for DEV (tools/probes.py), PATH's subcircuits read from the
     deck's and cells/aurbit.spice's instance lines;
-and probes.json, each probe's vectors with their signs, for the script. Then
+and probes.json, each probe's vectors, for the script. Then
 ngspice (one thread) and the script, whose output is the bench's figures. Any
 ngspice failure, probe not found or script error exits non-zero.
 """

@@ -6,10 +6,12 @@ units (m = 16 as sixteen devices). So a bench that reads a device's current,
 @n.xl.xmpda.nsg13_lv_nmos[ids], names the schematic device, and find() returns
 the devices of the netlist that stand for it: same model, same length, same gate
 and bulk nets, the same two source/drain nets, and widths that add up to the
-schematic's W x m (within 1 %, as LVS compares them). Each comes with a sign,
--1 where its drain is the schematic's source, so that the sum is the schematic
-device's drain current. A device that can't be found, or whose widths don't add
-up, is an error, never a zero.
+schematic's W x m (within 1 %, as LVS compares them). Their [ids] are added as
+they are: the kit's PSP model gives a device's ids the same sign whichever of
+its two diffusions the netlist names first (ngspice .op, sg13_lv_pmos 1u/5u
+diode at 100 nA: 5.0e-08 A both ways round), so a device turned round by the
+extraction needs no sign of its own. A device that can't be found, or whose
+widths don't add up, is an error, never a zero.
 
     python3 tools/probes.py NETLIST SCHEMATIC SUBCKT DEVICE PATH
 prints the ngspice expression of DEVICE's drain current inside instance PATH.
@@ -75,7 +77,8 @@ def mos_devices(text, subckt):
 
 
 def find(netlist, schematic, subckt, device):
-    """[(name, sign)] of the netlist's devices that stand for the schematic's device."""
+    """[(name, 1)] of the netlist's devices that stand for the schematic's device (the 1 is
+    each one's weight in the sum)."""
     device = device.lower()
     ref = mos_devices(schematic, subckt).get(device)
     if ref is None:
@@ -88,7 +91,7 @@ def find(netlist, schematic, subckt, device):
     for name, (d2, g2, s2, b2, model2, w2, l2, m2) in sorted(devs.items()):
         if model2 != model or g2 != g or b2 != b or abs(l2 - l) > 0.01 * l or {d2, s2} != {d, s}:
             continue
-        out.append((name, 1 if (d2, s2) == (d, s) or d == s else -1))
+        out.append((name, 1))
         width += w2 * m2
     if not out:
         raise ProbeError("%s.%s: no device of the netlist has its nets (%s %s %s %s, %s, L %g)"
