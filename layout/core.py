@@ -263,56 +263,32 @@ def capture_ddr():
 
 
 # --- latch_nor ---
-# Plan (cells/latch_nor.spice). Mirror-symmetric about a vertical axis: the X side on the
-# left, the Y side on the right; the right half is the left half's shapes reflected (nets
-# X<->Y, GB<->GA, dn<->en, D<->eo, px<->py, tx<->ty). Rows: VSS rail on substrate ties,
-# the NMOS row (half-height 0.5 um), a channel of four Metal2 tracks, the PMOS row
-# (half-height 1.5 um) in one NWell, two Metal2 tracks above it (tx, VBP, one pitch
-# apart: 1.2 fF between them, 2.5 fF at the plain pitch), VVDD rail on n-well ties.
-# Narrow strips sit against the channel edge of their row, their contacts on the wide
-# strips' 0.34 um grid (abutted contacts coincide: overlapping ones make a ContBar). Columns in UNIT
-# from the axis, left half:
-#   NMOS  middle strip on the axis (1u/0.4u): VSS -12, XMPDB (GB) -9, X -6, XMNX (Y) -3,
-#         VSS 0, then its mirror XMNY, XMPDA; XMNRX (0.15u) X -16, CK -14, sharing VSS -12;
-#         XMD2N (0.3u) VSS -23, dn -21, D -19; XMD1N1/N2 (0.15u, gates X X) dn -29 .. VSS -23.
-#   PMOS  XMPX (1.2u) px -12, Y -9, X -6, its drain on the NMOS drain's column; XMCX (2u)
-#         tx -16, CK -14, px -12, abutted on px (px has no wire); XMD1P/XMD2P (0.6u)
-#         dn -27, X -25, VVDD -23, dn -21, D -19 over their NMOS; XMTX as 4 fingers of
-#         3u/1u, tx -62 .. tx -30, outermost, gates up to VBP above the row.
-# Channel tracks, bottom up: 0 X | Y, 1 dn | en, 2 Y | X, 3 CK (left | right); dn and en
-# keep off the axis, so near it tracks 0 and 2 are two pitches apart. D, GB and the
-# supplies need no track (D and eo are straight Metal1 columns from NMOS to PMOS).
-# Decision nodes: X's columns are -6 (NMOS to PMOS drain), -16 (reset drain), -25
-# (inverter gates), and on the right +3, +9 (the cross gates); no column of Y runs beside
-# one of X closer than 3 units (Metal1 0.39 um apart), since Magic gives about 0.17 fF/um
-# between two parallel stubs at 0.19 um. X runs on track 0 in its own half and on track
-# 2 in the other (Y the mirror): the one crossing is at the axis, X through Via1 on its
-# own gate stub at +3, Y over it on Metal3 (the only part that is not mirrored).
+# Plan (cells/latch_nor.spice), drawn like a six-transistor memory cell so that the
+# decision nodes stay short. Mirror-symmetric about a vertical axis: the X side on the
+# left, the Y side on the right; the right half is the left half's shapes reflected
+# (nets X<->Y, GB<->GA, dn<->en, D<->eo, px<->py, tx<->ty). Columns in UNIT from the
+# axis, left half; rows bottom up:
+#   VSS rail on substrate ties; under the NMOS row the gate pads of GB and of the reset
+#     (CK), CK on Metal2 over the rail.
+#   NMOS row: the middle strip (1u/0.4u) VSS -10, XMPDB (GB) -8, X -6, XMNX (Y) -4,
+#     VSS 0, then its mirror; a 0.15u strip Xr -13, XMNRX (CK) -15, VSS -17, XMD1N2/N1
+#     (X, X) -19 -21, dn -23; XMD2N (0.3u) VSS -26, (dn) -28, D -30.
+#   The gap (0.86 um, no tracks): X's two arms on Metal1 at h1, from its strap (-6) out
+#     to the inverter's gate pads (-19) and in to the pad of the other side's gate line
+#     (+4); Y's outer arm the mirror at h1, its inner arm at h2 (the one unmirrored part:
+#     the inner arms must pass each other).
+#   PMOS row 1: XMPX (1.2u) X -6, (Y) -4, px -2; XMD1P (0.6u) VVDD -19, (X) -21,
+#     dn -23; XMD2P VVDD -26, (dn) -28, D -30. Each cross pair's gates are one vertical
+#     poly line (-4: NMOS 0.4, PMOS 0.26), as are the inverters' (-21, -28); X, dn and
+#     D are straight Metal1 straps from the NMOS to the PMOS drain.
+#   PMOS row 2: XMCX (2u) tx -6, (CK) -4, px -2 over XMPX; CK pads up, CK on Metal2
+#     joined down the axis (it crosses each inner arm once).
+#   Tails: XMTX as 4 fingers of 3u/1u, VVDD 0 (shared with XMTY), tx -8, VVDD -16,
+#     tx -24, VVDD -32; tx on Metal2 under them; VBP pads up to a Metal2 track; VVDD rail.
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 LNOR_SWAP = {"X": "Y", "GB": "GA", "dn": "en", "D": "eo", "px": "py", "tx": "ty"}
 LNOR_SWAP.update({v: k for k, v in list(LNOR_SWAP.items())})
-LNOR_HALF_N, LNOR_HALF_P = 500, 1500
-# the middle NMOS strip, on the axis (first item at column -12): XMPDB XMNX | XMNY XMPDA
-LNOR_MID = (1000, [("c", "VSS"), ("g", "GB", 400), ("c", "X"), ("g", "Y", 400), ("c", "VSS"),
-                   ("g", "X", 400), ("c", "Y"), ("g", "GA", 400), ("c", "VSS")], -12)
-# left-half strips: (pmos, gates up, W, items from the outside in, first column, fit)
-LNOR_LEFT = [
-    (False, True, 150, [("c", "X"), ("g", "CK"), ("c", "VSS")], -16, True),               # XMNRX
-    (False, True, 300, [("c", "VSS"), ("g", "dn"), ("c", "D")], -23, True),               # XMD2N
-    (False, True, 150, [("c", "dn"), ("g", "X"), ("g", "X"), ("c", "VSS")], -29, True),   # XMD1N1 N2
-    (True, False, 1200, [("c", "px"), ("g", "Y", 260), ("c", "X")], -12, False),          # XMPX
-    (True, False, 2000, [("c", "tx"), ("g", "CK", 260), ("c", "px")], -16, True),         # XMCX
-    (True, False, 600, [("c", "dn"), ("g", "X"), ("c", "VVDD"), ("g", "dn"), ("c", "D")], -27, True),  # XMD1P XMD2P
-    (True, True, 3000, [("c", "tx"), ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx"),
-                        ("g", "VBP", 1000), ("c", "VVDD"), ("g", "VBP", 1000), ("c", "tx")], -62, True),  # XMTX
-]
-LNOR_JOIN = [(False, "X", -27, -25)]   # XMD1N's two gates: one stub, the pads joined on Metal1
-LNOR_INTERNAL = ("px",)                # abutted node: Metal1 over its contacts only
-LNOR_DIRECT = ("D",)                   # one column from the NMOS to the PMOS contact, no track
-LNOR_STUB = ("GB",)                    # a gate with no other terminal: a short stub for its port
-LNOR_TRACKS = {"a": 0, "dn": 1, "b": 2, "CK": 3}   # channel, left half: a carries X, b carries Y
-LNOR_UPPER = {"tx": 0, "VBP": 2}                   # above the PMOS row, a pitch left empty
 LNOR_PORTS = ["CK", "VBP", "GA", "GB", "X", "Y", "D"]
 
 
@@ -327,24 +303,15 @@ class _Shapes:
         self.kept.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net))
 
 
-def _lnor_contacts(sh, x, yc, w, net):
-    """Contacts up the whole width of a wide strip's node, under one Metal1 cover."""
-    reach = w // 2 - CONT_ENC - CONT_W // 2
-    ks = [k for k in range(-4, 5) if abs(k) * 340 <= reach]
-    for k in ks:
-        if k:
-            square(sh.cell, CONT, x, yc + k * 340, CONT_W)
-    ext = CONT_W // 2 + M1_END
-    sh.put(METAL1, x - M1_STUB // 2, yc + min(ks) * 340 - ext, x + M1_STUB // 2, yc + max(ks) * 340 + ext, net)
-
-
 def _lnor_check(kept):
     """Different nets on one layer apart by the kit's spacing; vias apart (V1.b, V2.b)."""
-    space = {METAL1: 180, METAL2: 210, METAL3: 210, VIA1: 220, VIA2: 220}
+    space = {METAL1: 180, METAL2: 210, METAL3: 210, VIA1: 220, VIA2: 220, GATPOLY: 180}
     by = {}
     for layer, *r in kept:
         by.setdefault(layer, []).append(r)
     for layer, rs in by.items():
+        if layer not in space:
+            continue
         for i, (a0, b0, a1, b1, na) in enumerate(rs):
             for c0, d0, c1, d1, nb in rs[i + 1:]:
                 if layer in (VIA1, VIA2):
@@ -356,110 +323,145 @@ def _lnor_check(kept):
                 assert dx * dx + dy * dy >= space[layer] ** 2, f"{layer}: {na} {nb} at {a0},{b0} / {c0},{d0}"
 
 
+def _lnor_diff(sh, xs, yc, w, net="act"):
+    """Activ of a strip whose contacts sit at xs: square pads round the contacts of a narrow one."""
+    if w < PAD:
+        sh.put(ACTIV, xs[0], yc - w // 2, xs[-1], yc + w // 2, net)
+        for x in xs:
+            sh.put(ACTIV, x - PAD // 2, yc - PAD // 2, x + PAD // 2, yc + PAD // 2, net)
+    else:
+        sh.put(ACTIV, xs[0] - PAD // 2, yc - w // 2, xs[-1] + PAD // 2, yc + w // 2, net)
+
+
+def _lnor_cont(sh, x, yc, w, net, ks=None, lo=None, hi=None):
+    """Contacts up a strip's node on the 0.34 um grid (ks: which rows), under one Metal1
+    piece from lo to hi (at least the contacts and their end caps)."""
+    reach = max(w, PAD) // 2 - CONT_ENC - CONT_W // 2
+    ks = [k for k in range(-4, 5) if abs(k) * 340 <= reach] if ks is None else ks
+    for k in ks:
+        sh.put(CONT, x - CONT_W // 2, yc + k * 340 - CONT_W // 2, x + CONT_W // 2, yc + k * 340 + CONT_W // 2, net)
+    ext = CONT_W // 2 + M1_END
+    a, b = yc + min(ks) * 340 - ext, yc + max(ks) * 340 + ext
+    sh.put(METAL1, x - M1_STUB // 2, min(a, b if lo is None else lo), x + M1_STUB // 2, max(b, a if hi is None else hi), net)
+
+
+def _lnor_pcont(sh, x, y, net, m1=True, via=False, grow=0):
+    """A contact on a gate line: a 0.3 um poly pad, the contact and (m1) its Metal1 pad;
+    via: a Via1 on it, the Metal1 pad 0.29 um high (V1.c1). grow (+1 up, -1 down): a pad
+    that stands alone, 0.43 um long for M1.d (0.09 um2)."""
+    sh.put(GATPOLY, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2, net)
+    sh.put(CONT, x - CONT_W // 2, y - CONT_W // 2, x + CONT_W // 2, y + CONT_W // 2, net)
+    h = VIA_W + 2 * M1_END if via else CONT_W + 2 * M1_END
+    y0, y1 = y - h // 2, y + h // 2
+    if grow > 0:
+        y1 = y0 + 430
+    elif grow < 0:
+        y0 = y1 - 430
+    if m1 or via:
+        sh.put(METAL1, x - M1_STUB // 2, y0, x + M1_STUB // 2, y1, net)
+    if via:
+        sh.put(VIA1, x - VIA_W // 2, y - VIA_W // 2, x + VIA_W // 2, y + VIA_W // 2, net)
+
+
 def latch_nor():
     cell = gdstk.Cell("latch_nor")
     half = gdstk.Cell("latch_nor_left")       # drawn once, reflected into the right half
-    axis = 600 + 62 * UNIT + PAD // 2 + 150   # outermost Activ 0.6 um from the NWell edge
+    axis = 7000                               # outermost Activ (tails) 0.45 um inside the cell
     col = lambda c: axis + c * UNIT
-    y_vss, y_n = 0, 1200                      # NMOS gates 0.3 um past the tie's pSD (pSD.j)
-    n_edge = y_n + LNOR_HALF_N
-    y_t = [n_edge + POLY_ACT + LEVEL_STEP + PAD + 330 + i * TRACK_PITCH for i in range(max(LNOR_TRACKS.values()) + 1)]
-    p_edge = y_t[-1] + 330 + PAD + POLY_ACT   # PMOS gates facing the channel are all on level 0
-    y_p = p_edge + LNOR_HALF_P
-    y_u = [y_p + LNOR_HALF_P + POLY_ACT + PAD + 330 + i * TRACK_PITCH for i in range(max(LNOR_UPPER.values()) + 1)]
-    y_vdd = y_u[-1] + VIA_W // 2 + M1_END + 180 + 220
-    width = 2 * axis
     hs, ms = _Shapes(half), _Shapes(cell)     # left-half shapes and the shared ones
+    m1w = M1_STUB // 2
+    vpad = (VIA_W + 2 * M1_END) // 2          # half-height of a Metal1 pad under a Via1
 
-    def track_y(net, x):
-        if net in ("X", "Y"):
-            return y_t[LNOR_TRACKS["a" if (net == "X") == (x < axis) else "b"]]
-        return y_u[LNOR_UPPER[net]] if net in LNOR_UPPER else y_t[LNOR_TRACKS[net]]
+    # heights
+    y_vss, y_n = 0, 1300                      # NMOS middle strip (1u): 0.8 to 1.8
+    n_bot, n_top = y_n - 500, y_n + 500
+    y_dn = n_bot - POLY_ACT - PAD // 2        # gate pads under the NMOS row (GB, reset CK)
+    y_s = n_top - 200                         # narrow NMOS strips, contacts' Metal1 0.185 under the arms
+    h1 = n_top + POLY_ACT + PAD // 2          # gate pads above the NMOS row; X's arms, Y's outer arm
+    h2 = h1 + TRACK_PITCH                     # Y's inner arm
+    p1_bot = h2 + PAD // 2 + POLY_ACT         # PMOS row 1
+    y_px, y_ip = p1_bot + 600, p1_bot + 300   # XMPX (1.2u), inverters (0.6u) against the gap
+    p1_top = p1_bot + 1200
+    p2_bot = p1_top + 3 * GATE_END            # two gate end caps and Gat.b between the rows
+    y_cx = p2_bot + 1000                      # XMCX (2u)
+    p2_top = p2_bot + 2000
+    y_ckh = p2_top + POLY_ACT + PAD // 2      # XMCX's CK pads, the CK track
+    y_txh = y_ckh + TRACK_PITCH               # tx track
+    y_vv = y_txh - vpad - 180 - m1w - 40      # the inverters' VVDD bar
+    t_bot = y_txh + 300
+    y_t = t_bot + 1500                        # tails (3u)
+    t_top = t_bot + 3000
+    y_vbp = t_top + POLY_ACT + PAD // 2
+    y_vdd = y_vbp + vpad + 180 + 220
+    width = 2 * axis
 
-    # devices; narrow strips against the channel edge of their row. Terminals of the left
-    # half (x < axis) are routed in `half`, and the axis' VSS in the cell itself.
-    terms = []                                 # (x, net, kind, y_dev, yc, pmos, up, mid)
-    w, items, c0 = LNOR_MID
-    out, _ = mos_strip(cell, items, col(c0), y_n, w, False, half=LNOR_HALF_N)
-    for x, net, kind, y_dev, level in out:
-        if kind == "c":
-            _lnor_contacts(hs if x < axis else ms, x, y_n, w, net)
-        if x < axis or (net == "VSS" and x == axis):
-            terms.append((x, net, kind, y_dev, y_n, False, True, x == axis))
-    for pmos, up, w, items, c0, fit in LNOR_LEFT:
-        hw = max(w, PAD) // 2
-        if pmos and up:
-            yc, hrow = y_p, LNOR_HALF_P
-        elif pmos:                            # lowest contact 0.32 um over the row's edge
-            yc = p_edge + 320 + 340 * -(-(hw - 320) // 340)
-            hrow = yc - p_edge
-        else:                                 # on the middle strip's grid, y_n + k 0.34 um
-            yc = y_n + 340 * ((LNOR_HALF_N - hw) // 340)
-            hrow = n_edge - yc
-        out, _ = mos_strip(half, items, col(c0), yc, w, not up, half=hrow, fit=fit)
-        for x, net, kind, y_dev, level in out:
-            if kind == "c" and w >= 600:
-                _lnor_contacts(hs, x, yc, w, net)
-            terms.append((x, net, kind, y_dev, yc, pmos, up, False))
+    # NMOS middle strip: VSS -10, GB -8, X -6, Y -4, VSS 0 (the right half by reflection)
+    hs.put(ACTIV, col(-10) - PAD // 2, n_bot, axis, n_top, "act")
+    _lnor_cont(hs, col(-10), y_n, 1000, "VSS", ks=[-1, 0], lo=y_vss)
+    _lnor_cont(ms, axis, y_n, 1000, "VSS", ks=[-1, 0], lo=y_vss)
+    _lnor_cont(hs, col(-6), y_n, 1000, "X", ks=[0, 1])
+    hs.put(GATPOLY, col(-8) - 200, y_dn - PAD // 2, col(-8) + 200, n_top + GATE_END, "GB")
+    _lnor_pcont(hs, col(-8), y_dn, "GB", grow=1)
+    # the cross pair's gate line Y: 0.4 over the NMOS, 0.26 through the gap and PMOS row 1
+    hs.put(GATPOLY, col(-4) - 200, n_bot - GATE_END, col(-4) + 200, n_top + GATE_END, "Y")
+    hs.put(GATPOLY, col(-4) - 130, n_top + GATE_END, col(-4) + 130, p1_top + GATE_END, "Y")
 
-    # supplies to their rails; joined gates, internal nodes; D straight; the rest to tracks
-    vias, direct = {}, {}
-    joined = {(p, col(a)) for p, _, a, _ in LNOR_JOIN}
-    for x, net, kind, y_dev, yc, pmos, up, mid in terms:
-        sh = ms if mid else hs
-        toward_top = up if not pmos else (up or net in LNOR_UPPER or net == "VVDD")
-        if net == "VSS":
-            sh.put(METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W, net)
-        elif net == "VVDD":
-            lo = y_dev if up else y_dev - 2 * M1_END - CONT_W
-            sh.put(METAL1, x - M1_STUB // 2, lo, x + M1_STUB // 2, y_vdd, net)
-        elif net in LNOR_INTERNAL or (pmos, x) in joined:
-            continue
-        elif net in LNOR_DIRECT:
-            direct.setdefault(net, []).append((x, y_dev))
-        elif net in LNOR_STUB:
-            sh.put(METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_dev + 430, net)
-        else:
-            y = track_y(net, x)
-            if pmos and toward_top and not up:          # a contact of a down strip going up
-                lo, hi = yc, y + VIA_W // 2 + M1_END
-            elif toward_top:
-                lo, hi = y_dev, y + VIA_W // 2 + M1_END
-            else:
-                lo, hi = y - VIA_W // 2 - M1_END, y_dev
-            sh.put(METAL1, x - M1_STUB // 2, lo, x + M1_STUB // 2, hi, net)
-            vias.setdefault((net, y), set()).add(x)
-    for net, ends in direct.items():
-        (xa, ya), (xb, yb) = ends
-        assert xa == xb, f"{net} is not on one column"
-        hs.put(METAL1, xa - M1_STUB // 2, min(ya, yb), xa + M1_STUB // 2, max(ya, yb), net)
-    for pmos, net, a, b in LNOR_JOIN:          # pads of both gates under one Metal1 piece
-        ya = [t[3] for t in terms if t[0] == col(a) and t[1] == net and t[5] == pmos][0]
-        yb = [t[3] for t in terms if t[0] == col(b) and t[1] == net and t[5] == pmos][0]
-        sgn = -1 if pmos else 1
-        ends = [ya, yb, ya + sgn * (CONT_W + 2 * M1_END), yb + sgn * (CONT_W + 2 * M1_END)]
-        hs.put(METAL1, col(a) - M1_STUB // 2, min(ends), col(b) + M1_STUB // 2, max(ends), net)
+    # NMOS 0.15u strip: Xr -13, CK -15, VSS -17, X -19, X -21, dn -23
+    _lnor_diff(hs, [col(-23), col(-17), col(-13)], y_s, 150)
+    _lnor_cont(hs, col(-13), y_s, 150, "X", hi=h1)
+    _lnor_cont(hs, col(-17), y_s, 150, "VSS", lo=y_vss)
+    hs.put(GATPOLY, col(-15) - 65, y_dn - PAD // 2, col(-15) + 65, y_s + 75 + GATE_END, "CK")
+    _lnor_pcont(hs, col(-15), y_dn, "CK", via=True, grow=1)
+    hs.put(GATPOLY, col(-19) - 65, y_s - 75 - GATE_END, col(-19) + 65, h1, "X")
+    hs.put(GATPOLY, col(-21) - 65, y_s - 75 - GATE_END, col(-21) + 65, y_ip + 300 + GATE_END, "X")
+    hs.put(GATPOLY, col(-21) - PAD // 2, h1 - PAD // 2, col(-19) + PAD // 2, h1 + PAD // 2, "X")
+    _lnor_pcont(hs, col(-19), h1, "X")
+    # NMOS 0.3u strip: VSS -26, dn -28, D -30
+    _lnor_diff(hs, [col(-30), col(-26)], y_s, 300)
+    _lnor_cont(hs, col(-26), y_s, 300, "VSS", lo=y_vss)
+    hs.put(GATPOLY, col(-28) - 65, y_s - 150 - GATE_END, col(-28) + 65, y_ip + 300 + GATE_END, "dn")
+    _lnor_pcont(hs, col(-28), h1, "dn")
 
-    # Via1 on each track; same-net vias closer than V1.b share one via and a Metal1 bar
-    spans = {}
-    for (net, y), xs in vias.items():
-        xs = sorted(xs)
-        kept = [xs[0]]
-        for x in xs[1:]:
-            if x - kept[-1] < VIA_W + 220:
-                hs.put(METAL1, kept[-1] - M1_STUB // 2, y - M1_STUB // 2, x + M1_STUB // 2, y + M1_STUB // 2, net)
-            else:
-                kept.append(x)
-        for x in kept:
-            hs.put(VIA1, x - VIA_W // 2, y - VIA_W // 2, x + VIA_W // 2, y + VIA_W // 2, net)
-        spans[(net, y)] = (xs[0], xs[-1])
-    for (net, y), (lo, hi) in spans.items():
-        e = VIA_W // 2 + M2_END
-        if net in ("CK", "VBP"):              # shared tracks, drawn whole across the axis
-            ms.put(METAL2, lo - e, y - M2_W // 2, 2 * axis - lo + e, y + M2_W // 2, net)
-            continue
-        grow = max(0, M2_MIN_LEN - (hi - lo + 2 * e)) // 2
-        hs.put(METAL2, lo - e - grow, y - M2_W // 2, hi + e + grow, y + M2_W // 2, net)
+    # PMOS row 1: XMPX X -6, Y -4, px -2; XMD1P VVDD -19, X -21, dn -23; XMD2P VVDD -26, dn -28, D -30
+    _lnor_diff(hs, [col(-6), col(-2)], y_px, 1200)
+    _lnor_cont(hs, col(-6), y_px, 1200, "X", ks=[-1, 0], lo=y_n)           # X's strap
+    _lnor_diff(hs, [col(-23), col(-19)], y_ip, 600)
+    _lnor_diff(hs, [col(-30), col(-26)], y_ip, 600)
+    _lnor_cont(hs, col(-23), y_ip, 600, "dn", lo=y_s)                     # dn's strap
+    _lnor_cont(hs, col(-30), y_ip, 600, "D", lo=y_s)                      # D's strap
+    _lnor_cont(hs, col(-30), y_s, 300, "D")
+    _lnor_cont(hs, col(-23), y_s, 150, "dn")
+    for c in (-19, -26):
+        _lnor_cont(hs, col(c), y_ip, 600, "VVDD", hi=y_vv)
+    hs.put(METAL1, col(-26) - m1w, y_vv - m1w, col(-16) + m1w, y_vv + m1w, "VVDD")
+    # X's outer arm (strap to the inverter's pad, over Xr); dn to its gate line's pad
+    hs.put(METAL1, col(-19), h1 - m1w, col(-6), h1 + m1w, "X")
+    hs.put(METAL1, col(-28), h1 - m1w, col(-23), h1 + m1w, "dn")
+
+    # PMOS row 2: XMCX tx -6, CK -4, px -2, its CK pad up
+    _lnor_diff(hs, [col(-6), col(-2)], y_cx, 2000)
+    _lnor_cont(hs, col(-2), y_cx, 2000, "px")
+    _lnor_cont(hs, col(-2), y_px, 1200, "px", hi=y_cx)
+    _lnor_cont(hs, col(-6), y_cx, 2000, "tx", hi=y_txh + vpad)
+    hs.put(GATPOLY, col(-4) - 130, p2_bot - GATE_END, col(-4) + 130, y_ckh, "CK")
+    _lnor_pcont(hs, col(-4), y_ckh, "CK", via=True, grow=1)
+
+    # tails: VVDD 0, VBP -4, tx -8, VBP -12, VVDD -16, VBP -20, tx -24, VBP -28, VVDD -32
+    hs.put(ACTIV, col(-32) - PAD // 2, t_bot, axis, t_top, "act")
+    for c in (-4, -12, -20, -28):
+        hs.put(GATPOLY, col(c) - 500, t_bot - GATE_END, col(c) + 500, y_vbp + PAD // 2, "VBP")
+        _lnor_pcont(hs, col(c), y_vbp, "VBP", via=True, grow=-1)
+    _lnor_cont(ms, axis, y_t, 3000, "VVDD", hi=y_vdd)
+    _lnor_cont(hs, col(-16), y_t, 3000, "VVDD", lo=y_vv, hi=y_vdd)
+    _lnor_cont(hs, col(-32), y_t, 3000, "VVDD", hi=y_vdd)
+    for c in (-8, -24):
+        _lnor_cont(hs, col(c), y_t, 3000, "tx", lo=y_txh - vpad)
+        hs.put(VIA1, col(c) - VIA_W // 2, y_txh - VIA_W // 2, col(c) + VIA_W // 2, y_txh + VIA_W // 2, "tx")
+    hs.put(METAL1, col(-8) - m1w, y_txh - vpad, col(-6) + m1w, y_txh + vpad, "tx")
+    e = VIA_W // 2 + M2_END
+    hs.put(METAL2, col(-24) - e, y_txh - M2_W // 2, col(-8) + e, y_txh + M2_W // 2, "tx")
+    # CK: from the reset's pad down to the track over the VSS rail
+    hs.put(METAL2, col(-15) - M2_W // 2, y_vss - M2_W // 2, col(-15) + M2_W // 2, y_dn + e, "CK")
 
     # the right half: the left half reflected about the axis, nets swapped
     for poly in half.polygons:
@@ -468,42 +470,36 @@ def latch_nor():
         cell.add(poly.copy())
     kept = list(ms.kept) + list(hs.kept)
     kept += [(ly, 2 * axis - x1, y0, 2 * axis - x0, y1, LNOR_SWAP.get(n, n)) for ly, x0, y0, x1, y1, n in hs.kept]
+    n_ms = len(ms.kept)
 
-    # the crossing at the axis. X: its track-0 wire carried on to column +3, Via1 there on
-    # its own gate stub, which goes on to track 2. Y: Via2 on its track-2 wire at -4,
-    # Metal3 over to column +8, Via2 down on its track-0 wire on the right.
-    ya, yb = y_t[LNOR_TRACKS["a"]], y_t[LNOR_TRACKS["b"]]
-    e = VIA_W // 2 + M2_END
-    cross = _Shapes(cell)
-    cross.put(METAL2, col(-6), ya - M2_W // 2, col(3) + e, ya + M2_W // 2, "X")
-    cross.put(VIA1, col(3) - VIA_W // 2, ya - VIA_W // 2, col(3) + VIA_W // 2, ya + VIA_W // 2, "X")
-    ym = (ya + yb) // 2
-    for c, y in ((-4, yb), (8, ya)):
-        cross.put(VIA2, col(c) - VIA_W // 2, y - VIA_W // 2, col(c) + VIA_W // 2, y + VIA_W // 2, "Y")
-    cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(-4) + M2_W // 2, yb + e, "Y")
-    cross.put(METAL3, col(-4) - M2_W // 2, ym - M2_W // 2, col(8) + M2_W // 2, ym + M2_W // 2, "Y")
-    cross.put(METAL3, col(8) - M2_W // 2, ya - e, col(8) + M2_W // 2, ym + M2_W // 2, "Y")
-    _lnor_check(kept + cross.kept)
+    # shared and unmirrored shapes: the inner arms, CK and VBP across the axis
+    _lnor_pcont(ms, col(4), h1, "X")                       # X on its gate line at h1
+    ms.put(METAL1, col(-6), h1 - m1w, col(4), h1 + m1w, "X")
+    _lnor_pcont(ms, col(-4), h2, "Y")                      # Y on its gate line at h2
+    ms.put(METAL1, col(-4), h2 - m1w, col(6), h2 + m1w, "Y")
+    ms.put(METAL2, col(-15) - M2_W // 2, y_vss - M2_W // 2, col(15) + M2_W // 2, y_vss + M2_W // 2, "CK")
+    ms.put(METAL2, axis - M2_W // 2, y_vss - M2_W // 2, axis + M2_W // 2, y_ckh + M2_W // 2, "CK")
+    ms.put(METAL2, col(-4) - e, y_ckh - M2_W // 2, col(4) + e, y_ckh + M2_W // 2, "CK")
+    ms.put(METAL2, col(-28) - e, y_vbp - M2_W // 2, col(28) + e, y_vbp + M2_W // 2, "VBP")
+    _lnor_check(kept + ms.kept[n_ms:])
 
     # ties, rails, wells, implant
     ties = [x for x in range(400, width - 399, 2 * UNIT)]
     tap_row(cell, 250, width - 250, y_vss, True, ties)
     tap_row(cell, 250, width - 250, y_vdd, False, ties)
-    rect(cell, PSD, 120, y_p - LNOR_HALF_P - 300, width - 120, y_p + LNOR_HALF_P + 300)
-    rect(cell, NWELL, 0, y_p - LNOR_HALF_P - 410, width, y_vdd + PAD // 2 + 250)
+    rect(cell, PSD, 120, p1_bot - 300, width - 120, t_top + 300)
+    rect(cell, NWELL, 0, p1_bot - 360, width, y_vdd + PAD // 2 + 250)
 
     # ports: supplies on their rails at the axis, the rest on their wires, X and Y mirrored
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", axis, y_vss, 420, 420)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", axis, y_vdd, 420, 420)
-    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "CK", axis, y_t[LNOR_TRACKS["CK"]], 400, M2_W)
-    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "VBP", axis, y_u[LNOR_UPPER["VBP"]], 400, M2_W)
-    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "X", col(-16), ya, 400, M2_W)
-    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "Y", col(16), ya, 400, M2_W)
-    gb = [t for t in terms if t[1] == "GB"][0]
-    for net, x in (("GB", col(-9)), ("GA", col(9))):
-        label(cell, METAL1, METAL1_PIN, METAL1_TEXT, net, x, gb[3] + 215, M1_STUB, 420)
-    (xd, yd0), (_, yd1) = direct["D"]
-    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "D", xd, (yd0 + yd1) // 2 // 10 * 10, M1_STUB, 420)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "CK", axis, n_top - 400, M2_W, 400)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "VBP", axis, y_vbp, 400, M2_W)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "X", col(-10), h1, 400, M1_STUB)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "Y", col(10), h1, 400, M1_STUB)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "GB", col(-8), y_dn, M1_STUB, CONT_W + 2 * M1_END)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "GA", col(8), y_dn, M1_STUB, CONT_W + 2 * M1_END)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "D", col(-30), (y_s + y_ip) // 2, M1_STUB, 400)
     return cell
 
 
