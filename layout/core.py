@@ -269,20 +269,20 @@ def capture_ddr():
 # (nets X<->Y, GB<->GA, dn<->en, D<->eo, px<->py, tx<->ty). Columns in UNIT from the
 # axis, left half; rows bottom up:
 #   VSS rail on substrate ties; under the NMOS row the gate pads of GB and of the reset
-#     (CK), CK on Metal2 over the rail.
+#     (CK); CK on Metal3 over the rail and up both outer edges (away from X and Y).
 #   NMOS row: the middle strip (1u/0.4u) VSS -10, XMPDB (GB) -8, X -6, XMNX (Y) -4,
 #     VSS 0, then its mirror; a 0.15u strip Xr -13, XMNRX (CK) -15, VSS -17, XMD1N2/N1
 #     (X, X) -19 -21, dn -23; XMD2N (0.3u) VSS -26, (dn) -28, D -30.
-#   The gap (0.86 um, no tracks): X's two arms on Metal1 at h1, from its strap (-6) out
-#     to the inverter's gate pads (-19) and in to the pad of the other side's gate line
-#     (+4); Y's outer arm the mirror at h1, its inner arm at h2 (the one unmirrored part:
-#     the inner arms must pass each other).
+#   The gap (0.86 um, no tracks): each node's arms on Metal1, from its strap (-6) out at
+#     h1 to the inverter's gate pads (-19) and in to the pad of the other side's gate line
+#     (+4); the inner arms twist at the axis (X at h1 left of it, h2 right of it; Y the
+#     mirror), Y crossing X there on a short Metal2 hop: the one unmirrored part.
 #   PMOS row 1: XMPX (1.2u) X -6, (Y) -4, px -2; XMD1P (0.6u) VVDD -19, (X) -21,
 #     dn -23; XMD2P VVDD -26, (dn) -28, D -30. Each cross pair's gates are one vertical
 #     poly line (-4: NMOS 0.4, PMOS 0.26), as are the inverters' (-21, -28); X, dn and
 #     D are straight Metal1 straps from the NMOS to the PMOS drain.
-#   PMOS row 2: XMCX (2u) tx -6, (CK) -4, px -2 over XMPX; CK pads up, CK on Metal2
-#     joined down the axis (it crosses each inner arm once).
+#   PMOS row 2: XMCX (2u) tx -6, (CK) -4, px -2 over XMPX; its CK pad up, on Metal3
+#     from the cell's edge.
 #   Tails: XMTX as 4 fingers of 3u/1u, VVDD 0 (shared with XMTY), tx -8, VVDD -16,
 #     tx -24, VVDD -32; tx on Metal2 under them; VBP pads up to a Metal2 track; VVDD rail.
 VIA2 = (29, 0)
@@ -290,6 +290,12 @@ METAL3 = (30, 0)
 LNOR_SWAP = {"X": "Y", "GB": "GA", "dn": "en", "D": "eo", "px": "py", "tx": "ty"}
 LNOR_SWAP.update({v: k for k, v in list(LNOR_SWAP.items())})
 LNOR_PORTS = ["CK", "VBP", "GA", "GB", "X", "Y", "D"]
+ARM_PITCH = 420       # the two levels of the decision nodes' arms in the gap
+HOP = 450             # Y's Via1 on either side of the axis where it crosses X
+# X's jog on the axis runs on past its arms, down towards VSS and up between px and py, by
+# as much as Y's Metal2 hop adds to Y (set on the extraction: X 1.915 fF, Y 1.914 fF of
+# wiring, each coupling within 0.003 fF of its mirror)
+JOG_DOWN, JOG_UP = 250, 280
 
 
 class _Shapes:
@@ -378,7 +384,7 @@ def latch_nor():
     y_dn = n_bot - POLY_ACT - PAD // 2        # gate pads under the NMOS row (GB, reset CK)
     y_s = n_top - 200                         # narrow NMOS strips, contacts' Metal1 0.185 under the arms
     h1 = n_top + POLY_ACT + PAD // 2          # gate pads above the NMOS row; X's arms, Y's outer arm
-    h2 = h1 + TRACK_PITCH                     # Y's inner arm
+    h2 = h1 + ARM_PITCH                       # the inner arms' second level
     p1_bot = h2 + PAD // 2 + POLY_ACT         # PMOS row 1
     y_px, y_ip = p1_bot + 600, p1_bot + 300   # XMPX (1.2u), inverters (0.6u) against the gap
     p1_top = p1_bot + 1200
@@ -460,8 +466,14 @@ def latch_nor():
     hs.put(METAL1, col(-8) - m1w, y_txh - vpad, col(-6) + m1w, y_txh + vpad, "tx")
     e = VIA_W // 2 + M2_END
     hs.put(METAL2, col(-24) - e, y_txh - M2_W // 2, col(-8) + e, y_txh + M2_W // 2, "tx")
-    # CK: from the reset's pad down to the track over the VSS rail
-    hs.put(METAL2, col(-15) - M2_W // 2, y_vss - M2_W // 2, col(-15) + M2_W // 2, y_dn + e, "CK")
+    # CK: from the reset's pad down to Metal3 over the VSS rail; its long runs on Metal3 (a
+    # Metal2 hop sees Metal2 a few um away in Magic's extraction), up the cell's outer edge
+    hs.put(METAL2, col(-15) - M2_W // 2, y_vss - e, col(-15) + M2_W // 2, y_dn + e, "CK")
+    hs.put(VIA2, col(-15) - VIA_W // 2, y_vss - VIA_W // 2, col(-15) + VIA_W // 2, y_vss + VIA_W // 2, "CK")
+    hs.put(METAL3, col(-34) - M2_W // 2, y_vss - M2_W // 2, col(-34) + M2_W // 2, y_ckh + M2_W // 2, "CK")
+    hs.put(METAL3, col(-34) - M2_W // 2, y_ckh - M2_W // 2, col(-4) + e, y_ckh + M2_W // 2, "CK")
+    hs.put(METAL2, col(-4) - M2_MIN_LEN + e, y_ckh - M2_W // 2, col(-4) + e, y_ckh + M2_W // 2, "CK")
+    hs.put(VIA2, col(-4) - 500 - VIA_W // 2, y_ckh - VIA_W // 2, col(-4) - 500 + VIA_W // 2, y_ckh + VIA_W // 2, "CK")
 
     # the right half: the left half reflected about the axis, nets swapped
     for poly in half.polygons:
@@ -472,14 +484,26 @@ def latch_nor():
     kept += [(ly, 2 * axis - x1, y0, 2 * axis - x0, y1, LNOR_SWAP.get(n, n)) for ly, x0, y0, x1, y1, n in hs.kept]
     n_ms = len(ms.kept)
 
-    # shared and unmirrored shapes: the inner arms, CK and VBP across the axis
-    _lnor_pcont(ms, col(4), h1, "X")                       # X on its gate line at h1
-    ms.put(METAL1, col(-6), h1 - m1w, col(4), h1 + m1w, "X")
-    _lnor_pcont(ms, col(-4), h2, "Y")                      # Y on its gate line at h2
-    ms.put(METAL1, col(-4), h2 - m1w, col(6), h2 + m1w, "Y")
-    ms.put(METAL2, col(-15) - M2_W // 2, y_vss - M2_W // 2, col(15) + M2_W // 2, y_vss + M2_W // 2, "CK")
-    ms.put(METAL2, axis - M2_W // 2, y_vss - M2_W // 2, axis + M2_W // 2, y_ckh + M2_W // 2, "CK")
-    ms.put(METAL2, col(-4) - e, y_ckh - M2_W // 2, col(4) + e, y_ckh + M2_W // 2, "CK")
+    # the inner arms, twisted at the axis: X runs at h1 left of it and at h2 right of it, Y
+    # the mirror image, so each sees the other's surroundings; they cross once, X on Metal1
+    # (a jog on the axis), Y over it on Metal2 between two Via1 0.45 um off the axis (the
+    # one part that is not mirrored; X's jog is lengthened to load X as the hop loads Y).
+    # Both gate-line pads at h2.
+    _lnor_pcont(ms, col(4), h2, "X")
+    ms.put(METAL1, col(-6), h1 - m1w, axis + m1w, h1 + m1w, "X")
+    ms.put(METAL1, axis - m1w, h1 - m1w - JOG_DOWN, axis + m1w, h2 + m1w + JOG_UP, "X")
+    ms.put(METAL1, axis - m1w, h2 - m1w, col(4), h2 + m1w, "X")
+    _lnor_pcont(ms, col(-4), h2, "Y")
+    hm, vw = (h1 + h2) // 2, vpad                    # Via1's Metal1 pads lie along the arms
+    ms.put(METAL1, axis + HOP - vw, h1 - m1w, col(6), h1 + m1w, "Y")
+    ms.put(METAL1, col(-4), h2 - m1w, axis - HOP + vw, h2 + m1w, "Y")
+    for x, y in ((axis + HOP, h1), (axis - HOP, h2)):
+        ms.put(VIA1, x - VIA_W // 2, y - VIA_W // 2, x + VIA_W // 2, y + VIA_W // 2, "Y")
+    ms.put(METAL2, axis + HOP - M2_W // 2, h1 - e, axis + HOP + M2_W // 2, hm + M2_W // 2, "Y")
+    ms.put(METAL2, axis - HOP - M2_W // 2, hm - M2_W // 2, axis + HOP + M2_W // 2, hm + M2_W // 2, "Y")
+    ms.put(METAL2, axis - HOP - M2_W // 2, hm - M2_W // 2, axis - HOP + M2_W // 2, h2 + e, "Y")
+    # CK on Metal3 over the VSS rail, joined to XMCX's pads along both outer edges; VBP
+    ms.put(METAL3, col(-34) - M2_W // 2, y_vss - M2_W // 2, col(34) + M2_W // 2, y_vss + M2_W // 2, "CK")
     ms.put(METAL2, col(-28) - e, y_vbp - M2_W // 2, col(28) + e, y_vbp + M2_W // 2, "VBP")
     _lnor_check(kept + ms.kept[n_ms:])
 
@@ -493,7 +517,7 @@ def latch_nor():
     # ports: supplies on their rails at the axis, the rest on their wires, X and Y mirrored
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", axis, y_vss, 420, 420)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", axis, y_vdd, 420, 420)
-    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "CK", axis, n_top - 400, M2_W, 400)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "CK", col(-15), 300, M2_W, 400)
     label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "VBP", axis, y_vbp, 400, M2_W)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "X", col(-10), h1, 400, M1_STUB)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "Y", col(10), h1, 400, M1_STUB)
