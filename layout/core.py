@@ -74,11 +74,17 @@ def via1(cell, x, y):
     square(cell, VIA1, x, y, VIA_W)
 
 
-def terminals(items):
-    """x offsets (in UNIT) of a strip's items: contact to gate 2 units, 3 for a long gate, gate to gate 2."""
+def terminals(items, fit=False):
+    """x offsets (in UNIT) of a strip's items: contact to gate 2 units, 3 for a long gate, gate to gate 2.
+    fit: spaced by the gates' own lengths instead, the fewest units that keep a contact 0.11 from a
+    gate (Cnt.f) and two gates 0.18 apart (Gat.b), 2 at least (a 1 um gate takes 4 from a contact)."""
     out, x, prev = [], 0, None
     for kind, net, *length in items:
-        if prev is not None:
+        if prev is not None and fit:
+            half = [(ln or [130])[0] / 2 if k == "g" else CONT_W / 2 for k, ln in ((kind, length), prev)]
+            gap = 180 if kind == "g" and prev[0] == "g" else 110
+            x += max(2, -(-int(sum(half) + gap) // UNIT))
+        elif prev is not None:
             long_gate = any(k == "g" and (ln or [130])[0] > 130 for k, ln in ((kind, length), prev))
             x += 3 if long_gate else 2
         out.append([x, kind, net, (length or [130])[0]])
@@ -86,18 +92,31 @@ def terminals(items):
     return out, x
 
 
-def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None):
+def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None, widths=None, levels=None, fit=False):
     """One diffusion strip: ('c', net) a contacted node, ('g', net[, L]) a gate; uncontacted
     nodes between two gates are the series nodes. half is the Activ half-height reserved in
     the row (default ROW_HALF). Returns the terminals that leave the row:
-    (x, net, kind, y of the Metal1 end at the device, level)."""
+    (x, net, kind, y of the Metal1 end at the device, level).
+    widths: one W per gate, in the items' order: each gate's diffusion is drawn at its own W,
+    all of them flush with the row's edge towards the channel, every contact 0.15 inside that
+    edge on a square pad; the W changes on a contact, or halfway between two gates' poly.
+    levels: each gate's pad level (0 or 1), in the items' order, instead of the alternation.
+    fit: terminal spacing from the gates' lengths (terminals)."""
     half_row = ROW_HALF if half is None else half
-    terms, length = terminals(items)
+    terms, length = terminals(items, fit)
+    if widths is not None or levels is not None:    # per-gate values ride on the terms through the flip
+        ws, lv = iter(widths or []), iter(levels or [])
+        for t in terms:
+            t.append((next(ws, w), next(lv, None)) if t[1] == "g" else (None, None))
     if flip:
-        terms = sorted(([length - x, k, n, ln] for x, k, n, ln in terms), key=lambda t: t[0])
+        terms = sorted(([length - x, *rest] for x, *rest in terms), key=lambda t: t[0])
     for t in terms:
         t[0] = x0 + t[0] * UNIT
     xs = [t[0] for t in terms if t[1] == "c"]
+    sgn = -1 if pmos else 1                        # gates and stubs leave towards the channel
+    edge = yc + sgn * half_row                     # the row's outermost Activ towards the channel
+    if widths is not None:
+        return _strip_flush(cell, terms, edge, sgn, half_row, levels is not None)
     dog = w < PAD                                  # narrow device: square pads round the contacts
     if dog:
         rect(cell, ACTIV, xs[0], yc - w // 2, xs[-1], yc + w // 2)
@@ -107,16 +126,16 @@ def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None):
         rect(cell, ACTIV, xs[0] - PAD // 2, yc - w // 2, xs[-1] + PAD // 2, yc + w // 2)
     half = max(w, PAD) // 2 if dog else w // 2
     out = []
-    sgn = -1 if pmos else 1                        # gates and stubs leave towards the channel
-    edge = yc + sgn * half_row                     # the row's outermost Activ towards the channel
     prev_level = None
-    for x, kind, net, ln in terms:
+    for x, kind, net, ln, *extra in terms:
         if kind == "c":
             square(cell, CONT, x, yc, CONT_W)
             out.append((x, net, "c", yc - sgn * (CONT_W // 2 + M1_END), None))
             prev_level = None
             continue
         level = 1 if prev_level == 0 else 0        # a gate beside a gate puts its pad one step further
+        if extra and extra[0][1] is not None:
+            level = extra[0][1]
         prev_level = level
         pad_near = edge + sgn * (POLY_ACT + level * LEVEL_STEP)
         pad_far = pad_near + sgn * PAD
@@ -128,6 +147,41 @@ def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None):
         out.append((x, net, "g", cy - sgn * (CONT_W // 2 + M1_END), level))
     assert half <= half_row
     return out, (xs[0] - PAD // 2, xs[-1] + PAD // 2)
+
+
+def _strip_flush(cell, terms, edge, sgn, half_row, explicit):
+    """mos_strip's drawing with one W per gate, flush with the row's channel-side edge."""
+    yc = edge - sgn * (PAD // 2)                   # contacts' centre line
+    out, prev_level = [], None
+    for i, (x, kind, net, ln, (wg, lvl)) in enumerate(terms):
+        if kind == "c":
+            square(cell, ACTIV, x, yc, PAD)
+            square(cell, CONT, x, yc, CONT_W)
+            out.append((x, net, "c", yc - sgn * (CONT_W // 2 + M1_END), None))
+            prev_level = None
+            continue
+        assert max(wg, PAD) <= 2 * half_row, f"{net}: W {wg} beyond the row"
+        ends = []
+        for j in (i - 1, i + 1):                   # the gate's diffusion reaches its neighbours
+            xn, kn, _, lnn = terms[j][:4]
+            side = 1 if xn > x else -1
+            if kn == "c":                           # over the contact's whole pad
+                ends.append(xn + side * (PAD // 2))
+            else:                                   # halfway across the gap between the two polys
+                ends.append((x + side * ln // 2 + xn - side * lnn // 2) // 2)
+        rect(cell, ACTIV, ends[0], edge, ends[1], edge - sgn * wg)
+        level = lvl if explicit else (1 if prev_level == 0 else 0)
+        prev_level = level
+        pad_near = edge + sgn * (POLY_ACT + level * LEVEL_STEP)
+        pad_far = pad_near + sgn * PAD
+        pw = max(PAD, ln)
+        rect(cell, GATPOLY, x - ln // 2, edge - sgn * (wg + GATE_END), x + ln // 2, pad_near)
+        rect(cell, GATPOLY, x - pw // 2, pad_near, x + pw // 2, pad_far)
+        cy = (pad_near + pad_far) // 2
+        square(cell, CONT, x, cy, CONT_W)
+        out.append((x, net, "g", cy - sgn * (CONT_W // 2 + M1_END), level))
+    xs = [t[0] for t in terms if t[1] == "c"]
+    return out, (min(xs) - PAD // 2, max(xs) + PAD // 2)
 
 
 ROW_HALF = 300        # Activ half-height reserved in a row (widest device 0.6 um)
@@ -253,9 +307,189 @@ def capture_ddr():
     return cell
 
 
+# --- latch_nand -----------------------------------------------------------------
+# Plan: capture_ddr's two rows (VSS rail, NMOS row, Metal2 channel, PMOS row, VVDD
+# rail), mirror-symmetric about the vertical axis x = 0: side X on the left, side Y
+# on the right, each strip on the right the mirror image of one on the left (nets
+# X<->Y, GA<->GB, pa<->pb, d1<->e1 ...). Diffusion is flush with the row's edge
+# towards the channel (mos_strip widths=), so the gates' poly runs are short and
+# alike; columns are spaced by the gates' own lengths (fit=).
+# - NMOS row, one diffusion across the axis: the tails XMTX/XMTY share the VSS
+#   contact on the axis; outwards on each side CK switch, cross NMOS, the output X
+#   (shared with the steering switch XMSXA), pa, cascode XMKA, pull-down XMPDA, VSS
+#   (shared with XMD1N), d1. nx, tx and ka are uncontacted series nodes. The tails
+#   are ONE finger of 7u each, as in the schematic: the kit's narrow-width effect
+#   makes 4 x 1.75u carry 2.3 uA where one 7u carries 3.8 uA on the same VBN (tt,
+#   VDS 0.4 V), and the extracted netlist is simulated finger by finger. So the
+#   NMOS row is 7 um deep; the small devices sit at its top.
+#   Outside: XMSVA (its VVDD drain rises on Metal1 through the channel to a PMOS
+#   VVDD contact), then XMD2N and XMD3N. On the Y side the place of XMD3N holds the
+#   CKB inverter's NMOS XMCBN, and that of XMD3P the PMOS XMCBP: e2 drives no third
+#   stage (the dummy chain is the first two inverters, as in the schematic), and
+#   the CKB inverter sits where the Y side's third stage would be, not on the axis.
+# - PMOS row: XMPX/XMPY with the reset PMOS XMPRX/XMPRY over the cross NMOS (X and
+#   Y columns above the NMOS X and Y columns), then XMD1P1/XMD1P2 on X, then XMD1R
+#   and XMD2P, then XMD3P. The middle of the PMOS row is empty.
+# - Channel: X and Y on two neighbouring tracks with an empty track on each
+#   outer side, so each has the other on one side and no wire on the other; CK on
+#   the top track, five tracks from X and Y. Nets of one side and their mirror
+#   images share a track (pa/pb, d1/e1, d1p/e1p, d2/e2, GA/GB with VBN).
+LN_SWAP = {"X": "Y", "nx": "ny", "GA": "GB", "pa": "pb", "d1": "e1", "d1p": "e1p", "d2": "e2"}
+LN_SWAP.update({v: k for k, v in list(LN_SWAP.items())})
+
+
+def _ln_mirror(items):
+    """The mirror image of a strip: items reversed, nets of side X renamed to side Y."""
+    return [(k, LN_SWAP.get(n, n), *rest) for k, n, *rest in reversed(items)]
+
+
+# Strips of the X side, left to right: ('c', net) or ('g', net, L, W), with each gate's
+# pad level; placed with their last item on the given column (UNIT from the axis).
+# A strip ending on the axis (column 0) is completed by its mirror image.
+# device names in the comments, left to right
+LN_X = [
+    ("n", [("c", "d1"), ("g", "X", 130, 600), ("c", "VSS"), ("g", "GA", 400, 1200), ("g", "VC", 130, 1200),
+           ("c", "pa"), ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1000), ("g", "CK", 200, 600),
+           ("g", "VBN", 1000, 7000), ("c", "VSS")],
+     [0, 0, 0, 0, 0, 1, 0], 0),                    # XMD1N | XMPDA XMKA | XMSXA | XMNX XMCX XMTX | (Y side)
+    ("n", [("c", "pa"), ("g", "CKB", 130, 300), ("c", "VVDD")], None, -32),            # XMSVA
+    ("n", [("c", "D"), ("g", "d2", 130, 300), ("c", "VSS"), ("g", "d1", 130, 150), ("c", "d2")],
+     None, -39),                                                                       # XMD3N | XMD2N
+    ("p", [("c", "d1"), ("g", "X", 130, 150), ("c", "d1p"), ("g", "X", 130, 150), ("c", "VVDD"),
+           ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1500), ("c", "VVDD")],
+     None, -9),                                    # XMD1P2 XMD1P1 | XMPRX | XMPX
+    ("p", [("c", "d2"), ("g", "d1", 130, 300), ("c", "VVDD"), ("g", "CK", 130, 150), ("c", "d1p")],
+     None, -28),                                                                       # XMD2P | XMD1R
+    ("p", [("c", "D"), ("g", "d2", 130, 600), ("c", "VVDD")], None, -39),              # XMD3P
+]
+# Y side strips that are not the mirror image of an X side strip (by index in LN_X)
+LN_Y_OWN = {
+    2: [("c", "e2"), ("g", "e1", 130, 150), ("c", "VSS"), ("g", "CK", 130, 150), ("c", "CKB")],  # XME2N | XMCBN
+    5: [("c", "VVDD"), ("g", "CK", 130, 300), ("c", "CKB")],                                     # XMCBP
+}
+# Channel tracks, bottom up. 4 and 7 are left empty beside X and Y.
+LN_TRACKS = {"pa": 0, "pb": 0, "CKB": 1, "GA": 2, "VBN": 2, "GB": 2, "VC": 3, "X": 5, "Y": 6,
+             "d1": 8, "e1": 8, "D": 9, "d1p": 10, "e1p": 10, "d2": 10, "e2": 10, "CK": 11}
+LN_PORTS = ["CK", "VBN", "VC", "GA", "GB", "X", "Y", "D"]
+LN_RISERS = {-32: "VVDD", 32: "VVDD"}   # NMOS contacts joined on Metal1 straight up to the VVDD rail
+LN_N_DEPTH = 7000                        # the NMOS row's depth: the tails' W
+LN_P_DEPTH = 1500                        # the PMOS row's depth: XMPX's W
+
+
+def latch_nand():
+    cell = gdstk.Cell("latch_nand")
+    y_vss = 0
+    n_edge = y_vss + PAD // 2 + 30 + 300 + LN_N_DEPTH     # tails' gates 0.30 from the tie's pSD (pSD.j)
+    y_track0 = n_edge + POLY_ACT + LEVEL_STEP + PAD + 330
+    n_tracks = max(LN_TRACKS.values()) + 1
+    y_tracks = [y_track0 + i * TRACK_PITCH for i in range(n_tracks)]
+    p_edge = y_tracks[-1] + 330 + PAD + LEVEL_STEP + POLY_ACT
+    p_top = p_edge + LN_P_DEPTH
+    y_vdd = p_top + 300 + 30 + PAD // 2 + 20
+
+    # the strips of both sides, as (row, items, levels, first column)
+    strips = []
+    for i, (row, items, levels, last) in enumerate(LN_X):
+        gates = [it for it in items if it[0] == "g"]
+        _, length = terminals([it[:3] for it in items], fit=True)
+        if last == 0:                            # across the axis: the X side and its mirror in one strip
+            whole = items + _ln_mirror(items)[1:]
+            lv = levels + levels[::-1]
+            strips.append((row, whole, lv, -length))
+            continue
+        strips.append((row, items, levels, last - length))
+        own = LN_Y_OWN.get(i, _ln_mirror(items))
+        _, own_len = terminals([it[:3] for it in own], fit=True)
+        assert own_len == length, "a Y side strip must span its X side image"
+        strips.append((row, own, levels[::-1] if levels else None, -last))
+
+    stubs, lo, hi = [], None, None
+    for row, items, levels, first in strips:
+        pmos = row == "p"
+        widths = [it[3] for it in items if it[0] == "g"]
+        depth = LN_P_DEPTH if pmos else LN_N_DEPTH
+        yc = p_edge + depth // 2 if pmos else n_edge - depth // 2
+        terms, (a, b) = mos_strip(cell, [it[:3] for it in items], first * UNIT, yc, max(widths), pmos,
+                                  half=depth // 2, widths=widths, levels=levels, fit=True)
+        lo = a if lo is None else min(lo, a)
+        hi = b if hi is None else max(hi, b)
+        for x, net, kind, y_dev, level in terms:
+            stubs.append((x, net, pmos, y_dev))
+    # more contacts down the tails' shared VSS source (one column on the axis)
+    y = n_edge - PAD // 2 - 340
+    while y - CONT_W // 2 >= n_edge - LN_N_DEPTH + CONT_ENC:
+        square(cell, CONT, 0, y, CONT_W)
+        y -= 340
+    x_left, x_right = lo - 600, hi + 600
+
+    # columns: stubs of different nets closer than 0.4 um must lie apart in height
+    # (an NMOS stub ends below its track's Via1, a PMOS stub above its own)
+    def span(s):
+        x, net, pmos, y_dev = s
+        if net in ("VSS", "VVDD"):
+            return (y_vdd if pmos else y_vss, y_dev) if net != "VVDD" or pmos else (y_dev, y_vdd)
+        y = y_tracks[LN_TRACKS[net]]
+        return (y - VIA_W // 2 - M1_END, y_dev) if pmos else (y_dev, y + VIA_W // 2 + M1_END)
+    for i, sa in enumerate(stubs):
+        for sb in stubs[i + 1:]:
+            if sa[1] == sb[1] or abs(sa[0] - sb[0]) >= 2 * UNIT:
+                continue
+            (a0, a1), (b0, b1) = sorted(span(sa)), sorted(span(sb))
+            assert a1 + 180 <= b0 or b1 + 180 <= a0, f"column clash {sa[1]}@{sa[0]} {sb[1]}@{sb[0]}"
+
+    # supplies straight to their rail; an NMOS VVDD contact rises to the VVDD rail
+    spans = {}
+    for s in stubs:
+        x, net, pmos, y_dev = s
+        if net == "VSS":
+            rect(cell, METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W)
+        elif net == "VVDD" and pmos:
+            rect(cell, METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W)
+        elif net == "VVDD":
+            assert LN_RISERS.get(x // UNIT) == "VVDD", f"NMOS VVDD at {x} has no riser"
+            rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_vdd)
+        else:
+            y = y_tracks[LN_TRACKS[net]]
+            end = y - (VIA_W // 2 + M1_END) if pmos else y + VIA_W // 2 + M1_END
+            rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end)
+            via1(cell, x, y)
+            a, b = spans.get(net, (x, x))
+            spans[net] = (min(a, x), max(b, x))
+    by_track = {}
+    for net, (a, b) in spans.items():
+        by_track.setdefault(LN_TRACKS[net], []).append((a, b, net))
+    for t, nets in by_track.items():
+        drawn = []
+        for a, b, net in sorted(nets):
+            a, b = a - VIA_W // 2 - M2_END, b + VIA_W // 2 + M2_END
+            grow = max(0, M2_MIN_LEN - (b - a)) // 2
+            drawn.append((a - grow, b + grow, net))
+        for (a1, b1, n1), (a2, b2, n2) in zip(drawn, drawn[1:]):
+            assert a2 - b1 >= 400, f"track {t}: {n1} and {n2} too close"
+        for a, b, net in drawn:
+            rect(cell, METAL2, a, y_tracks[t] - M2_W // 2, b, y_tracks[t] + M2_W // 2)
+
+    # substrate ties under VSS; the NWell with its ties under VVDD; pSD over the PMOS row
+    ties = list(range(x_left + 400 - (x_left + 400) % UNIT, x_right - 399, 2 * UNIT))
+    tap_row(cell, x_left + 250, x_right - 250, y_vss, True, ties)
+    tap_row(cell, x_left + 250, x_right - 250, y_vdd, False, ties)
+    rect(cell, PSD, x_left + 120, p_edge - 300, x_right - 120, p_top + 300)      # pSD.c, pSD.i
+    rect(cell, NWELL, x_left, p_edge - 310 - 100, x_right, y_vdd + PAD // 2 + 250)   # NW.c, NW.e
+
+    # ports
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", 0, y_vss, 420, 420)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", 0, y_vdd, 420, 420)
+    for net in LN_PORTS:
+        a, b = spans[net]
+        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, (a + b) // 2 // 10 * 10, y_tracks[LN_TRACKS[net]],
+              400, M2_W)
+    return cell
+
+
 # Blocks in drawing order; each writes OUTDIR/<its name>.gds.
 BLOCKS = [
     capture_ddr,
+    latch_nand,
 ]
 
 
