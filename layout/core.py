@@ -100,7 +100,8 @@ def mos_strip(cell, items, x0, yc, w, pmos, flip=False, half=None, widths=None, 
     widths: one W per gate, in the items' order: each gate's diffusion is drawn at its own W,
     all of them flush with the row's edge towards the channel, every contact 0.15 inside that
     edge on a square pad; the W changes on a contact, or halfway between two gates' poly.
-    levels: each gate's pad level (0 or 1), in the items' order, instead of the alternation.
+    levels: each gate's pad level (0 or 1), in the items' order, instead of the alternation;
+    with widths, -1 draws no pad: the poly stops 0.07 past the edge, returned as kind 't'.
     fit: terminal spacing from the gates' lengths (terminals)."""
     half_row = ROW_HALF if half is None else half
     terms, length = terminals(items, fit)
@@ -172,6 +173,10 @@ def _strip_flush(cell, terms, edge, sgn, half_row, explicit):
         rect(cell, ACTIV, ends[0], edge, ends[1], edge - sgn * wg)
         level = lvl if explicit else (1 if prev_level == 0 else 0)
         prev_level = level
+        if level == -1:                            # no pad: the caller carries the poly on
+            rect(cell, GATPOLY, x - ln // 2, edge - sgn * (wg + GATE_END), x + ln // 2, edge + sgn * POLY_ACT)
+            out.append((x, net, "t", edge + sgn * POLY_ACT, level))
+            continue
         pad_near = edge + sgn * (POLY_ACT + level * LEVEL_STEP)
         pad_far = pad_near + sgn * PAD
         pw = max(PAD, ln)
@@ -310,68 +315,97 @@ def capture_ddr():
 # --- latch_nand -----------------------------------------------------------------
 # Plan: capture_ddr's two rows (VSS rail, NMOS row, Metal2 channel, PMOS row, VVDD
 # rail), mirror-symmetric about the vertical axis x = 0: side X on the left, side Y
-# on the right, each strip on the right the mirror image of one on the left (nets
+# on the right, every strip on the right the mirror image of one on the left (nets
 # X<->Y, GA<->GB, pa<->pb, d1<->e1 ...). Diffusion is flush with the row's edge
-# towards the channel (mos_strip widths=), so the gates' poly runs are short and
-# alike; columns are spaced by the gates' own lengths (fit=).
+# towards the channel (mos_strip widths=); columns are spaced by the gates' own
+# lengths (fit=).
 # - NMOS row, one diffusion across the axis: the tails XMTX/XMTY share the VSS
-#   contact on the axis; outwards on each side CK switch, cross NMOS, the output X
-#   (shared with the steering switch XMSXA), pa, cascode XMKA, pull-down XMPDA, VSS
-#   (shared with XMD1N), d1. nx, tx and ka are uncontacted series nodes. The tails
-#   are ONE finger of 7u each, as in the schematic: the kit's narrow-width effect
-#   makes 4 x 1.75u carry 2.3 uA where one 7u carries 3.8 uA on the same VBN (tt,
-#   VDS 0.4 V), and the extracted netlist is simulated finger by finger. So the
+#   contact on the axis; outwards on each side tx, CK switch, nx, cross NMOS, the
+#   output X (shared with the steering switch XMSXA), pa, cascode XMKA, pull-down
+#   XMPDA (ka between them uncontacted), VSS (shared with XMD1N), d1. tx and nx are
+#   contacted like the schematic's junctions (ad = W x 0.34u): drawn uncontacted,
+#   their small junctions slowed the firing (the edge's charge sharing into tx).
+#   The tails are ONE finger of 7u each, as in the schematic: the kit's narrow-width
+#   effect makes 4 x 1.75u carry 2.3 uA where one 7u carries 3.8 uA on the same VBN
+#   (tt, VDS 0.4 V), and the extracted netlist is simulated finger by finger. So the
 #   NMOS row is 7 um deep; the small devices sit at its top.
-#   Outside: XMSVA (its VVDD drain rises on Metal1 through the channel to a PMOS
-#   VVDD contact), then XMD2N and XMD3N. On the Y side the place of XMD3N holds the
-#   CKB inverter's NMOS XMCBN, and that of XMD3P the PMOS XMCBP: e2 drives no third
-#   stage (the dummy chain is the first two inverters, as in the schematic), and
-#   the CKB inverter sits where the Y side's third stage would be, not on the axis.
-# - PMOS row: XMPX/XMPY with the reset PMOS XMPRX/XMPRY over the cross NMOS (X and
-#   Y columns above the NMOS X and Y columns), then XMD1P1/XMD1P2 on X, then XMD1R
-#   and XMD2P, then XMD3P. The middle of the PMOS row is empty.
-# - Channel: X and Y on two neighbouring tracks with an empty track on each
-#   outer side, so each has the other on one side and no wire on the other; CK on
-#   the top track, five tracks from X and Y. Nets of one side and their mirror
-#   images share a track (pa/pb, d1/e1, d1p/e1p, d2/e2, GA/GB with VBN).
-LN_SWAP = {"X": "Y", "nx": "ny", "GA": "GB", "pa": "pb", "d1": "e1", "d1p": "e1p", "d2": "e2"}
+# - PMOS row: XMPRX/XMPX over XMSXA/XMNX, their gates on the same columns; XMD1P2/
+#   XMD1P1 over XMD1N (XMD1P1's gate bridged in poly to XMD1P2's); XMD1R over XMSVA,
+#   whose VVDD drain rises on Metal1 through the channel into XMD1R's VVDD contact;
+#   then the D buffer's second and third inverters, stacked, at the outer end. On the
+#   Y side the third inverter's place holds the local CKB inverter (XMCBN/XMCBP,
+#   gate CK, output CKB), not the axis: e2 drives no third stage, as in the
+#   schematic, and carries a Metal2 piece like d2's to its gate line. The first
+#   inverter's output d1 is short (about 2 fF): it is the weak stacked stage.
+# - A gate that has a partner of the same net right above it in the other row is one
+#   poly line across the channel (X, Y, CK, d1, d2, e1, e2): the cross pair's gates,
+#   the reset and steering gates and the inverters' gates are poly beside the
+#   outputs' Metal1 columns, not Metal1 (a first cut with Metal1 stubs there put
+#   3.9 fF between X and Y and 2.3 fF between X and CK). Such a line meets its track
+#   at a poly pad with a contact and a Via1. All other pads are on level 0.
+# - Channel, 8 tracks: X and Y swap tracks on the axis (LN_TWIST), so each output
+#   sees the same wires as the other; between and beside them only nets that are
+#   mirror pairs (d1/e1, d2/e2, GA/GB); CK three tracks below the lower of them.
+#   Left to right no other net crosses the D column or the CKB column.
+LN_SWAP = {"X": "Y", "nx": "ny", "tx": "ty", "GA": "GB", "pa": "pb", "d1": "e1", "d1p": "e1p", "d2": "e2"}
 LN_SWAP.update({v: k for k, v in list(LN_SWAP.items())})
+T = -1            # a gate level: no pad, the poly runs across the channel (through-gate)
 
 
-def _ln_mirror(items):
-    """The mirror image of a strip: items reversed, nets of side X renamed to side Y."""
-    return [(k, LN_SWAP.get(n, n), *rest) for k, n, *rest in reversed(items)]
+def _ln_mirror(strip):
+    """The mirror image of a strip: items and levels reversed, nets of side X renamed to side Y."""
+    items, levels = strip
+    return ([(k, LN_SWAP.get(n, n), *rest) for k, n, *rest in reversed(items)], levels[::-1])
 
 
-# Strips of the X side, left to right: ('c', net) or ('g', net, L, W), with each gate's
-# pad level; placed with their last item on the given column (UNIT from the axis).
-# A strip ending on the axis (column 0) is completed by its mirror image.
-# device names in the comments, left to right
+# Strips of the X side, left to right: ('c', net) or ('g', net, L, W); each gate's pad
+# level (T: a through-gate); the column (UNIT from the axis) of the last item. A strip
+# ending on the axis is completed by its mirror image. Device names left to right.
 LN_X = [
     ("n", [("c", "d1"), ("g", "X", 130, 600), ("c", "VSS"), ("g", "GA", 400, 1200), ("g", "VC", 130, 1200),
-           ("c", "pa"), ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1000), ("g", "CK", 200, 600),
-           ("g", "VBN", 1000, 7000), ("c", "VSS")],
-     [0, 0, 0, 0, 0, 1, 0], 0),                    # XMD1N | XMPDA XMKA | XMSXA | XMNX XMCX XMTX | (Y side)
-    ("n", [("c", "pa"), ("g", "CKB", 130, 300), ("c", "VVDD")], None, -32),            # XMSVA
+           ("c", "pa"), ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1000), ("c", "nx"),
+           ("g", "CK", 200, 600), ("c", "tx"), ("g", "VBN", 1000, 7000), ("c", "VSS")],
+     [T, 0, 0, T, T, 0, 0], 0),              # XMD1N | XMPDA XMKA | XMSXA | XMNX | XMCX | XMTX
     ("n", [("c", "D"), ("g", "d2", 130, 300), ("c", "VSS"), ("g", "d1", 130, 150), ("c", "d2")],
-     None, -39),                                                                       # XMD3N | XMD2N
-    ("p", [("c", "d1"), ("g", "X", 130, 150), ("c", "d1p"), ("g", "X", 130, 150), ("c", "VVDD"),
-           ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1500), ("c", "VVDD")],
-     None, -9),                                    # XMD1P2 XMD1P1 | XMPRX | XMPX
-    ("p", [("c", "d2"), ("g", "d1", 130, 300), ("c", "VVDD"), ("g", "CK", 130, 150), ("c", "d1p")],
-     None, -28),                                                                       # XMD2P | XMD1R
-    ("p", [("c", "D"), ("g", "d2", 130, 600), ("c", "VVDD")], None, -39),              # XMD3P
+     [T, T], -41),                                                                              # XMD3N | XMD2N
+    ("n", [("c", "VVDD"), ("g", "CKB", 130, 300), ("c", "pa")], [0], -34),                       # XMSVA
+    ("p", [("c", "d1"), ("g", "X", 130, 150), ("c", "d1p"), ("g", "X", 130, 150), ("c", "VVDD")],
+     [T, T], -23),                           # XMD1P2 | XMD1P1 (XMD1P1's gate bridged to XMD1P2's)
+    ("p", [("c", "VVDD"), ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1500), ("c", "VVDD")],
+     [T, T], -12),                                                                              # XMPRX | XMPX
+    ("p", [("c", "D"), ("g", "d2", 130, 600), ("c", "VVDD"), ("g", "d1", 130, 300), ("c", "d2")],
+     [T, T], -41),                                                                              # XMD3P | XMD2P
+    ("p", [("c", "VVDD"), ("g", "CK", 130, 150), ("c", "d1p")], [0], -34),                       # XMD1R
 ]
-# Y side strips that are not the mirror image of an X side strip (by index in LN_X)
+# Y side strips that are not the mirror image of their X side strip (by index in LN_X)
 LN_Y_OWN = {
-    2: [("c", "e2"), ("g", "e1", 130, 150), ("c", "VSS"), ("g", "CK", 130, 150), ("c", "CKB")],  # XME2N | XMCBN
-    5: [("c", "VVDD"), ("g", "CK", 130, 300), ("c", "CKB")],                                     # XMCBP
+    1: [("c", "e2"), ("g", "e1", 130, 150), ("c", "VSS"), ("g", "CK", 130, 150), ("c", "CKB")],  # XME2N | XMCBN
+    5: [("c", "e2"), ("g", "e1", 130, 300), ("c", "VVDD"), ("g", "CK", 130, 300), ("c", "CKB")],  # XME2P | XMCBP
 }
-# Channel tracks, bottom up. 4 and 7 are left empty beside X and Y.
-LN_TRACKS = {"pa": 0, "pb": 0, "CKB": 1, "GA": 2, "VBN": 2, "GB": 2, "VC": 3, "X": 5, "Y": 6,
-             "d1": 8, "e1": 8, "D": 9, "d1p": 10, "e1p": 10, "d2": 10, "e2": 10, "CK": 11}
-LN_PORTS = ["CK", "VBN", "VC", "GA", "GB", "X", "Y", "D"]
-LN_RISERS = {-32: "VVDD", 32: "VVDD"}   # NMOS contacts joined on Metal1 straight up to the VVDD rail
+LN_BRIDGES = [("X", -29, -25)]           # PMOS gates joined by poly across the pad band (and mirrored)
+LN_LOCAL = {"nx", "ny", "tx", "ty"}      # contacts that stay in their diffusion (Metal1 over them only)
+LN_COLUMNS = {"D", "e2"}                 # nets joined NMOS to PMOS by one Metal1 column, no track
+LN_DUMMY = [("e2", 41, 47)]              # Metal2 on e2's column like d2's track to its gate line
+# Channel tracks, bottom up
+LN_TRACKS = {"CKB": 0, "pa": 1, "VBN": 1, "pb": 1, "CK": 2, "VC": 3, "d1p": 3, "e1p": 3, "d1": 4, "e1": 4,
+             "d2": 6, "GA": 6, "GB": 6, "e2": 6}
+# X and Y swap tracks on the axis (a twist), so each side's output sees the same
+# wires as the other's: X on track 5 left of the axis and 7 right of it, Y the mirror
+# image. X climbs on Metal1 on the axis; Y crosses over it on Metal3 (LN_TWIST_C
+# columns either side), the one place the two are not mirror images.
+LN_TWIST = {"X": (5, 7), "Y": (7, 5)}     # (track left of the axis, track right of it)
+LN_TWIST_C = 4
+METAL3, VIA2 = (30, 0), (29, 0)           # kit layers (sg13g2.map)
+
+
+def _ln_track(net, x):
+    """The track of a net at x: the twisted outputs change track on the axis."""
+    if net in LN_TWIST:
+        return LN_TWIST[net][0 if x < 0 else 1]
+    return LN_TRACKS[net]
+
+LN_PORTS = ["CK", "VBN", "VC", "GA", "GB", "X", "Y"]     # on their tracks; D on its column
+LN_RISERS = {-38, 38}                    # NMOS VVDD contacts joined on Metal1 straight up to the rail
 LN_N_DEPTH = 7000                        # the NMOS row's depth: the tails' W
 LN_P_DEPTH = 1500                        # the PMOS row's depth: XMPX's W
 
@@ -380,30 +414,27 @@ def latch_nand():
     cell = gdstk.Cell("latch_nand")
     y_vss = 0
     n_edge = y_vss + PAD // 2 + 30 + 300 + LN_N_DEPTH     # tails' gates 0.30 from the tie's pSD (pSD.j)
-    y_track0 = n_edge + POLY_ACT + LEVEL_STEP + PAD + 330
-    n_tracks = max(LN_TRACKS.values()) + 1
+    y_track0 = n_edge + POLY_ACT + PAD + 250           # pads on level 0 only (checked below)
+    n_tracks = max(max(LN_TRACKS.values()), max(max(t) for t in LN_TWIST.values())) + 1
     y_tracks = [y_track0 + i * TRACK_PITCH for i in range(n_tracks)]
-    p_edge = y_tracks[-1] + 330 + PAD + LEVEL_STEP + POLY_ACT
+    p_edge = y_tracks[-1] + 250 + PAD + POLY_ACT
     p_top = p_edge + LN_P_DEPTH
     y_vdd = p_top + 300 + 30 + PAD // 2 + 20
 
-    # the strips of both sides, as (row, items, levels, first column)
+    # the strips of both sides: (row, items, levels, first column)
     strips = []
     for i, (row, items, levels, last) in enumerate(LN_X):
-        gates = [it for it in items if it[0] == "g"]
         _, length = terminals([it[:3] for it in items], fit=True)
         if last == 0:                            # across the axis: the X side and its mirror in one strip
-            whole = items + _ln_mirror(items)[1:]
-            lv = levels + levels[::-1]
-            strips.append((row, whole, lv, -length))
+            m_items, m_levels = _ln_mirror((items, levels))
+            strips.append((row, items + m_items[1:], levels + m_levels, -length))
             continue
         strips.append((row, items, levels, last - length))
-        own = LN_Y_OWN.get(i, _ln_mirror(items))
-        _, own_len = terminals([it[:3] for it in own], fit=True)
-        assert own_len == length, "a Y side strip must span its X side image"
-        strips.append((row, own, levels[::-1] if levels else None, -last))
+        own = (LN_Y_OWN[i], levels[::-1]) if i in LN_Y_OWN else _ln_mirror((items, levels))
+        assert terminals([it[:3] for it in own[0]], fit=True)[1] == length, "a Y side strip must span its image"
+        strips.append((row, own[0], own[1], -last))
 
-    stubs, lo, hi = [], None, None
+    stubs, through, lo, hi = [], {}, None, None
     for row, items, levels, first in strips:
         pmos = row == "p"
         widths = [it[3] for it in items if it[0] == "g"]
@@ -413,51 +444,124 @@ def latch_nand():
                                   half=depth // 2, widths=widths, levels=levels, fit=True)
         lo = a if lo is None else min(lo, a)
         hi = b if hi is None else max(hi, b)
+        lengths = iter(it[2] for it in items if it[0] == "g")
         for x, net, kind, y_dev, level in terms:
-            stubs.append((x, net, pmos, y_dev))
-    # more contacts down the tails' shared VSS source (one column on the axis)
-    y = n_edge - PAD // 2 - 340
-    while y - CONT_W // 2 >= n_edge - LN_N_DEPTH + CONT_ENC:
-        square(cell, CONT, 0, y, CONT_W)
-        y -= 340
+            assert level in (None, 0, T), "a pad on level 1 needs the channel's pad band widened"
+            ln = next(lengths) if kind != "c" else None
+            if kind == "t":
+                through.setdefault(x, []).append((net, pmos, ln))
+            elif kind == "c" and net in LN_LOCAL:
+                rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_dev + 430)   # M1.d area
+            else:
+                stubs.append((x, net, pmos, y_dev))
     x_left, x_right = lo - 600, hi + 600
 
+    # contact columns down the tails' drains and shared source (the 7 um diffusion)
+    for col in (-8, 0, 8):
+        x = col * UNIT
+        y = n_edge - PAD // 2 - 340
+        while y - CONT_W // 2 >= n_edge - LN_N_DEPTH + CONT_ENC:
+            square(cell, CONT, x, y, CONT_W)
+            y -= 340
+        if col != 0:
+            rect(cell, METAL1, x - M1_STUB // 2, y + 340 - CONT_W // 2 - M1_END, x + M1_STUB // 2,
+                 n_edge - PAD // 2 + CONT_W // 2 + M1_END)
+
+    # through-gates: one poly line from the NMOS gate to the PMOS gate, a pad on the net's track
+    pads = []
+    for x, gates in through.items():
+        pmos_rows = sorted(p for _, p, _ in gates)
+        bridged = [b for b in LN_BRIDGES for s in (1, -1) if x * s // UNIT in (b[1], b[2]) and len(gates) == 1]
+        if pmos_rows == [False, True]:
+            (net, _, ln), (net2, _, ln2) = gates
+            assert net == net2 and ln == ln2, f"through-gate at {x}: {gates}"
+            rect(cell, GATPOLY, x - ln // 2, n_edge + POLY_ACT, x + ln // 2, p_edge - POLY_ACT)
+            y = y_tracks[_ln_track(net, x)]
+            square(cell, GATPOLY, x, y, max(PAD, ln))
+            square(cell, CONT, x, y, CONT_W)
+            rect(cell, METAL1, x - M1_STUB // 2, y - 215, x + M1_STUB // 2, y + 215)    # M1.d area
+            via1(cell, x, y)
+            pads.append((x, net))
+        else:
+            assert bridged, f"a pad-less gate at {x} with no partner: {gates}"
+    for net, a, b in LN_BRIDGES:                 # PMOS gates joined across the pad band
+        for s in (1, -1):
+            xa, xb = sorted((a * s * UNIT, b * s * UNIT))
+            rect(cell, GATPOLY, xa - 65, p_edge - POLY_ACT - PAD, xb + 65, p_edge - POLY_ACT)
+
     # columns: stubs of different nets closer than 0.4 um must lie apart in height
-    # (an NMOS stub ends below its track's Via1, a PMOS stub above its own)
     def span(s):
         x, net, pmos, y_dev = s
-        if net in ("VSS", "VVDD"):
-            return (y_vdd if pmos else y_vss, y_dev) if net != "VVDD" or pmos else (y_dev, y_vdd)
-        y = y_tracks[LN_TRACKS[net]]
-        return (y - VIA_W // 2 - M1_END, y_dev) if pmos else (y_dev, y + VIA_W // 2 + M1_END)
-    for i, sa in enumerate(stubs):
-        for sb in stubs[i + 1:]:
+        if net == "VSS":
+            return (y_vss, y_dev)
+        if net == "VVDD":
+            return (y_dev, y_vdd)
+        if net in LN_COLUMNS:
+            return (n_edge - PAD, p_edge + PAD)
+        y = y_tracks[_ln_track(net, x)]
+        return tuple(sorted((y_dev, y - VIA_W // 2 - M1_END if pmos else y + VIA_W // 2 + M1_END)))
+    spans = {}
+    checked = stubs + [(x, net, None, y_tracks[_ln_track(net, x)]) for x, net in pads]
+    for i, sa in enumerate(checked):
+        for sb in checked[i + 1:]:
             if sa[1] == sb[1] or abs(sa[0] - sb[0]) >= 2 * UNIT:
                 continue
-            (a0, a1), (b0, b1) = sorted(span(sa)), sorted(span(sb))
-            assert a1 + 180 <= b0 or b1 + 180 <= a0, f"column clash {sa[1]}@{sa[0]} {sb[1]}@{sb[0]}"
+            ra = (sa[3] - 215, sa[3] + 215) if sa[2] is None else span(sa)
+            rb = (sb[3] - 215, sb[3] + 215) if sb[2] is None else span(sb)
+            assert ra[1] + 180 <= rb[0] or rb[1] + 180 <= ra[0], f"column clash {sa[1]}@{sa[0]} {sb[1]}@{sb[0]}"
 
-    # supplies straight to their rail; an NMOS VVDD contact rises to the VVDD rail
-    spans = {}
-    for s in stubs:
-        x, net, pmos, y_dev = s
+    # supplies straight to their rail (an NMOS VVDD contact rises to the VVDD rail);
+    # column nets from the NMOS contact to the PMOS one; the rest to their track
+    column_ends = {}
+    for x, net, pmos, y_dev in stubs:
         if net == "VSS":
             rect(cell, METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W)
         elif net == "VVDD" and pmos:
             rect(cell, METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W)
         elif net == "VVDD":
-            assert LN_RISERS.get(x // UNIT) == "VVDD", f"NMOS VVDD at {x} has no riser"
+            assert x // UNIT in LN_RISERS, f"NMOS VVDD at {x} has no riser"
             rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_vdd)
+        elif net in LN_COLUMNS:
+            column_ends.setdefault((x, net), []).append(y_dev)
         else:
-            y = y_tracks[LN_TRACKS[net]]
+            t = _ln_track(net, x)
+            y = y_tracks[t]
             end = y - (VIA_W // 2 + M1_END) if pmos else y + VIA_W // 2 + M1_END
             rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end)
             via1(cell, x, y)
-            a, b = spans.get(net, (x, x))
-            spans[net] = (min(a, x), max(b, x))
+            a, b = spans.get((net, t), (x, x))
+            spans[(net, t)] = (min(a, x), max(b, x))
+    for (x, net), ys in column_ends.items():
+        assert len(ys) == 2, f"column {net}@{x} needs an NMOS and a PMOS contact"
+        rect(cell, METAL1, x - M1_STUB // 2, min(ys), x + M1_STUB // 2, max(ys))
+    for x, net in pads:
+        t = _ln_track(net, x)
+        a, b = spans.get((net, t), (x, x))
+        spans[(net, t)] = (min(a, x), max(b, x))
+    for net, a, b in LN_DUMMY:                  # Metal2 on a column, like its image's track
+        x = a * UNIT
+        assert (x, net) in column_ends
+        via1(cell, x, y_tracks[LN_TRACKS[net]])
+        spans[(net, LN_TRACKS[net])] = (a * UNIT, b * UNIT)
+    # the twist: X's two pieces meet on the axis through a Metal1 climb; Y's pieces
+    # end LN_TWIST_C columns off the axis and join over it on Metal3
+    (xl, xr), c = LN_TWIST["X"], LN_TWIST_C * UNIT
+    assert LN_TWIST["Y"] == (xr, xl)
+    spans[("X", xl)] = (spans[("X", xl)][0], 0)
+    spans[("X", xr)] = (0, spans[("X", xr)][1])
+    spans[("Y", xr)] = (spans[("Y", xr)][0], -c)
+    spans[("Y", xl)] = (c, spans[("Y", xl)][1])
+    ya, yb = sorted((y_tracks[xl], y_tracks[xr]))
+    rect(cell, METAL1, -M1_STUB // 2, ya - VIA_W // 2 - M1_END, M1_STUB // 2, yb + VIA_W // 2 + M1_END)
+    via1(cell, 0, ya)
+    via1(cell, 0, yb)
+    for x, y in ((-c, y_tracks[xr]), (c, y_tracks[xl])):
+        square(cell, VIA2, x, y, VIA_W)
+    rect(cell, METAL3, -c - M2_W // 2, y_tracks[xl] - M2_W // 2, c + VIA_W // 2 + M2_END, y_tracks[xl] + M2_W // 2)
+    rect(cell, METAL3, -c - M2_W // 2, y_tracks[xl] - M2_W // 2, -c + M2_W // 2, y_tracks[xr] + VIA_W // 2 + M2_END)
     by_track = {}
-    for net, (a, b) in spans.items():
-        by_track.setdefault(LN_TRACKS[net], []).append((a, b, net))
+    for (net, t), (a, b) in spans.items():
+        by_track.setdefault(t, []).append((a, b, net))
     for t, nets in by_track.items():
         drawn = []
         for a, b, net in sorted(nets):
@@ -470,7 +574,7 @@ def latch_nand():
             rect(cell, METAL2, a, y_tracks[t] - M2_W // 2, b, y_tracks[t] + M2_W // 2)
 
     # substrate ties under VSS; the NWell with its ties under VVDD; pSD over the PMOS row
-    ties = list(range(x_left + 400 - (x_left + 400) % UNIT, x_right - 399, 2 * UNIT))
+    ties = list(range(-(-(x_left + 400) // UNIT) * UNIT, x_right - 399, 2 * UNIT))
     tap_row(cell, x_left + 250, x_right - 250, y_vss, True, ties)
     tap_row(cell, x_left + 250, x_right - 250, y_vdd, False, ties)
     rect(cell, PSD, x_left + 120, p_edge - 300, x_right - 120, p_top + 300)      # pSD.c, pSD.i
@@ -480,9 +584,11 @@ def latch_nand():
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", 0, y_vss, 420, 420)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", 0, y_vdd, 420, 420)
     for net in LN_PORTS:
-        a, b = spans[net]
-        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, (a + b) // 2 // 10 * 10, y_tracks[LN_TRACKS[net]],
-              400, M2_W)
+        t = LN_TWIST[net][0 if net == "X" else 1] if net in LN_TWIST else LN_TRACKS[net]
+        a, b = spans[(net, t)]
+        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, (a + b) // 2 // 10 * 10, y_tracks[t], 400, M2_W)
+    (x, _), = [k for k in column_ends if k[1] == "D"]
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "D", x, (y_tracks[0] + y_tracks[-1]) // 2, M1_STUB, 400)
     return cell
 
 
