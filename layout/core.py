@@ -346,6 +346,8 @@ def capture_ddr():
 # - Channel, 8 tracks: X and Y swap tracks on the axis (LN_TWIST), so each output
 #   sees the same wires as the other; between and beside them only nets that are
 #   mirror pairs (d1/e1, d2/e2, GA/GB); CK three tracks below the lower of them.
+#   pa/pb run between CKB and CK, whose kicks at the edge about cancel (with CK on
+#   one side only, 0.95 fF from CK to pa made the firing 0.6 ns slower).
 #   Left to right no other net crosses the D column or the CKB column.
 LN_SWAP = {"X": "Y", "nx": "ny", "tx": "ty", "GA": "GB", "pa": "pb", "d1": "e1", "d1p": "e1p", "d2": "e2"}
 LN_SWAP.update({v: k for k, v in list(LN_SWAP.items())})
@@ -475,7 +477,10 @@ def latch_nand():
         if pmos_rows == [False, True]:
             (net, _, ln), (net2, _, ln2) = gates
             assert net == net2 and ln == ln2, f"through-gate at {x}: {gates}"
-            rect(cell, GATPOLY, x - ln // 2, n_edge + POLY_ACT, x + ln // 2, p_edge - POLY_ACT)
+            lw = min(ln, 160)                    # a long gate's line narrows past its row: less poly on X, Y
+            rect(cell, GATPOLY, x - ln // 2, n_edge + POLY_ACT, x + ln // 2, n_edge + 250)   # Gat.c at full width
+            rect(cell, GATPOLY, x - ln // 2, p_edge - 250, x + ln // 2, p_edge - POLY_ACT)
+            rect(cell, GATPOLY, x - lw // 2, n_edge + POLY_ACT, x + lw // 2, p_edge - POLY_ACT)
             y = y_tracks[_ln_track(net, x)]
             square(cell, GATPOLY, x, y, max(PAD, ln))
             square(cell, CONT, x, y, CONT_W)
