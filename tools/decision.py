@@ -17,8 +17,8 @@ search logs it) is timed code by code the same way, and
 too small' is fired again 0.1 nA away (latchsim.Nudged).
 Each time runs from the firing CK edge at the latch's CK pin (CKL, 50 %) to D
 crossing 90 % of VVDD. The two timed firings run with a largest time step of
-TMAX_DECIDE (10 ps) in place of latchsim's TSTEP (0.5 ns), which the searches
-keep: with 0.5 ns the points around D's rise could lie up to that far apart
+TMAX_DECIDE (10 ps) in place of latchsim's TSTEP (0.2 ns), which the searches
+keep: with 0.5 ns (TSTEP until the latches were drawn) the points around D's rise could lie up to that far apart
 and the interpolated 90 % crossing read about 0.5 ns short of a 5 ps-step firing
 at slow_cold (this bench, slow_cold, latch_nand, code 0 with 0.78 nA: 3.23 ns
 at the searches' step, 3.70 ns at 10 ps). A timed firing costs about 14 s at

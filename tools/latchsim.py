@@ -56,11 +56,13 @@ import probes  # noqa: E402
 TFIRE = 2e-9        # firing edge at the CK pin (reset state before it)
 HALF = 50e-9        # half period at 10 MHz: the capture edge comes this much later
 EDGE = 100e-12      # CK pin edges
-TSTEP = 0.5e-9      # .tran step (ngspice's largest step where nothing moves)
+TSTEP = 0.2e-9      # .tran step, the firings' largest step: at 0.5 ns the extracted latch_nor
+                    # decided about three codes off at slow_cold (flip pair -4/-3 against -1/0
+                    # at 0.2, 0.1, 0.05 and 0.01 ns; notes/latchbench-step-extracted.md)
 # largest steps of a firing retried after 'timestep too small', in turn: one
 # finer step was not always enough (trim_step at tt, latch_nor, code 64 near
 # -1.2 uA, and 3 of 90 flip seeds of latch_nand failed twice)
-RETRY_TMAX = (0.4e-9, 0.1e-9, 0.02e-9)
+RETRY_TMAX = (0.1e-9, 0.05e-9, 0.02e-9)
 NUDGE = 0.1e-9      # A: a search's firing that fails on 'timestep too small' on
                     # every retry above is fired once more with this much
                     # more injection (Nudged; flip at fast_hot, NAND, code 0,
