@@ -624,7 +624,7 @@ def test_fire_retries_once_on_timestep(tmp_path):
     assert lt.retries == 1
     first, retry = lt.sim.sent
     assert "run" in first
-    assert any(ln.startswith("tran ") and ln.endswith(" 0 4e-10") for ln in retry)
+    assert any(ln.startswith("tran ") and ln.endswith(" 0 1e-10") for ln in retry)
     assert "alter vinjo dc=-3.405864000e-07" in retry and "alter vinji dc=-3.405864000e-07" in retry
     assert "alter vt7 dc=0" in retry and "alter vt3 dc=1.2" in retry and "alter vt4 dc=0" in retry
 
@@ -665,8 +665,8 @@ def test_fire_retries_on_finer_steps_in_turn(tmp_path):
     assert lt.decide(15, -6.811728e-7) == 1
     assert lt.retries == 2
     first, retry1, retry2 = lt.sim.sent
-    assert any(ln.startswith("tran ") and ln.endswith(" 0 4e-10") for ln in retry1)
-    assert any(ln.startswith("tran ") and ln.endswith(" 0 1e-10") for ln in retry2)
+    assert any(ln.startswith("tran ") and ln.endswith(" 0 1e-10") for ln in retry1)
+    assert any(ln.startswith("tran ") and ln.endswith(" 0 5e-11") for ln in retry2)
 
 
 def test_fire_fails_when_every_retry_fails(tmp_path):
@@ -866,4 +866,4 @@ def test_memory_deck_two_firings_and_windows():
     assert "BMO Y 0 I =" in nor and "BMI 0 X I =" in nor
     assert "reltol=1e-06" in nand
     # the second capture is inside the record
-    assert ".tran 5e-10 1.525e-07" in nand
+    assert ".tran 2e-10 1.525e-07" in nand
