@@ -1,6 +1,7 @@
 # Aurbit: metastability entropy-source macro on IHP SG13G2.
 #   make          simulate the whole macro at typical and print its figures
 #   make gds      draw the core's layout (layout/core.py) into build/gds/
+#   make pex      trim_bank's extraction with parallel units merged (tools/reduce.py)
 #   make check    build from source (GDS included), run pytest and the project's
 #                 own layout rules (layout/rules.py), run `signoff run` on every
 #                 configuration in signoff/, then print signoff/pending
@@ -21,11 +22,11 @@ export PYTHON_EXE
 # the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
 DRAWN := capture_ddr latch_nand latch_nor trim_bank
 
-.PHONY: crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
+.PHONY: pex crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
 all: macro
 
-macro: tools-check
+macro: tools-check pex
 	signoff sim signoff/aurbit.toml macro --corner tt
 
 venv: $(VENV)/.done
@@ -54,6 +55,13 @@ test: venv
 gds: venv
 	$(VPY) layout/core.py build/gds
 
+# trim_bank's extraction with its parallel units merged, which the macro's
+# benches simulate (signoff/aurbit.toml, trim_bank's extracted key)
+pex: gds tools-check
+	signoff extract signoff/trim_bank.toml trim_bank
+	mkdir -p build/pex
+	$(PYTHON) tools/reduce.py build/extracted/trim_bank.spice build/pex/trim_bank.spice
+
 # the project's own measurement of LU.b and the wide-line spacing rules
 # (a missing tool fails, as in tools-check)
 rules: gds
@@ -67,13 +75,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: gds sizes test rules signoff pending
+check: gds pex sizes test rules signoff pending
 
 plots: venv
 	$(VPY) tools/plots.py
 
 # outside CI: supply and temperature against the process (signoff/crossings.toml)
-crossings: tools-check gds
+crossings: tools-check gds pex
 	$(PYTHON) tools/crossings.py --jobs $${JOBS:-2}
 
 clean:

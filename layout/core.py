@@ -1489,6 +1489,50 @@ def latch_nand():
     return cell
 
 
+# --- core: the drawn leaves placed -----------------------------------------------
+# Three rows, mirror images about the middle one: latch_nand's trim bank below,
+# upside down so that its strip (gate lines GA, GB, code inputs, VC) faces up;
+# the middle row with the capture flop on the core's axis and each latch 2 um
+# beside it (latch_nand on the left, latch_nor on the right, their inner edges
+# mirror images about the capture flop's axis); latch_nor's trim bank above, its
+# strip facing down. Each bank's gate lines leave its strip near the core's axis,
+# within about 20 um of its latch, as cells/aurbit.spice estimates them. Placement
+# only: the wires between blocks are not drawn (the macro's benches carry them as
+# the estimated loads of cells/aurbit.spice), and the core is no LVS cell. Written
+# as core.gds with its leaves, for the area and the picture in docs/.
+CORE_SIDE = 2000       # between the capture flop and each latch
+CORE_ROW = 3000        # between a bank and the middle row
+
+
+def core():
+    top = gdstk.Cell("aurbit_core")
+    leaves = {f.__name__: f() for f in (capture_ddr, latch_nand, latch_nor, trim_bank)}
+
+    def box(c):
+        (x0, y0), (x1, y1) = c.bounding_box()
+        return round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)
+
+    def place(c, x, y, flip=False):
+        """c's bounding box with its lower left corner at (x, y) nm; flip: upside down."""
+        x0, y0, _, y1 = box(c)
+        dy = y + y1 if flip else y - y0
+        top.add(gdstk.Reference(c, ((x - x0) / 1000, dy / 1000), x_reflection=flip))
+    bx0, by0, bx1, by1 = box(leaves["trim_bank"])
+    bw, bh = bx1 - bx0, by1 - by0
+    place(leaves["trim_bank"], -bw // 2, 0, True)                 # latch_nand's bank
+    y = bh + CORE_ROW
+    row = max(box(leaves[n])[3] - box(leaves[n])[1] for n in ("capture_ddr", "latch_nand", "latch_nor"))
+    cx0, cy0, cx1, cy1 = box(leaves["capture_ddr"])
+    cw = cx1 - cx0
+    place(leaves["capture_ddr"], -cw // 2, y + (row - (cy1 - cy0)) // 2)
+    for name, left in (("latch_nand", True), ("latch_nor", False)):
+        x0, y0, x1, y1 = box(leaves[name])
+        x = -cw // 2 - CORE_SIDE - (x1 - x0) if left else cw // 2 + CORE_SIDE
+        place(leaves[name], x, y + (row - (y1 - y0)) // 2)
+    place(leaves["trim_bank"], -bw // 2, y + row + CORE_ROW)      # latch_nor's bank
+    return top
+
+
 # Blocks in drawing order; each writes OUTDIR/<its name>.gds.
 BLOCKS = [
     capture_ddr,
@@ -1509,6 +1553,12 @@ def main(argv):
         lib.write_gds(str(path))
         print(f"{path}: {cell.name}, {cell.bounding_box()[1][0] - cell.bounding_box()[0][0]:.2f} x "
               f"{cell.bounding_box()[1][1] - cell.bounding_box()[0][1]:.2f} um")
+    lib = gdstk.Library("aurbit", unit=1e-6, precision=1e-9)
+    top = core()
+    lib.add(top, *top.dependencies(True))
+    lib.write_gds(str(out / "core.gds"))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{out / 'core.gds'}: {top.name}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 if __name__ == "__main__":

@@ -64,3 +64,26 @@ def test_deckrun_resolves_a_deck(tmp_path):
     assert same == deck
     with pytest.raises(P.ProbeError, match="no instance xq"):
         deckrun.resolve(deck.replace("@n.xd.xmo", "@n.xq.xmo"), EXT, root=str(tmp_path))
+
+
+def test_reduce_merges_parallel_devices_keeping_junctions():
+    import reduce as R
+    text = EXT.replace("X1 OUT IN VSS VSS sg13_lv_nmos w=1u l=0.4u",
+                       "X1 OUT IN VSS VSS sg13_lv_nmos ad=0.3p pd=2u as=0.1p ps=1u w=1u l=0.4u")
+    text = text.replace("X2 VSS IN OUT VSS sg13_lv_nmos w=1u l=0.4u",
+                        "X2 VSS IN OUT VSS sg13_lv_nmos ad=0.2p pd=1.5u as=0.5p ps=3u w=1u l=0.4u")
+    out, before, after = R.reduce(text)
+    assert (before, after) == (8, 4)
+    xmo = [ln for ln in out.splitlines() if ln.startswith("X1 ")][0]
+    # X2 is turned round: its source (OUT) area counts as the group's drain
+    assert "ad=0.4p" in xmo and "as=0.15p" in xmo and "pd=2.5u" in xmo and xmo.endswith(" m=2")
+    assert [ln for ln in out.splitlines() if ln.startswith("X3 ")][0].endswith(" m=4")
+    assert not any(ln.startswith(("X2 ", "X4 ", "X5 ", "X6 ")) for ln in out.splitlines())
+    # the result stands for the schematic's devices as the extraction did
+    assert P.find(out, SCH, "mir", "xmp") == [("x3", 1)]
+
+
+def test_reduce_refuses_a_device_that_has_m():
+    import reduce as R
+    with pytest.raises(ValueError, match="already has m"):
+        R.reduce(SCH)
