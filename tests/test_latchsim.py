@@ -263,20 +263,22 @@ def test_decision_timed_firings_both_codes():
 
     def balance(code):
         asked.append(code)
-        return {-1: 9e-9, 0: 4e-9}[code]
-    # flip pair (-1, 0): code -1 balances at +9 nA (decides 0 without injection);
-    # it is timed with 18 nA, 9 nA past its balance on the 1 side; code 0 without
-    assert decision.timed_firings(-1, {-1: 0, 0: 1}, balance) == [(-1, pytest.approx(18e-9)),
-                                                                   (0, 0.0)]
-    assert asked == [-1]
-    # decisions falling with the code: code 0 decides 0 and is mirrored instead
-    assert decision.timed_firings(-1, {-1: 1, 0: 0}, balance) == [(-1, 0.0),
-                                                                   (0, pytest.approx(8e-9))]
+        return {-1: 9e-9, 0: -4e-9}[code]
+    # flip pair (-1, 0): -1 balances at +9 nA, 0 at -4 nA: a step of 13 nA; each is
+    # fired half a step (6.5 nA) past its own balance on the 1 side
+    assert decision.timed_firings(-1, {-1: 0, 0: 1}, balance) == [
+        (-1, pytest.approx(15.5e-9)), (0, pytest.approx(2.5e-9))]
     assert asked == [-1, 0]
-    with pytest.raises(L.LatchsimError, match="not positive"):
+    # decisions falling with the code: the same rule
+    fall = {-1: -4e-9, 0: 9e-9}
+    assert decision.timed_firings(-1, {-1: 1, 0: 0}, fall.get) == [
+        (-1, pytest.approx(2.5e-9)), (0, pytest.approx(15.5e-9))]
+    with pytest.raises(L.LatchsimError, match="balance injection"):
         decision.timed_firings(-1, {-1: 0, 0: 1}, lambda c: -3e-9)
     with pytest.raises(L.LatchsimError, match="not fired"):
         decision.timed_firings(-1, {-1: 0}, balance)
+    with pytest.raises(L.LatchsimError, match="alike"):
+        decision.timed_firings(-1, {-1: 1, 0: 1}, balance)
     with pytest.raises(L.LatchsimError):
         decision.timed_firings(127, {127: 0, 128: 1}, balance)
     with pytest.raises(L.LatchsimError):
