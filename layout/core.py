@@ -1205,287 +1205,247 @@ def trim_bank():
 
 
 # --- latch_nand -----------------------------------------------------------------
-# Plan: capture_ddr's two rows (VSS rail, NMOS row, Metal2 channel, PMOS row, VVDD
-# rail), mirror-symmetric about the vertical axis x = 0: side X on the left, side Y
-# on the right, every strip on the right the mirror image of one on the left (nets
-# X<->Y, GA<->GB, pa<->pb, d1<->e1 ...). Diffusion is flush with the row's edge
-# towards the channel (mos_strip widths=); columns are spaced by the gates' own
-# lengths (fit=).
-# - NMOS row, one diffusion across the axis: the tails XMTX/XMTY share the VSS
-#   contact on the axis; outwards on each side tx, CK switch, nx, cross NMOS, the
-#   output X (shared with the steering switch XMSXA), pa, cascode XMKA, pull-down
-#   XMPDA (ka between them uncontacted), VSS (shared with XMD1N), d1. tx and nx are
-#   contacted like the schematic's junctions (ad = W x 0.34u): drawn uncontacted,
-#   their small junctions slowed the firing (the edge's charge sharing into tx).
-#   The tails are ONE finger of 7u each, as in the schematic: the kit's narrow-width
-#   effect makes 4 x 1.75u carry 2.3 uA where one 7u carries 3.8 uA on the same VBN
-#   (tt, VDS 0.4 V), and the extracted netlist is simulated finger by finger. So the
-#   NMOS row is 7 um deep; the small devices sit at its top.
-# - PMOS row: XMPRX/XMPX over XMSXA/XMNX, their gates on the same columns; XMD1P2/
-#   XMD1P1 over XMD1N (XMD1P1's gate bridged in poly to XMD1P2's); XMD1R over XMSVA,
-#   whose VVDD drain rises on Metal1 through the channel into XMD1R's VVDD contact;
-#   then the D buffer's second and third inverters, stacked, at the outer end. On the
-#   Y side the third inverter's place holds the local CKB inverter (XMCBN/XMCBP,
-#   gate CK, output CKB), not the axis: e2 drives no third stage, as in the
-#   schematic, and carries a Metal2 piece like d2's to its gate line. The first
-#   inverter's output d1 is short (about 2 fF): it is the weak stacked stage.
-# - A gate that has a partner of the same net right above it in the other row is one
-#   poly line across the channel (X, Y, CK, d1, d2, e1, e2): the cross pair's gates,
-#   the reset and steering gates and the inverters' gates are poly beside the
-#   outputs' Metal1 columns, not Metal1 (a first cut with Metal1 stubs there put
-#   3.9 fF between X and Y and 2.3 fF between X and CK). Such a line meets its track
-#   at a poly pad with a contact and a Via1. All other pads are on level 0.
-# - Channel, 8 tracks: X and Y swap tracks on the axis (LN_TWIST), so each output
-#   sees the same wires as the other; between and beside them only nets that are
-#   mirror pairs (d1/e1, d2/e2, GA/GB); CK three tracks below the lower of them.
-#   pa/pb run between CKB and CK, whose kicks at the edge about cancel (with CK on
-#   one side only, 0.95 fF from CK to pa made the firing 0.6 ns slower).
-#   Left to right no other net crosses the D column or the CKB column.
-LN_SWAP = {"X": "Y", "nx": "ny", "tx": "ty", "GA": "GB", "pa": "pb", "d1": "e1", "d1p": "e1p", "d2": "e2"}
+# Plan (cells/latch_nand.spice), drawn like a six-transistor memory cell so that the
+# decision nodes stay short (as latch_nor). Mirror-symmetric about the axis x = 0: side
+# X on the left, side Y on the right; the right half is the left half's shapes
+# reflected, nets renamed (LN_SWAP). Columns in UNIT from the axis, left half; rows
+# bottom up:
+#   VSS rail on substrate ties. Tails: XMTX and XMTY each ONE 7u/1u device lying on its
+#     side (W along x, one horizontal VBN gate across both, VBN pads at the outer ends):
+#     the kit's narrow-width effect makes fingers carry less current (4 x 1.75u: 2.3 uA
+#     against 3.8 uA for one 7u, tt), so the tails stay one finger; lying down they
+#     take 1.7 um of height instead of a 7 um deep row. The drain tx is uncontacted
+#     diffusion (2.38 um2, the schematic's ad) joined by a 0.6 um wide leg to nx.
+#   The leg: XMCX (CK, 0.6u/0.2u) is a horizontal CK bar across it; above the bar the
+#     leg is nx, XMNX's source, uncontacted. The bar runs on in poly to XMSXA's gate
+#     line (-9), where CK's contact lands, and across the axis to the Y side's.
+#   Channel (under the NMOS row, away from X and Y): the pads of GA (-16, the port),
+#     VC (-13, on Metal2 across the axis), XMSVA (VVDD -15, CKB -13, pa -11; pa on a
+#     Metal1 strap to the row's pa contact), the CKB pad (-13, a Metal2 track to the
+#     local CKB inverter), XMSVA's VVDD on Metal2 out to the outer edge and up.
+#   NMOS row, flush with the gap: d1 -22, XMD1N (X) -20, VSS -18, XMPDA (GA, 0.4u)
+#     -16, XMKA (VC) -13, pa -11, XMSXA (CK) -9, X -7, XMNX (Y) -5, then nx into the
+#     leg; XMD2N VSS -25, (d1) -27, d2 -29; XMD3N VSS -32, (d2) -34, D -36.
+#   The gap (0.86 um, no tracks): each node's arms on Metal1 at h1/h2, as in latch_nor;
+#     the inner arms twist at the axis (X at h1 left of it, h2 right of it; Y the
+#     mirror), Y crossing X on a short Metal2 hop: the one unmirrored part there.
+#   PMOS row, flush with the gap: XMPRX VVDD -11, (CK) -9, X -7, XMPX (Y, 1.5u) -5,
+#     VVDD -3; the first inverter's stack on ONE gate line X (-20): XMD1P2 d1 -22 /
+#     d1p -18 at the gap, XMD1P1 VVDD -22 / d1p -18 above it, d1p one uncontacted
+#     diffusion between them, XMD1R (CK) -16, VVDD -14 beside XMD1P1; XMD2P VVDD -25,
+#     (d1) -27, d2 -29; XMD3P VVDD -32, (d2) -34, D -36. X, d1, d2 and D are straight
+#     Metal1 straps from the NMOS to the PMOS contact; the gates of X, Y, d1, d2 are
+#     vertical poly lines through the gap; CK's PMOS gates have their pads above the
+#     row, on a Metal2 line fed by Metal3 up both outer edges from the channel.
+#   Y side: the mirror image, except that the place of the D buffer's third inverter
+#     holds the local CKB inverter (XMCBN/XMCBP, gate CK, output CKB) with its CK line
+#     padded above the PMOS row; e2 drives no third stage, as in the schematic.
+LN_SWAP = {"X": "Y", "GA": "GB", "pa": "pb", "d1": "e1", "d1p": "e1p", "d2": "e2", "nx": "ny", "tx": "ty"}
 LN_SWAP.update({v: k for k, v in list(LN_SWAP.items())})
-T = -1            # a gate level: no pad, the poly runs across the channel (through-gate)
-
-
-def _ln_mirror(strip):
-    """The mirror image of a strip: items and levels reversed, nets of side X renamed to side Y."""
-    items, levels = strip
-    return ([(k, LN_SWAP.get(n, n), *rest) for k, n, *rest in reversed(items)], levels[::-1])
-
-
-# Strips of the X side, left to right: ('c', net) or ('g', net, L, W); each gate's pad
-# level (T: a through-gate); the column (UNIT from the axis) of the last item. A strip
-# ending on the axis is completed by its mirror image. Device names left to right.
-LN_X = [
-    ("n", [("c", "d1"), ("g", "X", 130, 600), ("c", "VSS"), ("g", "GA", 400, 1200), ("g", "VC", 130, 1200),
-           ("c", "pa"), ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1000), ("c", "nx"),
-           ("g", "CK", 200, 600), ("c", "tx"), ("g", "VBN", 1000, 7000), ("c", "VSS")],
-     [T, 0, 0, T, T, 0, 0], 0),              # XMD1N | XMPDA XMKA | XMSXA | XMNX | XMCX | XMTX
-    ("n", [("c", "D"), ("g", "d2", 130, 300), ("c", "VSS"), ("g", "d1", 130, 150), ("c", "d2")],
-     [T, T], -41),                                                                              # XMD3N | XMD2N
-    ("n", [("c", "VVDD"), ("g", "CKB", 130, 300), ("c", "pa")], [0], -34),                       # XMSVA
-    ("p", [("c", "d1"), ("g", "X", 130, 150), ("c", "d1p"), ("g", "X", 130, 150), ("c", "VVDD")],
-     [T, T], -23),                           # XMD1P2 | XMD1P1 (XMD1P1's gate bridged to XMD1P2's)
-    ("p", [("c", "VVDD"), ("g", "CK", 130, 300), ("c", "X"), ("g", "Y", 300, 1500), ("c", "VVDD")],
-     [T, T], -12),                                                                              # XMPRX | XMPX
-    ("p", [("c", "D"), ("g", "d2", 130, 600), ("c", "VVDD"), ("g", "d1", 130, 300), ("c", "d2")],
-     [T, T], -41),                                                                              # XMD3P | XMD2P
-    ("p", [("c", "VVDD"), ("g", "CK", 130, 150), ("c", "d1p")], [0], -34),                       # XMD1R
-]
-# Y side strips that are not the mirror image of their X side strip (by index in LN_X)
-LN_Y_OWN = {
-    1: [("c", "e2"), ("g", "e1", 130, 150), ("c", "VSS"), ("g", "CK", 130, 150), ("c", "CKB")],  # XME2N | XMCBN
-    5: [("c", "e2"), ("g", "e1", 130, 300), ("c", "VVDD"), ("g", "CK", 130, 300), ("c", "CKB")],  # XME2P | XMCBP
-}
-LN_BRIDGES = [("X", -29, -25)]           # PMOS gates joined by poly across the pad band (and mirrored)
-LN_LOCAL = {"nx", "ny", "tx", "ty"}      # contacts that stay in their diffusion (Metal1 over them only)
-LN_COLUMNS = {"D", "e2"}                 # nets joined NMOS to PMOS by one Metal1 column, no track
-LN_DUMMY = [("e2", 41, 47)]              # Metal2 on e2's column like d2's track to its gate line
-# Channel tracks, bottom up
-LN_TRACKS = {"CKB": 0, "pa": 1, "VBN": 1, "pb": 1, "CK": 2, "VC": 3, "d1p": 3, "e1p": 3, "d1": 4, "e1": 4,
-             "d2": 6, "GA": 6, "GB": 6, "e2": 6}
-# X and Y swap tracks on the axis (a twist), so each side's output sees the same
-# wires as the other's: X on track 5 left of the axis and 7 right of it, Y the mirror
-# image. X climbs on Metal1 on the axis; Y crosses over it on Metal3 (LN_TWIST_C
-# columns either side), the one place the two are not mirror images.
-LN_TWIST = {"X": (5, 7), "Y": (7, 5)}     # (track left of the axis, track right of it)
-LN_TWIST_C = 4
-METAL3, VIA2 = (30, 0), (29, 0)           # kit layers (sg13g2.map)
-
-
-def _ln_track(net, x):
-    """The track of a net at x: the twisted outputs change track on the axis."""
-    if net in LN_TWIST:
-        return LN_TWIST[net][0 if x < 0 else 1]
-    return LN_TRACKS[net]
-
-LN_PORTS = ["CK", "VBN", "VC", "GA", "GB", "X", "Y"]     # on their tracks; D on its column
-LN_RISERS = {-38, 38}                    # NMOS VVDD contacts joined on Metal1 straight up to the rail
-LN_N_DEPTH = 7000                        # the NMOS row's depth: the tails' W
-LN_P_DEPTH = 1500                        # the PMOS row's depth: XMPX's W
+LN_ARM_PITCH = 420    # the two levels of the decision nodes' arms in the gap
+LN_HOP = 450          # Y's Via1 on either side of the axis where it crosses X
+# X's jog on the axis runs on past its arms, down towards the NMOS row and up towards
+# the PMOS row, by as much as Y's Metal2 hop adds to Y (set on the extraction)
+LN_JOG_DOWN, LN_JOG_UP = 650, 480
+LN_TAIL_W, LN_TAIL_L = 7000, 1000
+LN_LEG = (-710, -110)                    # the tail-to-nx leg's x span (0.6 um: XMCX's W)
 
 
 def latch_nand():
     cell = gdstk.Cell("latch_nand")
+    half = gdstk.Cell("latch_nand_left")     # drawn once, reflected into the right half
+    col = lambda c: c * UNIT
+    hs, ms = _Shapes(half), _Shapes(cell)
+    m1w = M1_STUB // 2
+    vpad = (VIA_W + 2 * M1_END) // 2         # half-height of a Metal1 pad under a Via1
+    e = VIA_W // 2 + M2_END
+
+    # heights
     y_vss = 0
-    n_edge = y_vss + PAD // 2 + 30 + 300 + LN_N_DEPTH     # tails' gates 0.30 from the tie's pSD (pSD.j)
-    y_track0 = n_edge + POLY_ACT + PAD + 250           # pads on level 0 only (checked below)
-    n_tracks = max(max(LN_TRACKS.values()), max(max(t) for t in LN_TWIST.values())) + 1
-    y_tracks = [y_track0 + i * TRACK_PITCH for i in range(n_tracks)]
-    p_edge = y_tracks[-1] + 250 + PAD + POLY_ACT
-    p_top = p_edge + LN_P_DEPTH
-    y_vdd = p_top + 300 + 30 + PAD // 2 + 20
+    ta0 = y_vss + PAD // 2 + 30 + 300        # tails' Activ 0.30 from the tie's pSD
+    tg0, tg1 = ta0 + 340, ta0 + 340 + LN_TAIL_L      # the VBN gate (source and drain 0.34 deep)
+    ta1 = tg1 + 340                          # tails' drain edge: tx
+    n_top = ta1 + 2730                       # NMOS row's edge towards the gap
+    y_vc = n_top - 1420                      # pad row under the 1.2u devices (GA, VC)
+    y_sv = n_top - 2100                      # XMSVA (0.3u)
+    y_ck = n_top - 1875                      # CK's contact at the foot of XMSXA's line; XMCX's bar
+    y_ckb = n_top - 2510                     # XMSVA's CKB pad and the CKB track
+    h1 = n_top + POLY_ACT + PAD // 2         # gate pads above the NMOS row; X's arms, Y's outer arm
+    h2 = h1 + LN_ARM_PITCH                   # the inner arms' second level
+    p_bot = h2 + PAD // 2 + POLY_ACT         # PMOS row
+    p_top = p_bot + 1500                     # XMPX's W
+    y_b = p_bot + 660                        # XMD1P1/XMD1R strip above XMD1P2
+    y_pt = p_top + POLY_ACT + PAD // 2       # CK pads above the PMOS row
+    y_vdd = y_pt + vpad + 180 + 220
+    x_ck, x_vv = 7450, 7950                  # CK (Metal3) and XMSVA's VVDD (Metal2) up the outer edges
+    x_edge = 8250
 
-    # the strips of both sides: (row, items, levels, first column)
-    strips = []
-    for i, (row, items, levels, last) in enumerate(LN_X):
-        _, length = terminals([it[:3] for it in items], fit=True)
-        if last == 0:                            # across the axis: the X side and its mirror in one strip
-            m_items, m_levels = _ln_mirror((items, levels))
-            strips.append((row, items + m_items[1:], levels + m_levels, -length))
-            continue
-        strips.append((row, items, levels, last - length))
-        own = (LN_Y_OWN[i], levels[::-1]) if i in LN_Y_OWN else _ln_mirror((items, levels))
-        assert terminals([it[:3] for it in own[0]], fit=True)[1] == length, "a Y side strip must span its image"
-        strips.append((row, own[0], own[1], -last))
+    def diff(sh, x0, x1, y0, y1):
+        sh.put(ACTIV, x0, y0, x1, y1, "act")
 
-    stubs, through, lo, hi = [], {}, None, None
-    for row, items, levels, first in strips:
-        pmos = row == "p"
-        widths = [it[3] for it in items if it[0] == "g"]
-        depth = LN_P_DEPTH if pmos else LN_N_DEPTH
-        yc = p_edge + depth // 2 if pmos else n_edge - depth // 2
-        terms, (a, b) = mos_strip(cell, [it[:3] for it in items], first * UNIT, yc, max(widths), pmos,
-                                  half=depth // 2, widths=widths, levels=levels, fit=True)
-        lo = a if lo is None else min(lo, a)
-        hi = b if hi is None else max(hi, b)
-        lengths = iter(it[2] for it in items if it[0] == "g")
-        for x, net, kind, y_dev, level in terms:
-            assert level in (None, 0, T), "a pad on level 1 needs the channel's pad band widened"
-            ln = next(lengths) if kind != "c" else None
-            if kind == "t":
-                through.setdefault(x, []).append((net, pmos, ln))
-            elif kind == "c" and net in LN_LOCAL:
-                rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_dev + 430)   # M1.d area
-            else:
-                stubs.append((x, net, pmos, y_dev))
-    x_left, x_right = lo - 600, hi + 600
+    def cont(sh, x, y, net, lo=None, hi=None):
+        _lnor_cont(sh, x, y, 300, net, ks=[0], lo=lo, hi=hi)
 
-    # contact columns down the tails' drains and shared source (the 7 um diffusion)
-    for col in (-8, 0, 8):
-        x = col * UNIT
-        y = n_edge - PAD // 2 - 340
-        while y - CONT_W // 2 >= n_edge - LN_N_DEPTH + CONT_ENC:
-            square(cell, CONT, x, y, CONT_W)
-            y -= 340
-        if col != 0:
-            rect(cell, METAL1, x - M1_STUB // 2, y + 340 - CONT_W // 2 - M1_END, x + M1_STUB // 2,
-                 n_edge - PAD // 2 + CONT_W // 2 + M1_END)
+    def line(sh, x, ln, y0, y1, net):
+        sh.put(GATPOLY, x - ln // 2, y0, x + ln - ln // 2, y1, net)
 
-    # through-gates: one poly line from the NMOS gate to the PMOS gate, a pad on the net's track
-    pads = []
-    for x, gates in through.items():
-        pmos_rows = sorted(p for _, p, _ in gates)
-        bridged = [b for b in LN_BRIDGES for s in (1, -1) if x * s // UNIT in (b[1], b[2]) and len(gates) == 1]
-        if pmos_rows == [False, True]:
-            (net, _, ln), (net2, _, ln2) = gates
-            assert net == net2 and ln == ln2, f"through-gate at {x}: {gates}"
-            lw = min(ln, 160)                    # a long gate's line narrows past its row: less poly on X, Y
-            rect(cell, GATPOLY, x - ln // 2, n_edge + POLY_ACT, x + ln // 2, n_edge + 250)   # Gat.c at full width
-            rect(cell, GATPOLY, x - ln // 2, p_edge - 250, x + ln // 2, p_edge - POLY_ACT)
-            rect(cell, GATPOLY, x - lw // 2, n_edge + POLY_ACT, x + lw // 2, p_edge - POLY_ACT)
-            y = y_tracks[_ln_track(net, x)]
-            square(cell, GATPOLY, x, y, max(PAD, ln))
-            square(cell, CONT, x, y, CONT_W)
-            rect(cell, METAL1, x - M1_STUB // 2, y - 215, x + M1_STUB // 2, y + 215)    # M1.d area
-            via1(cell, x, y)
-            pads.append((x, net))
+    def via(sh, v, x, y, net):
+        sh.put(v, x - VIA_W // 2, y - VIA_W // 2, x + VIA_W // 2, y + VIA_W // 2, net)
+
+    yc_n, yc_p = n_top - PAD // 2, p_bot + PAD // 2          # contact rows flush with the gap
+    y_sn = n_top - 200                       # contacts under the arms: Metal1 0.185 below them
+    # --- tails: one 7u/1u device each on its side; VBN pads at the outer ends
+    diff(hs, LN_LEG[1] - LN_TAIL_W, LN_LEG[1], ta0, ta1)
+    hs.put(GATPOLY, -7600, tg0, 0, tg1, "VBN")
+    _lnor_pcont(hs, -7450, (tg0 + tg1) // 2, "VBN", grow=1)
+    xs = range(LN_LEG[1] - 150, LN_LEG[1] - LN_TAIL_W + 149, -340)
+    for x in xs:
+        hs.put(CONT, x - CONT_W // 2, ta0 + 70, x + CONT_W // 2, ta0 + 230, "VSS")
+    hs.put(METAL1, LN_LEG[1] - LN_TAIL_W, y_vss, LN_LEG[1], ta0 + 230 + M1_END, "VSS")
+    # the leg (tx below XMCX's bar, nx above) up into XMNX's source
+    diff(hs, LN_LEG[0], LN_LEG[1], ta1, n_top - 1000)
+
+    # --- NMOS row: d1 -22 | X -20 | VSS -18 | GA -16 | VC -13 | pa -11 | CK -9 | X -7 | Y -5 | nx
+    diff(hs, col(-22) - 150, col(-18) + 150, n_top - 600, n_top)          # XMD1N 0.6u
+    diff(hs, col(-18) - 150, col(-11) + 150, n_top - 1200, n_top)         # XMPDA, XMKA 1.2u
+    diff(hs, col(-11) - 150, col(-7) + 150, n_top - 300, n_top)           # XMSXA 0.3u
+    diff(hs, col(-7) - 150, LN_LEG[1], n_top - 1000, n_top)               # XMNX 1u, nx to the leg
+    diff(hs, col(-22) - 150, col(-22) + 150, n_top - 300, n_top)
+    cont(hs, col(-22), yc_n, "d1", hi=yc_p)                               # d1's strap
+    cont(hs, col(-18), y_sn, "VSS", lo=ta0 + 230)                         # down to the tails' source bar
+    cont(hs, col(-11), y_sn, "pa", lo=y_sv)                               # pa's strap to XMSVA
+    _lnor_cont(hs, col(-7), yc_n, 300, "X", ks=[0, -1], hi=yc_p)          # X's strap (NMOS part)
+    line(hs, col(-16), 400, y_vc - PAD // 2, n_top + GATE_END, "GA")
+    _lnor_pcont(hs, col(-16), y_vc, "GA", grow=-1)
+    line(hs, col(-13), 130, y_vc, n_top + GATE_END, "VC")
+    _lnor_pcont(hs, col(-13), y_vc, "VC", via=True, grow=1)
+    line(hs, col(-9), 130, y_ck, n_top + GATE_END, "CK")                  # XMSXA's CK down to the bar
+    _lnor_pcont(hs, col(-9), y_ck, "CK", via=True, grow=-1)
+    hs.put(GATPOLY, col(-9), y_ck - 100, 0, y_ck + 100, "CK")             # XMCX: the bar across the leg
+    # XMSVA: VVDD -15 | CKB -13 | pa -11
+    diff(hs, col(-15) - 150, col(-11) + 150, y_sv - 150, y_sv + 150)
+    cont(hs, col(-11), y_sv, "pa")
+    hs.put(CONT, col(-15) - CONT_W // 2, y_sv - CONT_W // 2, col(-15) + CONT_W // 2, y_sv + CONT_W // 2, "VVDD")
+    hs.put(METAL1, col(-15) - m1w, y_sv + vpad - 430, col(-15) + m1w, y_sv + vpad, "VVDD")
+    via(hs, VIA1, col(-15), y_sv, "VVDD")
+    hs.put(METAL2, -x_vv - M2_W // 2, y_sv - M2_W // 2,
+           col(-15) + e, y_sv + M2_W // 2, "VVDD")
+    line(hs, col(-13), 130, y_ckb, y_sv + 150 + GATE_END, "CKB")
+    _lnor_pcont(hs, col(-13), y_ckb, "CKB", via=True, grow=-1)
+    # the D buffer's second inverter: VSS -25 | d1 -27 | d2 -29 (0.15u)
+    _lnor_diff(hs, [col(-29), col(-25)], y_sn, 150)
+    cont(hs, col(-25), y_sn, "VSS", lo=ta0 + 230)
+    cont(hs, col(-29), y_sn, "d2", hi=yc_p)                               # d2's strap
+
+    # --- PMOS row
+    diff(hs, col(-11) - 150, col(-7) + 150, p_bot, p_bot + 300)           # XMPRX 0.3u
+    diff(hs, col(-7) - 150, col(-3) + 150, p_bot, p_top)                  # XMPX 1.5u
+    _lnor_cont(hs, col(-7), yc_p, 300, "X", ks=[0, 1])                    # X's strap (PMOS part)
+    _lnor_cont(hs, col(-3), yc_p, 300, "VVDD", ks=[1, 2, 3], hi=y_vdd)   # clear of the h2 arms
+    cont(hs, col(-11), yc_p, "VVDD", hi=y_vdd)
+    line(hs, col(-9), 130, p_bot - GATE_END, y_pt, "CK")                  # XMPRX's CK up to its pad
+    _lnor_pcont(hs, col(-9), y_pt, "CK", via=True, grow=-1)
+    # the first inverter's PMOS: XMD1P2 (d1 -22 | X -20 | d1p -18) at the gap, XMD1P1
+    # (VVDD -22 | X -20 | d1p -18) and XMD1R (d1p -18 | CK -16 | VVDD -14) above it
+    _lnor_diff(hs, [col(-22), col(-18)], p_bot + 150, 150)
+    _lnor_diff(hs, [col(-22), col(-14)], y_b, 150)
+    diff(hs, col(-18) - 150, col(-18) + 150, p_bot, y_b)                  # d1p: one diffusion
+    cont(hs, col(-22), yc_p, "d1")
+    cont(hs, col(-22), y_b, "VVDD", hi=y_vdd)
+    cont(hs, col(-14), y_b, "VVDD", hi=y_vdd)
+    line(hs, col(-16), 130, y_b - 75 - GATE_END, y_pt, "CK")
+    _lnor_pcont(hs, col(-16), y_pt, "CK", via=True, grow=-1)
+    # XMD2P: VVDD -25 | d1 -27 | d2 -29 (0.3u)
+    _lnor_diff(hs, [col(-29), col(-25)], p_bot + 150, 300)
+    cont(hs, col(-25), yc_p, "VVDD", hi=y_vdd)
+    cont(hs, col(-29), yc_p, "d2")
+
+    # --- through-gates: X -20, Y -5, d1 -27 (a pad in the gap for each node's arm)
+    line(hs, col(-20), 130, n_top - 600 - GATE_END, y_b + 75 + GATE_END, "X")
+    _lnor_pcont(hs, col(-20), h1, "X")
+    line(hs, col(-5), 300, n_top - 1000 - GATE_END, n_top + GATE_END, "Y")
+    line(hs, col(-5), 160, n_top + GATE_END, p_bot - GATE_END, "Y")
+    line(hs, col(-5), 300, p_bot - GATE_END, p_top + GATE_END, "Y")
+    line(hs, col(-27), 130, y_sn - 75 - GATE_END, p_bot + 300 + GATE_END, "d1")
+    _lnor_pcont(hs, col(-27), h1, "d1")
+    # the outer arms: X from its strap to the inverter's line, d1 to the second inverter
+    hs.put(METAL1, col(-20), h1 - m1w, col(-7), h1 + m1w, "X")
+    hs.put(METAL1, col(-27), h1 - m1w, col(-22), h1 + m1w, "d1")
+
+    # the right half: the left half reflected about the axis, nets swapped
+    for poly in half.polygons:
+        cell.add(gdstk.Polygon([(-px, py) for px, py in poly.points], layer=poly.layer, datatype=poly.datatype))
+        cell.add(poly.copy())
+    kept = list(hs.kept) + [(ly, -x1, y0, -x0, y1, LN_SWAP.get(n, n)) for ly, x0, y0, x1, y1, n in hs.kept]
+
+    # --- not mirrored: the outer third stage (X: the D buffer's output inverter, gate d2;
+    # Y: the local CKB inverter, gate CK), the inner arms' twist, and the wires across
+    for s, gate_net, out, wn, wp in ((-1, "d2", "D", 300, 600), (1, "CK", "CKB", 150, 300)):
+        xv, xg, xo = s * col(32), s * col(34), s * col(36)
+        _lnor_diff(ms, sorted([xv, xo]), y_sn, wn)
+        _lnor_diff(ms, sorted([xv, xo]), p_bot + 150 if wp <= 300 else p_bot + 300, wp)
+        cont(ms, xv, y_sn, "VSS", lo=ta0 + 230)
+        _lnor_cont(ms, xv, p_bot + (150 if wp <= 300 else 300), wp, "VVDD", hi=y_vdd)
+        _lnor_cont(ms, xo, y_sn, wn, out, ks=[0], hi=yc_p, lo=y_ckb - vpad if out == "CKB" else None)
+        _lnor_cont(ms, xo, p_bot + (150 if wp <= 300 else 300), wp, out, lo=yc_n)
+        if out == "CKB":
+            line(ms, xg, 130, y_sn - wn // 2 - GATE_END, y_pt, "CK")
+            _lnor_pcont(ms, xg, y_pt, "CK", via=True, grow=-1)
+            via(ms, VIA1, xo, y_ckb, "CKB")
         else:
-            assert bridged, f"a pad-less gate at {x} with no partner: {gates}"
-    for net, a, b in LN_BRIDGES:                 # PMOS gates joined across the pad band
-        for s in (1, -1):
-            xa, xb = sorted((a * s * UNIT, b * s * UNIT))
-            rect(cell, GATPOLY, xa - 65, p_edge - POLY_ACT - PAD, xb + 65, p_edge - POLY_ACT)
+            line(ms, xg, 130, y_sn - wn // 2 - GATE_END, p_bot + wp + GATE_END, "d2")
+            _lnor_pcont(ms, xg, h1, "d2")
+            ms.put(METAL1, xg, h1 - m1w, -col(29), h1 + m1w, "d2")
+    # the inner arms, twisted at the axis (latch_nor's twist): X at h1 left of the axis
+    # and h2 right of it, Y the mirror image; Y crosses X's jog on a Metal2 hop
+    _lnor_pcont(ms, col(5), h2, "X")
+    _lnor_pcont(ms, col(-5), h2, "Y")
+    ms.put(METAL1, col(-7), h1 - m1w, m1w, h1 + m1w, "X")
+    ms.put(METAL1, -m1w, h1 - m1w - LN_JOG_DOWN, m1w, h2 + m1w + LN_JOG_UP, "X")
+    ms.put(METAL1, -m1w, h2 - m1w, col(5), h2 + m1w, "X")
+    hm = (h1 + h2) // 2
+    ms.put(METAL1, LN_HOP - vpad, h1 - m1w, col(7), h1 + m1w, "Y")
+    ms.put(METAL1, col(-5), h2 - m1w, -LN_HOP + vpad, h2 + m1w, "Y")
+    for x, y in ((LN_HOP, h1), (-LN_HOP, h2)):
+        via(ms, VIA1, x, y, "Y")
+    ms.put(METAL2, LN_HOP - M2_W // 2, h1 - e, LN_HOP + M2_W // 2, hm + M2_W // 2, "Y")
+    ms.put(METAL2, -LN_HOP - M2_W // 2, hm - M2_W // 2, LN_HOP + M2_W // 2, hm + M2_W // 2, "Y")
+    ms.put(METAL2, -LN_HOP - M2_W // 2, hm - M2_W // 2, -LN_HOP + M2_W // 2, h2 + e, "Y")
+    # VC across the axis on Metal2; the CKB track from both XMSV pads to the CKB inverter
+    ms.put(METAL2, col(-13) - e, y_vc - M2_W // 2, col(13) + e, y_vc + M2_W // 2, "VC")
+    ms.put(METAL2, col(-13) - e, y_ckb - M2_W // 2, col(36) + e, y_ckb + M2_W // 2, "CKB")
+    # CK: from the contacts at the bar's ends on Metal2, then Metal3 out and up both outer
+    # edges to the Metal2 line over the PMOS CK pads
+    for s in (-1, 1):
+        xa, xb = s * col(9), s * (col(9) + 500)
+        ms.put(METAL2, min(xa, xb) - e, y_ck - M2_W // 2, max(xa, xb) + e, y_ck + M2_W // 2, "CK")
+        via(ms, VIA2, xb, y_ck, "CK")
+        ms.put(METAL3, min(xb, s * x_ck) - e, y_ck - M2_W // 2, max(xb, s * x_ck) + e, y_ck + M2_W // 2, "CK")
+        ms.put(METAL3, s * x_ck - M2_W // 2, y_ck - e, s * x_ck + M2_W // 2, y_pt + e, "CK")
+        via(ms, VIA2, s * x_ck, y_pt, "CK")
+        ms.put(METAL2, s * x_vv - M2_W // 2, y_sv - M2_W // 2, s * x_vv + M2_W // 2, y_vdd + e, "VVDD")
+        via(ms, VIA1, s * x_vv, y_vdd, "VVDD")
+    ms.put(METAL2, -x_ck - e, y_pt - M2_W // 2, x_ck + e, y_pt + M2_W // 2, "CK")
+    _lnor_check(kept + ms.kept)
 
-    # columns: stubs of different nets closer than 0.4 um must lie apart in height
-    def span(s):
-        x, net, pmos, y_dev = s
-        if net == "VSS":
-            return (y_vss, y_dev)
-        if net == "VVDD":
-            return (y_dev, y_vdd)
-        if net in LN_COLUMNS:
-            return (n_edge - PAD, p_edge + PAD)
-        y = y_tracks[_ln_track(net, x)]
-        return tuple(sorted((y_dev, y - VIA_W // 2 - M1_END if pmos else y + VIA_W // 2 + M1_END)))
-    spans = {}
-    checked = stubs + [(x, net, None, y_tracks[_ln_track(net, x)]) for x, net in pads]
-    for i, sa in enumerate(checked):
-        for sb in checked[i + 1:]:
-            if sa[1] == sb[1] or abs(sa[0] - sb[0]) >= 2 * UNIT:
-                continue
-            ra = (sa[3] - 215, sa[3] + 215) if sa[2] is None else span(sa)
-            rb = (sb[3] - 215, sb[3] + 215) if sb[2] is None else span(sb)
-            assert ra[1] + 180 <= rb[0] or rb[1] + 180 <= ra[0], f"column clash {sa[1]}@{sa[0]} {sb[1]}@{sb[0]}"
+    # ties, rails, wells, implant
+    ties = list(range(-x_edge + 400, x_edge - 399, 2 * UNIT))
+    tap_row(cell, -x_edge + 250, x_edge - 250, y_vss, True, ties)
+    tap_row(cell, -x_edge + 250, x_edge - 250, y_vdd, False, ties)
+    rect(cell, PSD, -x_edge + 120, p_bot - 300, x_edge - 120, p_top + 300)
+    rect(cell, NWELL, -x_edge, p_bot - 360, x_edge, y_vdd + PAD // 2 + 250)
 
-    # supplies straight to their rail (an NMOS VVDD contact rises to the VVDD rail);
-    # column nets from the NMOS contact to the PMOS one; the rest to their track
-    column_ends = {}
-    for x, net, pmos, y_dev in stubs:
-        if net == "VSS":
-            rect(cell, METAL1, x - M1_STUB // 2, y_vss, x + M1_STUB // 2, y_dev + 2 * M1_END + CONT_W)
-        elif net == "VVDD" and pmos:
-            rect(cell, METAL1, x - M1_STUB // 2, y_vdd, x + M1_STUB // 2, y_dev - 2 * M1_END - CONT_W)
-        elif net == "VVDD":
-            assert x // UNIT in LN_RISERS, f"NMOS VVDD at {x} has no riser"
-            rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, y_vdd)
-        elif net in LN_COLUMNS:
-            column_ends.setdefault((x, net), []).append(y_dev)
-        else:
-            t = _ln_track(net, x)
-            y = y_tracks[t]
-            end = y - (VIA_W // 2 + M1_END) if pmos else y + VIA_W // 2 + M1_END
-            rect(cell, METAL1, x - M1_STUB // 2, y_dev, x + M1_STUB // 2, end)
-            via1(cell, x, y)
-            a, b = spans.get((net, t), (x, x))
-            spans[(net, t)] = (min(a, x), max(b, x))
-    for (x, net), ys in column_ends.items():
-        assert len(ys) == 2, f"column {net}@{x} needs an NMOS and a PMOS contact"
-        rect(cell, METAL1, x - M1_STUB // 2, min(ys), x + M1_STUB // 2, max(ys))
-    for x, net in pads:
-        t = _ln_track(net, x)
-        a, b = spans.get((net, t), (x, x))
-        spans[(net, t)] = (min(a, x), max(b, x))
-    for net, a, b in LN_DUMMY:                  # Metal2 on a column, like its image's track
-        x = a * UNIT
-        assert (x, net) in column_ends
-        via1(cell, x, y_tracks[LN_TRACKS[net]])
-        spans[(net, LN_TRACKS[net])] = (a * UNIT, b * UNIT)
-    # the twist: X's two pieces meet on the axis through a Metal1 climb; Y's pieces
-    # end LN_TWIST_C columns off the axis and join over it on Metal3
-    (xl, xr), c = LN_TWIST["X"], LN_TWIST_C * UNIT
-    assert LN_TWIST["Y"] == (xr, xl)
-    spans[("X", xl)] = (spans[("X", xl)][0], 0)
-    spans[("X", xr)] = (0, spans[("X", xr)][1])
-    spans[("Y", xr)] = (spans[("Y", xr)][0], -c)
-    spans[("Y", xl)] = (c, spans[("Y", xl)][1])
-    ya, yb = sorted((y_tracks[xl], y_tracks[xr]))
-    rect(cell, METAL1, -M1_STUB // 2, ya - VIA_W // 2 - M1_END, M1_STUB // 2, yb + VIA_W // 2 + M1_END)
-    via1(cell, 0, ya)
-    via1(cell, 0, yb)
-    for x, y in ((-c, y_tracks[xr]), (c, y_tracks[xl])):
-        square(cell, VIA2, x, y, VIA_W)
-    rect(cell, METAL3, -c - M2_W // 2, y_tracks[xl] - M2_W // 2, c + VIA_W // 2 + M2_END, y_tracks[xl] + M2_W // 2)
-    rect(cell, METAL3, -c - M2_W // 2, y_tracks[xl] - M2_W // 2, -c + M2_W // 2, y_tracks[xr] + VIA_W // 2 + M2_END)
-    by_track = {}
-    for (net, t), (a, b) in spans.items():
-        by_track.setdefault(t, []).append((a, b, net))
-    for t, nets in by_track.items():
-        drawn = []
-        for a, b, net in sorted(nets):
-            a, b = a - VIA_W // 2 - M2_END, b + VIA_W // 2 + M2_END
-            grow = max(0, M2_MIN_LEN - (b - a)) // 2
-            drawn.append((a - grow, b + grow, net))
-        for (a1, b1, n1), (a2, b2, n2) in zip(drawn, drawn[1:]):
-            assert a2 - b1 >= 400, f"track {t}: {n1} and {n2} too close"
-        for a, b, net in drawn:
-            rect(cell, METAL2, a, y_tracks[t] - M2_W // 2, b, y_tracks[t] + M2_W // 2)
-
-    # substrate ties under VSS; the NWell with its ties under VVDD; pSD over the PMOS row
-    ties = list(range(-(-(x_left + 400) // UNIT) * UNIT, x_right - 399, 2 * UNIT))
-    tap_row(cell, x_left + 250, x_right - 250, y_vss, True, ties)
-    tap_row(cell, x_left + 250, x_right - 250, y_vdd, False, ties)
-    rect(cell, PSD, x_left + 120, p_edge - 300, x_right - 120, p_top + 300)      # pSD.c, pSD.i
-    rect(cell, NWELL, x_left, p_edge - 310 - 100, x_right, y_vdd + PAD // 2 + 250)   # NW.c, NW.e
-
-    # ports
+    # ports: supplies on their rails at the axis, the rest on their wires
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VSS", 0, y_vss, 420, 420)
     label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VVDD", 0, y_vdd, 420, 420)
-    for net in LN_PORTS:
-        t = LN_TWIST[net][0 if net == "X" else 1] if net in LN_TWIST else LN_TRACKS[net]
-        a, b = spans[(net, t)]
-        label(cell, METAL2, METAL2_PIN, METAL2_TEXT, net, (a + b) // 2 // 10 * 10, y_tracks[t], 400, M2_W)
-    (x, _), = [k for k in column_ends if k[1] == "D"]
-    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "D", x, (y_tracks[0] + y_tracks[-1]) // 2, M1_STUB, 400)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "CK", col(-9) - 250, y_ck, 400, M2_W)
+    label(cell, METAL2, METAL2_PIN, METAL2_TEXT, "VC", 0, y_vc, 400, M2_W)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "VBN", -7450, (tg0 + tg1) // 2, M1_STUB, 300)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "GA", col(-16), y_vc - 100, M1_STUB, 200)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "GB", col(16), y_vc - 100, M1_STUB, 200)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "X", col(-12), h1, 400, M1_STUB)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "Y", col(12), h1, 400, M1_STUB)
+    label(cell, METAL1, METAL1_PIN, METAL1_TEXT, "D", -col(36), (n_top + p_bot) // 2, M1_STUB, 400)
     return cell
 
 
