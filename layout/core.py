@@ -1275,7 +1275,7 @@ def latch_nand():
     p_bot = h2 + PAD // 2 + POLY_ACT         # PMOS row
     p_top = p_bot + 1500                     # XMPX's W
     y_b = p_bot + 660                        # XMD1P1/XMD1R strip above XMD1P2
-    y_pt = p_top + POLY_ACT + PAD // 2       # CK pads above the PMOS row
+    y_pt = p_top + GATE_END + 180 + 65       # CK's poly bar above the PMOS row, clear of the Y line's end
     y_vdd = y_pt + vpad + 180 + 220
     x_ck, x_vv = 7450, 7950                  # CK (Metal3) and XMSVA's VVDD (Metal2) up the outer edges
     x_edge = 8250
@@ -1343,8 +1343,7 @@ def latch_nand():
     _lnor_cont(hs, col(-7), yc_p, 300, "X", ks=[0, 1])                    # X's strap (PMOS part)
     _lnor_cont(hs, col(-3), yc_p, 300, "VVDD", ks=[1, 2, 3], hi=y_vdd)   # clear of the h2 arms
     cont(hs, col(-11), yc_p, "VVDD", hi=y_vdd)
-    line(hs, col(-9), 130, p_bot - GATE_END, y_pt, "CK")                  # XMPRX's CK up to its pad
-    _lnor_pcont(hs, col(-9), y_pt, "CK", via=True, grow=-1)
+    line(hs, col(-9), 130, p_bot - GATE_END, y_pt, "CK")                  # XMPRX's CK up to the bar
     # the first inverter's PMOS: XMD1P2 (d1 -22 | X -20 | d1p -18) at the gap, XMD1P1
     # (VVDD -22 | X -20 | d1p -18) and XMD1R (d1p -18 | CK -16 | VVDD -14) above it
     _lnor_diff(hs, [col(-22), col(-18)], p_bot + 150, 150)
@@ -1354,7 +1353,11 @@ def latch_nand():
     cont(hs, col(-22), y_b, "VVDD", hi=y_vdd)
     cont(hs, col(-14), y_b, "VVDD", hi=y_vdd)
     line(hs, col(-16), 130, y_b - 75 - GATE_END, y_pt, "CK")
-    _lnor_pcont(hs, col(-16), y_pt, "CK", via=True, grow=-1)
+    # CK over the PMOS row: one poly bar joining the PMOS CK lines, contacted only at the
+    # outer edge (Metal2 near Y's hop would load Y with CK: Magic couples Metal2 pieces
+    # some um apart)
+    hs.put(GATPOLY, -x_ck, y_pt - 65, 0, y_pt + 65, "CK")
+    _lnor_pcont(hs, -x_ck, y_pt, "CK", via=True, grow=-1)
     # XMD2P: VVDD -25 | d1 -27 | d2 -29 (0.3u)
     _lnor_diff(hs, [col(-29), col(-25)], p_bot + 150, 300)
     cont(hs, col(-25), yc_p, "VVDD", hi=y_vdd)
@@ -1390,7 +1393,6 @@ def latch_nand():
         _lnor_cont(ms, xo, p_bot + (150 if wp <= 300 else 300), wp, out, lo=yc_n)
         if out == "CKB":
             line(ms, xg, 130, y_sn - wn // 2 - GATE_END, y_pt, "CK")
-            _lnor_pcont(ms, xg, y_pt, "CK", via=True, grow=-1)
             via(ms, VIA1, xo, y_ckb, "CKB")
         else:
             line(ms, xg, 130, y_sn - wn // 2 - GATE_END, p_bot + wp + GATE_END, "d2")
@@ -1421,11 +1423,11 @@ def latch_nand():
         ms.put(METAL2, min(xa, xb) - e, y_ck - M2_W // 2, max(xa, xb) + e, y_ck + M2_W // 2, "CK")
         via(ms, VIA2, xb, y_ck, "CK")
         ms.put(METAL3, min(xb, s * x_ck) - e, y_ck - M2_W // 2, max(xb, s * x_ck) + e, y_ck + M2_W // 2, "CK")
-        ms.put(METAL3, s * x_ck - M2_W // 2, y_ck - e, s * x_ck + M2_W // 2, y_pt + e, "CK")
-        via(ms, VIA2, s * x_ck, y_pt, "CK")
+        ms.put(METAL3, s * x_ck - M2_W // 2, y_ck - e, s * x_ck + M2_W // 2, y_pt - 500 + e, "CK")
+        via(ms, VIA2, s * x_ck, y_pt - 500, "CK")
+        ms.put(METAL2, s * x_ck - M2_W // 2, y_pt - 500 - e, s * x_ck + M2_W // 2, y_pt + e, "CK")
         ms.put(METAL2, s * x_vv - M2_W // 2, y_sv - M2_W // 2, s * x_vv + M2_W // 2, y_vdd + e, "VVDD")
         via(ms, VIA1, s * x_vv, y_vdd, "VVDD")
-    ms.put(METAL2, -x_ck - e, y_pt - M2_W // 2, x_ck + e, y_pt + M2_W // 2, "CK")
     _lnor_check(kept + ms.kept)
 
     # ties, rails, wells, implant
