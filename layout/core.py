@@ -1235,8 +1235,9 @@ def trim_bank():
 #     diffusion between them, XMD1R (CK) -16, VVDD -14 beside XMD1P1; XMD2P VVDD -25,
 #     (d1) -27, d2 -29; XMD3P VVDD -32, (d2) -34, D -36. X, d1, d2 and D are straight
 #     Metal1 straps from the NMOS to the PMOS contact; the gates of X, Y, d1, d2 are
-#     vertical poly lines through the gap; CK's PMOS gates have their pads above the
-#     row, on a Metal2 line fed by Metal3 up both outer edges from the channel.
+#     vertical poly lines through the gap; CK's PMOS gate lines run up into one poly
+#     bar above the row, contacted only at the outer edges, where CK comes up on
+#     Metal3 from the channel (no CK Metal2 within reach of Y's hop).
 #   Y side: the mirror image, except that the place of the D buffer's third inverter
 #     holds the local CKB inverter (XMCBN/XMCBP, gate CK, output CKB) with its CK line
 #     padded above the PMOS row; e2 drives no third stage, as in the schematic.
