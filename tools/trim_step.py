@@ -294,19 +294,33 @@ def settling(wave, codes=SETTLE_CODES, counted=SETTLE_COUNTED, seg=SETTLE_SEG, t
     return max(times.values()), times, units
 
 
+SETTLE_POINTS = (500, 2000, 8000)   # points a segment: the largest step, finer on each retry
+
+
 def run_settle(latch, env, hold):
-    """The settle transient of one latch (its own ngspice process); returns settling()."""
-    sim = L.Ngspice(L.settle_deck(latch, env, SETTLE_CODES, SETTLE_SEG, hold), env,
-                    "settle_%s" % latch)
-    try:
-        wfile = os.path.join(sim.folder, "settle_%s_w.txt" % latch)
-        if os.path.exists(wfile):
-            os.remove(wfile)
-        ia, ib = L.pulldown_ids(latch, env)
-        sim.send(["run", "let ia = %s" % ia, "let ib = %s" % ib, "wrdata %s ia ib" % wfile,
-                  "destroy all"])
-    finally:
-        sim.close()
+    """The settle transient of one latch (its own ngspice process); returns settling().
+    A run that stops on 'timestep too small' is run again on a finer largest step
+    (SETTLE_POINTS): with the extracted netlists the NAND's stopped at slow_cold
+    0.8 ms in, 'trouble with node en', as single firings did
+    (notes/latchbench-timestep-retry.md)."""
+    for k, points in enumerate(SETTLE_POINTS):
+        sim = L.Ngspice(L.settle_deck(latch, env, SETTLE_CODES, SETTLE_SEG, hold, points=points), env,
+                        "settle_%s" % latch)
+        try:
+            wfile = os.path.join(sim.folder, "settle_%s_w.txt" % latch)
+            if os.path.exists(wfile):
+                os.remove(wfile)
+            ia, ib = L.pulldown_ids(latch, env)
+            sim.send(["run", "let ia = %s" % ia, "let ib = %s" % ib, "wrdata %s ia ib" % wfile,
+                      "destroy all"])
+            break
+        except L.LatchsimError as e:
+            if "imestep too small" not in str(e) or k == len(SETTLE_POINTS) - 1:
+                raise
+            L.log("%s: settle transient stopped (timestep too small) at %d points a segment: "
+                  "again at %d" % (latch, points, SETTLE_POINTS[k + 1]))
+        finally:
+            sim.close()
     return settling(L.read_wrdata(wfile, ["ia", "ib"]))
 
 

@@ -14,10 +14,11 @@ from an all-MOS self-biased reference; a dual-edge TSPC capture flop with a
 hold-stage multiplexer delivers QR, QF and the double-rate stream BIT; a PMOS
 header with an enable pin switches the macro's supply, and isolation cells hold
 the outputs at 0 while it is off. Every block is a hand-written transistor
-netlist; all but one are simulated as schematics (junction areas, estimated wire
-loads). The capture flop capture_ddr is drawn (layout/core.py, gdstk on the
-kit's layers) and every bench simulates its extracted netlist. The latches and
-trim banks are not drawn yet, and the Python model and the test-mode logic are
+netlist. The core is drawn (layout/core.py, gdstk on the kit's layers): the
+capture flop, both latches and the trim bank, each DRC and LVS clean, and every
+bench of the macro simulates their extracted netlists; header, bias, clkbuf,
+trim_decode and iso are simulated as schematics (junction areas), and the wires
+between blocks as estimated loads. The Python model and the test-mode logic are
 not built.
 
 ## Block diagram
@@ -112,20 +113,42 @@ run of f166470; schematic.
 
 ## Layout
 
-![capture_ddr as drawn](docs/capture_ddr_layout.png)
+![the core as placed by layout/core.py](docs/core_layout.png)
 
-| block | area | DRC | LVS | extracted wiring | row on the block alone |
+The core's four leaf blocks are drawn by one gdstk script (`layout/core.py`,
+`make gds`, kit layers, wires placed by the script) and placed in a core cell:
+latch_nand's trim bank below (upside down, its strip of gate lines and code
+inputs facing up), the latch row (latch_nand, capture_ddr on the axis,
+latch_nor, the latches' inner edges mirror images about the flop's axis), and
+latch_nor's trim bank above. The wires between blocks are not drawn; the
+macro's benches carry them as the estimated loads of cells/aurbit.spice. Each
+block has its own kind-analog configuration (DRC in the kit's KLayout deck,
+LVS and extraction by Magic and netgen, one row on the block alone at tt,
+slow_cold and fast_hot), and the macro's benches simulate the four extractions
+(capacitance only; trim_bank's with its parallel units merged, `make pex`).
+
+| block | size | area | extracted wiring | plan | row on the block alone (extracted) |
 |---|---|---|---|---|---|
-| capture_ddr | 164.21 um2 | clean (kit KLayout deck) | match, 35 devices, 8 ports | 46.48 fF | capture_alone_bits 22 of 22 at tt, slow_cold, fast_hot |
+| capture_ddr | 21.75 x 7.55 um | 164.21 um2 | 46.48 fF | two rows, Metal2 channel | capture_alone_bits 22 of 22 |
+| latch_nand | 16.50 x 8.84 um | 145.9 um2 | 19.65 fF (X 1.971, Y 1.974) | memory-cell style, mirror halves, X/Y twisted at the axis; tails one 7u finger each on their side below | latch_alone_decisions 12 of 12 |
+| latch_nor | 14.00 x 11.73 um | 164.15 um2 | 17.71 fF (X 1.915, Y 1.914) | as latch_nand; tails 4 fingers of 3u/1u a side | lnor_alone_decisions 12 of 12 |
+| trim_bank (twice) | 152.62 x 77.60 um | 11843 um2 | 2864 fF (mostly the static gate lines; GA, GB 3.4 fF) | 22 x 16 unit array with a dummy ring, groups common-centroid about the centre (the script asserts each group's centroid), A and B mirrored; switch strip and MIM capacitors below | bank_alone_weights 9.2 / 7.9 / 21.8 % (limit 30 %) |
+| core (placed) | 152.62 x 172.93 um | 26392 um2 | not extracted as a whole | | |
 
-From `signoff run signoff/capture_ddr.toml` (kind analog) in the CI run of
-commit 7e63c15 described under Results (fresh clone, `make check`); extracted. Clock-to-Q of the drawn flop alone
-(bench capture_ddr_alone, extracted, a run while it was drawn): 0.48 / 0.43 ns
-(QR / QF) at tt, 0.81 / 0.72 ns at slow_cold, 0.32 / 0.30 ns at fast_hot,
-against 0.14 / 0.15 ns of the schematic at tt: the 46 fF of wiring and the
-larger junctions. `layout/rules.py` measures LU.b and the wide-line spacing
-rules on the GDS (0 violations). The latches and their trim are not drawn yet,
-so the area of the core is not reported.
+Figures: `signoff run signoff/BLOCK.toml` while each block was drawn (the
+helpers' and the lead's runs on the drawing now on main); areas are signoff's
+CELL.area_um2 and the core's bounding box from `make gds`. DRC clean, LVS
+matched and `layout/rules.py` (LU.b and the wide-line spacing rules) 0
+violations for every block. The layout fault bank_group_other_side
+(signoff/trim_bank.toml: group A3 drawn on side B's drain line, a patch to a
+copy of layout/core.py) is caught by LVS. Decision nodes: in the first drawings
+X and Y carried about 4 fF each and the extracted latches missed decision_time
+(latch_nand 4.51 ns at slow_cold); redrawn like a memory cell they carry about
+2 fF, matched within 0.003 fF (notes/layout-latch_nand-decision-nodes.md,
+notes/layout-latch_nor-decision-nodes.md). Not mirrored: each latch's X/Y
+crossing at the axis (X jogs on Metal1, Y hops on Metal2; 0.025 fF apart at
+most), latch_nand's third D stage and local CKB inverter, and the bank's
+centre devices and B7's switch group (notes/layout-*.md).
 
 ## Commands
 
@@ -193,10 +216,16 @@ faster:
 - `signoff/aurbit.toml` the sign-off configuration (it includes the locked
   limits `signoff/aurbit.limits.toml` and adds the project's own rows);
   `signoff/pending` every row, block and planted fault not met or not built.
-- `layout/core.py` the gdstk script of the drawn blocks (capture_ddr so far),
+- `layout/core.py` the gdstk script of the drawn blocks and the core's placement,
   `layout/rules.py` the project's own LU.b and wide-line spacing measurement,
-  `layout/png.py` the layout picture; `signoff/capture_ddr.toml` the drawn
-  flop's kind-analog configuration (DRC, LVS, extraction, one row).
+  `layout/png.py` the layout picture; `signoff/capture_ddr.toml`,
+  `signoff/latch_nand.toml`, `signoff/latch_nor.toml`, `signoff/trim_bank.toml`
+  the drawn blocks' kind-analog configurations (DRC, LVS, extraction, one row);
+  `tools/reduce.py` merges the bank's parallel units in its extraction;
+  `tools/probes.py` and `tools/deckrun.py` find a schematic device's current in
+  an extraction.
+- `signoff/crossings.toml`, `tools/crossings.py` (`make crossings`, outside CI)
+  and its results in `docs/crossings.md`.
 - `tests/` pytest for every measurement script; `tests/faults/` planted bugs.
 - `notes/` each design failure met, with its cause and fix.
 - `docs/review.md` the review table; `docs/design_review.rst` the second
