@@ -15,7 +15,7 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml signoff/extracted.toml,$(CONFIGS))
 # the Python that has KLayout's module (layout/rules.py and its tests)
 PYTHON_EXE ?= python3
 export PYTHON_EXE
@@ -26,7 +26,7 @@ DRAWN := capture_ddr latch_nand latch_nor trim_bank
 
 all: macro
 
-macro: tools-check pex
+macro: tools-check
 	signoff sim signoff/aurbit.toml macro --corner tt
 
 venv: $(VENV)/.done
@@ -55,8 +55,8 @@ test: venv
 gds: venv
 	$(VPY) layout/core.py build/gds
 
-# trim_bank's extraction with its parallel units merged, which the macro's
-# benches simulate (signoff/aurbit.toml, trim_bank's extracted key)
+# trim_bank's extraction with its parallel units merged, which the macro on the
+# drawn core simulates (signoff/extracted.toml, outside CI)
 pex: gds tools-check
 	signoff extract signoff/trim_bank.toml trim_bank
 	mkdir -p build/pex
@@ -75,13 +75,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: gds pex sizes test rules signoff pending
+check: gds sizes test rules signoff pending
 
 plots: venv
 	$(VPY) tools/plots.py
 
 # outside CI: supply and temperature against the process (signoff/crossings.toml)
-crossings: tools-check gds pex
+crossings: tools-check gds
 	$(PYTHON) tools/crossings.py --jobs $${JOBS:-2}
 
 clean:

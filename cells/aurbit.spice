@@ -45,8 +45,8 @@ XLNAND CKL VBN VCN GAN GBN XN YN DR VVDD VSS latch_nand
 XLNOR CKL VBP GAR GBR XR YR DF VVDD VSS latch_nor
 XCAP CKC DR DF qr_v qf_v bit_v VVDD VSS capture_ddr
 XISO EN qr_v qf_v bit_v VSS VSS QR QF BIT SO ALARM VDD VSS iso
-* estimated wire loads between the drawn blocks (the blocks are placed in
-* layout/core.py's core but the wires between them are not drawn)
+* estimated wire loads (the blocks are placed in layout/core.py's core, but
+* the wires between them are not drawn)
 * CKL runs to both latches side by side: ~60 um
 CWCKL CKL VSS 9f
 * CKC to the capture flop: ~30 um
@@ -62,8 +62,13 @@ CWGAN GAN VSS 3f
 CWGBN GBN VSS 3f
 CWGAR GAR VSS 3f
 CWGBR GBR VSS 3f
-* (the latches' own X and Y wiring, estimated at 0.75 fF while they were
-* schematics, now comes from their extraction)
+* regenerating nodes: the short symmetric wires inside each latch pair, ~5 um
+* (with the drawn latches extracted, signoff/extracted.toml, these 0.75 fF come
+* on top of their own 1.9 to 2.0 fF of X and Y wiring: pessimistic)
+CWXN XN VSS 0.75f
+CWYN YN VSS 0.75f
+CWXR XR VSS 0.75f
+CWYR YR VSS 0.75f
 * capture outputs to the isolation cells: ~20 um
 CWQR qr_v VSS 3f
 CWQF qf_v VSS 3f

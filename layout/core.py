@@ -646,7 +646,12 @@ BANK_MIRROR = {"SA": "SB", "ah": "bh", "GA": "GB", "ddA": "ddB"}
 for _i in range(8):
     BANK_MIRROR.update({f"ga{_i}": f"gb{_i}", f"a{_i}n": f"b{_i}n", f"A{_i}": f"B{_i}"})
 BANK_MIRROR.update({v: k for k, v in list(BANK_MIRROR.items())})
-BUS_NETS = ["vu", "VC", "SA", "SB"] + [n for i in range(6, -1, -1) for n in (f"ga{i}", f"gb{i}")] + ["gb7"]
+BUS_NETS = ["vu", "SA", "SB"] + [n for i in range(6, -1, -1) for n in (f"ga{i}", f"gb{i}")] + ["gb7", "VC"]
+# VC's bus line and join run outermost, VC_GAP pitches beyond gb7's: beside vu's (one pitch)
+# they coupled 150 fF to it, and vu's jump at power-up lifted VC past the start-up
+# device's threshold (notes/layout-trim_bank-vc-coupling.md)
+VC_GAP = 6
+BUS_POS = {n: i + (VC_GAP - 1 if n == "VC" else 0) for i, n in enumerate(BUS_NETS)}
 
 
 def bank_mirror(net):
@@ -981,7 +986,7 @@ def trim_bank():
 
     # --- bus lines: one per net each side, the right one the mirror of the left one
     left_x0 = BANK_X0 - PAD // 2 - BUS_GAP
-    bus_l = {n: left_x0 - i * TRACK_PITCH for i, n in enumerate(BUS_NETS)}
+    bus_l = {n: left_x0 - BUS_POS[n] * TRACK_PITCH for n in BUS_NETS}
     bus_r = {n: 2 * axis - bus_l[bank_mirror(n) if bank_mirror(n) in bus_l else n] for n in BUS_NETS}
 
     # --- array channel stubs (x only) and their tracks
@@ -1171,8 +1176,8 @@ def trim_bank():
 
     # --- bus lines (Metal3), their Metal4 joins over the array, the VVDD straps
     y_join = rails[-1] + U_ACT_OUT
-    for i, n in enumerate(BUS_NETS):
-        yj = y_join - i * TRACK_PITCH
+    for n in BUS_NETS:
+        yj = y_join - BUS_POS[n] * TRACK_PITCH
         for side, bx in (("l", bus_l[n]), ("r", bus_r[n])):
             ys = bus_pts[(side, n)] + [yj]
             square(cell, VIA3, bx, yj, VIA_W)
