@@ -15,11 +15,12 @@ hold-stage multiplexer delivers QR, QF and the double-rate stream BIT; a PMOS
 header with an enable pin switches the macro's supply, and isolation cells hold
 the outputs at 0 while it is off. Every block is a hand-written transistor
 netlist. The core is drawn (layout/core.py, gdstk on the kit's layers): the
-capture flop, both latches and the trim bank, each DRC and LVS clean, and every
-bench of the macro simulates their extracted netlists; header, bias, clkbuf,
-trim_decode and iso are simulated as schematics (junction areas), and the wires
-between blocks as estimated loads. The Python model and the test-mode logic are
-not built.
+capture flop, both latches and the trim bank, each DRC and LVS clean in its own
+configuration. CI's macro benches simulate capture_ddr's extraction and the other
+blocks as schematics (junction areas, estimated wire loads); the macro on the
+whole extracted core runs outside CI (signoff/extracted.toml) and still misses
+rows that the schematic meets (signoff/pending, key extracted). The Python
+model and the test-mode logic are not built.
 
 ## Block diagram
 
@@ -41,14 +42,15 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit 52a6e81 (branch
-trim-bank) with an empty HOME (2026-12-24, 34 minutes on 8 cores: signoff's spec
-checks 1557 s, faults 172 s; verdict SIGNOFF OPEN for aurbit, SIGNOFF PASS for
-capture_ddr). capture_ddr is simulated as its extraction, every other block as its
-schematic (hand-written netlists with junction areas and estimated wire loads),
-so every figure is labelled schematic. Later commits change only documents, notes,
-comments in the cells, the pending list's reasons and a refactor of the two-latch runner (`latchsim.run_both`,
-checked by a memory bench at tt and a hand run of trim_step, both identical).
+Every figure below comes from `.ci/run` on a fresh clone of commit 51d2643 with
+an empty HOME (2026-12-24, 34 minutes on 8 cores: signoff's spec checks 1680 s,
+the fault 185 s; verdict SIGNOFF OPEN for aurbit, SIGNOFF PASS for capture_ddr,
+latch_nand, latch_nor and trim_bank). In the macro's benches capture_ddr is
+simulated as its extraction and every other block as its schematic
+(hand-written netlists with junction areas and estimated wire loads), so every
+figure of the two tables is labelled schematic; the drawn blocks' own rows are
+extracted (Layout, below), and the macro on the whole extracted core is outside
+CI (signoff/pending, key extracted). Later commits change only documents.
 Nothing here comes from a model: the model is not built. Corners: tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
 
@@ -57,13 +59,13 @@ Nothing here comes from a model: the model is not built. Corners: tt (1.2 V,
 | function_typical: bits per 10 MHz period | 2 | 2 | tt | macro | met |
 | function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met |
 | bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met |
-| flip_nand: flip code, 30 seeds | -128 to 126 | -52..31, -48..31, -61..31 | tt, slow_cold, fast_hot | flip | met |
-| flip_nor: flip code, 30 seeds | -128 to 126 | -23..16, -20..11, -36..22 | tt, slow_cold, fast_hot | flip | met |
+| flip_nand: flip code, 30 seeds | -128 to 126 | -52..31, -48..32, -61..31 | tt, slow_cold, fast_hot | flip | met |
+| flip_nor: flip code, 30 seeds | -128 to 126 | -24..16, -19..12, -36..23 | tt, slow_cold, fast_hot | flip | met |
 | step_nand: step / noise sigma | 0.2 to 0.35 | 0.270, 0.270, 0.286 | tt, slow_cold, fast_hot | trim_step | met |
 | step_nor: step / noise sigma | 0.2 to 0.35 | 0.276, 0.268, 0.323 | tt, slow_cold, fast_hot | trim_step | met |
 | monotonic_nand: DNL minimum | >= -1 LSB | -0.26, -0.62, -0.18 | tt, slow_cold, fast_hot | trim_step | met |
 | monotonic_nor: DNL minimum | >= -1 LSB | -0.07, -0.12, -0.08 | tt, slow_cold, fast_hot | trim_step | met |
-| decision_time | <= 4 ns | 3.40 (worse latch and code of the flip pair, 10 ps step) | slow_cold | decision | met |
+| decision_time | <= 4 ns | 3.44 (worse latch and code of the flip pair, each half a step past its balance, 10 ps step) | slow_cold | decision | met |
 | power at 10 MHz | <= 16 uW | 11.04 | tt | power | met |
 | standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met |
 | bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
@@ -76,14 +78,14 @@ The project's own rows (review findings kept as rows):
 
 | row | limit | figure | corners | bench | state |
 |---|---|---|---|---|---|
-| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 4.74, 4.42, 5.34 | tt, slow_cold, fast_hot | flip | met |
-| offset_noise_nor (R21) | <= 8 | 3.07, 1.89, 4.97 | tt, slow_cold, fast_hot | flip | met |
+| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 4.74, 4.40, 5.33 | tt, slow_cold, fast_hot | flip | met |
+| offset_noise_nor (R21) | <= 8 | 3.07, 1.91, 4.96 | tt, slow_cold, fast_hot | flip | met |
 | tdc_nand (R16, R24): transient-to-DC step, worst of -65/-64, -1/0, 63/64 | 0.9 to 1.1 | 0.69, 0.34, 1.06 (the -1/0 pair) | tt, slow_cold, fast_hot | trim_step | missed, pending |
 | tdc_nor (R16, R24) | 0.9 to 1.1 | 1.16, 0.83, 1.27 | tt, slow_cold, fast_hot | trim_step | missed, pending |
 | local_step_nand (R18): largest local step / mean | <= 1.2 | 1.05, 1.04, 1.07 | tt, slow_cold, fast_hot | trim_step | met |
 | local_step_nor (R18) | <= 1.2 | 1.11, 1.22, 1.09 | tt, slow_cold, fast_hot | trim_step | missed at slow_cold, pending |
 | memory_nand (R19): balance after a 0 and after a 1 | <= 0.05 sigma | 0.0044, 0.0045 | tt, slow_cold | memory | met |
-| memory_nor (R19) | <= 0.05 sigma | 0.0046, 0.0239 | tt, slow_cold | memory | met |
+| memory_nor (R19) | <= 0.05 sigma | 0.0046, 0.0144 | tt, slow_cold | memory | met |
 | capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met |
 | bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met |
 | bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met |
@@ -101,8 +103,8 @@ Other figures (schematic): trim_step per corner (tt / slow_cold / fast_hot,
 (NAND) and 1 / 1.34 / 0.84 (NOR) against sigma / I_tail 1 / 1.21 / 0.89 and 1 /
 1.23 / 0.86 (R17, R25); trim settling after a full-scale step, to 1 % of one
 unit, 21.5 / 24.4 / 6.9 us (NAND) and 16.6 / 18.3 / 6.7 us (NOR). Wake-up to the
-first correct bit after 10 us of standby: cycle 1, 2, 1 (startup, 20 / 120 / 20
-ns after EN; CI run). Sizing: `python3 tools/size.py`.
+first correct bit after 10 us of standby: cycle 1, 1, 1 (startup, 20.13 / 20.16 /
+20.06 ns after EN; CI run of 51d2643). Sizing: `python3 tools/size.py`.
 
 ![macro bench waveforms at tt](docs/macro_waves.png)
 
@@ -124,20 +126,19 @@ latch_nor's trim bank above. The wires between blocks are not drawn; the
 macro's benches carry them as the estimated loads of cells/aurbit.spice. Each
 block has its own kind-analog configuration (DRC in the kit's KLayout deck,
 LVS and extraction by Magic and netgen, one row on the block alone at tt,
-slow_cold and fast_hot), and the macro's benches simulate the four extractions
-(capacitance only; trim_bank's with its parallel units merged, `make pex`).
+slow_cold and fast_hot), which CI runs.
 
 | block | size | area | extracted wiring | plan | row on the block alone (extracted) |
 |---|---|---|---|---|---|
 | capture_ddr | 21.75 x 7.55 um | 164.21 um2 | 46.48 fF | two rows, Metal2 channel | capture_alone_bits 22 of 22 |
 | latch_nand | 16.50 x 8.84 um | 145.9 um2 | 19.65 fF (X 1.971, Y 1.974) | memory-cell style, mirror halves, X/Y twisted at the axis; tails one 7u finger each on their side below | latch_alone_decisions 12 of 12 |
 | latch_nor | 14.00 x 11.73 um | 164.15 um2 | 17.71 fF (X 1.915, Y 1.914) | as latch_nand; tails 4 fingers of 3u/1u a side | lnor_alone_decisions 12 of 12 |
-| trim_bank (twice) | 152.62 x 77.60 um | 11843 um2 | 2864 fF (mostly the static gate lines; GA, GB 3.4 fF) | 22 x 16 unit array with a dummy ring, groups common-centroid about the centre (the script asserts each group's centroid), A and B mirrored; switch strip and MIM capacitors below | bank_alone_weights 9.2 / 7.9 / 21.8 % (limit 30 %) |
-| core (placed) | 152.62 x 172.93 um | 26392 um2 | not extracted as a whole | | |
+| trim_bank (twice) | 156.82 x 77.60 um | 12169 um2 | 2809 fF (mostly the static gate lines; GA, GB 3.4 fF) | 22 x 16 unit array with a dummy ring, groups common-centroid about the centre (the script asserts each group's centroid), A and B mirrored; switch strip and MIM capacitors below | bank_alone_weights 9.2 / 7.9 / 21.8 % (limit 30 %) |
+| core (placed) | 156.82 x 172.93 um | 27118 um2 | not extracted as a whole | | |
 
-Figures: `signoff run signoff/BLOCK.toml` while each block was drawn (the
-helpers' and the lead's runs on the drawing now on main); areas are signoff's
-CELL.area_um2 and the core's bounding box from `make gds`. DRC clean, LVS
+Figures: `signoff run signoff/BLOCK.toml` in the fresh-clone CI run of 51d2643
+(extracted); areas are signoff's CELL.area_um2 and the core's bounding box from
+`make gds`; the X/Y wiring split from `signoff extract` of the same drawings. DRC clean, LVS
 matched and `layout/rules.py` (LU.b and the wide-line spacing rules) 0
 violations for every block. The layout fault bank_group_other_side
 (signoff/trim_bank.toml: group A3 drawn on side B's drain line, a patch to a
@@ -150,10 +151,29 @@ crossing at the axis (X jogs on Metal1, Y hops on Metal2; 0.025 fF apart at
 most), latch_nand's third D stage and local CKB inverter, and the bank's
 centre devices and B7's switch group (notes/layout-*.md).
 
+The macro on the drawn core. `signoff/extracted.toml` adds the extracted
+latch_nand, latch_nor and trim_bank (the bank's parallel units merged back into
+m = N devices by `tools/reduce.py`, `make pex`: Magic's 426 devices simulate
+about five times slower than 97) to every bench of signoff/aurbit.toml. A
+fresh-clone `make check` of commit 7599234 ran it in CI (latch_nand's first
+drawing): flip, offset/noise (at most 4.53), power 11.34 uW, standby 12.5 nA,
+function, capture and reset rows met; the start-up at slow_cold (the bank's VC
+lifted by vu at power-up, notes/layout-trim_bank-vc-coupling.md), trim_step's
+settle transient at slow_cold (fixed since), decision_time 4.07 ns (3.76 ns with
+latch_nand's second drawing), memory and power_reltol missed. Those rows stay
+judged on the schematic in CI until the extracted macro meets them
+(signoff/pending, key extracted). Two bench changes came from these runs: the
+latch firings' largest step is 0.2 ns (0.5 ns put the extracted latch_nor three
+codes off, notes/latchbench-step-extracted.md), and the decision bench times
+each flip-pair code half a step past its own balance
+(notes/decision-half-step.md).
+
 ## Commands
 
     make          # simulates the whole macro at typical (macro bench) and prints its figures
     make gds      # draws the core's drawn blocks into build/gds/ (layout/core.py)
+    make pex      # trim_bank's extraction with its parallel units merged, for signoff/extracted.toml
+    make crossings  # each block's shortest bench at the crossing corners, into docs/crossings.md (outside CI)
     make check    # the test command: GDS drawn, gm/ID tables rebuilt and compared, sizes, pytest,
                   # layout/rules.py on the GDS,
                   # signoff run on every configuration in signoff/, then signoff/pending
@@ -170,16 +190,19 @@ this macro is not signed off.
 
 ## Bench wall times (8 cores)
 
-With the trim bank (fresh-clone `.ci/run` of 52a6e81): the whole CI took 34
-minutes, over the architecture's aim of 30: signoff's spec checks 1557 s, the
-fault 172 s, pytest 70 s. Per-bench times were not logged in that run; lone runs
-at one corner while designing took: trim_step 9 to 12 min wall and about 13
-CPU-min a corner (DC shape at 256 codes 150 to 320 s a latch, anchors at reltol
-1e-6), memory about 1 min, decision 1.8 min for tt and slow_cold, startup about
-2 min a corner at its 1 ns step, flip 40 to 66 CPU-s a seed (about 13 transients
-a latch, against the budget's two), macro about 4 min. flip and trim_step are
-over their CPU budgets (R27, open). The table below is the first cut's, kept for
-comparison:
+Fresh-clone `.ci/run` of 51d2643: 34 minutes in all, over the architecture's aim
+of 30 (R27, open): signoff's spec checks of aurbit 1680 s, its fault 185 s, the
+four drawn blocks' configurations (DRC, LVS, extraction, a row at three corners)
+20 to 36 s each, pytest about 75 s. Per-bench times were not logged in that run.
+Lone runs at one corner while working: trim_step 9 to 12 min wall and about 13
+CPU-min a corner, memory about 1.5 min, decision about 2.5 min at slow_cold,
+startup about 2 to 3 min a corner, power about 7.5 min, flip 40 to 66 CPU-s a
+seed (about 13 transients a latch, against the budget's two), macro about 4
+min. The latch firings' largest step went from 0.5 to 0.2 ns in this run (1 to 2
+s a firing against about 1 s). On the extracted core (signoff/extracted.toml)
+trim_step's DC shape took 332 s for the NOR at tt with the bank merged (719 s
+with Magic's 426 bank devices). flip and trim_step are over their CPU budgets.
+The table below is the first cut's, kept for comparison:
 
 From a `signoff run` of the first cut on this 8-core machine (the run
 before the fresh-clone check, same benches; the trim_step row and the whole

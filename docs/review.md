@@ -13,10 +13,10 @@ unless a row says otherwise. "Open" rows stay in signoff/pending.
 | R5 Power at code 0 leaves the latch on the saddle | power bench at tt: reltol 1e-4 against 1e-6 at the flip pair (row power_reltol); rest time of each latch (rows rest_nand, rest_nor, 1.5 ns) | 0.108 % apart; rest times 4.91 ns (NAND) and 4.36 ns (NOR) (CI) | open: the -1/0 pair's transient weight (tdc rows) leaves codes -1 and 0 a few nA from balance; rest_nand and rest_nor in signoff/pending |
 | R7 Entering and leaving standby | startup bench: EN held low for 10 us, then raised, whole macro with trims at +127; the bias reference's probe; row bias_startup at every corner | bias_ratio 1.0044 / 1.0155 / 1.0013; first correct bit at cycle 1 / 2 / 1 (20 / 120 / 20 ns after EN) (CI) | closed for start-up from standby; the trim bank needed a start-up device for it (notes/trim-bank-startup.md); counting only after start waits for the test-mode logic |
 | R8 Step cannot track corners with replica fingers | trim_step bench at tt, slow_cold, fast_hot (rows step_nand, step_nor) | NAND 0.270 / 0.270 / 0.286, NOR 0.276 / 0.268 / 0.323 (CI) | closed on the schematic with the trim bank (R17, R25) |
-| R9 Fingers weak enough are too heavy | trim_step bench: DNL minimum with transient steps at both codes of every major carry (rows monotonic_nand, monotonic_nor) | NAND -0.26 / -0.62 / -0.18, NOR -0.07 / -0.12 / -0.08 (CI) | closed on the schematic; the extracted latches wait for the layout |
+| R9 Fingers weak enough are too heavy | trim_step bench: DNL minimum with transient steps at both codes of every major carry (rows monotonic_nand, monotonic_nor) | NAND -0.26 / -0.62 / -0.18, NOR -0.07 / -0.12 / -0.08 (CI) | closed on the schematic; on the drawn core not measured at slow_cold yet (trim_step's settle transient stopped there in the extracted run, since fixed; pending, key extracted) |
 | R11 Offset/noise budget too loose | flip bench, 30 seeds at tt, slow_cold, fast_hot (rows flip_nand, flip_nor, offset_noise_nand, offset_noise_nor) | every flip code inside -61..31; offset/noise at most 5.34 (CI) | closed on the schematic; the model's residual bias waits for the model |
 | R12 Metastable crowbar not budgeted | every bench classifies each firing as 0, 1 or undecided and fails on undecided; power bench prints rest times | no undecided firing in CI's run; power 11.04 uW at tt | partly open: rest times 4.4 to 4.9 ns (R5) |
-| R14 Decision-time budget too optimistic | decision bench at slow_cold (row decision_time): both codes of the flip pair at a 10 ps largest step, the worse latch | 3.40 ns against 4 ns (CI) | closed on the schematic at slow_cold; slow and cold at 1.32 V (crossings) not run |
+| R14 Decision-time budget too optimistic | decision bench at slow_cold (row decision_time): both codes of the flip pair at a 10 ps largest step, the worse latch | 3.40 ns against 4 ns (CI) | closed on the schematic at slow_cold; crossings (`make crossings`, commit 47cbb3d's design, docs/crossings.md): 2.42 ns at slow_cold_hv, 2.73 ns at fast_hot_lv. On the drawn core (signoff/extracted.toml, outside CI): 4.07 ns with latch_nand's first drawing, 3.76 ns with its second (`signoff sim ... decision --corner slow_cold`), open until the extracted macro meets its other rows (pending, key extracted). The bench now times each pair code half a step past its own balance (notes/decision-half-step.md) |
 | R15 CI time does not close | fresh-clone `.ci/run` | 34 minutes (R27) | open, see R27 |
 
 Findings R3, R4, R6, R10 and R13 concern the model, the test-mode logic and the
@@ -44,7 +44,7 @@ each corner (`signoff sim signoff/aurbit.toml trim_step --corner C` on commit
 | R24 A cascode in the NOR's trim path starts each firing from 0 V | NOR pull-downs bare on the outputs; tdc rows | as R16 | open with R16 |
 | R25 A unit copied from the tail's own reference cannot follow the noise | unit bias 1u/3u on VBN (notes/trim-bank-unit-bias-long-l.md); step rows | as R17 | closed as R17 |
 | R26 A side's mirror gain error | tools/size.py: Pelgrom gain sigma of the 1u/0.4u mirror | 27 % at one unit, 16 % at full scale against the architecture's 10 %; 10 % would need about 7u at L = 0.4u, a drain of about 2.9 fF on the NOR's outputs against 1.5 fF | open: the two budgets of Trim rule 3 conflict for the NOR; the model (not built) must carry each seed's gain |
-| R27 The CI budget | fresh-clone `.ci/run` of 52a6e81 | 34 minutes on 8 cores (spec 1557 s, fault 172 s) | open: over the 30-minute aim; flip spends about 13 transients a latch and seed, trim_step about 13 CPU-min a corner |
+| R27 The CI budget | fresh-clone `.ci/run` of 52a6e81, then of 51d2643 | 34 minutes on 8 cores both times (spec 1557 s, fault 172 s; then spec 1680 s, fault 185 s, with the latch firings at a 0.2 ns step and four drawn blocks' configurations) | open: over the 30-minute aim; flip spends about 13 transients a latch and seed, trim_step about 13 CPU-min a corner |
 
 R22, the row reset_current changed: with the trim bank, the macro draws the
 banks' static current in every phase on purpose (budgeted in the power row), so
