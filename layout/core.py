@@ -791,6 +791,10 @@ def bank_pack(spans):
             items.append([net])
         done.update(items[-1])
     tracks, out = [], {}
+    if "VC" in spans:                      # VC alone on track 0 and track 1 left empty: beside vu
+        items.remove(["VC"])               # (track 1) VC took 90 fF from it and rose with it at
+        tracks = [[ext("VC")], [(-10 ** 9, 10 ** 9)]]   # power-up (notes/layout-trim_bank-vc-coupling.md)
+        out["VC"] = 0
     for group in items:
         t = 0
         while t < len(tracks) and not all(apart(ext(n), e) for n in group for e in tracks[t]):

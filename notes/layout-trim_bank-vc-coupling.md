@@ -15,11 +15,11 @@ side over the whole array, and their strip and channel tracks), against about
 140 fF from VC to VSS (the 9 x 9 um MIM and wiring), and vu jumps with VVDD at
 power-up through the units' gate-source capacitance.
 
-**Tried.** VC's bus line and join moved outermost, six pitches beyond gb7's:
-VC to vu 89 fF, still enough; the same failure (signoff sim, startup,
-slow_cold). Kept, as it halves one coupling.
-
-**Open.** Either VC routed away from vu in the strip and channels too, with a
-VSS line between them, or a start-up device that senses vu (the unit current
-itself) rather than VC, or more VC capacitance to VSS (which slows VC's own
-rise). Listed in signoff/pending (key extracted).
+**Fix.** (1) VC's bus line and join moved outermost, six pitches beyond
+gb7's: VC to vu 89 fF, still enough (the same failure, `signoff sim
+signoff/extracted.toml startup --corner slow_cold`). (2) The rest ran on Metal2
+tracks: in the strip and in the two channels that reach XMVCP's units, VC had
+track 0 and vu track 1 over about 150 um each. bank_pack now gives VC track 0
+alone with track 1 left empty: VC to vu 29 fF (VC to VSS about 140 fF). The
+same run then wakes at cycle 3 (220 ns after EN), bias_ratio 1.0155. The bank
+is 0.42 um taller.
