@@ -1,8 +1,10 @@
 # Aurbit: metastability entropy-source macro on IHP SG13G2.
 #   make          simulate the whole macro at typical and print its figures
 #   make gds      draw the core's layout (layout/core.py) into build/gds/
-#   make pex      trim_bank's extraction with parallel units merged (tools/reduce.py)
-#   make check    build from source (GDS included), run pytest and the project's
+#   make pex      trim_bank's extraction with parallel units merged (tools/reduce.py),
+#                 which the macro's benches simulate
+#   make check    build from source (GDS and trim_bank's merged extraction
+#                 included), run pytest and the project's
 #                 own layout rules (layout/rules.py), run `signoff run` on every
 #                 configuration in signoff/, then print signoff/pending
 #   make tables   rerun the gm/ID and delay sweeps into tools/tables/
@@ -15,7 +17,7 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml signoff/extracted.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
 # the Python that has KLayout's module (layout/rules.py and its tests)
 PYTHON_EXE ?= python3
 export PYTHON_EXE
@@ -26,7 +28,7 @@ DRAWN := capture_ddr latch_nand latch_nor trim_bank
 
 all: macro
 
-macro: tools-check
+macro: tools-check pex
 	signoff sim signoff/aurbit.toml macro --corner tt
 
 venv: $(VENV)/.done
@@ -55,8 +57,8 @@ test: venv
 gds: venv
 	$(VPY) layout/core.py build/gds
 
-# trim_bank's extraction with its parallel units merged, which the macro on the
-# drawn core simulates (signoff/extracted.toml, outside CI)
+# trim_bank's extraction with its parallel units merged, which the macro's
+# benches simulate (signoff/aurbit.toml)
 pex: gds tools-check
 	signoff extract signoff/trim_bank.toml trim_bank
 	mkdir -p build/pex
@@ -75,13 +77,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-check: gds sizes test rules signoff pending
+check: gds pex sizes test rules signoff pending
 
 plots: venv
 	$(VPY) tools/plots.py
 
 # outside CI: supply and temperature against the process (signoff/crossings.toml)
-crossings: tools-check gds
+crossings: tools-check pex
 	$(PYTHON) tools/crossings.py --jobs $${JOBS:-2}
 
 clean:

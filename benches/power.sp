@@ -74,8 +74,11 @@ XFBIT FBIT FBITN CLK BIT VDRV VDRV 0 sg13g2_dfrbp_1
 CWQR QR 0 20f
 CWQF QF 0 20f
 CWBIT BIT 0 20f
-* the NOR latch fires while CLK is low, so at t = 0 it is bistable: start it resolved
-.nodeset v(xdut.xr)={vdd} v(xdut.yr)=0
+* the NOR latch fires while CLK is low, so at t = 0 it is bistable: start it resolved;
+* the NAND latch is in reset at t = 0 (CLK low): both outputs high. Without the NAND
+* nodeset the operating point of the drawn (extracted) core failed at slow_cold with
+* one trim word (notes/macro-op-slow-cold.md)
+.nodeset v(xdut.xr)={vdd} v(xdut.yr)=0 v(xdut.xn)={vdd} v(xdut.yn)={vdd}
 * rshunt: 1 Tohm from every node to ground (about 1 pA a node, about 1 nA in all, a
 * thousandth of the figure) lets the operating point converge at slow_cold, where it
 * failed with all blocks together (as in benches/macro.sp)

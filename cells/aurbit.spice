@@ -62,13 +62,8 @@ CWGAN GAN VSS 3f
 CWGBN GBN VSS 3f
 CWGAR GAR VSS 3f
 CWGBR GBR VSS 3f
-* regenerating nodes: the short symmetric wires inside each latch pair, ~5 um
-* (with the drawn latches extracted, signoff/extracted.toml, these 0.75 fF come
-* on top of their own 1.9 to 2.0 fF of X and Y wiring: pessimistic)
-CWXN XN VSS 0.75f
-CWYN YN VSS 0.75f
-CWXR XR VSS 0.75f
-CWYR YR VSS 0.75f
+* the regenerating nodes X, Y carry no estimate: their wiring is inside each
+* drawn latch and comes with its extraction (1.9 to 2.0 fF a node)
 * capture outputs to the isolation cells: ~20 um
 CWQR qr_v VSS 3f
 CWQF qf_v VSS 3f

@@ -7,7 +7,8 @@
 * P(1) up). D is NOT X through a low-trip inverter and two more, so it stays 0
 * while X sits at the saddle and through the reset; an equal dummy loads Y.
 * Tails are mirrored from the bias reference's VBN (W=1u L=1u carries
-* about 0.3 uA): tail 7u/1u ~ 6 uA.
+* about 0.3 uA at tt): tail 7u/1u 3.4 uA at the saddle (2.2 / 4.5 uA at
+* slow_cold / fast_hot; trim_step's nand_itail_ua on the drawn latch).
 * Matching (design review, R21): no device in the regenerating loop or in series
 * with it has the minimum length. Per output node, about 11 fF of the ~17 fF (hand
 * estimate from the sizes) is gate of the other side's cross pair, the rest
@@ -33,7 +34,7 @@ XMNY Y X ny VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 * 0.6u: small channel and junction on nx/tx, which fall with X at the firing
 XMCX nx CK tx VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMCY ny CK ty VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* tails: 7 squares of L=1u on VBN ~ 6 uA (wide devices carry ~0.8 uA per um here), below what
+* tails: 7 squares of L=1u on VBN, 3.4 uA at the saddle at tt (about 0.5 uA per um), below what
 * the cross pair would carry at the saddle, so the tail sets the race current and stays
 * saturated; L=1u for matching. 7u, not 6u: current per node capacitance for the
 * decision time (slow_cold within its 3.2 ns budget with the longer cross pair)
@@ -58,6 +59,18 @@ XMPDB kb GB VSS VSS sg13_lv_nmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p ps=3.08u
 * above it switches without moving it
 XMKA pa VC ka VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMKB pb VC kb VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* pedestal: a fixed sink on each steering node, 2u/1u on VBN (0.78 / 0.55 / 1.01 uA
+* at tt / slow_cold / fast_hot, .op at VDS 0.6 V), steered with the trim current.
+* The clock edges kick pa about 90 mV and the node then settles on whatever current
+* leaves it: with only the trim's one or two units (8 to 30 nA near code 0) that
+* took longer than the firing, so the units near code 0 reached X too late and the
+* -1/0 step weighed 0.07 to 0.5 of its DC value on the drawn latch (tdc_nand,
+* R16). With the pedestal the node settles in a fraction of a nanosecond; the
+* pedestal is the same on both sides, so it adds nothing to the trim, only its
+* mismatch to the offset and its noise to sigma (about +11 %); one more square
+* (4u/2u) added noise without a better step (notes/latch_nand-steering-pedestal.md)
+XMQA pa VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQB pb VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * steering to the output while CK is high: minimum switches in triode (their drop
 * at full scale not measured; the cascode XMK below keeps it off the pull-down)
 XMSXA X CK pa VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

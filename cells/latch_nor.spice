@@ -46,18 +46,20 @@ XMPDB X GB VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * --- output: D = X through two inverters. The first has a high trip point (~0.66 V
 * at tt, 0.58 V at slow_cold, 0.75 V at fast_hot, above the saddle) so it holds
 * its output high while X rests at the saddle and through the reset.
-* first inverter: PMOS 0.6u against NMOS 2 x 0.15u/0.13u in series: high trip, and
-* little crowbar while X rests at the saddle (R12)
+* first inverter: PMOS 0.6u against one NMOS 0.15u/0.26u: high trip (0.60 / 0.52 /
+* 0.70 V at tt / slow_cold / fast_hot, ngspice .dc; the saddle sits at 0.38 / 0.43 /
+* 0.32 V), and little crowbar while X rests at the saddle (R12). One device, not two
+* 0.15u/0.13u in series: their middle node floated in reset and X's fall after a 1
+* kicked it 0.34 V below VSS, which moved the next firing's balance by 2.9 nA on the
+* drawn latch at slow_cold (R19; notes/latch_nor-memory-stack-node.md)
 XMD1P dn X VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMD1N1 dn X dn1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMD1N2 dn1 X VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD1N dn X VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * output inverter: D = X, drives capture_ddr's input and its wire (~6 fF)
 XMD2P D dn VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMD2N D dn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * dummy of both inverters on Y: equal load and equal kick-back on both nodes
 XME1P en Y VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XME1N1 en Y en1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XME1N2 en1 Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XME1N en Y VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XME2P eo en VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XME2N eo en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends latch_nor

@@ -331,8 +331,8 @@ def capture_ddr():
 #   VSS rail on substrate ties; under the NMOS row the gate pads of GB and of the reset
 #     (CK); CK on Metal3 over the rail and up both outer edges (away from X and Y).
 #   NMOS row: the middle strip (1u/0.4u) VSS -10, XMPDB (GB) -8, X -6, XMNX (Y) -4,
-#     VSS 0, then its mirror; a 0.15u strip Xr -13, XMNRX (CK) -15, VSS -17, XMD1N2/N1
-#     (X, X) -19 -21, dn -23; XMD2N (0.3u) VSS -26, (dn) -28, D -30.
+#     VSS 0, then its mirror; a 0.15u strip Xr -13, XMNRX (CK) -15, VSS -17, XMD1N
+#     (X, 0.26u on the -19 line), dn -23; XMD2N (0.3u) VSS -26, (dn) -28, D -30.
 #   The gap (0.86 um, no tracks): each node's arms on Metal1, from its strap (-6) out at
 #     h1 to the inverter's gate pads (-19) and in to the pad of the other side's gate line
 #     (+4); the inner arms twist at the axis (X at h1 left of it, h2 right of it; Y the
@@ -470,14 +470,15 @@ def latch_nor():
     hs.put(GATPOLY, col(-4) - 200, n_bot - GATE_END, col(-4) + 200, n_top + GATE_END, "Y")
     hs.put(GATPOLY, col(-4) - 130, n_top + GATE_END, col(-4) + 130, p1_top + GATE_END, "Y")
 
-    # NMOS 0.15u strip: Xr -13, CK -15, VSS -17, X -19, X -21, dn -23
+    # NMOS 0.15u strip: Xr -13, CK -15, VSS -17, XMD1N (X, L 0.26 from the -21 line's
+    # left edge, up to h1's pad), dn -23; the -21 line goes on up as XMD1P's gate
     _lnor_diff(hs, [col(-23), col(-17), col(-13)], y_s, 150)
     _lnor_cont(hs, col(-13), y_s, 150, "X", hi=h1)
     _lnor_cont(hs, col(-17), y_s, 150, "VSS", lo=y_vss)
     hs.put(GATPOLY, col(-15) - 65, y_dn - PAD // 2, col(-15) + 65, y_s + 75 + GATE_END, "CK")
     _lnor_pcont(hs, col(-15), y_dn, "CK", via=True, grow=1)
-    hs.put(GATPOLY, col(-19) - 65, y_s - 75 - GATE_END, col(-19) + 65, h1, "X")
-    hs.put(GATPOLY, col(-21) - 65, y_s - 75 - GATE_END, col(-21) + 65, y_ip + 300 + GATE_END, "X")
+    hs.put(GATPOLY, col(-21) - 65, y_s - 75 - GATE_END, col(-21) + 195, h1, "X")
+    hs.put(GATPOLY, col(-21) - 65, h1, col(-21) + 65, y_ip + 300 + GATE_END, "X")
     hs.put(GATPOLY, col(-21) - PAD // 2, h1 - PAD // 2, col(-19) + PAD // 2, h1 + PAD // 2, "X")
     _lnor_pcont(hs, col(-19), h1, "X")
     # NMOS 0.3u strip: VSS -26, dn -28, D -30
@@ -1259,6 +1260,7 @@ LN_HOP = 450          # Y's Via1 on either side of the axis where it crosses X
 LN_JOG_DOWN, LN_JOG_UP = 650, 480
 LN_TAIL_W, LN_TAIL_L = 7000, 1000
 LN_LEG = (-710, -110)                    # the tail-to-nx leg's x span (0.6 um: XMCX's W)
+LN_Q_W = 2000                            # the pedestal XMQA's W (2u/1u), lying like the tails
 
 
 def latch_nand():
@@ -1288,7 +1290,8 @@ def latch_nand():
     y_pt = p_top + GATE_END + 180 + 65       # CK's poly bar above the PMOS row, clear of the Y line's end
     y_vdd = y_pt + vpad + 180 + 220
     x_ck, x_vv = 7450, 7950                  # CK (Metal3) and XMSVA's VVDD (Metal2) up the outer edges
-    x_edge = 8250
+    q1 = -7670                               # XMQA (2u/1u) on the VBN bar beyond its pad: Activ q1 - 2u .. q1
+    x_edge = -(q1 - LN_Q_W) + 450
 
     def diff(sh, x0, x1, y0, y1):
         sh.put(ACTIV, x0, y0, x1, y1, "act")
@@ -1311,7 +1314,25 @@ def latch_nand():
     xs = range(LN_LEG[1] - 150, LN_LEG[1] - LN_TAIL_W + 149, -340)
     for x in xs:
         hs.put(CONT, x - CONT_W // 2, ta0 + 70, x + CONT_W // 2, ta0 + 230, "VSS")
-    hs.put(METAL1, LN_LEG[1] - LN_TAIL_W, y_vss, LN_LEG[1], ta0 + 230 + M1_END, "VSS")
+    hs.put(METAL1, q1 - LN_Q_W, y_vss, LN_LEG[1], ta0 + 230 + M1_END, "VSS")
+    # XMQA, the pedestal: 2u/1u lying like the tails on the same VBN bar, outside its
+    # pad; source on the VSS bar, drain contacted and on Metal2 to pa's strap at -11,
+    # along the middle of the VBN bar (y_pq): 0.22 um under the CKB track (y_ckb), which
+    # runs over the Y side only, pb took 1.26 fF from CKB against pa's 0.26 fF and the
+    # drawn latch decided 0 whatever its trim
+    y_pq = (tg0 + tg1) // 2
+    diff(hs, q1 - LN_Q_W, q1, ta0, ta1)
+    hs.put(GATPOLY, q1 - LN_Q_W - GATE_END, tg0, -7600, tg1, "VBN")
+    qxs = list(range(q1 - 150, q1 - LN_Q_W + 149, -340))
+    for x in qxs:
+        hs.put(CONT, x - CONT_W // 2, ta0 + 70, x + CONT_W // 2, ta0 + 230, "VSS")
+        hs.put(CONT, x - CONT_W // 2, ta1 - 230, x + CONT_W // 2, ta1 - 70, "pa")
+    hs.put(METAL1, qxs[-1] - CONT_W // 2 - M1_END, ta1 - 230 - M1_END, qxs[0] + CONT_W // 2 + M1_END,
+           ta1 - 70 + M1_END, "pa")
+    hs.put(METAL1, qxs[2] - vpad, y_pq - vpad, qxs[2] + vpad, ta1 - 230, "pa")   # down to the via, clear of VBN's pad
+    via(hs, VIA1, qxs[2], y_pq, "pa")
+    via(hs, VIA1, col(-11), y_pq, "pa")
+    hs.put(METAL2, qxs[2] - e, y_pq - M2_W // 2, col(-11) + e, y_pq + M2_W // 2, "pa")
     # the leg (tx below XMCX's bar, nx above) up into XMNX's source
     diff(hs, LN_LEG[0], LN_LEG[1], ta1, n_top - 1000)
 
@@ -1323,7 +1344,7 @@ def latch_nand():
     diff(hs, col(-22) - 150, col(-22) + 150, n_top - 300, n_top)
     cont(hs, col(-22), yc_n, "d1", hi=yc_p)                               # d1's strap
     cont(hs, col(-18), y_sn, "VSS", lo=ta0 + 230)                         # down to the tails' source bar
-    cont(hs, col(-11), y_sn, "pa", lo=y_sv)                               # pa's strap to XMSVA
+    cont(hs, col(-11), y_sn, "pa", lo=y_pq - vpad)                        # pa's strap to XMSVA and XMQA
     _lnor_cont(hs, col(-7), yc_n, 300, "X", ks=[0, -1], hi=yc_p)          # X's strap (NMOS part)
     line(hs, col(-16), 400, y_vc - PAD // 2, n_top + GATE_END, "GA")
     _lnor_pcont(hs, col(-16), y_vc, "GA", grow=-1)
@@ -1425,7 +1446,9 @@ def latch_nand():
     ms.put(METAL2, -LN_HOP - M2_W // 2, hm - M2_W // 2, -LN_HOP + M2_W // 2, h2 + e, "Y")
     # VC across the axis on Metal2; the CKB track from both XMSV pads to the CKB inverter
     ms.put(METAL2, col(-13) - e, y_vc - M2_W // 2, col(13) + e, y_vc + M2_W // 2, "VC")
-    ms.put(METAL2, col(-13) - e, y_ckb - M2_W // 2, col(36) + e, y_ckb + M2_W // 2, "CKB")
+    # (run on to -36 as well, over X's side: the pedestals' drain lines pass under the
+    # track on both sides alike, which kicks pa and pb alike at the firing)
+    ms.put(METAL2, col(-36) - e, y_ckb - M2_W // 2, col(36) + e, y_ckb + M2_W // 2, "CKB")
     # CK: from the contacts at the bar's ends on Metal2, then Metal3 out and up both outer
     # edges to the Metal2 line over the PMOS CK pads
     for s in (-1, 1):

@@ -10,8 +10,8 @@ The test circuit (one deck per search, run in $SIGNOFF_DIR):
   ONE latch (nand or nor) on VVDD. CK comes from a PULSE source with 100 ps
   edges through 2 kohm into clkbuf; the latch gets CKL. D is loaded like
   capture_ddr's input (3 fF) plus its estimated wire (3 fF); CKL, VBN/VBP, GA
-  and GB carry the parent's estimated wire loads (cells/aurbit.spice), X and Y
-  its 0.75 fF estimate of the latch's own wiring. The trim
+  and GB carry the parent's estimated wire loads (cells/aurbit.spice); X and Y
+  carry nothing more (their wiring is inside the drawn latch's extraction). The trim
   word comes from static sources through 1 kohm each.
   Injection (bench stimulus at the test ports X, Y, design-review R3): a
   differential current i, i/2 drawn out of one node and i/2 driven into the
@@ -188,8 +188,6 @@ CWCKC CKC 0 4.5f
 CWBIAS {info['bias']} 0 12f
 CWGA GA 0 3f
 CWGB GB 0 3f
-CWX X 0 0.75f
-CWY Y 0 0.75f
 * bench stimulus: differential injection at the test ports
 * in the firing phase only (gate g from CKL, see latchsim)
 VINJO INJO 0 {{inj/2}}
