@@ -813,10 +813,13 @@ def bank_pack(spans):
 STRIP_CENTRE_N = [
     ("l", 150, [("c", "VC"), ("g", "VC", 8000), ("c", "vc1"), ("g", "vc1", 8000), ("c", "VSS")]),  # XMVC1 XMVC2
     ("l", 1000, [("c", "vu"), ("g", "VBN", 3000), ("c", "VSS")]),                                  # XMUBN
-    ("s", 500, [("c", "st"), ("g", "VC", 500), ("c", "VSS")]),                                     # XMSTN
+    ("s", 500, [("c", "st"), ("g", "VC", 400), ("g", "sn", 400), ("c", "VSS")]),                   # XMSTN XMSTN2 (stn)
     ("s", 300, [("c", "VSS"), ("g", "st", 500), ("c", "vu")]),                                     # XMSTD
+    ("l", 150, [("c", "sn"), ("g", "VBN", 10000), ("c", "VSS")]),                                  # XMSNN
 ]
-STRIP_CENTRE_P = [("l", 150, [("c", "st"), ("g", "VC", 10000), ("c", "VVDD")])]                  # XMSTP
+STRIP_CENTRE_P = [("l", 150, [("c", "st"), ("g", "VC", 10000), ("c", "VVDD"),                     # XMSTP
+                              ("g", "sn", 10000), ("c", "st")]),                                   # XMSTP2
+                  ("l", 1000, [("c", "sn"), ("g", "vu", 1000), ("c", "VVDD")])]                    # XMSNP
 STRIP_SIDE_N = [
     ("s", 1000, [("c", "SB"), ("g", "VC"), ("g", "GB", 400), ("c", "VSS")]),                       # XMCB XMDB (ddB)
     ("l", 300, [("c", "vdd_t"), ("g", "SB", 1000), ("c", "GB")]),                                  # XMFB (drain VVDD)
