@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The README's plots, from the run folders of a signoff run (schematic).
+"""The README's plots, from the run folders of a signoff run (the drawn core extracted, the other blocks schematic).
 
     python3 tools/plots.py [RUN]      RUN: a signoff output folder, default build/signoff/aurbit
 
@@ -39,7 +39,7 @@ def macro_waves(run):
         ax.set_ylim(-0.1, 1.35)
         ax.tick_params(labelsize=7)
     axes[-1].set_xlabel("time (ns)", fontsize=8)
-    fig.suptitle("macro bench, tt, schematic: TRIM_NAND +127, TRIM_NOR -128", fontsize=8)
+    fig.suptitle("macro bench, tt, drawn core extracted: TRIM_NAND +127, TRIM_NOR -128", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(DOCS, "macro_waves.png"), dpi=90)
 
@@ -69,7 +69,7 @@ def flip_codes(run):
     ax.set_ylabel("flip code", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=7)
-    ax.set_title("flip bench, 30 mismatch seeds a corner, schematic (limits -128, 126)", fontsize=8)
+    ax.set_title("flip bench, 30 mismatch seeds a corner, drawn core extracted (limits -128, 126)", fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(DOCS, "flip_codes.png"), dpi=90)
 

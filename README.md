@@ -16,11 +16,11 @@ header with an enable pin switches the macro's supply, and isolation cells hold
 the outputs at 0 while it is off. Every block is a hand-written transistor
 netlist. The core is drawn (layout/core.py, gdstk on the kit's layers): the
 capture flop, both latches and the trim bank, each DRC and LVS clean in its own
-configuration. CI's macro benches simulate capture_ddr's extraction and the other
-blocks as schematics (junction areas, estimated wire loads); the macro on the
-whole extracted core runs outside CI (signoff/extracted.toml) and still misses
-rows that the schematic meets (signoff/pending, key extracted). The Python
-model and the test-mode logic are not built.
+configuration, and every bench of the macro simulates those four blocks as their
+extractions (capacitance) with the other blocks (header, bias, clkbuf,
+trim_decode, iso) as schematics. The Python model and the test-mode logic are
+not built. Not signed off: signoff's verdict is SIGNOFF OPEN while rows stand in
+signoff/pending.
 
 ## Block diagram
 
@@ -42,76 +42,98 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit 51d2643 with
-an empty HOME (2026-12-24, 34 minutes on 8 cores: signoff's spec checks 1680 s,
-the fault 185 s; verdict SIGNOFF OPEN for aurbit, SIGNOFF PASS for capture_ddr,
-latch_nand, latch_nor and trim_bank). In the macro's benches capture_ddr is
-simulated as its extraction and every other block as its schematic
-(hand-written netlists with junction areas and estimated wire loads), so every
-figure of the two tables is labelled schematic; the drawn blocks' own rows are
-extracted (Layout, below), and the macro on the whole extracted core is outside
-CI (signoff/pending, key extracted). Later commits change only documents.
-Nothing here comes from a model: the model is not built. Corners: tt (1.2 V,
-27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V, 85 C).
+Every figure below comes from `signoff run signoff/aurbit.toml` of this
+commit's design on this 8-core machine before it was committed (2026-12-25;
+signoff's spec checks 1932 s, the fault 224 s; verdict SIGNOFF OPEN: every
+failure is on signoff/pending). The fresh-clone `.ci/run` of this commit is in
+the issue's closing note. In every bench latch_nand, latch_nor, trim_bank (its parallel
+units merged, `make pex`) and capture_ddr are simulated as their extractions
+(Magic, capacitance only) and the other blocks as their schematics; signoff
+prints such rows as "met on the schematic" because a schematic block is in each
+bench. The figures are labelled extracted: the drawn core extracted, the rest
+schematic. The wires between the blocks are not drawn and stay estimated loads in
+cells/aurbit.spice. Nothing here comes from a model: the model is not built.
+Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V,
+85 C).
 
 | row (specification) | limit | figure | corners | bench | state |
 |---|---|---|---|---|---|
-| function_typical: bits per 10 MHz period | 2 | 2 | tt | macro | met |
-| function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met |
-| bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met |
-| flip_nand: flip code, 30 seeds | -128 to 126 | -52..31, -48..32, -61..31 | tt, slow_cold, fast_hot | flip | met |
-| flip_nor: flip code, 30 seeds | -128 to 126 | -24..16, -19..12, -36..23 | tt, slow_cold, fast_hot | flip | met |
-| step_nand: step / noise sigma | 0.2 to 0.35 | 0.270, 0.270, 0.286 | tt, slow_cold, fast_hot | trim_step | met |
-| step_nor: step / noise sigma | 0.2 to 0.35 | 0.276, 0.268, 0.323 | tt, slow_cold, fast_hot | trim_step | met |
-| monotonic_nand: DNL minimum | >= -1 LSB | -0.26, -0.62, -0.18 | tt, slow_cold, fast_hot | trim_step | met |
-| monotonic_nor: DNL minimum | >= -1 LSB | -0.07, -0.12, -0.08 | tt, slow_cold, fast_hot | trim_step | met |
-| decision_time | <= 4 ns | 3.44 (worse latch and code of the flip pair, each half a step past its balance, 10 ps step) | slow_cold | decision | met |
-| power at 10 MHz | <= 16 uW | 11.04 | tt | power | met |
-| standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met |
+| function_typical: bits per 10 MHz period | 2 | 2 | tt | macro | met, extracted |
+| function_corners | 2 | 2, 2, 2 | tt, slow_cold, fast_hot | macro | met, extracted |
+| bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met, extracted |
+| flip_nand: flip code, 30 seeds | -128 to 126 | -39..26, -37..24, -35..26 | tt, slow_cold, fast_hot | flip | met, extracted |
+| flip_nor: flip code, 30 seeds | -128 to 126 | -19..24, -18..18, -17..29 | tt, slow_cold, fast_hot | flip | met, extracted |
+| step_nand: step / noise sigma | 0.2 to 0.35 | 0.241, 0.239, 0.243 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| step_nor: step / noise sigma | 0.2 to 0.35 | 0.250, 0.242, 0.296 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| monotonic_nand: DNL minimum | >= -1 LSB | -0.04, -0.04, -0.05 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| monotonic_nor: DNL minimum | >= -1 LSB | -0.11, -0.15, -0.09 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| decision_time | <= 4 ns | 3.23 (NAND; NOR 2.83; worse code of the flip pair, half a step past its balance, 10 ps step) | slow_cold | decision | met, extracted |
+| power at 10 MHz | <= 16 uW | 12.65 (full scale; 6.80 at the flip pair) | tt | power | met, extracted |
+| standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met, extracted |
 | bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
 | model_agreement | <= 1 LSB | - | tt | model | not built, pending |
 | entropy, no_repetition_alarm (stretch) | 0.995 bit/bit, 0 alarms | - | | model | not built |
 | logic_bench, logic_bench_ran, logic_reset, logic_cosim | | - | | logic_sim, cosim | not built, pending |
 | flow_violations, slack_slow, slack_fast, flow_derate | | - | | logic_flow | not built, pending |
 
-The project's own rows (review findings kept as rows):
+The project's own rows (review findings kept as rows), same run:
 
 | row | limit | figure | corners | bench | state |
 |---|---|---|---|---|---|
-| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 4.74, 4.40, 5.33 | tt, slow_cold, fast_hot | flip | met |
-| offset_noise_nor (R21) | <= 8 | 3.07, 1.91, 4.96 | tt, slow_cold, fast_hot | flip | met |
-| tdc_nand (R16, R24): transient-to-DC step, worst of -65/-64, -1/0, 63/64 | 0.9 to 1.1 | 0.69, 0.34, 1.06 (the -1/0 pair) | tt, slow_cold, fast_hot | trim_step | missed, pending |
-| tdc_nor (R16, R24) | 0.9 to 1.1 | 1.16, 0.83, 1.27 | tt, slow_cold, fast_hot | trim_step | missed, pending |
-| local_step_nand (R18): largest local step / mean | <= 1.2 | 1.05, 1.04, 1.07 | tt, slow_cold, fast_hot | trim_step | met |
-| local_step_nor (R18) | <= 1.2 | 1.11, 1.22, 1.09 | tt, slow_cold, fast_hot | trim_step | missed at slow_cold, pending |
-| memory_nand (R19): balance after a 0 and after a 1 | <= 0.05 sigma | 0.0044, 0.0045 | tt, slow_cold | memory | met |
-| memory_nor (R19) | <= 0.05 sigma | 0.0046, 0.0144 | tt, slow_cold | memory | met |
-| capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met |
-| bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met |
-| bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met |
-| reset_current (R1, R22: current through the outputs' reset devices in reset, full scale) | <= 1000 nA | 3.1 | tt | power | met |
-| reset_rails (R1) | <= 10 mV | 0.0075 | tt | power | met |
-| rest_nand (R5) | <= 1.5 ns | 4.91 | tt | power | missed, pending |
-| rest_nor (R5) | <= 1.5 ns | 4.36 | tt | power | missed, pending |
-| power_reltol (R5) | <= 1 % | 0.108 | tt | power | met |
-| vvdd_droop (header) | <= 30 mV | 20.9, 19.4, 22.6 | tt, slow_cold, fast_hot | header | met |
+| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 3.23, 2.99, 3.22 | tt, slow_cold, fast_hot | flip | met, extracted |
+| offset_noise_nor (R21) | <= 8 | 2.32, 1.61, 3.34 | tt, slow_cold, fast_hot | flip | met, extracted |
+| tdc_nand (R16, R24): transient-to-DC step, worst of -65/-64, -1/0, 63/64 | 0.9 to 1.1 | 0.940, 0.900, 0.945 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| tdc_nor (R16, R24) | 0.9 to 1.1 | 1.155, 0.837, 1.160 | tt, slow_cold, fast_hot | trim_step | missed, pending |
+| local_step_nand (R18): largest local step / mean | <= 1.2 | 1.138, 1.092, 1.042 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| local_step_nor (R18) | <= 1.2 | 1.289, 1.070, 1.096 | tt, slow_cold, fast_hot | trim_step | missed at tt, pending |
+| memory_nand (R19): balance after a 0 and after a 1 | <= 0.05 sigma | 0.0039, 0.0040 | tt, slow_cold | memory | met, extracted |
+| memory_nor (R19) | <= 0.05 sigma | 0.0218, 0.0138 | tt, slow_cold | memory | met, extracted |
+| capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met, extracted |
+| bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met, extracted |
+| bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met (bias schematic) |
+| reset_current (R1, R22: current through the outputs' reset devices in reset, full scale) | <= 1000 nA | 3.10 | tt | power | met, extracted |
+| reset_rails (R1) | <= 10 mV | 0.009 | tt | power | met, extracted |
+| rest_nand (R5) | <= 1.5 ns | 2.52 | tt | power | missed, pending |
+| rest_nor (R5) | <= 1.5 ns | 4.92 | tt | power | missed, pending |
+| power_reltol (R5) | <= 1 % | 0.99 | tt | power | met, extracted |
+| vvdd_droop (header) | <= 30 mV | 20.9, 19.4, 22.6 | tt, slow_cold, fast_hot | header | met (header schematic) |
 
-Other figures (schematic): trim_step per corner (tt / slow_cold / fast_hot,
-`signoff sim` on 52a6e81's design, the same figures CI printed): one unit 15.2 /
-12.5 / 17.4 nA; noise sigma in injection units 66.1 / 52.7 / 78.1 nA (NAND) and
-61.8 / 46.7 / 72.8 nA (NOR); I_unit / I_tail over its tt value 1 / 1.24 / 0.86
-(NAND) and 1 / 1.34 / 0.84 (NOR) against sigma / I_tail 1 / 1.21 / 0.89 and 1 /
-1.23 / 0.86 (R17, R25); trim settling after a full-scale step, to 1 % of one
-unit, 21.5 / 24.4 / 6.9 us (NAND) and 16.6 / 18.3 / 6.7 us (NOR). Wake-up to the
-first correct bit after 10 us of standby: cycle 1, 1, 1 (startup, 20.13 / 20.16 /
-20.06 ns after EN; CI run of 51d2643). Sizing: `python3 tools/size.py`.
+Other figures of the same run (tt / slow_cold / fast_hot, extracted): one unit
+15.2 / 12.5 / 17.7 nA; noise sigma in injection units 73.8 / 58.4 / 88.6 nA
+(NAND) and 64.9 / 48.7 / 77.2 nA (NOR); tail current at the saddle 3.36 / 2.20 /
+4.49 uA (NAND) and 3.35 / 2.03 / 4.61 uA (NOR); I_unit / I_tail over its tt
+value 1 / 1.26 / 0.87 (NAND) and 1 / 1.36 / 0.85 (NOR) against sigma / I_tail 1 /
+1.21 / 0.90 and 1 / 1.24 / 0.86 (R17, R25); transient-to-DC weight of the -1/0
+pair 0.955 / 0.955 / 0.954 (NAND) and 1.155 / 0.949 / 1.160 (NOR). Trim
+settling after a full-scale step, to 1 % of one unit: 134 / 96 / 25 us (NAND)
+and 119 / 78 / 21 us (NOR), against 21.5 / 24.4 / 6.9 us on the schematic; the
+tester waits 150 us after writing a trim word before it counts. After the step
+the switched gates lift vu close to VVDD (hand run of the macro deck at tt: vu
+1.14 to 1.19 V from 150 to 540 ns after the change, 0.85 V before), and the
+unit-bias sink's 0.25 uA alone brings it back; the start-up does not act then
+(its st stayed at 0). Wake-up after 10 us of standby
+with both trims at +127: every bit correct from cycle 3 / 3 / 2 (220 / 220 / 120
+ns after EN), and at the crossing corners 4 (slow_cold_hv) and 3 (fast_hot_lv):
+the bank's start-up senses both VC and vu (notes/trim-bank-startup-kick.md).
+Power at full scale 12.65 uW with the banks' static 4.79 uA; latch_nand's
+pedestals take about 1.9 uW of it. VBN and VBP while the macro bench changes a
+trim word inside the transient (tt, full scale): VBN 24.5 mV peak against 11.8
+mV from the clock alone, and the mean of the period after the change 4.3 mV
+off, back within about 100 ns; VBP 69.7 against 53.1 mV, shift 3.1 mV. Before
+the start-up's sense pair, whose sink has its gate on VBN, the shift was 0.06
+mV; the cause of the difference was not analysed. The flip bench's seeds are a
+new draw against the previous run's (ngspice draws the kit's mismatch device by
+device in netlist order, and the bank's four new devices come before the
+latch): offset/noise NAND 3.23 / 2.99 / 3.22 here, 5.72 / 5.14 / 6.15 with the
+previous draw, the same circuit but for the bank's start-up. Sizing: `python3
+tools/size.py`.
 
 ![macro bench waveforms at tt](docs/macro_waves.png)
 
 ![flip codes of 30 seeds a corner](docs/flip_codes.png)
 
-Made by `make plots` (tools/plots.py) from the run folder of the fresh-clone
-run of f166470; schematic.
+Made by `make plots` (tools/plots.py) from the run folder of the signoff run
+above (build/signoff/aurbit); extracted.
 
 ## Layout
 
@@ -126,19 +148,20 @@ latch_nor's trim bank above. The wires between blocks are not drawn; the
 macro's benches carry them as the estimated loads of cells/aurbit.spice. Each
 block has its own kind-analog configuration (DRC in the kit's KLayout deck,
 LVS and extraction by Magic and netgen, one row on the block alone at tt,
-slow_cold and fast_hot), which CI runs.
+slow_cold and fast_hot), which CI runs; signoff/aurbit.toml simulates the same
+extractions in every bench of the macro.
 
 | block | size | area | extracted wiring | plan | row on the block alone (extracted) |
 |---|---|---|---|---|---|
 | capture_ddr | 21.75 x 7.55 um | 164.21 um2 | 46.48 fF | two rows, Metal2 channel | capture_alone_bits 22 of 22 |
-| latch_nand | 16.50 x 8.84 um | 145.9 um2 | 19.65 fF (X 1.971, Y 1.974) | memory-cell style, mirror halves, X/Y twisted at the axis; tails one 7u finger each on their side below | latch_alone_decisions 12 of 12 |
-| latch_nor | 14.00 x 11.73 um | 164.15 um2 | 17.71 fF (X 1.915, Y 1.914) | as latch_nand; tails 4 fingers of 3u/1u a side | lnor_alone_decisions 12 of 12 |
-| trim_bank (twice) | 156.82 x 77.60 um | 12169 um2 | 2809 fF (mostly the static gate lines; GA, GB 3.4 fF) | 22 x 16 unit array with a dummy ring, groups common-centroid about the centre (the script asserts each group's centroid), A and B mirrored; switch strip and MIM capacitors below | bank_alone_weights 9.2 / 7.9 / 21.8 % (limit 30 %) |
-| core (placed) | 156.82 x 172.93 um | 27118 um2 | not extracted as a whole | | |
+| latch_nand | 20.24 x 8.84 um | 178.92 um2 | 23.74 fF (X 1.972, Y 1.974; steering nodes pa, pb 1.874 each) | memory-cell style, mirror halves, X/Y twisted at the axis; tails one 7u finger each on their side below; the steering pedestals on the VBN bar beyond its pad | latch_alone_decisions 12 of 12 |
+| latch_nor | 14.00 x 11.73 um | 164.15 um2 | 17.69 fF (X 1.907, Y 1.906) | as latch_nand; tails 4 fingers of 3u/1u a side | lnor_alone_decisions 12 of 12 |
+| trim_bank (twice) | 156.82 x 78.02 um | 12235 um2 | 2748 fF (mostly the static gate lines; GA, GB 3.4 fF) | 22 x 16 unit array with a dummy ring, groups common-centroid about the centre (the script asserts each group's centroid), A and B mirrored; switch strip (start-up and its sense pair at the axis) and MIM capacitors below; VC alone on its Metal2 track | bank_alone_weights 9.2 / 7.9 / 21.8 % (limit 30 %) |
+| core (placed) | 156.82 x 173.76 um | 27250 um2 | not extracted as a whole | | |
 
-Figures: `signoff run signoff/BLOCK.toml` in the fresh-clone CI run of 51d2643
-(extracted); areas are signoff's CELL.area_um2 and the core's bounding box from
-`make gds`; the X/Y wiring split from `signoff extract` of the same drawings. DRC clean, LVS
+Figures: `signoff run signoff/BLOCK.toml` of this commit's design (each SIGNOFF
+PASS); areas are signoff's CELL.area_um2 and the core's bounding box from `make
+gds`; the node split from `signoff extract` of the same drawings. DRC clean, LVS
 matched and `layout/rules.py` (LU.b and the wide-line spacing rules) 0
 violations for every block. The layout fault bank_group_other_side
 (signoff/trim_bank.toml: group A3 drawn on side B's drain line, a patch to a
@@ -149,32 +172,33 @@ X and Y carried about 4 fF each and the extracted latches missed decision_time
 notes/layout-latch_nor-decision-nodes.md). Not mirrored: each latch's X/Y
 crossing at the axis (X jogs on Metal1, Y hops on Metal2; 0.025 fF apart at
 most), latch_nand's third D stage and local CKB inverter, and the bank's
-centre devices and B7's switch group (notes/layout-*.md).
+centre devices and B7's switch group (notes/layout-*.md). latch_nand's CKB
+track runs past both steering nodes so each sees 0.377 fF of CKB: with the
+first pedestal drawing only pb lay under it (1.26 fF) and the latch decided 0
+at every code (notes/latch_nand-steering-pedestal.md).
 
-The macro on the drawn core. `signoff/extracted.toml` adds the extracted
-latch_nand, latch_nor and trim_bank (the bank's parallel units merged back into
-m = N devices by `tools/reduce.py`, `make pex`: Magic's 426 devices simulate
-about five times slower than 97) to every bench of signoff/aurbit.toml. A
-fresh-clone `make check` of commit 7599234 ran it in CI (latch_nand's first
-drawing): flip, offset/noise (at most 4.53), power 11.34 uW, standby 12.5 nA,
-function, capture and reset rows met; the start-up at slow_cold (the bank's VC
-lifted by vu at power-up, notes/layout-trim_bank-vc-coupling.md), trim_step's
-settle transient at slow_cold (fixed since), decision_time 4.07 ns (3.76 ns with
-latch_nand's second drawing), memory and power_reltol missed. Those rows stay
-judged on the schematic in CI until the extracted macro meets them
-(signoff/pending, key extracted). Two bench changes came from these runs: the
-latch firings' largest step is 0.2 ns (0.5 ns put the extracted latch_nor three
-codes off, notes/latchbench-step-extracted.md), and the decision bench times
-each flip-pair code half a step past its own balance
+On the way to judging the macro on the drawn core (commits 49e8db9 to d66ce6f
+ran it outside CI, as signoff/extracted.toml): the start-up at slow_cold (the
+bank's VC lifted by vu at power-up, notes/layout-trim_bank-vc-coupling.md),
+trim_step's settle transient at slow_cold (notes/latchbench-timestep-retry.md),
+decision_time 4.07 ns with latch_nand's first drawing, tdc_nand's -1/0 pair at
+0.07 (notes/latch_nand-steering-pedestal.md), memory_nor 0.062 sigma at
+slow_cold (notes/latch_nor-memory-stack-node.md), the macro's operating point
+at slow_cold (notes/macro-op-slow-cold.md) and, at the crossing corner
+slow_cold_hv, no wake-up in the startup record (notes/trim-bank-startup-kick.md). Two bench changes came from those
+runs: the latch firings' largest step is 0.2 ns (0.5 ns put the extracted
+latch_nor three codes off, notes/latchbench-step-extracted.md), and the decision
+bench times each flip-pair code half a step past its own balance
 (notes/decision-half-step.md).
 
 ## Commands
 
     make          # simulates the whole macro at typical (macro bench) and prints its figures
     make gds      # draws the core's drawn blocks into build/gds/ (layout/core.py)
-    make pex      # trim_bank's extraction with its parallel units merged, for signoff/extracted.toml
+    make pex      # trim_bank's extraction with its parallel units merged, which the macro's benches simulate
     make crossings  # each block's shortest bench at the crossing corners, into docs/crossings.md (outside CI)
-    make check    # the test command: GDS drawn, gm/ID tables rebuilt and compared, sizes, pytest,
+    make check    # the test command: GDS drawn, trim_bank extracted and merged, gm/ID tables rebuilt
+                  # and compared, sizes, pytest,
                   # layout/rules.py on the GDS,
                   # signoff run on every configuration in signoff/, then signoff/pending
 
@@ -190,43 +214,37 @@ this macro is not signed off.
 
 ## Bench wall times (8 cores)
 
-Fresh-clone `.ci/run` of 51d2643: 34 minutes in all, over the architecture's aim
-of 30 (R27, open): signoff's spec checks of aurbit 1680 s, its fault 185 s, the
-four drawn blocks' configurations (DRC, LVS, extraction, a row at three corners)
-20 to 36 s each, pytest about 75 s. Per-bench times were not logged in that run.
-Lone runs at one corner while working: trim_step 9 to 12 min wall and about 13
-CPU-min a corner, memory about 1.5 min, decision about 2.5 min at slow_cold,
-startup about 2 to 3 min a corner, power about 7.5 min, flip 40 to 66 CPU-s a
-seed (about 13 transients a latch, against the budget's two), macro about 4
-min. The latch firings' largest step went from 0.5 to 0.2 ns in this run (1 to 2
-s a firing against about 1 s). On the extracted core (signoff/extracted.toml)
-trim_step's DC shape took 332 s for the NOR at tt with the bank merged (719 s
-with Magic's 426 bank devices). flip and trim_step are over their CPU budgets.
-The table below is the first cut's, kept for comparison:
-
-From a `signoff run` of the first cut on this 8-core machine (the run
-before the fresh-clone check, same benches; the trim_step row and the whole
-run's fresh-clone figure are from the fresh-clone run of 4207578), every bench sharing the cores with
-the others (signoff runs about eight simulations at once), so a lone run is
-faster:
+From the `signoff run signoff/aurbit.toml` named in Results (signoff runs about
+eight simulations at once, each ngspice on one thread; pytest ran beside it for
+its first 75 s): spec checks 1932 s, the fault 224 s. Wall time of each run from
+its run folder's first and last file; CPU is the sum over its runs (trim_step's
+two latches run side by side, flip's seeds one simulation each).
 
 | bench | runs | wall time of one run | CPU in all |
 |---|---|---|---|
-| macro | 3 corners | about 2.1 min | 6.5 min |
-| startup | 3 corners | 1.4 to 1.9 min | 4.8 min |
-| flip | 30 seeds x 3 corners | median 43 s, worst 72 s | 64 min |
-| trim_step | 3 corners | 6.2, 8.6, 6.7 min (tt, slow_cold, fast_hot; fresh-clone run of 4207578, DC shape at all 256 codes) | 35 min (two latches in parallel) |
-| decision | slow_cold | 1.4 min | 1.4 min |
-| power | tt | 8.7 min (half of it the reltol 1e-6 case) | 8.7 min |
-| standby | fast_hot | 2.2 min | 2.2 min |
-| capture_block | 3 corners | about 2.1 min | 6.3 min |
-| header | 3 corners | under 1 s | - |
-| signoff/capture_ddr.toml (DRC, LVS, extraction, capture_alone at 3 corners) | 1 | about 20 s (fresh-clone run of 7e63c15) | under 1 min |
-| fault trim_sides_swapped (macro at tt) | 1 | 2.5 min | 2.5 min |
-| whole `signoff run` | | 20.5 min (fresh-clone `make check` of 7e63c15: spec 1328 s and faults 138 s, 26 min in all with the capture_ddr configuration; earlier fresh-clone `make check` of 4207578: spec 990 s and faults 100 s, 19 min in all) | 106 min (before the 256-code DC shape) |
+| trim_step | 3 corners | 1107, 744, 666 s (tt, slow_cold, fast_hot; the NAND's side, the NOR's 829, 549, 622 s) | 75.3 min |
+| flip | 30 seeds x 3 corners | 39 to 103 s, median 53 s | 91.8 min |
+| power | tt | 632 s (a third of it the reltol 1e-6 case) | 10.5 min |
+| memory | tt, slow_cold | 226, 177 s | 6.7 min |
+| decision | slow_cold | 208 s | 3.5 min |
+| macro | 3 corners | 201 to 211 s | 10.3 min |
+| startup | 3 corners | 196 to 207 s | 10.1 min |
+| standby | fast_hot | 201 s | 3.4 min |
+| capture_block | 3 corners | 141 to 148 s | 7.2 min |
+| header | 3 corners | about 1 s | - |
+| fault trim_sides_swapped (macro at tt) | 1 | 224 s | 3.7 min |
+| all of signoff/aurbit.toml | | 35.9 min | about 222 min |
 
-`make check` adds the gm/ID table rebuild and comparison (about 25 s) and pytest
-(about 25 s).
+Against the architecture's budget of 240 CPU-minutes (R27) the sign-off's
+simulations take about 222; the wall time is over the 30-minute aim of `.ci/run`
+by itself, before the four drawn blocks' configurations (DRC, LVS, extraction
+and a row at three corners, 20 to 40 s each), `make pex` (about 18 s), the gm/ID
+table rebuild and pytest (about 75 s): R27 stays open. trim_step at tt is the
+longest run (18.5 min): its trim settling transient covers about 134 us of
+simulated time on the extracted bank, and the 256-code DC shape; the issue's aim
+was 15 CPU-minutes for three corners. flip spends about 13 transients a latch
+and seed against the budget's two. The previous fresh-clone `.ci/run` (commit
+51d2643, the latches and bank as schematics) took 34 minutes.
 
 ## Where things are
 - `cells/` the blocks and the top; `benches/` plain ngspice decks;
@@ -248,7 +266,7 @@ faster:
   `tools/probes.py` and `tools/deckrun.py` find a schematic device's current in
   an extraction.
 - `signoff/crossings.toml`, `tools/crossings.py` (`make crossings`, outside CI)
-  and its results in `docs/crossings.md`.
+  and its results in `docs/crossings.md` (generated).
 - `tests/` pytest for every measurement script; `tests/faults/` planted bugs.
 - `notes/` each design failure met, with its cause and fix.
 - `docs/review.md` the review table; `docs/design_review.rst` the second

@@ -2,22 +2,25 @@
 
 The project's own table of the findings of the plan's review (Design review of
 the Aurbit plan, findings R1 to R15) that the circuit touches: the
-test or run that shows each closed, and its result. Figures are schematic runs
-of `signoff sim signoff/aurbit.toml BENCH --corner C` or of CI's `signoff run`
-unless a row says otherwise. "Open" rows stay in signoff/pending.
+test or run that shows each closed, and its result. Figures are from `signoff
+run signoff/aurbit.toml` of the design this table is committed with ("the
+sign-off run" below; README, Results), where
+every bench simulates the drawn core (latch_nand, latch_nor, trim_bank,
+capture_ddr) as its extraction and the other blocks as schematics, unless a row
+says otherwise. "Open" rows stay in signoff/pending.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R1 NAND fingers conduct during reset | power bench at tt, full scale both ways: current through the outputs' reset devices in each quiet reset window (row reset_current, as R22 changed it); X, Y against their reset rail (reset_rails) | 3.1 nA; X, Y 7.5 uV from their rail (CI's fresh-clone run of 52a6e81, schematic) | closed on the schematic: latch_nand's trim current goes to VVDD through the steering pair in reset; latch_nor's pull-downs carry nothing at 0 V |
-| R2 The DDR mux selects the stage that is changing | capture_block bench (clkbuf, capture_ddr, iso; DR and DF from sources toggling a known pattern) at tt, slow_cold, fast_hot. Rows capture_bits, bit_runts; macro bench checks BIT on both phases | 22 of 22 bits and 0 runts at every corner; macro bench bit_stream_errors 0 at every corner | closed for the capture flop; the test with the real latches and trims toggled each period is not run (macro runs hold the trims) |
-| R5 Power at code 0 leaves the latch on the saddle | power bench at tt: reltol 1e-4 against 1e-6 at the flip pair (row power_reltol); rest time of each latch (rows rest_nand, rest_nor, 1.5 ns) | 0.108 % apart; rest times 4.91 ns (NAND) and 4.36 ns (NOR) (CI) | open: the -1/0 pair's transient weight (tdc rows) leaves codes -1 and 0 a few nA from balance; rest_nand and rest_nor in signoff/pending |
-| R7 Entering and leaving standby | startup bench: EN held low for 10 us, then raised, whole macro with trims at +127; the bias reference's probe; row bias_startup at every corner | bias_ratio 1.0044 / 1.0155 / 1.0013; first correct bit at cycle 1 / 2 / 1 (20 / 120 / 20 ns after EN) (CI) | closed for start-up from standby; the trim bank needed a start-up device for it (notes/trim-bank-startup.md); counting only after start waits for the test-mode logic |
-| R8 Step cannot track corners with replica fingers | trim_step bench at tt, slow_cold, fast_hot (rows step_nand, step_nor) | NAND 0.270 / 0.270 / 0.286, NOR 0.276 / 0.268 / 0.323 (CI) | closed on the schematic with the trim bank (R17, R25) |
-| R9 Fingers weak enough are too heavy | trim_step bench: DNL minimum with transient steps at both codes of every major carry (rows monotonic_nand, monotonic_nor) | NAND -0.26 / -0.62 / -0.18, NOR -0.07 / -0.12 / -0.08 (CI) | closed on the schematic; on the drawn core not measured at slow_cold yet (trim_step's settle transient stopped there in the extracted run, since fixed; pending, key extracted) |
-| R11 Offset/noise budget too loose | flip bench, 30 seeds at tt, slow_cold, fast_hot (rows flip_nand, flip_nor, offset_noise_nand, offset_noise_nor) | every flip code inside -61..31; offset/noise at most 5.34 (CI) | closed on the schematic; the model's residual bias waits for the model |
-| R12 Metastable crowbar not budgeted | every bench classifies each firing as 0, 1 or undecided and fails on undecided; power bench prints rest times | no undecided firing in CI's run; power 11.04 uW at tt | partly open: rest times 4.4 to 4.9 ns (R5) |
-| R14 Decision-time budget too optimistic | decision bench at slow_cold (row decision_time): both codes of the flip pair at a 10 ps largest step, the worse latch | 3.40 ns against 4 ns (CI) | closed on the schematic at slow_cold; crossings (`make crossings`, commit 47cbb3d's design, docs/crossings.md): 2.42 ns at slow_cold_hv, 2.73 ns at fast_hot_lv. On the drawn core (signoff/extracted.toml, outside CI): 4.07 ns with latch_nand's first drawing, 3.76 ns with its second (`signoff sim ... decision --corner slow_cold`), open until the extracted macro meets its other rows (pending, key extracted). The bench now times each pair code half a step past its own balance (notes/decision-half-step.md) |
-| R15 CI time does not close | fresh-clone `.ci/run` | 34 minutes (R27) | open, see R27 |
+| R1 NAND fingers conduct during reset | power bench at tt, full scale both ways: current through the outputs' reset devices in each quiet reset window (row reset_current, as R22 changed it); X, Y against their reset rail (reset_rails) | 3.10 nA; X, Y 9 uV from their rail (the sign-off run, extracted; 3.1 nA and 7.5 uV on the schematic, CI's fresh-clone run of 52a6e81) | closed: latch_nand's trim current goes to VVDD through the steering pair in reset; latch_nor's pull-downs carry nothing at 0 V |
+| R2 The DDR mux selects the stage that is changing | capture_block bench (clkbuf, capture_ddr, iso; DR and DF from sources toggling a known pattern) at tt, slow_cold, fast_hot. Rows capture_bits, bit_runts; macro bench checks BIT on both phases | 22 of 22 bits and 0 runts at every corner; macro bench bit_stream_errors 0 at every corner (the sign-off run, extracted) | closed for the capture flop; the test with the real latches and trims toggled each period is not run (macro runs hold the trims) |
+| R5 Power at code 0 leaves the latch on the saddle | power bench at tt: reltol 1e-4 against 1e-6 at the flip pair (row power_reltol); rest time of each latch (rows rest_nand, rest_nor, 1.5 ns) | 0.99 % apart; rest times 2.52 ns (NAND) and 4.92 ns (NOR) (the sign-off run, extracted; on the schematic 0.108 %, 4.91 and 4.36 ns, CI's run of 51d2643) | power part closed, close to its limit (0.52 % before the bank's start-up sense pair); rest times open: the flip pair's codes sit within a step of balance, and the NOR's -1/0 weight (tdc_nor, 1.155) leaves code -1 1.1 nA from it; latch_nand's steering pedestal brought its rest from 4.9 to 2.5 ns; rest_nand and rest_nor in signoff/pending |
+| R7 Entering and leaving standby | startup bench: EN held low for 10 us, then raised, whole macro with trims at +127; the bias reference's probe; row bias_startup at every corner | bias_ratio 1.0044 / 1.0155 / 1.0013; every bit correct from cycle 3 / 3 / 2 (220 / 220 / 120 ns after EN), 4 and 3 at slow_cold_hv and fast_hot_lv (`make crossings`) (the sign-off run, extracted; on 8bbc390's bank, whose start-up sensed VC alone, 9 / 3 / 2 and no wake-up in the record at slow_cold_hv) | closed for start-up from standby, wake-up stated in the README; the trim bank needed a start-up device (notes/trim-bank-startup.md) that senses vu as well as VC (notes/trim-bank-startup-kick.md); counting only after start waits for the test-mode logic |
+| R8 Step cannot track corners with replica fingers | trim_step bench at tt, slow_cold, fast_hot (rows step_nand, step_nor) | NAND 0.241 / 0.239 / 0.243, NOR 0.250 / 0.242 / 0.296 (the sign-off run, extracted) | closed with the trim bank (R17, R25), on the extracted core at every corner |
+| R9 Fingers weak enough are too heavy | trim_step bench: DNL minimum with transient steps at both codes of every major carry (rows monotonic_nand, monotonic_nor) | NAND -0.04 / -0.04 / -0.05, NOR -0.11 / -0.15 / -0.09 (the sign-off run, extracted) | closed on the extracted core at every corner |
+| R11 Offset/noise budget too loose | flip bench, 30 seeds at tt, slow_cold, fast_hot (rows flip_nand, flip_nor, offset_noise_nand, offset_noise_nor) | every flip code inside -39..29; offset/noise NAND 3.23 / 2.99 / 3.22, NOR 2.32 / 1.61 / 3.34 (the sign-off run, extracted; a new mismatch draw, README; with 8bbc390's bank NAND 5.72 / 5.14 / 6.15, NOR 2.15 / 1.39 / 3.45) | closed for the transistors; the model's residual bias waits for the model |
+| R12 Metastable crowbar not budgeted | every bench classifies each firing as 0, 1 or undecided and fails on undecided; power bench prints rest times | no undecided firing in the sign-off run; power 12.65 uW at tt (full scale, extracted) | partly open: rest times 2.5 and 4.9 ns (R5) |
+| R14 Decision-time budget too optimistic | decision bench at slow_cold (row decision_time): both codes of the flip pair, each half a step past its own balance, at a 10 ps largest step, the worse latch | 3.23 ns (NAND; NOR 2.83) against 4 ns (the sign-off run, extracted); on the schematic 3.44 ns (CI's run of 51d2643); crossings below | closed on the extracted core at slow_cold. Crossings (`make crossings` on this design, docs/crossings.md): 2.28 ns at slow_cold_hv, 2.55 ns at fast_hot_lv |
+| R15 CI time does not close | fresh-clone `.ci/run`; the sign-off run's wall times | 34 minutes (51d2643); the sign-off run alone 35.9 minutes (R27) | open, see R27 |
 
 Findings R3, R4, R6, R10 and R13 concern the model, the test-mode logic and the
 mixed-signal run, which are not built yet; they are listed in signoff/pending
@@ -26,25 +29,25 @@ under those parts. The second review's cases are in docs/design_review.rst.
 ## Second round and the review of the revision (R16 to R27)
 
 The trim bank of the architecture's Trim section and the matching sizes of R21
-are in (cells/trim_bank.spice, latch_nand, latch_nor). Figures: trim_step at
-each corner (`signoff sim signoff/aurbit.toml trim_step --corner C` on commit
-52a6e81's design, anchors at reltol 1e-6), and CI's fresh-clone run of 52a6e81
-(`.ci/run`, schematic, capture_ddr extracted) where a row says "CI".
+are in (cells/trim_bank.spice, latch_nand, latch_nor), and the core is drawn.
+Figures: the sign-off run (above: `signoff run signoff/aurbit.toml`, the drawn
+core extracted), trim_step at each corner unless a row says otherwise; schematic
+figures of earlier runs are named as such.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R16 The trim weighs charge, not current | trim_step: transient-to-DC step ratio at -65/-64, -1/0 and 63/64 (rows tdc_nand, tdc_nor), step rows | NAND 1.01 / 0.95 / 1.05 at -65/-64, 0.98 / 0.97 / 1.06 at 63/64, but 0.69 / 0.34 / 1.05 at -1/0 (tt / slow_cold / fast_hot); NOR 0.90 / 0.89 / 1.00 at -65/-64, 0.97 / 0.83 / 1.07 at 63/64, 1.16 / 1.15 / 1.27 at -1/0. Steps: below | open: the large codes weigh current now; the -1/0 pair does not (signoff/pending, with three attempts each) |
-| R17 A step proportional to the tail does not follow the noise | trim_step prints I_unit / I_tail and sigma / I_tail per corner; step rows | unit 15.2 / 12.5 / 17.4 nA; sigma/I_tail NAND 0.0194 / 0.0235 / 0.0172, NOR 0.0197 / 0.0244 / 0.0171; step/sigma NAND 0.270 / 0.270 / 0.282, NOR 0.276 / 0.268 / 0.320 | closed at tt and slow_cold inside 0.23 to 0.31; NOR at fast_hot 0.320, inside the locked 0.2 to 0.35 but 0.01 over the architecture's window |
-| R18 DIBL bends a mirrored transfer | trim_step: largest local step over the mean (rows local_step_nand, local_step_nor); DC shape at 256 codes | NAND 1.05 / 1.04 / 1.07; NOR 1.11 / 1.22 / 1.10 (the DC shape alone at most 1.04 on the NOR); plain diode before: 1.61 / 1.46 / 1.33 (NAND, DC) | closed for the NAND; NOR open at slow_cold (pending) |
-| R19 A bit remembers the last one | memory bench at tt and slow_cold (rows memory_nand, memory_nor) | NAND 0.0044 / 0.0045, NOR 0.0046 / 0.0239 sigma at tt / slow_cold (CI) | closed: the cause was latch_nand's floating stack node in the D chain, reset now (notes/latch_nand-memory-d1p.md) |
-| R20 Narrow units drawn with m share one width error; switching them moves the tail | units 1u/5u; macro bench steps a trim word inside one transient and prints VBN and VBP excursions; trim_step prints trim settling | VBN 25.6 mV after the step against 25.5 mV from the clock alone, shift of a period's mean 0.5 mV; VBP 56.4 against 57.8, shift 2.8 mV (tt); settling 21.5 / 24.4 / 6.9 us (NAND, to 1 % of a unit) | closed for the tails' bias; settling is given to the tester (about 25 us) |
-| R21 Offset/noise over budget | flip bench, offset/noise per latch over 30 seeds (rows offset_noise_nand, offset_noise_nor); no minimum-length device in the loop (tests/test_size.py) | NAND 4.74 / 4.42 / 5.34, NOR 3.07 / 1.89 / 4.97 (CI); flip codes inside -61..31 | closed on the schematic: at most 5.34 where 8 is the limit and 7 the aim |
-| R22 The reset-current row measured what a static trim draws on purpose | power bench, row reset_current on the reset devices' current, bank static current printed | 3.1 nA at full scale (CI); power 11.04 uW with the banks | closed (the row's change below) |
-| R23 The NAND's pull-down draws through its output in reset | steering pair to VVDD in reset; rows reset_current, reset_rails at full scale | 3.1 nA, X and Y 7.5 uV from their rail (CI) | closed on the schematic |
+| R16 The trim weighs charge, not current | trim_step: transient-to-DC step ratio at -65/-64, -1/0 and 63/64 (rows tdc_nand, tdc_nor), step rows | NAND 0.940 / 0.900 / 0.945 at -65/-64, 0.955 / 0.955 / 0.954 at -1/0, 0.947 / 0.905 / 0.948 at 63/64 (tt / slow_cold / fast_hot); NOR 0.855 / 0.838 / 0.964 at -65/-64, 1.155 / 0.949 / 1.160 at -1/0, 0.853 / 0.837 / 1.038 at 63/64. The NAND's -1/0 pair weighed 0.69 / 0.34 on the schematic and 0.51 / 0.07 / 0.68 extracted until the steering pedestal (notes/latch_nand-steering-pedestal.md); its slow_cold figure, 0.900, sits on the limit | closed for the NAND; open for the NOR (signoff/pending, three attempts recorded) |
+| R17 A step proportional to the tail does not follow the noise | trim_step prints I_unit / I_tail and sigma / I_tail per corner; step rows | unit 15.2 / 12.5 / 17.7 nA; sigma / I_tail NAND 0.0220 / 0.0266 / 0.0198, NOR 0.0194 / 0.0240 / 0.0167; I_unit / I_tail over tt NAND 1 / 1.26 / 0.87, NOR 1 / 1.36 / 0.85 against sigma / I_tail 1 / 1.21 / 0.90 and 1 / 1.24 / 0.86; step/sigma NAND 0.241 / 0.239 / 0.243, NOR 0.250 / 0.242 / 0.296 | closed: every corner inside the architecture's 0.23 to 0.31 on the extracted core |
+| R18 DIBL bends a mirrored transfer | trim_step: largest local step over the mean (rows local_step_nand, local_step_nor); DC shape at 256 codes | NAND 1.138 / 1.092 / 1.042; NOR 1.289 / 1.070 / 1.096 (the 15/16 step at tt, in the segment from 0 to 63 scaled by its -1/0 anchor, 1.155; the DC shape alone at most 1.09); plain diode before: 1.61 / 1.46 / 1.33 (NAND, DC, schematic) | closed for the NAND; NOR open at tt with R16 (pending) |
+| R19 A bit remembers the last one | memory bench at tt and slow_cold (rows memory_nand, memory_nor) | NAND 0.0039 / 0.0040, NOR 0.0218 / 0.0138 sigma at tt / slow_cold | closed on the extracted core: latch_nand's floating stack node in the D chain reset (notes/latch_nand-memory-d1p.md); latch_nor's stacked first-inverter NMOS made one device (0.062 to 0.014 sigma at slow_cold, notes/latch_nor-memory-stack-node.md) |
+| R20 Narrow units drawn with m share one width error; switching them moves the tail | units 1u/5u, each drawn (trim_bank's array); macro bench steps a trim word inside one transient and prints VBN and VBP excursions; trim_step prints trim settling | VBN 24.5 mV after a full-scale step against 11.8 mV from the clock alone, the next period's mean 4.3 mV off and back within about 100 ns; VBP 69.7 against 53.1 mV, shift 3.1 mV (tt). With 8bbc390's bank, before the start-up's sense pair (its sink's gate on VBN): 15.7 against 14.3 mV, shift 0.06 mV. Settling 134 / 96 / 25 us (NAND) and 119 / 78 / 21 us (NOR) to 1 % of a unit (21.5 / 24.4 / 6.9 us on the schematic): the switched gates lift vu near VVDD and the 0.25 uA sink brings it back | closed at a fixed code; after a trim write the tails' bias moves for about 100 ns, inside the 150 us the tester waits (README); the long settling is the bank's, open to a faster vu recovery |
+| R21 Offset/noise over budget | flip bench, offset/noise per latch over 30 seeds (rows offset_noise_nand, offset_noise_nor); no minimum-length device in the loop (tests/test_size.py) | NAND 3.23 / 2.99 / 3.22, NOR 2.32 / 1.61 / 3.34; flip codes inside -39..29. The previous draw of seeds (8bbc390's bank, four fewer devices before the latch) gave NAND 5.72 / 5.14 / 6.15 and NOR 2.15 / 1.39 / 3.45: the 30-seed figure moves that much between draws | closed: at most 6.15 in either draw where 8 is the limit |
+| R22 The reset-current row measured what a static trim draws on purpose | power bench, row reset_current on the reset devices' current, bank static current printed | 3.10 nA at full scale; banks 4.79 uA; power 12.65 uW | closed (the row's change below) |
+| R23 The NAND's pull-down draws through its output in reset | steering pair to VVDD in reset; rows reset_current, reset_rails at full scale | 3.10 nA, X and Y 9 uV from their rail | closed |
 | R24 A cascode in the NOR's trim path starts each firing from 0 V | NOR pull-downs bare on the outputs; tdc rows | as R16 | open with R16 |
 | R25 A unit copied from the tail's own reference cannot follow the noise | unit bias 1u/3u on VBN (notes/trim-bank-unit-bias-long-l.md); step rows | as R17 | closed as R17 |
-| R26 A side's mirror gain error | tools/size.py: Pelgrom gain sigma of the 1u/0.4u mirror | 27 % at one unit, 16 % at full scale against the architecture's 10 %; 10 % would need about 7u at L = 0.4u, a drain of about 2.9 fF on the NOR's outputs against 1.5 fF | open: the two budgets of Trim rule 3 conflict for the NOR; the model (not built) must carry each seed's gain |
-| R27 The CI budget | fresh-clone `.ci/run` of 52a6e81, then of 51d2643 | 34 minutes on 8 cores both times (spec 1557 s, fault 172 s; then spec 1680 s, fault 185 s, with the latch firings at a 0.2 ns step and four drawn blocks' configurations) | open: over the 30-minute aim; flip spends about 13 transients a latch and seed, trim_step about 13 CPU-min a corner |
+| R26 A side's mirror gain error | tools/size.py: Pelgrom gain sigma of the 1u/0.4u mirror; offset/noise at the corner where step/sigma is smallest | 27 % at one unit, 16 % at full scale against the architecture's 10 %; 10 % would need about 7u at L = 0.4u, a drain of about 2.9 fF on the NOR's outputs against 1.5 fF. Offset/noise where step/sigma is smallest (slow_cold for both): NAND 2.99, NOR 1.61 (5.14 and 1.39 with the previous draw), inside 7 | the offset/noise part closed; the gain part open: the two budgets of Trim rule 3 conflict for the NOR; the model (not built) must carry each seed's gain |
+| R27 The CI budget | the sign-off run's wall and CPU times (README, Bench wall times); fresh-clone `.ci/run` | sign-off simulations about 222 CPU-minutes against 240; spec 1932 s and fault 224 s wall (35.9 min) before the blocks' configurations and pytest; the fresh-clone run of 51d2643 took 34 minutes | CPU inside its budget; wall time open, over the 30-minute aim (trim_step 75 CPU-min, 18.5 min wall at tt; flip 92 CPU-min) |
 
 R22, the row reset_current changed: with the trim bank, the macro draws the
 banks' static current in every phase on purpose (budgeted in the power row), so
