@@ -64,7 +64,7 @@ XMKB pb VC kb VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u 
 * The clock edges kick pa about 90 mV and the node then settles on whatever current
 * leaves it: with only the trim's one or two units (8 to 30 nA near code 0) that
 * took longer than the firing, so the units near code 0 reached X too late and the
-* -1/0 step weighed 0.07 to 0.5 of its DC value on the drawn latch (tdc_nand,
+* -1/0 step weighed 0.07 to 0.68 of its DC value on the drawn latch (tdc_nand,
 * R16). With the pedestal the node settles in a fraction of a nanosecond; the
 * pedestal is the same on both sides, so it adds nothing to the trim, only its
 * mismatch to the offset and its noise to sigma (about +11 %); one more square

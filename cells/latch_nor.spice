@@ -43,9 +43,9 @@ XMTY ty VBP VVDD VVDD sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u p
 * at 0 V in reset, so the pull-downs carry nothing then; nothing in series.
 XMPDA Y GA VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPDB X GB VSS VSS sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* --- output: D = X through two inverters. The first has a high trip point (~0.66 V
-* at tt, 0.58 V at slow_cold, 0.75 V at fast_hot, above the saddle) so it holds
-* its output high while X rests at the saddle and through the reset.
+* --- output: D = X through two inverters. The first has a high trip point (below,
+* above the saddle) so it holds its output high while X rests at the saddle and
+* through the reset.
 * first inverter: PMOS 0.6u against one NMOS 0.15u/0.26u: high trip (0.60 / 0.52 /
 * 0.70 V at tt / slow_cold / fast_hot, ngspice .dc; the saddle sits at 0.38 / 0.43 /
 * 0.32 V), and little crowbar while X rests at the saddle (R12). One device, not two

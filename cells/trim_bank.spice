@@ -58,25 +58,31 @@ XCVC VC VSS cap_cmim w=9u l=9u
 * of two senses and XMSTD pulls vu down while st is high:
 * - VC (XMSTP/XMSTN, weak inverter, trip about 0.3 V): low until the units have
 *   charged it. Alone it was defeated on the drawn bank: VVDD's edge kicks VC to
-*   0.42 to 0.44 V through vu's wiring, the start-up PMOS's gate and the units'
-*   drains at tt and at slow and cold with 1.32 V, above the trip, and the macro
-*   woke only after vu had drifted down on the sink (cycle 9 at tt, past cycle 19
-*   at slow_cold_hv; notes/trim-bank-startup-kick.md).
-* - sn (XMSNP/XMSNN): a 1u/1u PMOS on vu against a 0.15u/10u sink on VBN. With vu
-*   at its working level the PMOS carries several times a unit against the sink's
-*   few nA, so sn sits near VVDD; with the units off (vu near VVDD) the sink holds
-*   sn low. sn's small node has a DC path either way, so a power-up kick does not
-*   hold it.
+*   0.36 V at tt and 0.44 V at slow and cold with 1.32 V (hand runs of the startup
+*   deck) through vu's wiring, the start-up PMOS's gate and the units' drains,
+*   above the trip, and the macro woke only after vu had drifted down on the sink
+*   (cycle 9 at tt, past cycle 19 at slow_cold_hv; notes/trim-bank-startup-kick.md).
+* - sn (XMSNP/XMSNN): a 1u/1u PMOS on vu against a 0.15u/10u sink on VBN (its
+*   current is an estimate, a few nA: W/L 1/67 of a square on VBN, which carries
+*   about 0.3 uA). With vu at its working level the short PMOS outruns the sink and
+*   sn sits within 20 mV of VVDD (hand runs at tt, slow_cold, fast_hot and
+*   slow_cold_hv); with the units off (vu near VVDD) the sink holds sn low. sn is a
+*   small node with a DC path either way, so a power-up kick does not hold it.
 * While either sense is low, XMSTD pulls vu down: the units conduct hard and VC
 * rises past the trip, then st falls and XMSTD is off (its leakage beside the
 * 0.25 uA reference is negligible). The pull-ups are long and narrow: in the
 * working state sn is near VVDD (XMSTP2 off) and VC at 0.5 to 1 V, XMSTP's
 * crowbar a few nA; the sense branch takes the sink's few nA.
 XMSTP st VC VVDD VVDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* XMSTP2: the second pull-up of the NAND, as long and narrow as XMSTP (little crowbar)
 XMSTP2 st sn VVDD VVDD sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* XMSTN, XMSTN2: the NAND's series pull-down, 0.5u wide to win over the 10u pull-ups
+* by far; L 0.4u, not 0.5u, so two series gates fit the strip's 0.6 um gate pitch
 XMSTN st VC stn VSS sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSTN2 stn sn VSS VSS sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSTD vu st VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* XMSNP: L 1u, five times shorter than a unit, so at vu's working level it carries
+* several units' worth; XMSNN: the sense's sink, long and narrow on VBN (a few nA)
 XMSNP sn vu VVDD VVDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSNN sn VBN VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * --- side A permanent half unit: two units in series on vu (mid-rise trim)

@@ -45,12 +45,16 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 Every figure below comes from `signoff run signoff/aurbit.toml` of this
 commit's design on this 8-core machine before it was committed (2026-12-25;
 signoff's spec checks 1932 s, the fault 224 s; verdict SIGNOFF OPEN: every
-failure is on signoff/pending). The fresh-clone `.ci/run` of this commit is in
-the issue's closing note. In every bench latch_nand, latch_nor, trim_bank (its parallel
+failure is on signoff/pending). The fresh-clone `.ci/run` of commit 8596843 (the
+same design; later commits change comments and documents only) passed with an
+empty HOME in 38 min 55 s and printed the same figures (spec 1991 s, fault 174
+s). In every bench latch_nand, latch_nor, trim_bank (its parallel
 units merged, `make pex`) and capture_ddr are simulated as their extractions
-(Magic, capacitance only) and the other blocks as their schematics; signoff
-prints such rows as "met on the schematic" because a schematic block is in each
-bench. The figures are labelled extracted: the drawn core extracted, the rest
+(Magic, capacitance only) and the other blocks as their schematics; signoff's
+table prints these rows as "met on the schematic", and its notes name the
+blocks each bench took from their schematics (header, bias, clkbuf,
+trim_decode, iso and the kit cells); the run folders' netlists hold the four
+extractions. The figures are labelled extracted: the drawn core extracted, the rest
 schematic. The wires between the blocks are not drawn and stay estimated loads in
 cells/aurbit.spice. Nothing here comes from a model: the model is not built.
 Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V,
@@ -233,7 +237,7 @@ two latches run side by side, flip's seeds one simulation each).
 | capture_block | 3 corners | 141 to 148 s | 7.2 min |
 | header | 3 corners | about 1 s | - |
 | fault trim_sides_swapped (macro at tt) | 1 | 224 s | 3.7 min |
-| all of signoff/aurbit.toml | | 35.9 min | about 222 min |
+| all of signoff/aurbit.toml | | 35.9 min (fresh-clone `.ci/run` of 8596843: 36.1 min, and 38.9 min for the whole `.ci/run`) | about 222 min |
 
 Against the architecture's budget of 240 CPU-minutes (R27) the sign-off's
 simulations take about 222; the wall time is over the 30-minute aim of `.ci/run`

@@ -20,7 +20,7 @@ says otherwise. "Open" rows stay in signoff/pending.
 | R11 Offset/noise budget too loose | flip bench, 30 seeds at tt, slow_cold, fast_hot (rows flip_nand, flip_nor, offset_noise_nand, offset_noise_nor) | every flip code inside -39..29; offset/noise NAND 3.23 / 2.99 / 3.22, NOR 2.32 / 1.61 / 3.34 (the sign-off run, extracted; a new mismatch draw, README; with 8bbc390's bank NAND 5.72 / 5.14 / 6.15, NOR 2.15 / 1.39 / 3.45) | closed for the transistors; the model's residual bias waits for the model |
 | R12 Metastable crowbar not budgeted | every bench classifies each firing as 0, 1 or undecided and fails on undecided; power bench prints rest times | no undecided firing in the sign-off run; power 12.65 uW at tt (full scale, extracted) | partly open: rest times 2.5 and 4.9 ns (R5) |
 | R14 Decision-time budget too optimistic | decision bench at slow_cold (row decision_time): both codes of the flip pair, each half a step past its own balance, at a 10 ps largest step, the worse latch | 3.23 ns (NAND; NOR 2.83) against 4 ns (the sign-off run, extracted); on the schematic 3.44 ns (CI's run of 51d2643); crossings below | closed on the extracted core at slow_cold. Crossings (`make crossings` on this design, docs/crossings.md): 2.28 ns at slow_cold_hv, 2.55 ns at fast_hot_lv |
-| R15 CI time does not close | fresh-clone `.ci/run`; the sign-off run's wall times | 34 minutes (51d2643); the sign-off run alone 35.9 minutes (R27) | open, see R27 |
+| R15 CI time does not close | fresh-clone `.ci/run`; the sign-off run's wall times | 34 minutes (51d2643); 38.9 minutes (8596843, the drawn core extracted); the sign-off run alone 35.9 minutes (R27) | open, see R27 |
 
 Findings R3, R4, R6, R10 and R13 concern the model, the test-mode logic and the
 mixed-signal run, which are not built yet; they are listed in signoff/pending
@@ -47,7 +47,7 @@ figures of earlier runs are named as such.
 | R24 A cascode in the NOR's trim path starts each firing from 0 V | NOR pull-downs bare on the outputs; tdc rows | as R16 | open with R16 |
 | R25 A unit copied from the tail's own reference cannot follow the noise | unit bias 1u/3u on VBN (notes/trim-bank-unit-bias-long-l.md); step rows | as R17 | closed as R17 |
 | R26 A side's mirror gain error | tools/size.py: Pelgrom gain sigma of the 1u/0.4u mirror; offset/noise at the corner where step/sigma is smallest | 27 % at one unit, 16 % at full scale against the architecture's 10 %; 10 % would need about 7u at L = 0.4u, a drain of about 2.9 fF on the NOR's outputs against 1.5 fF. Offset/noise where step/sigma is smallest (slow_cold for both): NAND 2.99, NOR 1.61 (5.14 and 1.39 with the previous draw), inside 7 | the offset/noise part closed; the gain part open: the two budgets of Trim rule 3 conflict for the NOR; the model (not built) must carry each seed's gain |
-| R27 The CI budget | the sign-off run's wall and CPU times (README, Bench wall times); fresh-clone `.ci/run` | sign-off simulations about 222 CPU-minutes against 240; spec 1932 s and fault 224 s wall (35.9 min) before the blocks' configurations and pytest; the fresh-clone run of 51d2643 took 34 minutes | CPU inside its budget; wall time open, over the 30-minute aim (trim_step 75 CPU-min, 18.5 min wall at tt; flip 92 CPU-min) |
+| R27 The CI budget | the sign-off run's wall and CPU times (README, Bench wall times); fresh-clone `.ci/run` | sign-off simulations about 222 CPU-minutes against 240; spec 1932 s and fault 224 s wall (35.9 min) before the blocks' configurations and pytest; the fresh-clone `.ci/run` of 8596843 took 38.9 minutes (51d2643's, with schematic latches and bank, 34) | CPU inside its budget; wall time open, over the 30-minute aim (trim_step 75 CPU-min, 18.5 min wall at tt; flip 92 CPU-min) |
 
 R22, the row reset_current changed: with the trim bank, the macro draws the
 banks' static current in every phase on purpose (budgeted in the power row), so

@@ -1,8 +1,8 @@
 # latch_nor drawn: a bit remembered the last one through the D chain's stack node
 
 **What failed.** The memory bench (design review, R19) on the macro with the
-drawn core (`signoff sim signoff/extracted.toml memory --corner slow_cold`; that configuration is now signoff/aurbit.toml itself,
-2026-12-25): latch_nor 0.0618 sigma against 0.05; the second firing's balance
+drawn core (`signoff sim signoff/extracted.toml memory --corner slow_cold`,
+2026-12-25; that configuration is now signoff/aurbit.toml itself): latch_nor 0.0618 sigma against 0.05; the second firing's balance
 was 0.29 nA after a first firing forced to 0 and 3.21 nA after one forced to 1
 (sigma 47.2 nA, code -1). On the schematic the same bench gave 0.0144.
 latch_nand, which got the same fix earlier (notes/latch_nand-memory-d1p.md),
