@@ -1320,9 +1320,10 @@ def latch_nand():
     hs.put(METAL1, q1 - LN_Q_W, y_vss, LN_LEG[1], ta0 + 230 + M1_END, "VSS")
     # XMQA, the pedestal: 2u/1u lying like the tails on the same VBN bar, outside its
     # pad; source on the VSS bar, drain contacted and on Metal2 to pa's strap at -11,
-    # along the middle of the VBN bar (y_pq): 0.22 um under the CKB track (y_ckb), which
-    # runs over the Y side only, pb took 1.26 fF from CKB against pa's 0.26 fF and the
-    # drawn latch decided 0 whatever its trim
+    # along the middle of the VBN bar (y_pq). The first drawing ran these lines 0.22 um
+    # under the CKB track while that track covered the Y side only: pb took 1.26 fF
+    # from CKB against pa's 0.26 fF and the drawn latch decided 0 whatever its trim;
+    # the track now runs over both sides alike (below)
     y_pq = (tg0 + tg1) // 2
     diff(hs, q1 - LN_Q_W, q1, ta0, ta1)
     hs.put(GATPOLY, q1 - LN_Q_W - GATE_END, tg0, -7600, tg1, "VBN")
