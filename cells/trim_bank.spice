@@ -90,8 +90,11 @@ XMAH1 ah vu VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMAH2 SA vu ah VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * side A dummy of B7: one unit, gate at VVDD (off)
 XMAD SA VVDD VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* side B matching half unit, off
-XMBH1 bh VVDD VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* side B matching half unit: XMBH2 off (gate VVDD) so it adds nothing to SB; XMBH1's
+* gate on vu like XMAH1's, so it holds their series node bh at VVDD with no current
+* (with both gates at VVDD bh floated between two off devices, set only by their
+* leakage, and no operating point converged directly: notes/trim-bank-floating-bh.md)
+XMBH1 bh vu VVDD VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBH2 SB VVDD bh VVDD sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * A group 0: 1 unit(s); gate ga0 is vu when A0 is high, VVDD when low
 XMIA0P a0n A0 VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -684,7 +684,10 @@ def bank_table():
     unit = {  # device: (gate, drain, source)
         "XMUBP": ("vu", "vu", "VVDD"), "XMVCP": ("vu", "VC", "VVDD"),
         "XMAH1": ("vu", "ah", "VVDD"), "XMAH2": ("vu", "SA", "ah"), "XMAD": ("VVDD", "SA", "VVDD"),
-        "XMBH1": ("VVDD", "bh", "VVDD"), "XMBH2": ("VVDD", "SB", "bh"),
+        # XMBH1's gate on vu like XMAH1's: it holds the dummy half unit's series node bh
+        # at VVDD (between two off devices bh floated, and no operating point converged
+        # directly: notes/trim-bank-floating-bh.md); XMBH2 stays off
+        "XMBH1": ("vu", "bh", "VVDD"), "XMBH2": ("VVDD", "SB", "bh"),
     }
     for i in range(8):
         unit[f"XMUA{i}"] = (f"ga{i}", "SA", "VVDD")

@@ -96,6 +96,12 @@ class FakeLatch:
     def decide(self, code, inj=0.0):
         return self.seed.decide(code, inj)
 
+    def decide_early(self, code, inj=0.0):
+        """decide() with an early record linear in the distance from balance."""
+        bit = self.seed.decide(code, inj)
+        e = (inj - self.seed.t(code)) * 1e5
+        return {"bit": bit, "early": ([0.0, 1e-10, 2e-10], [0.0, e, 2 * e])}
+
     def _warm_start(self, code=0):
         self.seed.warm.append(code)
 
@@ -130,8 +136,8 @@ def test_one_latch_figures(monkeypatch, capsys):
     # each DC code once, and the offset search fired at code 0 only
     assert len(seed.ops) == len(set(seed.ops))
     assert all(c == 0 for c, i in seed.fired[:int(f["nand_offset_transients"])])
-    # the firing deck restarted once from the predicted code's reset state
-    assert seed.warm == [int(f["nand_flip_code_pred"] // 1)]
+    # the firing deck is not restarted at the predicted code
+    assert seed.warm == []
 
 
 def test_one_latch_offset_search_is_bounded(monkeypatch):

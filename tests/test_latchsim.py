@@ -598,7 +598,8 @@ class FakeSim:
 
     def send(self, lines, timeout=600, allow=()):
         self.sent.append(lines)
-        if self.fail_times > 0:
+        short = "tran %g %g 0 %g" % (L.TSTEP, L.T_SHORT, L.TSTEP) in lines
+        if self.fail_times > 0 and not short:
             self.fail_times -= 1
             raise L.LatchsimError("ngspice (x): 'simulation(s) aborted', 'Timestep too small'; "
                                  "see x.log")
@@ -606,9 +607,12 @@ class FakeSim:
         path = wline.split()[1]
         w = ramp_wave("nand", 2.05e-9, 4.0e-9)
         with open(path, "w") as f:
-            f.write(" time v(ckl) v(d) v(vvdd)\n")
+            f.write(" time v(ckl) v(d) v(vvdd) v(x) v(y)\n")
             for k in range(0, len(w["time"]), 10):
-                f.write(" %g %g %g %g\n" % (w["time"][k], w["ckl"][k], w["d"][k], w["vvdd"][k]))
+                # X and Y part as D rises (Y above X: a 1 of latch_nand)
+                f.write(" %g %g %g %g %g %g\n" % (w["time"][k], w["ckl"][k], w["d"][k],
+                                                 w["vvdd"][k], 0.6 - w["d"][k] / 4,
+                                                 0.6 + w["d"][k] / 4))
         return ""
 
 
@@ -616,15 +620,57 @@ def make_latch(tmp_path, fail_times):
     lt = L.Latch.__new__(L.Latch)
     lt.latch, lt.env, lt.name = "nand", dict(ENV, vdd=1.2), "fake"
     lt.sim = FakeSim(tmp_path, fail_times)
-    lt.points, lt.n, lt.retries = [], 0, 0
+    lt.points, lt.n, lt.retries, lt.long_reads = [], 0, 0, 0
     return lt
+
+
+class ResolvedSim(FakeSim):
+    """FakeSim whose X and Y part by the full VVDD as D rises: a resolved latch."""
+
+    def send(self, lines, timeout=600, allow=()):
+        self.sent.append(lines)
+        path = [ln for ln in lines if ln.startswith("wrdata")][0].split()[1]
+        w = ramp_wave("nand", 2.05e-9, 4.0e-9, d_final=self.d_final)
+        end = L.T_SHORT if any(ln.startswith("tran ") for ln in lines) else 53e-9
+        with open(path, "w") as f:
+            f.write(" time v(ckl) v(d) v(vvdd) v(x) v(y)\n")
+            for k in range(0, len(w["time"]), 10):
+                if w["time"][k] > end + 1e-12:
+                    break
+                y = min(1.2, 0.6 + max(0.0, w["time"][k] - 3e-9) * 1e9)
+                if not self.d_final:
+                    y = 1.2 - y
+                f.write(" %g %g %g %g %g %g\n" % (w["time"][k], w["ckl"][k], w["d"][k],
+                                                 w["vvdd"][k], 1.2 - y, y))
+        return ""
+
+
+@pytest.mark.parametrize("d_final,bit", [(1.2, 1), (0, 0)])
+def test_fire_reads_a_resolved_firing_early(tmp_path, d_final, bit):
+    lt = make_latch(tmp_path, 0)
+    lt.sim = ResolvedSim(tmp_path)
+    lt.sim.d_final = d_final
+    r = lt.fire(3, 1e-9)
+    (sent,) = lt.sim.sent                      # one transient, to T_SHORT only
+    assert "tran %g %g 0 %g" % (L.TSTEP, L.T_SHORT, L.TSTEP) in sent and "run" not in sent
+    assert r["bit"] == bit and r["t_read"] == pytest.approx(L.T_SHORT, abs=1e-12)
+    assert lt.long_reads == 0
+    assert r["early"][1][-1] * (1 if bit else -1) > L.E_END
+
+
+def test_fire_runs_to_the_capture_edge_when_not_resolved(tmp_path):
+    lt = make_latch(tmp_path, 0)                # FakeSim: X and Y only 0.6 V apart
+    r = lt.fire(3, 1e-9)
+    short, full = lt.sim.sent
+    assert "run" in full and "run" not in short
+    assert "t_read" not in r and r["bit"] == 1 and lt.long_reads == 1
 
 
 def test_fire_retries_once_on_timestep(tmp_path):
     lt = make_latch(tmp_path, 1)
     assert lt.decide(15, -6.811728e-7) == 1
     assert lt.retries == 1
-    first, retry = lt.sim.sent
+    short, first, retry = lt.sim.sent           # the short firing is not resolved: run on
     assert "run" in first
     assert any(ln.startswith("tran ") and ln.endswith(" 0 1e-10") for ln in retry)
     assert "alter vinjo dc=-3.405864000e-07" in retry and "alter vinji dc=-3.405864000e-07" in retry
@@ -666,7 +712,7 @@ def test_fire_retries_on_finer_steps_in_turn(tmp_path):
     lt = make_latch(tmp_path, 2)
     assert lt.decide(15, -6.811728e-7) == 1
     assert lt.retries == 2
-    first, retry1, retry2 = lt.sim.sent
+    short, first, retry1, retry2 = lt.sim.sent
     assert any(ln.startswith("tran ") and ln.endswith(" 0 1e-10") for ln in retry1)
     assert any(ln.startswith("tran ") and ln.endswith(" 0 5e-11") for ln in retry2)
 

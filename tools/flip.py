@@ -84,11 +84,17 @@ def one_latch(latch, env):
         s0 = dc.table[0] = det["i_dc"]
         pred_dc, _ = L.dc_zero(dc)
         t2 = time.time()
+        # warm start at code 0 (a .nodeset of its reset state): the offset's firings
+        # then solve their operating point in a few iterations, the flip search's in a
+        # few hundred (gmin stepping) as from nothing; no restart at the predicted
+        # code, since trim_bank's bh no longer floats (notes/trim-bank-floating-bh.md)
         sim = L.Latch(latch, env)
         decide = L.Nudged(sim.decide)
+        fire = L.Nudged(sim.decide_early)
         t3 = time.time()
-        b0, n_off, width = L.balance_near(decide, 0, s0, OFFSET_HALF, OFFSET_TOL,
-                                          max_count=OFFSET_MAX)
+        b0, n_off, width = L.balance_secant(fire, 0, s0, OFFSET_HALF, OFFSET_TOL,
+                                            max_count=OFFSET_MAX,
+                                            log=lambda m: L.log("%s %s" % (latch, m)))
         t4 = time.time()
         pred, _ = predict_from_offset(dc, s0, b0)
         t5 = time.time()
@@ -97,17 +103,11 @@ def one_latch(latch, env):
         L.log("%s offset %.2f nA (bracket %.2f nA, %d transients), DC %.2f nA; flip "
               "predicted at %.2f from the offset, %.2f from DC alone" %
               (latch, b0 * 1e9, width * 1e9, n_off, s0 * 1e9, pred, pred_dc))
-        # the firing deck again with the reset state of the predicted code as its
-        # .nodeset: a firing's operating point from code 0's took 1 to 2 s at
-        # tt against 0.5 s at code 0
-        k0 = min(max(int(math.floor(pred)), L.CODE_MIN), L.CODE_MAX - 1)
-        if k0 not in (0, -1):
-            sim._warm_start(k0)
         t6 = time.time()
         k, n, seen = L.flip_code(lambda c: decide(c, 0.0), pred)
         L.log("%s seconds: saddle and noise %.1f, DC zero %.1f, firing deck %.1f, offset "
-              "%.1f, DC for the prediction %.1f, restart %.1f, flip search %.1f" %
-              (latch, t1 - t0, t2 - t1, t3 - t2, t4 - t3, t5 - t4, t6 - t5, time.time() - t6))
+              "%.1f, DC for the prediction %.1f, flip search %.1f" %
+              (latch, t1 - t0, t2 - t1, t3 - t2, t4 - t3, t5 - t4, time.time() - t6))
     finally:
         sad.close()
         if sim is not None:
@@ -122,7 +122,7 @@ def one_latch(latch, env):
     print("%s_flip_code_pred = %.2f" % (latch, pred))
     print("%s_flip_code = %d" % (latch, k))
     print("%s_flip_transients = %d" % (latch, n))
-    print("%s_firing_nudges = %d" % (latch, decide.nudges), flush=True)
+    print("%s_firing_nudges = %d" % (latch, decide.nudges + fire.nudges), flush=True)
 
 
 def run():

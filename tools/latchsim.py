@@ -71,6 +71,12 @@ NUDGE = 0.1e-9      # A: a search's firing that fails on 'timestep too small' on
                     # 0.1 nA lies far inside the few-nA band where a firing decides
                     # non-monotonically, so the search reads it as the asked one
 LOW, HIGH = 0.1, 0.9  # classification thresholds, fraction of VVDD
+T_SHORT = TFIRE + 15e-9  # a firing is first simulated to here (13 ns after the edge; the
+                         # slowest firings the benches time take about 8 ns)...
+RESOLVED = 0.9           # ...and read there when D is past LOW or HIGH and X, Y lie this
+                         # fraction of VVDD apart: after the edge CK and the injection are
+                         # static, so a resolved latch holds its state to the capture edge
+                         # (Latch.fire). Any other firing runs on to the capture edge.
 CODE_MIN, CODE_MAX = -128, 127
 
 LATCHES = {
@@ -215,7 +221,7 @@ def tran_deck(latch, env, nodeset=None, reltol=RELTOL):
     ns = nodeset_lines(nodeset, "the reset state at one code") if nodeset else ""
     return _circuit(latch, env, ck, "latchsim firing transient, " + latch) + f"""{ns}
 .option method=gear reltol={reltol:g}
-.save v(ckl) v(d) v(vvdd)
+.save v(ckl) v(d) v(vvdd) v(x) v(y)
 .tran {TSTEP:g} {TFIRE + HALF + 0.5e-9:g}
 .end
 """
@@ -413,12 +419,13 @@ def classify(d, vvdd):
     return None
 
 
-def firing(wave, latch, tfire=TFIRE, half=HALF):
+def firing(wave, latch, tfire=TFIRE, half=HALF, t_read=None):
     """Decision and timing of one firing: bit, t_decide (CKL 50 % edge to D at 90 %
-    of VVDD, s; None if D never rises), D and VVDD at the capture time."""
+    of VVDD, s; None if D never rises), D and VVDD at the capture time, or at
+    t_read if given (a resolved firing read early, Latch.fire)."""
     info = latch_info(latch)
     t, d, ck, vv = wave["time"], wave["d"], wave["ckl"], wave["vvdd"]
-    tcap = tfire + half
+    tcap = tfire + half if t_read is None else t_read
     dcap = value_at(t, d, tcap)
     vcap = value_at(t, vv, tcap)
     bit = classify(dcap, vcap)
@@ -428,8 +435,45 @@ def firing(wave, latch, tfire=TFIRE, half=HALF):
         raise LatchsimError("CKL has no %s edge after %g s: clock or clkbuf broken" %
                             (info["fire"], tfire))
     t90 = crossing(t, d, HIGH * vcap, "rise", tck)
-    return {"bit": bit, "t_decide": None if t90 is None else t90 - tck,
-            "d_cap": dcap, "vvdd_cap": vcap, "t_ckl": tck}
+    out = {"bit": bit, "t_decide": None if t90 is None else t90 - tck,
+           "d_cap": dcap, "vvdd_cap": vcap, "t_ckl": tck}
+    if "x" in wave and "y" in wave:
+        out["early"] = early_wave(wave, latch, tck)
+    return out
+
+
+# --------------------------------------------------------------------------
+# the early differential voltage of a firing (design review R34)
+
+V_EARLY = 0.03      # V: the secant reads X - Y while both firings are inside this, where
+                    # the regeneration is still linear in the injection (a few U_T)
+T_EARLY_MIN = 20e-12  # s after the CKL edge: before this no firing has moved from reset
+E_END = 0.3         # V: the early record ends once |e| has passed this
+
+
+def early_wave(wave, latch, t_ckl):
+    """The firing's early differential voltage: (ts, es), the time since the CKL
+    edge t_ckl and e, the difference of X and Y signed so that e > 0 leads to
+    D = 1 (latch_nand: Y above X, since the injection pulls X down first;
+    latch_nor: X above Y), from the edge until |e| first passes E_END."""
+    first, second = ("y", "x") if latch_info(latch)["fire"] == "rise" else ("x", "y")
+    t, a, b = wave["time"], wave[first], wave[second]
+    ts, es = [], []
+    for k in range(len(t)):
+        if t[k] < t_ckl:
+            continue
+        if not ts and k > 0:           # the record starts at the edge itself
+            ts.append(0.0)
+            es.append(value_at(t, a, t_ckl) - value_at(t, b, t_ckl))
+            if t[k] == t_ckl:
+                continue
+        ts.append(t[k] - t_ckl)
+        es.append(a[k] - b[k])
+        if abs(es[-1]) > E_END:
+            break
+    if len(ts) < 2:
+        raise LatchsimError("%s: no early record after the CKL edge at %g s" % (latch, t_ckl))
+    return ts, es
 
 
 # --------------------------------------------------------------------------
@@ -566,6 +610,10 @@ def source_alters(code, inj, vdd):
     return lines
 
 
+WAVE_NAMES = ["ckl", "d", "vvdd", "x", "y"]
+WAVE_VECTORS = "v(ckl) v(d) v(vvdd) v(x) v(y)"
+
+
 class Latch:
     """One latch's firing transient in one ngspice process. decide() logs every point."""
 
@@ -579,6 +627,7 @@ class Latch:
         self.points = []
         self.n = 0
         self.retries = 0
+        self.long_reads = 0      # firings not resolved at T_SHORT, run to the capture edge
         if warm:
             self._warm_start()
 
@@ -606,13 +655,23 @@ class Latch:
         t0 = time.time()
         setup = source_alters(code, inj, self.env["vdd"])
         if tmax is None:
+            r = self._fire_short(setup, code, inj, wfile)
+            if r is not None:
+                r.update(code=code, inj=inj, seconds=time.time() - t0, tmax=tmax)
+                self.points.append(r)
+                td = "none" if r["t_decide"] is None else "%.3f ns" % (r["t_decide"] * 1e9)
+                log("%s point %d: code %d inj %.4e A -> %s (t_decide %s, D %.3f V at %.0f ns, "
+                    "resolved, %.1f s)" % (self.latch, self.n, code, inj, r["bit"], td,
+                                           r["d_cap"], r["t_read"] * 1e9, r["seconds"]))
+                return r
+            self.long_reads += 1
             analysis = "run"
         elif 0 < tmax <= TSTEP:
             analysis = "tran %g %g 0 %g" % (tmax, TFIRE + HALF + 0.5e-9, tmax)
         else:
             raise LatchsimError("largest step %r s: it must lie in 0..%g s" % (tmax, TSTEP))
         try:
-            self.sim.send(setup + [analysis, "wrdata %s v(ckl) v(d) v(vvdd)" % wfile,
+            self.sim.send(setup + [analysis, "wrdata %s %s" % (wfile, WAVE_VECTORS),
                                    "destroy all"])
         except LatchsimError as e:
             steps = [st for st in RETRY_TMAX if tmax is None or st < tmax]
@@ -631,12 +690,12 @@ class Latch:
                     self.sim.send(setup + [
                         "tran %g %g 0 %g" % (min(TSTEP, step) if tmax else TSTEP,
                                              TFIRE + HALF + 0.5e-9, step),
-                        "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
+                        "wrdata %s %s" % (wfile, WAVE_VECTORS), "destroy all"])
                     break
                 except LatchsimError as e2:
                     if "imestep too small" not in str(e2) or k == len(steps) - 1:
                         raise
-        wave = read_wrdata(wfile, ["ckl", "d", "vvdd"])
+        wave = read_wrdata(wfile, WAVE_NAMES)
         if wave["time"][-1] < TFIRE + HALF:
             raise LatchsimError("%s: transient stopped at %g s" % (self.name, wave["time"][-1]))
         r = firing(wave, self.latch)
@@ -648,13 +707,42 @@ class Latch:
              "" if tmax is None else ", largest step %g s" % tmax))
         return r
 
+    def _fire_short(self, setup, code, inj, wfile):
+        """The firing to T_SHORT; its firing() dict read there if it is resolved (D
+        past LOW or HIGH of VVDD, X and Y RESOLVED of VVDD apart), else None. A
+        'timestep too small' here returns None too: the full firing retries it."""
+        try:
+            self.sim.send(setup + ["tran %g %g 0 %g" % (TSTEP, T_SHORT, TSTEP),
+                                   "wrdata %s %s" % (wfile, WAVE_VECTORS), "destroy all"])
+        except LatchsimError as e:
+            if "imestep too small" not in str(e):
+                raise
+            return None
+        wave = read_wrdata(wfile, WAVE_NAMES)
+        t = wave["time"]
+        if t[-1] < T_SHORT * (1 - 1e-9):
+            raise LatchsimError("%s: transient stopped at %g s" % (self.name, t[-1]))
+        t_read = min(t[-1], T_SHORT)
+        vv = value_at(t, wave["vvdd"], t_read)
+        split = abs(value_at(t, wave["x"], t_read) - value_at(t, wave["y"], t_read))
+        r = firing(wave, self.latch, t_read=t_read)
+        if r["bit"] is None or split < RESOLVED * vv:
+            return None
+        r["t_read"] = t_read
+        return r
+
     def decide(self, code, inj=0.0):
+        return self.decide_early(code, inj)["bit"]
+
+    def decide_early(self, code, inj=0.0):
+        """fire(), failing on an undecided firing: the firing() dict, with its
+        early record (early_wave) for balance_secant."""
         r = self.fire(code, inj)
         if r["bit"] is None:
             raise LatchsimError("%s latch undecided at code %d, injection %.4e A: D = %.3f V "
                                 "of VVDD %.3f V at the capture edge (design-review R12)" %
                                 (self.latch, code, inj, r["d_cap"], r["vvdd_cap"]))
-        return r["bit"]
+        return r
 
     def decide_many(self, points):
         return [self.decide(c, i) for c, i in points]
@@ -774,6 +862,158 @@ def balance_near(decide, code, pred, half, tol, max_count=14):
         else:
             lo = mid
     return 0.5 * (lo + hi), count, hi - lo
+
+
+def _last_small(early, vlin):
+    """Latest time of the early record (ts, es) before |e| first passes vlin (the
+    crossing interpolated); None if it is past vlin at the edge already."""
+    ts, es = early
+    if abs(es[0]) > vlin:
+        return None
+    for k in range(1, len(ts)):
+        if abs(es[k]) > vlin:
+            a, b = abs(es[k - 1]), abs(es[k])
+            return ts[k - 1] + (ts[k] - ts[k - 1]) * (vlin - a) / (b - a)
+    return ts[-1]
+
+
+def early_at(early, t):
+    """e of the early record (ts, es) at time t (linear between its points)."""
+    return value_at(early[0], early[1], t)
+
+
+def secant_zero(p, q, vlin=V_EARLY, tmin=T_EARLY_MIN):
+    """The injection where the early differential voltage is zero, by the secant
+    through firings p and q, each (injection, early record), read at the latest
+    time at which both are still inside +-vlin (the linear part of the
+    regeneration). Returns (zero, that time), or (None, time) when there is no
+    such time after tmin or the two voltages are equal there."""
+    ta, tb = _last_small(p[1], vlin), _last_small(q[1], vlin)
+    if ta is None or tb is None:
+        return None, None
+    t = min(ta, tb)
+    if t < tmin:
+        return None, t
+    ep, eq = early_at(p[1], t), early_at(q[1], t)
+    if ep == eq or p[0] == q[0]:
+        return None, t
+    return p[0] - ep * (q[0] - p[0]) / (eq - ep), t
+
+
+def _partner(pts, tol):
+    """The earlier firing to pair with the latest one for a secant: the nearest in
+    injection that is at least 2 tol away (two firings closer than that share
+    the numerical scatter of the decision), else the farthest."""
+    last = pts[-1][0]
+    others = [p for p in pts[:-1] if p[0] != last]
+    if not others:
+        return None
+    wide = [p for p in others if abs(p[0] - last) >= 2 * tol]
+    if wide:
+        return min(wide, key=lambda p: abs(p[0] - last))
+    return max(others, key=lambda p: abs(p[0] - last))
+
+
+def balance_secant(fire, code, pred, half, tol, max_count=14, secants=6, log=None):
+    """Balance injection of code (A), the injection at which its final decision
+    flips (design review R28, R34). fire(code, inj) -> {"bit": 0/1, "early": (ts,
+    es)} (firing(), decided), bits rising with inj; early as early_wave.
+
+    The first two firings, at pred and half beyond it on the side its decision
+    points to, give a secant on the early differential voltage of X and Y, read
+    while both are still small (secant_zero): its zero is the estimate. The next
+    firing goes to the estimate, and each later secant pairs the latest firing
+    with an earlier one (_partner), so the estimates close in as Newton's
+    steps do. Once an estimate lies within tol/2 of a firing that decided 0
+    (or 1), the one firing tol above it (or below) decides the bracket: the
+    balance is accepted only when two final decisions tol apart differ, as a
+    bisection to a bracket of tol would put it. After `secants` estimates the
+    bracket of final decisions is bisected (widened by doubling while one side
+    is open) until it is at most tol wide. The early voltage only places the
+    firings: where the trim's weight changes during the firing, or an edge
+    kicks X and Y, its zero misses the final one and the decisions show it.
+    Returns (balance, firings, bracket width). Fails past max_count firings, on
+    an undecided firing (fire raises), or on decisions that fall with the
+    injection by more than 2 tol."""
+    if not half > 0 or not tol > 0:
+        raise LatchsimError("bad search: half %g, tol %g" % (half, tol))
+    if not math.isfinite(pred):
+        raise LatchsimError("code %d: prediction %r is not a number" % (code, pred))
+    say = log or (lambda m: None)
+    pts = []
+    lo, hi = -math.inf, math.inf        # highest injection deciding 0, lowest deciding 1
+
+    def f(i):
+        nonlocal lo, hi
+        if len(pts) >= max_count:
+            raise LatchsimError("code %d: balance search reached %d firings" % (code, max_count))
+        r = fire(code, i)
+        bit = r["bit"]
+        if bit not in (0, 1):
+            raise LatchsimError("code %d, injection %.4e A: firing undecided" % (code, i))
+        pts.append((i, bit, r["early"]))
+        if bit:
+            hi = min(hi, i)
+        else:
+            lo = max(lo, i)
+        return bit
+
+    first = f(pred)
+    f(pred - half if first else pred + half)
+    step, n_sec = half, 0
+    near, gstep = None, 2 * tol         # after a failed close: the side to gallop from
+    while True:
+        if lo >= hi:
+            if lo - hi > 2 * tol:
+                raise LatchsimError("code %d: decisions fall with the injection: 0 at %.4e A, "
+                                    "1 at %.4e A" % (code, lo, hi))
+            say("code %d: decisions cross within %.2e A (0 at %.4e, 1 at %.4e): the "
+                "numerical band of a firing near balance" % (code, lo - hi, lo, hi))
+            return 0.5 * (lo + hi), len(pts), max(lo - hi, tol)
+        if hi - lo <= tol * (1 + 1e-9):    # (a bracket closed at exactly tol)
+            return 0.5 * (lo + hi), len(pts), hi - lo
+        est = None
+        if n_sec < secants:
+            n_sec += 1
+            q = _partner(pts, tol)
+            est, t_e = (None, None) if q is None else secant_zero(
+                (pts[-1][0], pts[-1][2]), (q[0], q[2]))
+            if est is not None and not math.isfinite(est):
+                est = None
+            if est is not None:
+                say("code %d: secant %d at %.3f ns gives %.4e A" % (code, n_sec, t_e * 1e9, est))
+        if est is None:                 # bisection on the final decisions
+            if lo == -math.inf:
+                step *= 2
+                f(hi - step)
+            elif hi == math.inf:
+                step *= 2
+                f(lo + step)
+            elif near == "lo":          # galloping from the side the estimates reached
+                f(min(lo + gstep, 0.5 * (lo + hi)))
+                gstep *= 2
+            elif near == "hi":
+                f(max(hi - gstep, 0.5 * (lo + hi)))
+                gstep *= 2
+            else:
+                f(0.5 * (lo + hi))
+        else:
+            side = None
+            if est - lo <= 0.5 * tol:   # a 0 close below the estimate: close the bracket above it
+                nxt, side = lo + tol, "lo"
+            elif hi - est <= 0.5 * tol:  # a 1 close above it: close it below
+                nxt, side = hi - tol, "hi"
+            else:
+                nxt = est
+            if any(abs(nxt - p[0]) < 1e-3 * tol for p in pts):
+                n_sec = secants         # the secant repeats itself: bisect from here
+                continue
+            bit = f(nxt)
+            if side == "lo" and bit == 0 or side == "hi" and bit == 1:
+                # the close failed: the early voltage's zero is off the final one by
+                # more than tol (a weight that changes in the firing, an edge kick);
+                # its next secants would stay there, so gallop from this side instead
+                n_sec, near = secants, side
 
 
 class Counted:
