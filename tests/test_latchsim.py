@@ -346,13 +346,18 @@ def test_anchor_codes_cover_carries():
         assert c in codes
 
 
-def fake_transfer_latch(transfer):
-    """decide(code, inj) of a latch whose balance injection at code is transfer[code]."""
+def fake_transfer_latch(transfer, drift=0.0):
+    """decide(code, inj) of a latch whose balance injection at code is
+    transfer[code], as Latch.decide_early gives it: the bit and an early record
+    linear in the distance from balance; drift (A) moves the early voltage's zero
+    off the final balance (a trim whose weight changes in the firing)."""
     calls = []
 
     def decide(code, inj=0.0):
         calls.append((code, inj))
-        return 1 if inj > transfer[code] else 0
+        e = (inj - transfer[code] - drift) * 1e5
+        return {"bit": 1 if inj > transfer[code] else 0,
+                "early": ([0.0, 1e-10, 2e-10], [0.0, e, 2 * e])}
     return decide, calls
 
 
@@ -380,11 +385,26 @@ def test_measure_balances_on_fake_latch():
     codes = trim_step.anchor_codes()
     bal, width, n, tol = trim_step.measure_balances(decide, shape, codes)
     lsb0 = true[-1] - true[0]
-    assert tol == pytest.approx(lsb0 * trim_step.TOL_LSB, rel=0.05)
+    lsb_m = bal[-1] - bal[0]                    # the step at -1/0 as measured sets tol
+    assert tol == pytest.approx(lsb_m * trim_step.TOL_LSB, rel=1e-9)
+    assert abs(lsb_m - lsb0) <= 0.5 * (width[-1] + width[0]) + 1e-15
     for c in codes:
         assert bal[c] == pytest.approx(true[c], abs=0.5 * width[c] + 1e-15)
         assert width[c] <= max(tol, 16e-9 / 8) + 1e-15
     assert n == len(calls) <= 8 * len(codes)
+
+
+def test_measure_balances_early_zero_off_the_final_balance():
+    # the early voltage's zero 3 nA off the final balance at every code (a third
+    # of a step): the bracket of final decisions still holds each balance
+    shape = {c: -16e-9 * (c + 0.5) for c in range(-128, 128)}
+    true = bowed_carry_transfer()
+    decide, calls = fake_transfer_latch(true, drift=3e-9)
+    codes = trim_step.anchor_codes()
+    bal, width, n, tol = trim_step.measure_balances(decide, shape, codes)
+    for c in codes:
+        assert bal[c] == pytest.approx(true[c], abs=0.5 * width[c] + 1e-15)
+    assert n == len(calls)
 
 
 def test_measure_balances_wrong_shape_sign():
@@ -445,7 +465,7 @@ def test_pwl_transfer_needs_end_anchors():
 
 
 def test_interpolate_shape_and_dc_dnl():
-    samples = {c: -16e-9 * c for c in trim_step.dc_codes(trim_step.anchor_codes(), 4)}
+    samples = {c: -16e-9 * c for c in trim_step.dc_codes(trim_step.anchor_codes(), 4, (0, -1))}
     full = trim_step.interpolate_shape(samples)
     assert len(full) == 256 and full[5] == pytest.approx(-80e-9)
     assert trim_step.dc_dnl_max(samples) < 1e-9
@@ -459,11 +479,15 @@ def test_interpolate_shape_and_dc_dnl():
 
 
 def test_dc_codes_cover_anchors():
-    codes = trim_step.dc_codes(trim_step.anchor_codes(), 4)
+    codes = trim_step.dc_codes(trim_step.anchor_codes(), 4, (0, -1))
     for c in trim_step.anchor_codes() + [-128, -124, 0, 124, 127]:
         assert c in codes
     assert len(codes) < 90
     assert len(trim_step.dc_codes([], 1)) == 256
+    # the default: every 8th code, every code of -16..15 and the anchors
+    codes = trim_step.dc_codes(trim_step.anchor_codes())
+    assert set(range(-16, 16)) <= set(codes) and 120 in codes and 121 not in codes
+    assert len(codes) == 66
 
 
 def test_predict_inside_and_outside():
@@ -891,7 +915,8 @@ def test_balances_after_finds_both_on_a_fake_latch():
 
     def decide(first, inj):
         calls.append((first, inj))
-        return 1 if inj >= true[first] else 0
+        e = (inj - true[first]) * 1e5
+        return {"bit": 1 if inj >= true[first] else 0, "early": ([0.0, 1e-10], [0.0, e])}
     (b0, w0), (b1, w1), n = memory.balances_after(decide, -1, 8e-9, 8e-9, 0.5e-9)
     assert b0 == pytest.approx(true[0], abs=0.5 * w0 + 1e-18) and w0 <= 0.5e-9
     assert b1 == pytest.approx(true[1], abs=0.5 * w1 + 1e-18) and w1 <= 0.5e-9

@@ -7,8 +7,10 @@ half a step past its own balance, the exact trim's distance and the harder of
 the two readings, so the figure does not hang on where an offset (of the
 drawn latch, say) happens to put the balance between the two codes:
   the flip pair (k, k+1) by firing transients from the DC prediction outwards;
-  each code's balance injection bal_c by bisection to TOL (bal_c > 0: c
-  decides 0 without injection); the pair's step |bal_k - bal_(k+1)|;
+  each code's balance injection bal_c to a bracket of TOL (bal_c > 0: c
+  decides 0 without injection) by latchsim.balance_secant (a secant on the
+  early differential voltage of X and Y, accepted only when two final
+  decisions TOL apart differ, else bisected); the pair's step |bal_k - bal_(k+1)|;
   each code fired with bal_c + step/2, half a step past its balance on the 1
   side. D rises only on a 1 (a 0 leaves the capture input at 0), so each is
   timed on the rising side, at its own code (its own trim currents on the
@@ -41,8 +43,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import latchsim as L  # noqa: E402
 
-BRACKET = 100e-9     # A, first bisection bracket around zero (widened if needed)
-TOL = 1e-9           # A
+HALF0 = 20e-9        # A, the balance search's second firing from zero (about a step:
+                     # a flip-pair code balances within one step of zero)
+TOL = 1e-9           # A, bracket of each balance
 TMAX_DECIDE = 10e-12  # s, largest time step of the timed firings
 
 
@@ -87,12 +90,13 @@ def run():
         balances = {}
         try:
             decide = L.Nudged(sim.decide)
+            fire = L.Nudged(sim.decide_early)
             k, n, bits = L.flip_code(lambda c: decide(c, 0.0), pred)
             if not L.CODE_MIN <= k < L.CODE_MAX:
                 raise L.LatchsimError("%s latch: no flip pair inside the range (k = %d)" % (latch, k))
 
             def balance(code):
-                balances[code], _ = L.balance_injection(decide, code, -BRACKET, BRACKET, TOL)
+                balances[code], _, _ = L.balance_secant(fire, code, 0.0, HALF0, TOL)
                 return balances[code]
             for code, inj in timed_firings(k, bits, balance):
                 r = sim.fire(code, inj, tmax=TMAX_DECIDE)

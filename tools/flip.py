@@ -8,8 +8,11 @@ For each latch (tools/latchsim.py has the circuit and the injection's sign):
           zero, by regula falsi on codes from -128, 127 and the middle until the
           sign change lies between adjacent codes (latchsim.dc_zero).
   offset  B(0), the injection that balances the firing transient at code 0 (the
-          conventions' offset): latchsim.balance_near from S(0), first distance
-          OFFSET_HALF, bisected to a bracket of OFFSET_TOL.
+          conventions' offset): latchsim.balance_secant from S(0), second
+          firing OFFSET_HALF away; a secant on the early differential voltage
+          of X and Y places it, and it is accepted only when two final
+          decisions OFFSET_TOL apart differ, else bisected to that bracket
+          (design review R28, R34).
   flip    the flip code predicted from the offset and the seed's DC shape: the
           trim is quasi-static (architecture, Trim, rule 1), so the transient
           transfer is T(c) = B(0) + S(c) - S(0) and its zero is the code where
@@ -19,9 +22,10 @@ For each latch (tools/latchsim.py has the circuit and the injection's sign):
           decisions differ (-129 if every code gives 1, 127 if every code gives 0).
           The DC zero alone misses the transient balance by some 200 nA rms over
           the seeds, about 13 codes (design review R3; 25 to 650 nA in eight
-          seeds at the three corners by this bench); the offset's own search
-          took 7 to 13 transients, the flip search from its prediction 2 to 5
-          (latch_nor, whose trim acts in the firing).
+          seeds at the three corners by this bench); the offset's bisection
+          took 7 to 13 transients, its secant search 4 to 11 (four seeds at
+          tt), the flip search from its prediction 2 to 5 (latch_nor, whose
+          trim acts in the firing).
 Prints per latch (<l> = nand, nor): <l>_sigma_na, <l>_dc_offset_na (S(0)),
 <l>_offset_na (B(0)), <l>_offset_sigma (B(0) over this seed's sigma: rows
 offset_noise_nand, offset_noise_nor take the standard deviation over the seeds,

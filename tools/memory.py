@@ -76,7 +76,7 @@ BMO {src_out} 0 I = 0.5 * (v(fw) * v(frc) * {FORCE:g} + v(win) * v(lev) * 1e-9)
 BMI 0 {src_in} I = 0.5 * (v(fw) * v(frc) * {FORCE:g} + v(win) * v(lev) * 1e-9)
 {ns}
 .option method=gear reltol={reltol:g}
-.save v(ckl) v(d) v(vvdd)
+.save v(ckl) v(d) v(vvdd) v(x) v(y)
 .tran {step}
 .end
 """
@@ -111,8 +111,8 @@ class Memory:
         self.sim.send(L.source_alters(self.code, 0.0, self.env["vdd"])[:8] + [
             "alter vfrc dc=%d" % (1 if first else -1),
             "alter vlev dc=%.6f" % (inj * 1e9),
-            "run", "wrdata %s v(ckl) v(d) v(vvdd)" % wfile, "destroy all"])
-        wave = L.read_wrdata(wfile, ["ckl", "d", "vvdd"])
+            "run", "wrdata %s %s" % (wfile, L.WAVE_VECTORS), "destroy all"])
+        wave = L.read_wrdata(wfile, L.WAVE_NAMES)
         r1 = L.firing(wave, self.latch, L.TFIRE)
         r2 = L.firing(wave, self.latch, L.TFIRE + PERIOD)
         L.log("%s memory %d: code %d, first forced %d -> %s, inj %.4e A -> %s (%.1f s)" % (
@@ -120,6 +120,12 @@ class Memory:
         return r1["bit"], r2
 
     def decide(self, first, inj):
+        return self.decide_early(first, inj)["bit"]
+
+    def decide_early(self, first, inj):
+        """The second firing's firing() dict (its bit and its early record, for
+        latchsim.balance_secant); fails when the first does not follow its forcing
+        or the second is undecided."""
         b1, r2 = self.fire(first, inj)
         if b1 != first:
             raise L.LatchsimError("%s: the first firing gave %s, forced to %d: the forcing "
@@ -128,7 +134,7 @@ class Memory:
             raise L.LatchsimError("%s latch undecided at the second firing, code %d, "
                                   "injection %.4e A: D = %.3f V (design-review R12)" %
                                   (self.latch, self.code, inj, r2["d_cap"]))
-        return r2["bit"]
+        return r2
 
     def close(self):
         self.sim.close()
@@ -149,9 +155,11 @@ def balances_after(decide, code, pred, half, tol, max_count=MAX_FIRINGS):
     """The second firing's balance after a forced 0, then after a forced 1 from the
     first as prediction and the same first distance (at tt a quarter of it cost
     two more transients where the difference is 12 nA).
-    decide(first, inj) -> 0/1. Returns ((bal0, width0), (bal1, width1), firings)."""
-    b0, n0, w0 = L.balance_near(lambda c, i: decide(0, i), code, pred, half, tol, max_count)
-    b1, n1, w1 = L.balance_near(lambda c, i: decide(1, i), code, b0, half, tol, max_count)
+    decide(first, inj) -> the second firing's {"bit", "early"} (Memory.decide_early),
+    each balance by latchsim.balance_secant. Returns ((bal0, width0), (bal1,
+    width1), firings)."""
+    b0, n0, w0 = L.balance_secant(lambda c, i: decide(0, i), code, pred, half, tol, max_count)
+    b1, n1, w1 = L.balance_secant(lambda c, i: decide(1, i), code, b0, half, tol, max_count)
     return (b0, w0), (b1, w1), n0 + n1
 
 
@@ -186,7 +194,7 @@ def run_latch(latch, env, stop=None):
     try:
         def decide(first, inj):
             check()
-            return mem.decide(first, inj)
+            return mem.decide_early(first, inj)
         (b0, w0), (b1, w1), n = balances_after(decide, k, dc_k, HALF_STEPS * dc_step,
                                                TOL_SIGMA * sigma)
     finally:

@@ -11,17 +11,27 @@ Per latch:
          .op on the saddle and is taken out of the transimpedance afterwards
          (latchsim.noise_sigma).
   shape  S(c): the DC injection that holds X = Y (one .op a code, X and Y joined
-         through a 0 V source) at each of the 256 codes, as the conventions ask
-         (--dc-every N, for runs by hand only, samples every N-th code and the
-         anchors and is linear between them: a DC carry between samples is then
-         not seen). The largest DNL of the DC shape alone is printed as
-         <l>_dc_dnl_max.
+         through a 0 V source), the conventions' 256-code shape, solved at 66
+         codes (every 8th, every code from -16 to 15, every anchor) and linear
+         between them. Without mismatch every unit of a side carries the same
+         current (same gate line, drain node and device), so a side's sum is n
+         units' worth and S is a smooth function of the count along each branch
+         (c >= 0: side A; c < 0: side B): no DC carry exists to miss. It bends
+         most near code 0, where one side carries a unit or less, hence the
+         dense middle. Against all 256 codes (the old sign-off run's tables at
+         the three corners) it moves the DNL minimum by at most 0.006 LSB and
+         the largest local step by 0.011 (docs/search-comparison.md);
+         --dc-every 1 solves all 256. The largest DNL of the DC shape alone is
+         printed as <l>_dc_dnl_max.
   anchors transient balance injections B(a) at -128, -64, -1, 0, 63, 127 and both
          codes of the carries 15/16, 31/32, 63/64, -17/-16, -33/-32, -65/-64
          (second review, case 3; --carries large keeps only 63/64 and -65/-64).
-         Each by latchsim.balance_near from a prediction (the DC shape scaled
-         through the nearest measured anchors), bisected to a bracket of
-         TOL_LSB of the step at -1/0 (codes -1 and 0: DC_TOL of the DC step).
+         Each by latchsim.balance_secant from a prediction (the DC shape scaled
+         through the nearest measured anchors): a secant on the early
+         differential voltage of X and Y places it, and it is accepted only when
+         two final decisions TOL_LSB of the step at -1/0 apart (codes -1 and 0:
+         DC_TOL of the DC step) differ, else bisected to that bracket (design
+         review R34). The firings run at reltol 1e-6 (RELTOL_FINE, below).
   transfer T(c), piecewise-linear scaling of the DC shape between neighbouring
          anchors a < b:  T(c) = B(a) + (B(b) - B(a)) (S(c) - S(a)) / (S(b) - S(a)).
          T agrees with every anchor; inside a segment the steps are the DC
@@ -51,20 +61,9 @@ Per latch:
          in parallel, each identical to every unit) over UB_UNITS; the tail's
          (XMTX) <l>_itail_ua, and <l>_iunit_itail, <l>_sigma_itail (design review
          R17, R25; printed only: their ratios over the corners are the README's).
-  settle trim settling (architecture, Conventions): one transient per latch,
-         CK held in its reset state, the trim word stepped by its sources
-         (through 1 kohm, as in the firing deck) -128 -> 127 -> -128, then
-         -> -1 (set-up, not counted) -> 0 -> -1, SETTLE_SEG apart. For each
-         counted step and each pull-down (XMPDA, XMPDB drain current): the
-         time from the step until the current stays within 1 % of one unit of
-         its value at the segment's end; one unit is that pull-down's
-         full-scale change over 127 (side A) or 128 (side B) units. A segment
-         whose current is not inside that band by half the segment (set-up
-         included) fails the bench: the end value would not be final.
-         latch_nor's outputs sit at VSS in reset, where its pull-downs carry
-         nothing; its transient holds X and Y at the saddle voltage of code 0
-         by two ideal sources, so the drains sit where they work at the firing.
-         Printed: <l>_settle_ns (worst step and pull-down), <l>_settle_unit_na.
+  settle not here: trim settling is measured in the macro's circuit by a make
+         target outside CI (architecture, Conventions; design review R28, R36).
+         settling() and settle_time() below stay as that target's measurement.
 Prints per latch (<l> = nand, nor): <l>_step_sigma, <l>_dnl_min, <l>_step_max_lsb,
 <l>_step_63_64, <l>_step_m65_m64 (and the other carries), <l>_sigma_na, the
 anchors <l>_bal_<code>_na (m for minus), the fit and search figures. No offset
@@ -81,7 +80,8 @@ import latchsim as L  # noqa: E402
 BASE_ANCHORS = [-128, -64, -1, 0, 63, 127]
 CARRIES_ALL = [(15, 16), (31, 32), (63, 64), (-17, -16), (-33, -32), (-65, -64)]
 CARRIES_LARGE = [(63, 64), (-65, -64)]
-DC_EVERY = 1        # DC shape at every code (the conventions' 256-code shape)
+DC_EVERY = 8        # DC shape: every 8th code, every code of DC_DENSE, every anchor,
+DC_DENSE = (-16, 15)  # linear between them (see "shape" above)
 TOL_LSB = 1.0 / 12  # bracket of a balance search, in steps measured at -1/0
 DC_TOL = 1.0 / 8    # bracket for codes -1 and 0, in DC steps
 SCALE0 = 1.0        # first guess of transient over DC balance per code: 1 for the
@@ -111,8 +111,10 @@ def search_order(codes):
     return [-1, 0] + rest
 
 
-def dc_codes(anchors, every=DC_EVERY):
+def dc_codes(anchors, every=DC_EVERY, dense=DC_DENSE):
     codes = set(range(L.CODE_MIN, L.CODE_MAX + 1, every))
+    if every > 1:
+        codes.update(range(dense[0], dense[1] + 1))
     codes.update(anchors)
     codes.update((L.CODE_MIN, L.CODE_MAX))
     return sorted(codes)
@@ -357,8 +359,9 @@ def predict(code, bal, shape, reach=8):
 
 
 def measure_balances(decide, shape, codes, log=None):
-    """Transient balance injections at codes (decide(code, inj) -> 0/1). Returns
-    ({code: A}, {code: bracket width}, firings, tol)."""
+    """Transient balance injections at codes (decide(code, inj) -> {"bit": 0/1,
+    "early": (ts, es)}, as latchsim.Latch.decide_early; latchsim.balance_secant).
+    Returns ({code: A}, {code: bracket width}, firings, tol)."""
     dc_step = (shape[L.CODE_MIN] - shape[L.CODE_MAX]) / 255.0
     if not dc_step > 0:
         raise L.LatchsimError("DC shape does not fall with the code (step %g A): "
@@ -374,7 +377,8 @@ def measure_balances(decide, shape, codes, log=None):
         else:
             pred, dist, s = predict(c, bal, shape)
             half = max(0.6 * abs(s) * dc_step, 0.1 * dist)
-        bal[c], n, width[c] = L.balance_near(decide, c, pred, half, tol, MAX_FIRINGS)
+        bal[c], n, width[c] = L.balance_secant(decide, c, pred, half, tol, MAX_FIRINGS,
+                                               log=log and (lambda m: log(m)))
         total += n
         if log:
             log("balance at code %d: %.4e A (predicted %.4e, %d firings, bracket %.2e)" %
@@ -421,9 +425,6 @@ def run_latch(latch, env, carries, every, stop=None):
     t_dc = time.time() - t0
     L.log("%s: DC shape at %d codes, %.0f s" % (latch, len(samples), t_dc))
     check()
-    t1 = time.time()
-    settle, _, settle_units = run_settle(latch, env, nz["v(x)"] if latch == "nor" else None)
-    L.log("%s: trim settling %.0f ns, %.0f s" % (latch, settle * 1e9, time.time() - t1))
     shape = interpolate_shape(samples)
     # reltol 1e-6: at 1e-4 a firing's balance scatters by a few nA, a third of a
     # step, and the transient-to-DC ratio of a one-step pair with it
@@ -432,10 +433,10 @@ def run_latch(latch, env, carries, every, stop=None):
     try:
         def decide(code, inj):
             check()
-            return sim.decide(code, inj)
+            return sim.decide_early(code, inj)
         bal, width, firings, tol = measure_balances(
             decide, shape, codes, lambda m: L.log("%s %s" % (latch, m)))
-        retries = sim.retries
+        retries, long_reads = sim.retries, sim.long_reads
     finally:
         sim.close()
     transfer = pwl_transfer(shape, bal)
@@ -464,9 +465,7 @@ def run_latch(latch, env, carries, every, stop=None):
             "%s_iunit_na = %.4f" % (p, i_unit * 1e9),
             "%s_itail_ua = %.4f" % (p, i_tail * 1e6),
             "%s_iunit_itail = %.5g" % (p, i_unit / i_tail),
-            "%s_sigma_itail = %.5g" % (p, sigma / i_tail),
-            "%s_settle_ns = %.1f" % (p, settle * 1e9),
-            "%s_settle_unit_na = %.3f" % (p, 0.5 * (settle_units["ia"] + settle_units["ib"]) * 1e9)]
+            "%s_sigma_itail = %.5g" % (p, sigma / i_tail)]
     for c in sorted(bal):
         out.append("%s_bal_%s_na = %.3f" % (p, code_name(c), bal[c] * 1e9))
     out += ["%s_bal_tol_na = %.3f" % (p, tol * 1e9),
@@ -480,6 +479,7 @@ def run_latch(latch, env, carries, every, stop=None):
             "%s_segment_scale_max = %.4f" % (p, max(scales)),
             "%s_firings = %d" % (p, firings),
             "%s_firing_retries = %d" % (p, retries),
+            "%s_long_reads = %d" % (p, long_reads),
             "%s_seconds = %.0f" % (p, time.time() - t0)]
     return out
 
@@ -489,7 +489,7 @@ def run(argv=None):
     ap.add_argument("--carries", choices=["all", "large"], default="all",
                     help="carry anchors: all six pairs, or 63/64 and -65/-64 only")
     ap.add_argument("--dc-every", type=int, default=DC_EVERY,
-                    help="DC shape at every N-th code; 1, the default, is all 256 (runs by hand only)")
+                    help="DC shape at every N-th code (and every code of -16..15); 1 is all 256")
     args = ap.parse_args(argv)
     if args.dc_every < 1:
         raise L.LatchsimError("--dc-every must be 1 or more")
