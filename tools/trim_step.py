@@ -82,8 +82,15 @@ CARRIES_ALL = [(15, 16), (31, 32), (63, 64), (-17, -16), (-33, -32), (-65, -64)]
 CARRIES_LARGE = [(63, 64), (-65, -64)]
 DC_EVERY = 8        # DC shape: every 8th code, every code of DC_DENSE, every anchor,
 DC_DENSE = (-16, 15)  # linear between them (see "shape" above)
-TOL_LSB = 1.0 / 12  # bracket of a balance search, in steps measured at -1/0
-DC_TOL = 1.0 / 8    # bracket for codes -1 and 0, in DC steps
+TOL_LSB = 1.0 / 24  # bracket of a balance search, in steps measured at -1/0. The rows that
+                    # need it most are tdc_* (0.9 to 1.1) and local_step_* (1.2): a
+                    # one-step pair's ratio is then resolved to +-1/24 (both ends' half
+                    # brackets). At 1/12 and 1/8 (the searches before R34) a pair read
+                    # +-0.08 to +-0.12, as wide as tdc's window: two runs put the NAND's
+                    # -1/0 pair at 0.955 and 1.060 (docs/search-comparison.md). The
+                    # firings' own numerical band at reltol 1e-6 is about 0.5 nA, a
+                    # thirtieth of a step (notes/memory-bench-numerics.md)
+DC_TOL = 1.0 / 24   # bracket for codes -1 and 0 (before the step is measured), in DC steps
 SCALE0 = 1.0        # first guess of transient over DC balance per code: 1 for the
                     # quasi-static trim (architecture, Trim, rule 1; the first cut's
                     # tail-node sinks gave 2.4 at tt)
