@@ -27,8 +27,11 @@ After it, an op from a .nodeset at the same code takes about 5 iterations,
 and from nothing or another code 300 to 700 (dynamic gmin stepping,
 completed) in 0.4 to 0.7 s.
 
-Also seen: the old trim_step's firings at some codes took 7 to 15 s (their
-operating point fell back to the transient op), and latch_nor's balance at
-code 15 there (-250.9 nA at tt) lies 5.5 nA from the value every search
-finds on the mended bank (-256.4 nA): the local_step_nor figure of 1.289 at
-tt rested on that one balance (docs/search-comparison.md).
+Also seen: in a rerun of the old trim_step at tt (the commit before this
+fix), 37 of latch_nand's 104 firings and 9 of latch_nor's 100 started from
+the transient operating point, among them five of the six at latch_nor's
+code 15; that search put code 15's balance at -250.9 nA, 5.5 nA (3.5
+brackets) from where both searches put it on the mended bank (-256.4 nA), and
+local_step_nor's 1.289 at tt was that balance's 15/16 step
+(docs/search-comparison.md). A latch started from an inexact operating point
+starts its firing from another state.
