@@ -243,6 +243,30 @@ def test_dc_zero():
     assert L.dc_zero(lambda c: 1e-9)[0] == 127.5
 
 
+@pytest.mark.parametrize("z", [-0.5, 15.3, -100.2, 126.6, 0.4, -127.9])
+def test_dc_zero_near_known_zero(z):
+    f = lambda c: -(c - z) * 16e-9 * (1 + abs(c) / 128.0)  # noqa: E731
+    r, table = L.dc_zero_near(f, 0)
+    assert r == pytest.approx(z, abs=0.01)
+    assert len(table) <= 14
+    # near the start it is cheaper than dc_zero from the ends
+    if abs(z) < 20:
+        assert len(table) < len(L.dc_zero(f)[1])
+
+
+def test_dc_zero_near_ends_and_both_orders():
+    assert L.dc_zero_near(lambda c: -1e-9, 0)[0] == -128.5
+    assert L.dc_zero_near(lambda c: 1e-9, 0)[0] == 127.5
+    # two latches of unequal zeros, asked in both orders: each its own answer
+    fa = lambda c: -(c - 40.2) * 10e-9  # noqa: E731
+    fb = lambda c: -(c + 70.6) * 20e-9  # noqa: E731
+    for first, second in ((fa, fb), (fb, fa)):
+        za, zb = L.dc_zero_near(first, 0)[0], L.dc_zero_near(second, 0)[0]
+        assert {round(za, 2), round(zb, 2)} == {40.2, -70.6}
+    with pytest.raises(L.LatchsimError, match="reached"):
+        L.dc_zero_near(lambda c: -(c - 3.3) * 1e-9, 0, max_count=2)
+
+
 def test_linear_zero():
     assert L.linear_zero([-128, 0, 127], [128.5, 0.5, -126.5]) == pytest.approx(0.5)
     with pytest.raises(L.LatchsimError):

@@ -5,8 +5,9 @@ For each latch (tools/latchsim.py has the circuit and the injection's sign):
           referred to the injection (latchsim.Saddle.noise), this seed's own.
   DC      the DC injection that holds X = Y (.op with X and Y joined) at code 0,
           S(0), and the DC prediction of the flip: the code where S(c) crosses
-          zero, by regula falsi on codes from -128, 127 and the middle until the
-          sign change lies between adjacent codes (latchsim.dc_zero).
+          zero, by a secant from code 0 and its neighbour, a gallop that
+          brackets the sign change and regula falsi inside it until the change
+          lies between adjacent codes (latchsim.dc_zero_near).
   offset  B(0), the injection that balances the firing transient at code 0 (the
           conventions' offset): latchsim.balance_secant from S(0), second
           firing OFFSET_HALF away; a secant on the early differential voltage
@@ -16,7 +17,7 @@ For each latch (tools/latchsim.py has the circuit and the injection's sign):
   flip    the flip code predicted from the offset and the seed's DC shape: the
           trim is quasi-static (architecture, Trim, rule 1), so the transient
           transfer is T(c) = B(0) + S(c) - S(0) and its zero is the code where
-          S(c) = S(0) - B(0) (predict_from_offset, regula falsi on the same DC
+          S(c) = S(0) - B(0) (predict_from_offset, the same search on the same DC
           table). Firing transients from there outwards (gallop, then bisect;
           latchsim.flip_code) give the lower code k of the adjacent pair whose
           decisions differ (-129 if every code gives 1, 127 if every code gives 0).
@@ -61,7 +62,7 @@ def predict_from_offset(dc, s0, b0):
     -128.5 if every code is predicted to give 1, 127.5 if every code gives 0.
     Returns (predicted code, {code: S(code) - s0 + b0})."""
     target = s0 - b0
-    return L.dc_zero(lambda c: dc(c) - target)
+    return L.dc_zero_near(lambda c: dc(c) - target, 0)
 
 
 class DcTable:
@@ -86,7 +87,7 @@ def one_latch(latch, env):
         sigma, det = sad.noise(0)
         t1 = time.time()
         s0 = dc.table[0] = det["i_dc"]
-        pred_dc, _ = L.dc_zero(dc)
+        pred_dc, _ = L.dc_zero_near(dc, 0)
         t2 = time.time()
         # warm start at code 0 (a .nodeset of its reset state): the offset's firings
         # then solve their operating point in a few iterations, the flip search's in a

@@ -1321,6 +1321,49 @@ def dc_zero(dc, lo=CODE_MIN, hi=CODE_MAX, max_count=16):
     return a + fa / (fa - fb), table
 
 
+def dc_zero_near(dc, start=0, lo=CODE_MIN, hi=CODE_MAX, max_count=16):
+    """dc_zero from a known code outwards: dc(code) -> A, falling with the code
+    (dc(start) is usually known already, as S(0) is in flip). A secant through
+    start and its neighbour jumps near the zero, a gallop from there (doubling)
+    brackets the sign change, and dc_zero's regula falsi finishes inside that
+    bracket. A zero beyond an end is found when the gallop reaches the end with
+    no sign change: lo - 0.5 (every code needs a negative injection) or hi + 0.5.
+    About 5 operating points where dc_zero from the ends takes 8 to 12.
+    Returns (zero, {code: A})."""
+    f = Counted(dc, max_count, "DC zero search", "operating points")
+    table = f.seen
+    start = min(max(start, lo), hi - 1)
+    f0, f1 = f(start), f(start + 1)
+    if f0 > 0 >= f1:
+        return start + f0 / (f0 - f1), table
+    slope = f1 - f0
+    guess = start - f0 / slope if slope < 0 else (start if f0 > 0 else start + 1)
+    if not math.isfinite(guess):
+        guess = start
+    c = min(max(int(round(guess)), lo), hi)
+    # gallop from the guess, towards the side its sign points to
+    if f(c) > 0:                    # zero above c
+        a, step = c, 1
+        while True:
+            b = min(a + step, hi)
+            if f(b) <= 0:
+                break
+            if b == hi:
+                return hi + 0.5, table
+            a, step = b, 2 * step
+    else:                           # zero below c (or at it)
+        b, step = c, 1
+        while True:
+            a = max(b - step, lo)
+            if f(a) > 0:
+                break
+            if a == lo:
+                return lo - 0.5, table
+            b, step = a, 2 * step
+    z, _ = dc_zero(f, a, b, max_count=max_count)
+    return z, table
+
+
 def dc_prediction(saddle):
     """DC flip prediction: the code where the DC injection that holds X = Y
     (saddle.dc_injection) crosses zero. Returns (predicted code, {code: A})."""
