@@ -964,3 +964,17 @@ def test_memory_deck_two_firings_and_windows():
     assert "reltol=1e-06" in nand
     # the second capture is inside the record
     assert ".tran 2e-10 1.525e-07" in nand
+
+
+def test_main_wrapper_prints_cpu_last_and_fails_on_error(capsys):
+    L.main_wrapper(lambda: print("x_ns = 1.0"))
+    out = capsys.readouterr().out.strip().split("\n")
+    assert out[0] == "x_ns = 1.0" and out[-1].startswith("cpu_s = ")
+    assert float(out[-1].split("=")[1]) > 0
+
+    def bad():
+        raise L.LatchsimError("a failed firing")
+    with pytest.raises(SystemExit) as e:
+        L.main_wrapper(bad)
+    assert e.value.code == 1
+    assert "cpu_s" not in capsys.readouterr().out

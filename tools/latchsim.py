@@ -44,6 +44,7 @@ import bisect
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -1410,8 +1411,17 @@ def run_both(job):
         for ln in results[latch]:
             print(ln, flush=True)
 
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for
+    (the ngspice runs), in s."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def main_wrapper(body):
-    """Run a bench body; any LatchsimError or ngspice failure exits non-zero."""
+    """Run a bench body; any LatchsimError or ngspice failure exits non-zero.
+    Prints the bench's own CPU time last as cpu_s (for the README's CPU table,
+    design review R28)."""
     t0 = time.time()
     try:
         body()
@@ -1419,4 +1429,5 @@ def main_wrapper(body):
         print("ERROR: %s" % e, flush=True)
         log("ERROR: %s" % e)
         sys.exit(1)
+    print("cpu_s = %.1f" % cpu_seconds(), flush=True)
     log("wall time %.1f s" % (time.time() - t0))
