@@ -100,9 +100,51 @@ Xsbm 0 vmid vmid vmid vmid vmid sma smb smc smd sme vdd_sbm 0 iso
 + v(s0a) v(s0b) v(s0c) v(sma) v(smc)
 + v(xcd.yr) v(xcd.qrb) v(xcd.yf) v(xcd.qfb) v(xcd.xr) v(xcd.xf) v(xcd.m)
 
+* Time step (design review R28). Every edge of this bench lies within 10 ns of
+* a CK edge (10 ns + k*50 ns): CKL and CKC, the capture, the mux, the iso
+* outputs, DR and DF released with CKL and asserted 4 ns after it (200 ps
+* edges). The step is capped at tstep, 50 ps, from t = 0 and from FPRE before
+* each CK edge to FPOST after it; between those windows the nodes only hold
+* (QR, QF held a period, the dynamic nodes a phase: their droop is the late
+* check's), the cap is lifted to ngspice's tstop/50 (24 ns) by `set
+* nostepsizelimit`, which ngspice reads again at each resume, and the local
+* truncation error sets the step. The runt count reads every simulator point,
+* and runts can only come from an edge, inside the windows.
 .control
 set num_threads=1
-tran 10p 1211n 0 50p
+let fpre = 0.5n
+let fpost = 10n
+let tend = 1211n
+compose anchor start=10n stop=1210n step=50n
+let nw = length(anchor)
+let i = 0
+while i lt nw
+  let ta = anchor[i] - fpre
+  let tb = anchor[i] + fpost
+  if i gt 0
+    stop when time = $&ta
+  end
+  if tb lt tend
+    stop when time = $&tb
+  end
+  let i = i + 1
+end
+unset nostepsizelimit
+tran 50p 1211n
+let i = 1
+while i lt nw
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+  resume
+  let i = i + 1
+end
+if tb lt tend
+  set nostepsizelimit
+  resume
+  unset nostepsizelimit
+end
+delete all
 let vs = v(vdd)[length(v(vdd)) - 1]
 let vm = vs / 2
 let hi = 0.9 * vs
