@@ -89,45 +89,125 @@ CWBIT BIT 0 20f
 + @n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids] @n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids]
 + @n.xdut.xbkn.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfb.nsg13_lv_nmos[ids]
 + @n.xdut.xbkr.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfb.nsg13_lv_nmos[ids]
-* tstep 0.1 ns also caps the time step: with a 1 ns cap, power moved 2 % and the
-* rest times up to 3.5x (notes/supply-benches.md)
+* Time step. Every firing, reset, capture and output edge lies within a few ns
+* of a CLK edge (at tt every step the simulator cut below 0.1 ns fell within
+* 5.2 ns of an edge, and the slowest firing rested 4.98 ns): the step is capped
+* at tstep, 0.1 ns, from t = 0 and from FPRE before each CLK edge to FPOST after
+* it. With a 1 ns cap everywhere, power moved 2 % and the rest times up to 3.5x
+* (notes/supply-benches.md), so the cap stays there. Between the windows only
+* slow settling goes on, and the cap is lifted to ngspice's tstop/50 (14.6 ns)
+* by `set nostepsizelimit`, which ngspice reads again at each resume; the local
+* truncation error sets the step there (design review R28; at tt the four 1e-4
+* runs took 40 to 50 s each against 80; power and rest times of the full-scale
+* and pair_b runs within 0.03 %. The reset-window figures, sampled now at two
+* or three points a window where the supply current still slopes by 2 %,
+* moved: i_reset_na 3.10 to 2.96 nA, x_reset_mv 0.009 to 0.007 mV,
+* i_reset_supply_na 9506 to 9457 nA, against limits of 1000 nA and 10 mV).
+* FPOST is written to
+* power_steps.txt: tools/meas/power.py fails a run in which a firing rests past
+* FPOST - 2 ns, which would leave its end to the coarse steps.
 .tran 0.1n 730n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set vecs = ( v(vdd) i(vdd) v(clk) v(xdut.ckc) v(xdut.ckl) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(xdut.xn) v(xdut.yn) v(xdut.xr) v(xdut.yr) v(tn7) v(tn0) v(tr7) v(tr0) @n.xdut.xlnand.xmprx.nsg13_lv_pmos[ids] @n.xdut.xlnand.xmpry.nsg13_lv_pmos[ids] @n.xdut.xlnor.xmnrx.nsg13_lv_nmos[ids] @n.xdut.xlnor.xmnry.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkn.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkn.xmfb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmubp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmvcp.nsg13_lv_pmos[ids] @n.xdut.xbkr.xmda.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmdb.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfa.nsg13_lv_nmos[ids] @n.xdut.xbkr.xmfb.nsg13_lv_nmos[ids] )
-run
-wrdata power_full_a.txt $vecs
-alterparam nsg=1
-alterparam nlo=0
-alterparam rsg=0
-alterparam rlo=1
-reset
-run
-wrdata power_full_b.txt $vecs
-alterparam nsg=0
-alterparam nlo=0
-alterparam rsg=1
-alterparam rlo=1
-reset
-run
-wrdata power_pair_a.txt $vecs
-alterparam nsg=1
-alterparam nlo=1
-alterparam rsg=0
-alterparam rlo=0
-reset
-run
-wrdata power_pair_b.txt $vecs
-* R5: the flip-pair case again with a 100x tighter reltol
-alterparam nsg=0
-alterparam nlo=0
-alterparam rsg=1
-alterparam rlo=1
-reset
-option reltol=1e-6
-run
-wrdata power_pair_a_r6.txt $vecs
+let fpre = 1n
+let fpost = 10n
+let tend = 730n
+echo "fpost_s $&fpost" > power_steps.txt
+* CLK edges at 20 + k*50 ns
+compose anchor start=20n stop=720n step=50n
+let nw = length(anchor)
+* Charge tolerance of the pair_a runs (design review R5, R32). ngspice's
+* truncation-error control accepts a step whose error in a capacitor's current
+* is under reltol * max(|q|, chgtol) / step (and abstol + reltol * |i|). With
+* the default chgtol, 1e-14 C, that floor is 10 nA at reltol 1e-4 and a 0.1 ns
+* step, ten times the NOR's imbalance at code -1 (about 1 nA), and the latch's
+* nodes hold about 1 fC: the 1e-4 run's steps did not follow the firing, its
+* NOR looked further from balance than the 1e-6 run's, and as the bias settled
+* after the operating point its first 1 came one or two firings later; the
+* latch then alternates 0/1, and one rise more or less of QF and BIT into their
+* loads is about 1 % of the window (notes/power-reltol-rise.md). pair_a at
+* 1e-4 therefore runs with chgtol 1e-16 and pair_a_r6 at 1e-6 with 1e-14, the
+* same floor reltol * chgtol = 1e-20 C (0.1 nA at 0.1 ns) in both, so the two
+* differ in the relative tolerance only. The full-scale and pair_b runs keep
+* the default: their latches decide on a unit or more (15 nA and up) and rest
+* under 2.6 ns; pair_a took 2.5 times as long with it (124 s against 49 s).
+let ncase = 1
+while ncase le 5
+  if ncase eq 1
+    set case = full_a
+  end
+  if ncase eq 2
+    set case = full_b
+    alterparam nsg=1
+    alterparam nlo=0
+    alterparam rsg=0
+    alterparam rlo=1
+    reset
+  end
+  if ncase eq 3
+    * chgtol for the two pair_a runs: see the note above the loop
+    set case = pair_a
+    alterparam nsg=0
+    alterparam nlo=0
+    alterparam rsg=1
+    alterparam rlo=1
+    reset
+    option chgtol=1e-16
+  end
+  if ncase eq 4
+    set case = pair_b
+    alterparam nsg=1
+    alterparam nlo=1
+    alterparam rsg=0
+    alterparam rlo=0
+    reset
+    option chgtol=1e-14
+  end
+  if ncase eq 5
+    * R5: the flip-pair case again with a 100x tighter reltol, and the same
+    * charge floor reltol * chgtol = 1e-20 C as pair_a
+    set case = pair_a_r6
+    alterparam nsg=0
+    alterparam nlo=0
+    alterparam rsg=1
+    alterparam rlo=1
+    reset
+    option reltol=1e-6 chgtol=1e-14
+  end
+  * a pause at each window's end and at the next one's start
+  let i = 0
+  while i lt nw
+    let ta = anchor[i] - fpre
+    let tb = anchor[i] + fpost
+    if i gt 0
+      stop when time = $&ta
+    end
+    if tb lt tend
+      stop when time = $&tb
+    end
+    let i = i + 1
+  end
+  unset nostepsizelimit
+  run
+  let i = 1
+  while i lt nw
+    set nostepsizelimit
+    resume
+    unset nostepsizelimit
+    resume
+    let i = i + 1
+  end
+  if tb lt tend
+    set nostepsizelimit
+    resume
+    unset nostepsizelimit
+  end
+  delete all
+  wrdata power_{$case}.txt $vecs
+  let ncase = ncase + 1
+end
 .endc
 .end

@@ -110,8 +110,12 @@ BITS = {"full_a": (1, 0), "full_b": (0, 1), "pair_a": (1, 0), "pair_b": (0, 1)}
 CODES = {"full_a": (127, -128), "full_b": (-128, 127), "pair_a": (0, -1), "pair_b": (-1, 0)}
 
 
-def build(folder, spec, r6=None, bad=None):
+FPOST = 10e-9            # the deck's fine-step window after each CLK edge
+
+
+def build(folder, spec, r6=None, bad=None, fpost=FPOST):
     """spec: case -> (rest_nand, rest_nor, i0, q)."""
+    (folder / "power_steps.txt").write_text(f"fpost_s {fpost:e}\n")
     for case, (rn, rr, i0, q) in spec.items():
         nb, rb = BITS[case]
         make_run(folder / f"power_{case}.txt", nb, rb, rn, rr, i0, q,
@@ -227,3 +231,25 @@ def test_missing_vector_fails(tmp_path, monkeypatch):
     p.write_text(text)
     rc, figs, out = run_main(tmp_path, monkeypatch)
     assert rc == 1 and "v(xdut.ckl)" in out and not figs
+
+
+def test_missing_steps_file_fails(tmp_path, monkeypatch):
+    """Without the deck's fine-step window the rest times can't be checked: the run fails."""
+    build(tmp_path, SPEC_1)
+    os.remove(tmp_path / "power_steps.txt")
+    rc, figs, text = run_main(tmp_path, monkeypatch)
+    assert rc == 1 and "power_steps.txt" in text and not figs
+
+
+@pytest.mark.parametrize("r6", [False, True])
+def test_firing_past_fine_window_fails(tmp_path, monkeypatch, r6):
+    """A firing resting past the fine-step window less its margin (here 4 ns of 6 ns)
+    would end in coarse steps: the run fails, in a bench case or in the reltol 1e-6 case."""
+    spec = dict(SPEC_1)
+    slow = (4.5e-9, 0.7e-9, 1.5e-6, 90e-15)
+    if not r6:
+        spec["pair_a"] = slow
+    build(tmp_path, spec, r6=slow if r6 else SPEC_1["pair_a"], fpost=6e-9)
+    rc, figs, text = run_main(tmp_path, monkeypatch)
+    assert rc == 1 and "past the fine-step window" in text and "p_uw" not in figs
+    assert ("reltol 1e-6" in text) == r6

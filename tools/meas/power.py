@@ -32,6 +32,11 @@ linearize). In each run:
   bank's whole supply current, averaged over
   the whole periods of each full-scale run (static: it does not move with the
   clock).
+* Fine steps (design review R28): the deck caps the time step at 0.1 ns only
+  from 1 ns before each CLK edge to FPOST after it, and writes FPOST to
+  power_steps.txt. A firing whose rest time is more than FPOST - STEP_MARGIN
+  would end in the coarse steps: any such firing fails the run, and so does a
+  missing or unreadable power_steps.txt.
 * A device probe that tools/deckrun.py resolved on an extraction stands for
   the vectors listed under it in probes.json (the device's fingers or units);
   each vector's |drain current| is added, as the devices' are.
@@ -58,6 +63,8 @@ MIN_PERIODS = 3
 RESET_DELAY = 25e-9
 RESET_GUARD = 3e-9
 SWING = 0.9
+STEPS_FILE = "power_steps.txt"
+STEP_MARGIN = 2e-9       # a firing's end this far inside the fine-step window, at least
 
 # file, expected NAND and NOR bit (None: flip pair, either decision is right)
 CASES = (
@@ -218,11 +225,38 @@ def analyse(w, expect_nand=None, expect_nor=None):
             "bank_a": average(t, bank, a, b)}
 
 
+def fine_window(folder):
+    """FPOST in seconds from the deck's power_steps.txt ('fpost_s VALUE')."""
+    path = os.path.join(folder, STEPS_FILE)
+    try:
+        with open(path) as f:
+            words = f.read().split()
+    except OSError as e:
+        raise wave.WaveError(f"cannot read {path}: {e.strerror}") from None
+    if len(words) != 2 or words[0] != "fpost_s":
+        raise wave.WaveError(f"{path}: expected 'fpost_s VALUE', got {' '.join(words)!r}")
+    try:
+        fpost = float(words[1])
+    except ValueError:
+        raise wave.WaveError(f"{path}: {words[1]!r} is not a number") from None
+    if not fpost > STEP_MARGIN:
+        raise wave.WaveError(f"{path}: fine-step window {fpost * 1e9:.3g} ns is not over "
+                             f"{STEP_MARGIN * 1e9:.3g} ns")
+    return fpost
+
+
 def worst_rest(results, latch):
     times = [f[3] for res in results for f in res["firings"] if f[0] == latch]
     if not times:
         raise wave.WaveError(f"no decided {latch} firing in any case")
     return max(times)
+
+
+def late(case, res, fpost):
+    """Errors for firings that rest past the fine-step window less its margin."""
+    return [f"{case}: {latch} firing at {tf * 1e9:.1f} ns rests {rest * 1e9:.3f} ns, past the "
+            f"fine-step window's {(fpost - STEP_MARGIN) * 1e9:.3g} ns"
+            for latch, tf, _, rest in res["firings"] if rest > fpost - STEP_MARGIN]
 
 
 def main():
@@ -232,6 +266,7 @@ def main():
         if os.path.exists(os.path.join(folder, "probes.json")):
             with open(os.path.join(folder, "probes.json")) as f:
                 PROBES.update(json.load(f))
+        fpost = fine_window(folder)
         for case, name, en, er in CASES:
             res = analyse(wave.read(os.path.join(folder, name)), en, er)
             results[case] = res
@@ -242,10 +277,12 @@ def main():
                 errors.append(f"{case}: trims read {res['codes']} (NAND, NOR), the case sets {CODES[case]}")
             errors += [f"{case}: undecided {u}" for u in res["undecided"]]
             errors += [f"{case}: {u}" for u in res["wrong"]]
+            errors += late(case, res, fpost)
         r6 = analyse(wave.read(os.path.join(folder, R6_FILE)))
         if r6["codes"] != CODES["pair_a"]:
             errors.append(f"pair_a reltol 1e-6: trims read {r6['codes']}, the case sets {CODES['pair_a']}")
         errors += [f"pair_a reltol 1e-6: undecided {u}" for u in r6["undecided"]]
+        errors += late("pair_a reltol 1e-6", r6, fpost)
     except (wave.WaveError, OSError, ValueError) as e:
         print(f"power: ERROR: {e}")
         return 1
