@@ -68,26 +68,88 @@ CWBIT BIT 0 20f
 * rshunt: 1 Tohm from every node to ground (about 1 pA a node, about 1 nA in all) lets the
 * operating point converge at slow_cold, where it failed with all blocks together
 .option method=gear reltol=1e-4 rshunt=1e12
-.save v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0) i(VDD)
+* Only the vectors that wrdata writes (tools/meas/macro_bits.py reads them)
+.save v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
 + v(xdut.vbn) v(xdut.vbp)
-.tran 0.1n 540n
+* Time step (design review R28). Every firing, capture and output edge lies
+* within a few ns of a CLK edge: the step is capped at tstep, 0.1 ns, from t = 0
+* and from FPRE before each CLK edge (and run 3's trim step) to FPOST after it.
+* Between those windows, where only slow settling goes on, the cap is lifted to
+* ngspice's tstop/50 (10 ns) by `set nostepsizelimit`, which ngspice reads
+* again at each resume, and the local truncation error sets the step. FPOST =
+* 10 ns is twice the longest activity seen at tt in the power bench (every step
+* cut below 0.1 ns within 5.2 ns of an edge; slowest firing at the flip pair
+* 5.1 ns) and three times this bench's full-scale firings (under 3.5 ns).
+* Runs 1 and 2 end at 500 ns: their last sample, QF 25 ns after the fall at
+* 470 ns, is at 495 ns. Run 3 keeps 540 ns: its figures take the largest
+* excursion and the period means over the whole record after the step.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
-linearize
-wrdata macro1.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
-alterparam sw=1
-reset
-run
-linearize
-wrdata macro2.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
-* R20: run 1's words, stepped to run 2's at 145 ns inside the transient
-alterparam sw=0
-alterparam tsw=145n
-reset
-run
-wrdata macro3.txt v(CLK) v(TN7) v(TR7) v(xdut.vbn) v(xdut.vbp)
+let fpre = 1n
+let fpost = 10n
+let nrun = 1
+while nrun le 3
+  if nrun eq 2
+    alterparam sw=1
+    reset
+  end
+  if nrun eq 3
+    * R20: run 1's words, stepped to run 2's at 145 ns inside the transient
+    alterparam sw=0
+    alterparam tsw=145n
+    reset
+  end
+  * fine-step windows: CLK edges at 20 + k*50 ns, and the trim step in run 3
+  if nrun eq 3
+    let tend = 540n
+    compose anchor values 20n 70n 120n 145n 170n 220n 270n 320n 370n 420n 470n 520n
+  else
+    let tend = 500n
+    compose anchor values 20n 70n 120n 170n 220n 270n 320n 370n 420n 470n
+  end
+  let nw = length(anchor)
+  let i = 0
+  while i lt nw
+    let ta = anchor[i] - fpre
+    let tb = anchor[i] + fpost
+    if i gt 0
+      stop when time = $&ta
+    end
+    if tb lt tend
+      stop when time = $&tb
+    end
+    let i = i + 1
+  end
+  unset nostepsizelimit
+  tran 0.1n $&tend
+  let i = 1
+  while i lt nw
+    set nostepsizelimit
+    resume
+    unset nostepsizelimit
+    resume
+    let i = i + 1
+  end
+  if tb lt tend
+    set nostepsizelimit
+    resume
+    unset nostepsizelimit
+  end
+  delete all
+  if nrun eq 1
+    linearize
+    wrdata macro1.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
+  end
+  if nrun eq 2
+    linearize
+    wrdata macro2.txt v(CLK) v(xdut.ckc) v(xdut.dr) v(xdut.df) v(xdut.vvdd) v(QR) v(QF) v(BIT) v(TN7) v(TN0) v(TR7) v(TR0)
+  end
+  if nrun eq 3
+    wrdata macro3.txt v(CLK) v(TN7) v(TR7) v(xdut.vbn) v(xdut.vbp)
+  end
+  let nrun = nrun + 1
+end
 .endc
 .end
