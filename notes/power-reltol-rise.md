@@ -53,15 +53,23 @@ the latch's regenerating nodes hold about 1 fC: at 1e-4 the step control does
 not follow the start of a firing, and the decision that should come out near
 balance is shifted. At 1e-6 the floor is 0.1 nA. A finer step cap alone did
 not fix it (0.05 ns inside the firing windows at 1e-4: first 1 still at 470.6
-ns, the 370.6 ns firing resting 4.669 ns).
+ns, the 370.6 ns firing resting 4.669 ns), nor chgtol 1e-16 inside the NOR's
+firing windows only (first 1 at 470.6 ns): the error that shifts the NOR
+builds up over the whole period.
 
 **Fix.** benches/power.sp runs pair_a at reltol 1e-4 with chgtol 1e-16 and
 pair_a_r6 at 1e-6 with the default 1e-14: the same charge floor reltol *
 chgtol = 1e-20 C (0.1 nA at 0.1 ns) in both, so the two runs differ in the
 relative tolerance only, which is what the row compares. Hand run (pair_a at
 1e-4, chgtol 1e-16, fine-step windows of 15 ns): every decision as at 1e-6,
-the NOR's rest times within 0.03 ns, 6.8635 against 6.8629 uW (0.01 %). The
-row stays power at the flip pair (NAND 0, NOR -1), reltol 1e-4 against 1e-6;
+the NOR's rest times within 0.03 ns, 6.8635 against 6.8629 uW (0.01 %).
+`signoff sim signoff/aurbit.toml power --corner tt` with the fix (and the
+bench's fine-step windows, design review R28): power_reltol 0.0236 % (6.8651
+against 6.8634 uW; it was 0.99 %), p_pair_uw 6.865 (6.796: pair_a's NOR now
+alternates from 370.6 ns, as the 1e-6 run did), t_rest_nor_ns 4.971 (4.918:
+pair_a's first NOR firing, now resolved as at 1e-6), p_uw 12.65 unchanged.
+The pair_a run at 1e-4 takes 2.5 times as long (124 s against 49 s). The row
+stays power at the flip pair (NAND 0, NOR -1), reltol 1e-4 against 1e-6;
 nothing is eased (chgtol only tightens). The full-scale and pair_b runs keep
 the default: their latches decide on a unit or more and rest under 2.6 ns.
 
