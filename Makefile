@@ -10,6 +10,8 @@
 #   make tables   rerun the gm/ID and delay sweeps into tools/tables/
 #   make crossings  each block's shortest bench at the crossing corners (outside CI),
 #                 into docs/crossings.md
+#   make settle   trim settling in the clocked macro at tt, slow_cold, fast_hot (outside CI),
+#                 into docs/settling.md
 #   make plots    the README's plots from the last signoff run (build/signoff/aurbit)
 # Each target does its own set-up (a Python venv in .venv from requirements.txt).
 SHELL := /bin/bash
@@ -17,14 +19,14 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/crossings.toml signoff/settle.toml,$(CONFIGS))
 # the Python that has KLayout's module (layout/rules.py and its tests)
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 # the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
 DRAWN := capture_ddr latch_nand latch_nor trim_bank
 
-.PHONY: pex crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
+.PHONY: pex crossings settle all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
 all: macro
 
@@ -85,6 +87,10 @@ plots: venv
 # outside CI: supply and temperature against the process (signoff/crossings.toml)
 crossings: tools-check pex
 	$(PYTHON) tools/crossings.py --jobs $${JOBS:-2}
+
+# outside CI: trim settling in the macro's circuit (signoff/settle.toml, tools/settle.py)
+settle: tools-check pex
+	$(PYTHON) tools/settle.py record
 
 clean:
 	rm -rf build $(VENV)
