@@ -75,11 +75,16 @@ T_RISE0 = 20e-9          # first CLK rise at the pin (macro.sp)
 STEP_PHASE = 25e-9       # word's edge after a clock rise: NAND fired, NOR in reset (quiet)
 WORD_EDGE = 200e-12
 WINDOW = 1e-9            # a firing's view: mean current over this long after its edge
-TMAX = 5e-9              # largest time step: 25 ns moved the NAND's settled current by 1.4 %
+# largest time steps, tried in turn after 'timestep too small' (an isolated stall of the
+# kit's devices, notes/latchbench-timestep-retry.md): 25 ns moved the NAND's settled
+# current by 1.4 %; 5 ns stalled at fast_hot at a clock edge 0.7 us after the step
+TMAX_TRIES = (4e-9, 3e-9, 1e-9)
 RELTOL = 1e-3            # see RELTOL_NOTE
-RELTOL_NOTE = ("reltol 1e-3 with a 5 ns largest step: against 1e-4 the settled currents "
-               "of a 1 us hand run agreed within 0.3 nA at 2.36 uA and ran smooth from firing "
-               "to firing (1e-4: 2.5 times the CPU time)")
+RELTOL_NOTE = ("gear, reltol 1e-3 (the macro bench's 1e-4 costs 2.5 times the CPU time): in a "
+               "1 us hand run at tt from the same operating point, the NAND's 128-unit pull-down "
+               "read at each firing agreed within 0.3 nA of 2361 nA between the two, smooth from "
+               "firing to firing; a 25 ns largest step moved it by 33 nA, so the largest step is "
+               "4 ns (3 and 1 ns on a 'timestep too small' retry)")
 REF_FIRINGS = 20         # firings at the end of a pre-segment that give a settled value
 REF_FLAT = 0.25          # their halves' means within this share of the band
 TOL = 0.01               # of one unit
@@ -283,7 +288,8 @@ def simulate(run, env):
     pre, post = SEGMENTS[env["corner"]][run[0]]
     t_step = T_RISE0 + pre * PERIOD + STEP_PHASE
     wfile = os.path.join(L.prepare_folder(env), "settle_%s_w.txt" % run)
-    for k, tmax in enumerate((TMAX, TMAX / 5)):
+    cpu = 0.0
+    for k, tmax in enumerate(TMAX_TRIES):
         if os.path.exists(wfile):
             os.remove(wfile)
         c0 = os.times()
@@ -294,27 +300,28 @@ def simulate(run, env):
                                        "destroy all"], timeout=6 * 3600)
             break
         except L.LatchsimError as e:
-            if "imestep too small" not in str(e) or k == 1:
+            if "imestep too small" not in str(e) or k == len(TMAX_TRIES) - 1:
                 raise SettleError("run %s: %s" % (run, e))
-            L.log("settle %s: timestep too small at a %g s largest step: again at %g" % (run, tmax, tmax / 5))
+            L.log("settle %s: timestep too small at a %g s largest step: again at %g" % (
+                run, tmax, TMAX_TRIES[k + 1]))
         finally:
             sim.close()
             c1 = os.times()
-    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+            cpu += (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
     w = read_wave(wfile)
     w = {"time": w["time"], "ckl": w["ckl"], "vvdd": w["vvdd"],
          "nand": {"a": w["nand_a"], "b": w["nand_b"]}, "nor": {"a": w["nor_a"], "b": w["nor_b"]}}
     vv = L.value_at(w["time"], w["vvdd"], T_RISE0)
     fir = {lt: firings({"time": w["time"], "ckl": w["ckl"], "a": w[lt]["a"], "b": w[lt]["b"]}, lt, vv)
            for lt in LATCHES}
-    return fir, t_step, cpu
+    return fir, t_step, cpu, tmax
 
 
 def analyse(res, corner):
     """From {run: (firings, t_step, cpu)}: references, units, every step's settling.
     Returns the record dict (failures listed, never dropped)."""
     ref, flat = {}, {}
-    for run, (fir, t_step, _) in res.items():
+    for run, (fir, t_step, *_) in res.items():
         start = RUNS[run][0]
         for j, lt in enumerate(LATCHES):
             for s in SIDES:
@@ -334,7 +341,7 @@ def analyse(res, corner):
             failures.append("%s side %s at code %d: settled value not flat before the step "
                             "(halves of the last %d firings %.3g nA apart, against %.3g nA)" % (
                                 lt.upper(), s.upper(), code, REF_FIRINGS, d * 1e9, REF_FLAT * tol * 1e9))
-    for run, (fir, t_step, _) in sorted(res.items()):
+    for run, (fir, t_step, *_) in sorted(res.items()):
         start, final = RUNS[run]
         pre, post = SEGMENTS[corner][run[0]]
         seg_us = (T_RISE0 + (pre + post) * PERIOD - t_step) * 1e6
@@ -354,7 +361,8 @@ def analyse(res, corner):
     return {"corner": corner, "steps": steps, "failures": failures,
             "units_na": {"%s_%s" % k: v * 1e9 for k, v in units.items()},
             "settled_na": {"%s_%d_%s" % k: v * 1e9 for k, v in ref.items()},
-            "cpu_s": {run: r[2] for run, r in res.items()}}
+            "cpu_s": {run: r[2] for run, r in res.items()},
+            "tmax_ns": {run: r[3] * 1e9 for run, r in res.items() if len(r) > 3}}
 
 
 def worst(steps, latch):
@@ -497,15 +505,18 @@ def render(runs, corners, out):
              "the other blocks schematic, as signoff/aurbit.toml configures them: every figure below is "
              "labelled extracted." % (commit, dirty), "",
              "Definition (architecture, Conventions, Trim settling): time from the trim word's edge until "
-             "each pull-down's current (XMPDA, XMPDB of latch_nand and latch_nor) is within 1 % of one unit "
+             "each pull-down's current (XMPDA, XMPDB of latch_nand and latch_nor) is within 1 %% of one unit "
              "of its final value, in the whole macro clocked at 10 MHz (its own bias and VBN, latch_nand's "
-             "cascode on VC). Both words step at once. The current is what a firing sees: its mean over the "
+             "cascode on VC). Both words step at once, at one 200 ps edge 25 ns after a clock rise. The current is what a firing sees: its mean over the "
              "first %.0f ns after that latch's own firing edge (CKL through half of VVDD), one value a "
-             "firing. The final value is the settled value of a run that starts (from its operating point, "
-             "clocked %s periods) at the step's final codes; one unit is that settled value's change from "
+             "firing. The final value is the settled value (mean of the last %d firings before its step, "
+             "checked flat) of the run that starts, from its operating point and clocked %d periods, at the "
+             "step's final codes; one unit is that settled value's change from "
              "-128 to 127 over 127 (side A) or 128 (side B). A step whose last firing is outside the band is "
-             "a failure. Solver: %s." % (WINDOW * 1e9, "/".join(
-                 str(v[0]) for v in SEGMENTS.get(corners[0], {"r": (0,)}).values()) or "?", RELTOL_NOTE), ""]
+             "a failure. Runs (both words at once): r1 (NAND, NOR) (127, 0) -> (-128, -1), r2 (0, 127) -> "
+             "(-1, -128), t1 (-128, -1) -> (127, 0), t2 (-1, -128) -> (0, 127). Solver: %s. The PMIC's "
+             "load flip-flops of the macro bench are left out (20 fF of wire on each output stays)." % (
+                 WINDOW * 1e9, REF_FIRINGS, SEGMENTS["tt"]["r"][0], RELTOL_NOTE), ""]
     for c in corners:
         r = runs[c]
         lines.append("## %s" % c)
@@ -516,7 +527,8 @@ def render(runs, corners, out):
         lines.append("Run: `signoff sim %s settle --corner %s`, %s; wall %.0f s, ngspice CPU %.0f s "
                      "(runs %s); segments after the step: %s periods (r runs), %s (t runs)." % (
                          CONFIG, c, r["date"], r.get("wall_s", 0), sum(r["cpu_s"].values()),
-                         ", ".join("%s %.0f s" % kv for kv in sorted(r["cpu_s"].items())),
+                         ", ".join("%s %.0f s at a %g ns largest step" % (k, v, r.get("tmax_ns", {}).get(k, 0))
+                                   for k, v in sorted(r["cpu_s"].items())),
                          r["segments"]["r"][1], r["segments"]["t"][1]))
         lines.append("")
         lines.append("| latch | step | side A (us) | side B (us) | final A / B (nA) | segment (us) |")
