@@ -75,16 +75,14 @@ T_RISE0 = 20e-9          # first CLK rise at the pin (macro.sp)
 STEP_PHASE = 25e-9       # word's edge after a clock rise: NAND fired, NOR in reset (quiet)
 WORD_EDGE = 200e-12
 WINDOW = 1e-9            # a firing's view: mean current over this long after its edge
-# largest time steps, tried in turn after 'timestep too small' (an isolated stall of the
-# kit's devices, notes/latchbench-timestep-retry.md): 25 ns moved the NAND's settled
-# current by 1.4 %; 5 ns stalled at fast_hot at a clock edge 0.7 us after the step
-TMAX_TRIES = (4e-9, 3e-9, 1e-9)
+TMAX = 4e-9              # largest time step: 25 ns moved the NAND's settled current by 1.4 %
 RELTOL = 1e-3            # see RELTOL_NOTE
 RELTOL_NOTE = ("gear, reltol 1e-3 (the macro bench's 1e-4 costs 2.5 times the CPU time): in a "
                "1 us hand run at tt from the same operating point, the NAND's 128-unit pull-down "
-               "read at each firing agreed within 0.3 nA of 2361 nA between the two, smooth from "
+               "read 0.5 ns before each NAND firing agreed within 0.3 nA of 2361 nA between the two, smooth from "
                "firing to firing; a 25 ns largest step moved it by 33 nA, so the largest step is "
-               "4 ns (3 and 1 ns on a 'timestep too small' retry)")
+               "4 ns. A run whose solver stalls at a firing ('timestep too small') is resumed from its "
+               "last point with reltol 0.9e-3 and 1e-3 in turn (the resumes are counted below)")
 REF_FIRINGS = 20         # firings at the end of a pre-segment that give a settled value
 REF_FLAT = 0.25          # their halves' means within this share of the band
 TOL = 0.01               # of one unit
@@ -282,39 +280,57 @@ def read_wave(path):
 # --------------------------------------------------------------------------
 # runs
 
+STALL = ("Timestep too small", "timestep too small", "simulation(s) aborted")
+MAX_RESUMES = 40
+RESUME_RELTOL = (0.9e-3, RELTOL)   # alternated at each resume
+
+
 def simulate(run, env):
-    """One run in its own ngspice process: {latch: [(t, {side: A})]}, t_step, seconds of CPU."""
+    """One run in its own ngspice process: ({latch: [(t, {side: A})]}, t_step, CPU s, resumes).
+    A firing of the extracted latches now and then stalls the solver ('timestep
+    too small ... trouble with node en', as single firings did:
+    notes/latchbench-timestep-retry.md), at reltol 1e-4 as at 1e-3 and with a 1 ns
+    largest step too. The transient is then resumed from its last accepted point
+    with reltol nudged (0.9e-3, then 1e-3 again, in turn); each resume is counted
+    and recorded. More than MAX_RESUMES, or a record that stops short, fails."""
     deck, expr = resolved_deck(run, env)
     pre, post = SEGMENTS[env["corner"]][run[0]]
     t_step = T_RISE0 + pre * PERIOD + STEP_PHASE
+    t_stop = T_RISE0 + (pre + post) * PERIOD
     wfile = os.path.join(L.prepare_folder(env), "settle_%s_w.txt" % run)
-    cpu = 0.0
-    for k, tmax in enumerate(TMAX_TRIES):
-        if os.path.exists(wfile):
-            os.remove(wfile)
-        c0 = os.times()
-        sim = L.Ngspice(deck.replace("TMAX_", "%g" % tmax), env, "settle_%s" % run)
-        try:
-            lets = ["let %s_%s = %s" % (lt, s, expr[(lt, s)]) for lt in LATCHES for s in SIDES]
-            sim.send(["run"] + lets + ["wrdata %s v(xdut.ckl) v(xdut.vvdd) nand_a nand_b nor_a nor_b" % wfile,
-                                       "destroy all"], timeout=6 * 3600)
-            break
-        except L.LatchsimError as e:
-            if "imestep too small" not in str(e) or k == len(TMAX_TRIES) - 1:
-                raise SettleError("run %s: %s" % (run, e))
-            L.log("settle %s: timestep too small at a %g s largest step: again at %g" % (
-                run, tmax, TMAX_TRIES[k + 1]))
-        finally:
-            sim.close()
-            c1 = os.times()
-            cpu += (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    if os.path.exists(wfile):
+        os.remove(wfile)
+    c0 = os.times()
+    sim = L.Ngspice(deck.replace("TMAX_", "%g" % TMAX), env, "settle_%s" % run)
+    resumes = 0
+    try:
+        out = sim.send(["run"], timeout=6 * 3600, allow=STALL)
+        while any(b in out for b in STALL[:2]):
+            if resumes >= MAX_RESUMES:
+                raise SettleError("run %s: solver stalled %d times" % (run, resumes))
+            L.log("settle %s: solver stalled (%s); resumed with reltol %g" % (
+                run, out.strip().splitlines()[-1][:100] if out.strip() else "", RESUME_RELTOL[resumes % 2]))
+            out = sim.send(["option reltol=%g" % RESUME_RELTOL[resumes % 2], "resume"],
+                           timeout=6 * 3600, allow=STALL)
+            resumes += 1
+        lets = ["let %s_%s = %s" % (lt, s, expr[(lt, s)]) for lt in LATCHES for s in SIDES]
+        sim.send(lets + ["wrdata %s v(xdut.ckl) v(xdut.vvdd) nand_a nand_b nor_a nor_b" % wfile,
+                         "destroy all"])
+    except L.LatchsimError as e:
+        raise SettleError("run %s: %s" % (run, e))
+    finally:
+        sim.close()
+        c1 = os.times()
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
     w = read_wave(wfile)
+    if w["time"][-1] < t_stop * (1 - 1e-9):
+        raise SettleError("run %s: the record stops at %g s, not %g s" % (run, w["time"][-1], t_stop))
     w = {"time": w["time"], "ckl": w["ckl"], "vvdd": w["vvdd"],
          "nand": {"a": w["nand_a"], "b": w["nand_b"]}, "nor": {"a": w["nor_a"], "b": w["nor_b"]}}
     vv = L.value_at(w["time"], w["vvdd"], T_RISE0)
     fir = {lt: firings({"time": w["time"], "ckl": w["ckl"], "a": w[lt]["a"], "b": w[lt]["b"]}, lt, vv)
            for lt in LATCHES}
-    return fir, t_step, cpu, tmax
+    return fir, t_step, cpu, resumes
 
 
 def analyse(res, corner):
@@ -362,7 +378,7 @@ def analyse(res, corner):
             "units_na": {"%s_%s" % k: v * 1e9 for k, v in units.items()},
             "settled_na": {"%s_%d_%s" % k: v * 1e9 for k, v in ref.items()},
             "cpu_s": {run: r[2] for run, r in res.items()},
-            "tmax_ns": {run: r[3] * 1e9 for run, r in res.items() if len(r) > 3}}
+            "resumes": {run: r[3] for run, r in res.items() if len(r) > 3}}
 
 
 def worst(steps, latch):
@@ -527,7 +543,7 @@ def render(runs, corners, out):
         lines.append("Run: `signoff sim %s settle --corner %s`, %s; wall %.0f s, ngspice CPU %.0f s "
                      "(runs %s); segments after the step: %s periods (r runs), %s (t runs)." % (
                          CONFIG, c, r["date"], r.get("wall_s", 0), sum(r["cpu_s"].values()),
-                         ", ".join("%s %.0f s at a %g ns largest step" % (k, v, r.get("tmax_ns", {}).get(k, 0))
+                         ", ".join("%s %.0f s, %d resumes" % (k, v, r.get("resumes", {}).get(k, 0))
                                    for k, v in sorted(r["cpu_s"].items())),
                          r["segments"]["r"][1], r["segments"]["t"][1]))
         lines.append("")
