@@ -81,8 +81,9 @@ RELTOL_NOTE = ("gear, reltol 1e-3 (the macro bench's 1e-4 costs 2.5 times the CP
                "1 us hand run at tt from the same operating point, the NAND's 128-unit pull-down "
                "read 0.5 ns before each NAND firing agreed within 0.3 nA of 2361 nA between the two, smooth from "
                "firing to firing; a 25 ns largest step moved it by 33 nA, so the largest step is "
-               "4 ns. A run whose solver stalls at a firing ('timestep too small') is resumed from its "
-               "last point with reltol 0.9e-3 and 1e-3 in turn (the resumes are counted below)")
+               "4 ns. A run whose solver stalls at a firing ('timestep too small') is started again from "
+               "its operating point with reltol 0.9e-3, then 1e-3, in turn (ngspice's resume after "
+               "the abort starts the run anew); the restarts are counted below")
 REF_FIRINGS = 20         # firings at the end of a pre-segment that give a settled value
 REF_FLAT = 0.25          # their halves' means within this share of the band
 TOL = 0.01               # of one unit
@@ -281,7 +282,7 @@ def read_wave(path):
 # runs
 
 STALL = ("Timestep too small", "timestep too small", "simulation(s) aborted")
-MAX_RESUMES = 40
+MAX_RESUMES = 6
 RESUME_RELTOL = (0.9e-3, RELTOL)   # alternated at each resume
 
 
@@ -290,9 +291,11 @@ def simulate(run, env):
     A firing of the extracted latches now and then stalls the solver ('timestep
     too small ... trouble with node en', as single firings did:
     notes/latchbench-timestep-retry.md), at reltol 1e-4 as at 1e-3 and with a 1 ns
-    largest step too. The transient is then resumed from its last accepted point
-    with reltol nudged (0.9e-3, then 1e-3 again, in turn); each resume is counted
-    and recorded. More than MAX_RESUMES, or a record that stops short, fails."""
+    largest step too. ngspice's resume after that abort starts the run anew from
+    its operating point: it is sent with reltol nudged (0.9e-3, then 1e-3 again,
+    in turn), so the whole run is one clean transient at the last reltol; each
+    restart is counted and recorded. More than MAX_RESUMES, or a record that
+    stops short, fails."""
     deck, expr = resolved_deck(run, env)
     pre, post = SEGMENTS[env["corner"]][run[0]]
     t_step = T_RISE0 + pre * PERIOD + STEP_PHASE
@@ -308,7 +311,7 @@ def simulate(run, env):
         while any(b in out for b in STALL[:2]):
             if resumes >= MAX_RESUMES:
                 raise SettleError("run %s: solver stalled %d times" % (run, resumes))
-            L.log("settle %s: solver stalled (%s); resumed with reltol %g" % (
+            L.log("settle %s: solver stalled (%s); started again with reltol %g" % (
                 run, out.strip().splitlines()[-1][:100] if out.strip() else "", RESUME_RELTOL[resumes % 2]))
             out = sim.send(["option reltol=%g" % RESUME_RELTOL[resumes % 2], "resume"],
                            timeout=6 * 3600, allow=STALL)
@@ -512,6 +515,13 @@ STEP_ORDER = ["fs_up", "fs_down", "m1_0", "0_m1"]
 STEP_TEXT = {"fs_up": "-128 -> 127", "fs_down": "127 -> -128", "m1_0": "-1 -> 0", "0_m1": "0 -> -1"}
 
 
+def restart_text(n):
+    """A run's restarts and the reltol its recorded transient ran at."""
+    if n == 0:
+        return "no restart (reltol %g)" % RELTOL
+    return "%d restart%s (its record at reltol %g)" % (n, "s" if n > 1 else "", RESUME_RELTOL[(n - 1) % 2])
+
+
 def render(runs, corners, out):
     commit = git("rev-parse", "--short", "HEAD")
     dirty = " (with uncommitted changes)" if git("status", "--porcelain", "--untracked-files=no") else ""
@@ -543,7 +553,7 @@ def render(runs, corners, out):
         lines.append("Run: `signoff sim %s settle --corner %s`, %s; wall %.0f s, ngspice CPU %.0f s "
                      "(runs %s); segments after the step: %s periods (r runs), %s (t runs)." % (
                          CONFIG, c, r["date"], r.get("wall_s", 0), sum(r["cpu_s"].values()),
-                         ", ".join("%s %.0f s, %d resumes" % (k, v, r.get("resumes", {}).get(k, 0))
+                         ", ".join("%s %.0f s, %s" % (k, v, restart_text(r.get("resumes", {}).get(k, 0)))
                                    for k, v in sorted(r["cpu_s"].items())),
                          r["segments"]["r"][1], r["segments"]["t"][1]))
         lines.append("")
