@@ -75,6 +75,7 @@ T_RISE0 = 20e-9          # first CLK rise at the pin (macro.sp)
 STEP_PHASE = 25e-9       # word's edge after a clock rise: NAND fired, NOR in reset (quiet)
 WORD_EDGE = 200e-12
 WINDOW = 1e-9            # a firing's view: mean current over this long after its edge
+GMIN = 1e-10            # see RELTOL_NOTE: the kit's default 1e-12 stalled firings
 TMAX = 4e-9              # largest time step: 25 ns moved the NAND's settled current by 1.4 %
 RELTOL = 1e-3            # see RELTOL_NOTE
 RELTOL_NOTE = ("gear, reltol 1e-3 (the macro bench's 1e-4 costs 2.5 times the CPU time): in a "
@@ -82,8 +83,11 @@ RELTOL_NOTE = ("gear, reltol 1e-3 (the macro bench's 1e-4 costs 2.5 times the CP
                "read 0.5 ns before each NAND firing agreed within 0.3 nA of 2361 nA between the two, smooth from "
                "firing to firing; a 25 ns largest step moved it by 33 nA, so the largest step is "
                "4 ns. A run whose solver stalls at a firing ('timestep too small') is started again from "
-               "its operating point with reltol 0.9e-3, then 1e-3, in turn (ngspice's resume after "
-               "the abort starts the run anew); the restarts are counted below")
+               "its operating point with reltol 0.9e-3, 0.8e-3, 1.1e-3 ... in turn (ngspice's resume "
+               "after the abort starts the run anew); the restarts are counted below. gmin 1e-10 S "
+               "(the default 1e-12 stalled a firing at fast_hot 0.7 us after the step every time, at "
+               "reltol 1e-4 and 1e-3, gear or trap, largest step 5 or 1 ns; 1e-10 ran through): it adds "
+               "at most about 30 pA across a junction at 0.3 V, a sixth of the smallest band (0.19 nA)")
 REF_FIRINGS = 20         # firings at the end of a pre-segment that give a settled value
 REF_FLAT = 0.25          # their halves' means within this share of the band
 TOL = 0.01               # of one unit
@@ -97,11 +101,11 @@ SEGMENTS = {
     "slow_cold": {"r": (100, 400), "t": (100, 1400)},
     "fast_hot":  {"r": (100, 250), "t": (100, 500)},
 }
-RUNS = {  # name: (start (nand, nor), final (nand, nor))
-    "r1": ((127, 0), (-128, -1)),
-    "r2": ((0, 127), (-1, -128)),
+RUNS = {  # name: (start (nand, nor), final (nand, nor)); the long runs first
     "t1": ((-128, -1), (127, 0)),
     "t2": ((-1, -128), (0, 127)),
+    "r1": ((127, 0), (-128, -1)),
+    "r2": ((0, 127), (-1, -128)),
 }
 STEP_NAMES = {(-128, 127): "fs_up", (127, -128): "fs_down", (-1, 0): "m1_0", (0, -1): "0_m1"}
 LATCHES = ("nand", "nor")
@@ -167,7 +171,7 @@ CWQF QF 0 20f
 CWBIT BIT 0 20f
 * as benches/macro.sp: the NOR latch starts resolved, the NAND in reset
 .nodeset v(xdut.xr)={{vdd}} v(xdut.yr)=0 v(xdut.xn)={{vdd}} v(xdut.yn)={{vdd}}
-.option method=gear reltol={RELTOL:g} rshunt=1e12
+.option method=gear reltol={RELTOL:g} rshunt=1e12 gmin={GMIN:g}
 .save v(xdut.ckl) v(xdut.vvdd) {probes_}
 .tran 1n {t_stop:.12g} 0 TMAX_
 .end
@@ -282,8 +286,8 @@ def read_wave(path):
 # runs
 
 STALL = ("Timestep too small", "timestep too small", "simulation(s) aborted")
-MAX_RESUMES = 6
-RESUME_RELTOL = (0.9e-3, RELTOL)   # alternated at each resume
+RESUME_RELTOL = (0.9e-3, 0.8e-3, 1.1e-3, 0.7e-3, 1.2e-3, 0.6e-3)   # one a restart, in turn
+MAX_RESUMES = len(RESUME_RELTOL)
 
 
 def simulate(run, env):
@@ -292,8 +296,8 @@ def simulate(run, env):
     too small ... trouble with node en', as single firings did:
     notes/latchbench-timestep-retry.md), at reltol 1e-4 as at 1e-3 and with a 1 ns
     largest step too. ngspice's resume after that abort starts the run anew from
-    its operating point: it is sent with reltol nudged (0.9e-3, then 1e-3 again,
-    in turn), so the whole run is one clean transient at the last reltol; each
+    its operating point: it is sent with reltol nudged (RESUME_RELTOL: 0.9e-3, 0.8e-3
+    and so on), so the whole run is one clean transient at the last reltol; each
     restart is counted and recorded. More than MAX_RESUMES, or a record that
     stops short, fails."""
     deck, expr = resolved_deck(run, env)
@@ -312,8 +316,8 @@ def simulate(run, env):
             if resumes >= MAX_RESUMES:
                 raise SettleError("run %s: solver stalled %d times" % (run, resumes))
             L.log("settle %s: solver stalled (%s); started again with reltol %g" % (
-                run, out.strip().splitlines()[-1][:100] if out.strip() else "", RESUME_RELTOL[resumes % 2]))
-            out = sim.send(["option reltol=%g" % RESUME_RELTOL[resumes % 2], "resume"],
+                run, out.strip().splitlines()[-1][:100] if out.strip() else "", RESUME_RELTOL[resumes]))
+            out = sim.send(["option reltol=%g" % RESUME_RELTOL[resumes], "resume"],
                            timeout=6 * 3600, allow=STALL)
             resumes += 1
         lets = ["let %s_%s = %s" % (lt, s, expr[(lt, s)]) for lt in LATCHES for s in SIDES]
@@ -519,7 +523,7 @@ def restart_text(n):
     """A run's restarts and the reltol its recorded transient ran at."""
     if n == 0:
         return "no restart (reltol %g)" % RELTOL
-    return "%d restart%s (its record at reltol %g)" % (n, "s" if n > 1 else "", RESUME_RELTOL[(n - 1) % 2])
+    return "%d restart%s (its record at reltol %g)" % (n, "s" if n > 1 else "", RESUME_RELTOL[n - 1])
 
 
 def render(runs, corners, out):
