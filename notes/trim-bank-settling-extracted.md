@@ -74,7 +74,8 @@ capacitance to a rail, and the drain line must reach every unit.
 Also seen: in the clocked macro the settled pull-down currents are not the
 operating point's. A 1 us hand run at tt (extracted, NAND at -128): XMPDB
 carried 2391 nA at the operating point and 2361 nA from the first clock period
-on, 1.6 units less (one unit 18.7 nA). A bench that runs the bank unclocked
-sits that far from the macro's state (design review R31, R36).
+on, 1.6 units less (one unit 18.7 nA), read 0.5 ns before each NAND firing;
+the cause was not analysed. If it is the clock, a bench that runs the bank
+unclocked sits that far from the macro's state (design review R31, R36).
 
 Measured in the clocked macro by `make settle` (docs/settling.md).
