@@ -491,7 +491,7 @@ def record(argv):
     with open(os.path.join(ROOT, a.md), "w") as f:
         f.write(text)
     print(text)
-    bad = [c for c in corners if runs[c] is None or runs[c]["failures"]]
+    bad = [c for c in corners if runs[c] is None or runs[c].get("missing") or runs[c]["failures"]]
     return 1 if bad else 0
 
 
@@ -501,7 +501,17 @@ def read_run(folder, logf):
         if "settle.json" in files:
             js = os.path.join(dirpath, "settle.json")
     if js is None:
-        return None
+        if not os.path.exists(logf):
+            return None
+        with open(logf) as f:
+            log = f.read()
+        stalls = []
+        for dirpath, _, files in os.walk(folder):
+            if "command.log" in files:
+                with open(os.path.join(dirpath, "command.log")) as f:
+                    stalls = [ln.strip() for ln in f if "stalled" in ln or "done" in ln]
+        return {"missing": True, "log": log, "stalls": stalls,
+                "date": datetime.fromtimestamp(os.path.getmtime(logf), timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     with open(js) as f:
         rec = json.load(f)
     rec["date"] = datetime.fromtimestamp(os.path.getmtime(js), timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -552,7 +562,13 @@ def render(runs, corners, out):
         lines.append("## %s" % c)
         lines.append("")
         if r is None:
-            lines += ["Run failed or not run: no settle.json under %s/%s (log %s/%s.log)." % (out, c, out, c), ""]
+            lines += ["Not run: no log under %s (FAILURE)." % out, ""]
+            continue
+        if r.get("missing"):
+            lines += ["Run FAILED (%s), no figures: `signoff sim %s settle --corner %s` said:" % (r["date"], CONFIG, c),
+                      ""] + ["    " + ln for ln in r["log"].strip().splitlines()] + [""]
+            if r["stalls"]:
+                lines += ["The bench's own log:", ""] + ["    " + ln for ln in r["stalls"]] + [""]
             continue
         lines.append("Run: `signoff sim %s settle --corner %s`, %s; wall %.0f s, ngspice CPU %.0f s "
                      "(runs %s); segments after the step: %s periods (r runs), %s (t runs)." % (
