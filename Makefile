@@ -10,6 +10,8 @@
 #   make tables   rerun the gm/ID and delay sweeps into tools/tables/
 #   make crossings  each block's shortest bench at the crossing corners (outside CI),
 #                 into docs/crossings.md
+#   make biasstate  the trim bank's bias state in the macro's and the command
+#                 benches' circuits at three corners (outside CI), docs/bias_state.md
 #   make plots    the README's plots from the last signoff run (build/signoff/aurbit)
 # Each target does its own set-up (a Python venv in .venv from requirements.txt).
 SHELL := /bin/bash
@@ -24,7 +26,7 @@ export PYTHON_EXE
 # the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
 DRAWN := capture_ddr latch_nand latch_nor trim_bank
 
-.PHONY: pex crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
+.PHONY: biasstate pex crossings all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
 all: macro
 
@@ -88,3 +90,8 @@ crossings: tools-check pex
 
 clean:
 	rm -rf build $(VENV)
+
+# the trim bank's bias state (design review R31, R36), outside CI
+biasstate: tools-check pex
+	signoff sim signoff/dev_biasstate.toml biasstate --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/dev_biasstate
+	$(PYTHON) tools/biasstate.py --table build/signoff/dev_biasstate > docs/bias_state.md
