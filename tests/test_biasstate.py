@@ -123,3 +123,22 @@ def test_parse_figures_garbled_fails():
 def test_run_tables_missing_folder_fails(tmp_path):
     with pytest.raises(L.LatchsimError):
         B.run_tables(str(tmp_path))
+
+
+def test_run_tables_reads_each_corner(tmp_path):
+    for corner in ("tt", "fast_hot"):
+        d = tmp_path / "spec" / "biasstate" / corner
+        d.mkdir(parents=True)
+        (d / "command.log").write_text("biasstate: macro at code 0 done\n" + figures_text())
+    figs = B.run_tables(str(tmp_path))
+    assert sorted(figs) == ["fast_hot", "tt"]
+    assert figs["tt"]["bs_nand_macro_c0_vc"] == pytest.approx(0.66)
+
+
+def test_run_tables_corner_twice_fails(tmp_path):
+    for run in ("a", "b"):
+        d = tmp_path / run / "spec" / "biasstate" / "tt"
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(figures_text())
+    with pytest.raises(L.LatchsimError):
+        B.run_tables([str(tmp_path / "a"), str(tmp_path / "b")])

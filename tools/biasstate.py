@@ -363,19 +363,24 @@ def table(figs, corner, codes=CODES):
     return out
 
 
-def run_tables(rundir):
-    """{corner: figures} from a signoff sim run folder of bench biasstate."""
+def run_tables(rundirs):
+    """{corner: figures} from signoff sim run folders of bench biasstate (a corner
+    found in two folders fails)."""
     found = {}
-    for path in sorted(glob.glob(os.path.join(rundir, "spec", "biasstate", "*", "run.log"))):
-        corner = os.path.basename(os.path.dirname(path))
-        with open(path) as f:
-            found[corner] = parse_figures(f.read())
-    if not found:
-        raise L.LatchsimError("no biasstate run logs under %s" % rundir)
+    for rundir in ([rundirs] if isinstance(rundirs, str) else rundirs):
+        paths = sorted(glob.glob(os.path.join(rundir, "spec", "biasstate", "*", "command.log")))
+        if not paths:
+            raise L.LatchsimError("no biasstate run logs under %s" % rundir)
+        for path in paths:
+            corner = os.path.basename(os.path.dirname(path))
+            if corner in found:
+                raise L.LatchsimError("corner %s in two run folders" % corner)
+            with open(path) as f:
+                found[corner] = parse_figures(f.read())
     return found
 
 
-def table_header(rundir, corners):
+def table_header(rundirs, corners):
     """The generated file's head: what made it, from which run and commit."""
     try:
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
@@ -403,12 +408,13 @@ carry nothing in its reset state (outputs at VSS): its pull-down deviation is
 taken on the bank's mirror inputs XMDA, XMDB, whose current they copy.
 Deviations are from the macro's value at the same code and corner; criterion
 (architecture, Conventions, Bias state): unit and pull-down currents within 1 %%,
-VC within 10 mV.""" % (rundir, ",".join(corners), commit)
+VC within 10 mV.""" % (" ".join(rundirs), ",".join(corners), commit)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--table", metavar="RUNDIR", help="print the markdown table of a run folder")
+    ap.add_argument("--table", metavar="RUNDIR", nargs="+",
+                    help="print the markdown table of run folders")
     a = ap.parse_args(argv)
     if a.table:
         figs = run_tables(a.table)
