@@ -36,8 +36,15 @@
 * the memory bench gives at most 0.024 sigma), and a side whose bank carries nothing keeps its gate
 * line near 0 V, never floating.
 * VC: four units into two 0.15u/8u NMOS diodes in series, 0.66 V at tt, 0.82 V at
-* slow_cold and 0.48 V at fast_hot (.op of latchsim's circuit at code 0; the startup
-* deck settles at 0.89 V at tt, a difference not explained yet); a 120 fF MIM capacitor holds it
+* slow_cold and 0.48 V at fast_hot (.op of latchsim's circuit at code 0; the macro
+* bench's circuit at 10 MHz, settled, within 1.3 mV of it: design review R31's
+* bias-state table). The startup deck's record ends 2.1 us after EN, before VC
+* has settled: the start-up holds vu low until VC passes its trip, then vu
+* returns on XMUBP alone against the gates of every enabled unit (about 150 at
+* +127), so the four units here carry more than their share for microseconds;
+* VC peaks at 0.81 V 0.9 us after EN, is 0.73 V at the record's end and 0.661 V
+* from 10 us on (hand run of that deck to EN + 30 us, tt): one state, not two.
+* A 120 fF MIM capacitor holds VC
 * against the kicks of the cascodes' gates (latch_nand's XMK see the steering
 * node move at each clock edge).
 * Ports: VBN VC A6..A0 B7..B0 GA GB VVDD VSS
