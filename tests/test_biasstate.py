@@ -96,6 +96,9 @@ def figures_text(scale=1.0):
                      "imda": 7.7 * f, "imdb": 0.12 * f, "ga": 0.14, "gb": 0.01,
                      "vbn": 0.2476, "vvdd": 1.1987}
                 lines += ["bs_%s_%s_c%s_%s = %g" % (latch, state, c, q, x) for q, x in v.items()]
+                if state == "macro":
+                    lines += ["bs_%s_macro_c%s_drift_%s = %g" % (latch, c, q, 0.01 * x)
+                              for q, x in v.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -106,6 +109,8 @@ def test_table_known_answer():
     firing = [r for r in rows if "latchsim, firing" in r][0]
     assert "| +2.00 | +2.00 | +0.00 |" in firing
     assert "| 15.300 |" in firing and "| 0.6600 |" in firing
+    macro = [r for r in rows if "macro, settled" in r][0]
+    assert "| drift +1.00 | drift +1.00 | drift +6.60 |" in macro
 
 
 def test_table_missing_figure_fails():

@@ -349,7 +349,15 @@ def table(figs, corner, codes=CODES):
                     vals[q] = figs[key] * (1e-9 if q.startswith("i") else 1.0)
                 if state == "macro":
                     ref = vals
-                    dev = ["-", "-", "-"]
+                    drift = {}
+                    for q in QUANT:
+                        key = "bs_%s_macro_c%s_drift_%s" % (latch, code_tag(c), q)
+                        if key not in figs:
+                            raise L.LatchsimError("%s: no figure %s" % (corner, key))
+                        drift[q] = figs[key] * (1e-9 if q.startswith("i") else 1.0)
+                    d = deviations(vals, {q: vals[q] + drift[q] for q in QUANT}, latch)
+                    dev = ["drift %+.2f" % d["iunit"], "drift %+.2f" % d["ipd"],
+                           "drift %+.2f" % d["vc"]]
                 else:
                     d = deviations(ref, vals, latch)
                     dev = ["%+.2f" % d["iunit"], "%+.2f" % d["ipd"], "%+.2f" % d["vc"]]
@@ -406,7 +414,9 @@ Circuits and states (tools/biasstate.py):
 unit: XMUBP's current over its 16 units. latch_nor's pull-downs (XMPDA, XMPDB)
 carry nothing in its reset state (outputs at VSS): its pull-down deviation is
 taken on the bank's mirror inputs XMDA, XMDB, whose current they copy.
-Deviations are from the macro's value at the same code and corner; criterion
+Deviations are from the macro's value at the same code and corner; the macro's
+own rows give its drift over the last microsecond (how far from settled it
+still is) in the same units; criterion
 (architecture, Conventions, Bias state): unit and pull-down currents within 1 %%,
 VC within 10 mV.""" % (" ".join(rundirs), ",".join(corners), commit)
 
