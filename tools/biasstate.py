@@ -58,6 +58,8 @@ TSTOP = 3.0e-6 + 75e-9  # 30 periods from the operating point (R36: tens of micr
                         # its own operating point and the clocked state is reached within
                         # about a microsecond, the drift says how close)
 DRIFT_BACK = 1e-6
+RETRY_TMAX = (0.05e-9,)  # largest step of a macro transient run again after 'timestep too
+                         # small' (slow_cold, code -1: stopped with the default step)
 LIMITS = {"iunit": 1.0, "ipd": 1.0, "vc": 10.0}   # %, %, mV (architecture, Bias state)
 QUANT = ["vc", "iunit", "ipda", "ipdb", "imda", "imdb", "ga", "gb", "vbn", "vvdd"]
 
@@ -177,11 +179,20 @@ def run_macro(env, code):
     wfile = os.path.join(folder, "biasstate_macro.txt")
     if os.path.exists(wfile):
         os.remove(wfile)
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True,
-                       env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    with open(os.path.join(folder, name + ".log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    bad = L.ngspice_problems(p.stdout + p.stderr)
+    for tmax in (None,) + RETRY_TMAX:
+        if tmax is not None:
+            L.log("biasstate: macro deck at code %d: timestep too small; again with a %g s "
+                  "largest step" % (code, tmax))
+            with open(os.path.join(folder, name + ".sp"), "w") as f:
+                f.write(text.replace(".tran 0.1n %.9g\n" % TSTOP,
+                                     ".tran 0.1n %.9g 0 %g\n" % (TSTOP, tmax)))
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True,
+                           text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+        with open(os.path.join(folder, name + ".log"), "w") as f:
+            f.write(p.stdout + p.stderr)
+        bad = L.ngspice_problems(p.stdout + p.stderr)
+        if not any("imestep too small" in b for b in bad):
+            break
     if p.returncode != 0 or bad:
         raise L.LatchsimError("macro deck at code %d: exit %d, %s (see %s.log)" % (
             code, p.returncode, ", ".join(bad) or "no message", name))
