@@ -147,3 +147,13 @@ def test_run_tables_corner_twice_fails(tmp_path):
         (d / "command.log").write_text(figures_text())
     with pytest.raises(L.LatchsimError):
         B.run_tables([str(tmp_path / "a"), str(tmp_path / "b")])
+
+
+def test_run_tables_failed_corner_is_marked(tmp_path):
+    d = tmp_path / "spec" / "biasstate" / "slow_cold"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("ERROR: macro deck at code -1: exit 1\n")
+    figs = B.run_tables(str(tmp_path))
+    assert figs["slow_cold"] == {"error": "ERROR: macro deck at code -1: exit 1"}
+    with pytest.raises(SystemExit):
+        B.main(["--table", str(tmp_path)])

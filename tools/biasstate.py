@@ -395,7 +395,12 @@ def run_tables(rundirs):
             if corner in found:
                 raise L.LatchsimError("corner %s in two run folders" % corner)
             with open(path) as f:
-                found[corner] = parse_figures(f.read())
+                text = f.read()
+            figs = parse_figures(text)
+            if not figs:
+                err = re.findall(r"^ERROR: .*$", text, re.M)
+                figs = {"error": err[-1] if err else "no figures in %s" % path}
+            found[corner] = figs
     return found
 
 
@@ -440,9 +445,16 @@ def main(argv=None):
     if a.table:
         figs = run_tables(a.table)
         print(table_header(a.table, sorted(figs)))
+        failed = False
         for corner in sorted(figs):
             print("\n### %s\n" % corner)
+            if "error" in figs[corner]:
+                print("Not measured: the run stopped (%s)." % figs[corner]["error"])
+                failed = True
+                continue
             print("\n".join(table(figs[corner], corner)))
+        if failed:
+            sys.exit(1)
         return
     L.main_wrapper(bench)
 
