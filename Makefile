@@ -12,6 +12,8 @@
 #                 into docs/crossings.md
 #   make settle   trim settling in the clocked macro at tt, slow_cold, fast_hot (outside CI),
 #                 into docs/settling.md
+#   make biasstate  the trim bank's bias state in the macro's and the command
+#                 benches' circuits at three corners (outside CI), docs/bias_state.md
 #   make plots    the README's plots from the last signoff run (build/signoff/aurbit)
 # Each target does its own set-up (a Python venv in .venv from requirements.txt).
 SHELL := /bin/bash
@@ -26,7 +28,7 @@ export PYTHON_EXE
 # the drawn blocks (layout/core.py writes build/gds/<block>.gds for each)
 DRAWN := capture_ddr latch_nand latch_nor trim_bank
 
-.PHONY: pex crossings settle all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
+.PHONY: biasstate pex crossings settle all macro check venv tools-check tables sizes test gds rules signoff pending plots clean
 
 all: macro
 
@@ -94,3 +96,8 @@ settle: tools-check pex
 
 clean:
 	rm -rf build $(VENV)
+
+# the trim bank's bias state (design review R31, R36), outside CI
+biasstate: tools-check pex
+	signoff sim signoff/dev_biasstate.toml biasstate --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/dev_biasstate
+	$(PYTHON) tools/biasstate.py --table build/signoff/dev_biasstate > docs/bias_state.md
