@@ -65,6 +65,15 @@ CWBIT BIT 0 20f
 * nodeset the operating point of the drawn (extracted) core failed at slow_cold with
 * one trim word (notes/macro-op-slow-cold.md)
 .nodeset v(xdut.xr)={vdd} v(xdut.yr)=0 v(xdut.xn)={vdd} v(xdut.yn)={vdd}
+* a first guess of the supply and bias lines near their operating point (tt: VVDD
+* 1.196, VBN 0.248, VBP 0.790, VC 0.660, vu 0.866 V), which the solution does not
+* depend on: with trim_bank's half unit mended (notes/trim-bank-floating-bh.md) the
+* operating point of the fault trim_sides_swapped at tt, run 1's words, ended in
+* NaN through every gmin and source step. With this line it converges at once, and
+* the unfaulted operating points at all three corners and both words agree with
+* and without it within 0.1 uV (notes/macro-op-fault-nodeset.md)
+.nodeset v(xdut.vvdd)={vdd} v(xdut.vbn)=0.25 v(xdut.vbp)={vdd-0.41} v(xdut.vcn)=0.66
++ v(xdut.vcr)=0.66 v(xdut.xbkn.vu)={vdd-0.33} v(xdut.xbkr.vu)={vdd-0.33}
 * rshunt: 1 Tohm from every node to ground (about 1 pA a node, about 1 nA in all) lets the
 * operating point converge at slow_cold, where it failed with all blocks together
 .option method=gear reltol=1e-4 rshunt=1e12

@@ -415,6 +415,12 @@ def test_measure_balances_on_fake_latch():
     for c in codes:
         assert bal[c] == pytest.approx(true[c], abs=0.5 * width[c] + 1e-15)
         assert width[c] <= max(tol, 16e-9 / 8) + 1e-15
+    # the tdc pairs' codes are bracketed finer: -1 and 0 in DC steps, the rest in
+    # the step measured at -1/0
+    for a, b in trim_step.TDC_PAIRS:
+        for c in (a, b):
+            ref = 16e-9 if c in (-1, 0) else lsb_m
+            assert width[c] <= trim_step.TDC_TOL_LSB * ref + 1e-15
     assert n == len(calls) <= 8 * len(codes)
 
 

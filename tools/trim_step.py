@@ -30,8 +30,9 @@ Per latch:
          through the nearest measured anchors): a secant on the early
          differential voltage of X and Y places it, and it is accepted only when
          two final decisions TOL_LSB of the step at -1/0 apart (codes -1 and 0:
-         DC_TOL of the DC step) differ, else bisected to that bracket (design
-         review R34). The firings run at reltol 1e-6 (RELTOL_FINE, below).
+         DC_TOL of the DC step; the codes of the tdc pairs: TDC_TOL_LSB) differ,
+         else bisected to that bracket (design review R34). The firings run at
+         reltol 1e-6 (RELTOL_FINE, below).
   transfer T(c), piecewise-linear scaling of the DC shape between neighbouring
          anchors a < b:  T(c) = B(a) + (B(b) - B(a)) (S(c) - S(a)) / (S(b) - S(a)).
          T agrees with every anchor; inside a segment the steps are the DC
@@ -91,6 +92,13 @@ TOL_LSB = 1.0 / 24  # bracket of a balance search, in steps measured at -1/0. Th
                     # firings' own numerical band at reltol 1e-6 is about 0.5 nA, a
                     # thirtieth of a step (notes/memory-bench-numerics.md)
 DC_TOL = 1.0 / 24   # bracket for codes -1 and 0 (before the step is measured), in DC steps
+TDC_TOL_LSB = 1.0 / 96  # bracket at the codes of TDC_PAIRS (-1 and 0: in DC steps): a pair's
+                    # ratio is then resolved to +-1/96 (about +-0.01), against tdc's 0.9 to
+                    # 1.1. At 1/24 the NAND's 63/64 pair at slow_cold read 0.882 and 0.903
+                    # in two runs, while decisions 0.15 nA apart put it at 0.916 (reltol
+                    # 1e-6) and 0.914 (1e-7): the row sits within 0.02 of its limit, inside
+                    # 1/24's +-0.042 (notes/trim_step-tdc-resolution.md). The firings
+                    # there change monotonically in steps of 0.15 nA (1/100 of a step)
 SCALE0 = 1.0        # first guess of transient over DC balance per code: 1 for the
                     # quasi-static trim (architecture, Trim, rule 1; the first cut's
                     # tail-node sinks gave 2.4 at tt)
@@ -375,6 +383,8 @@ def measure_balances(decide, shape, codes, log=None):
                               "injection sign or trim polarity wrong" % dc_step)
     bal, width, total = {}, {}, 0
     tol = DC_TOL * dc_step
+    tol_tdc = TDC_TOL_LSB * dc_step
+    tdc_codes = {c for pair in TDC_PAIRS for c in pair}
     for c in search_order(codes):
         if c == -1:
             pred, half = 0.0, 2.0 * dc_step
@@ -384,7 +394,8 @@ def measure_balances(decide, shape, codes, log=None):
         else:
             pred, dist, s = predict(c, bal, shape)
             half = max(0.6 * abs(s) * dc_step, 0.1 * dist)
-        bal[c], n, width[c] = L.balance_secant(decide, c, pred, half, tol, MAX_FIRINGS,
+        bal[c], n, width[c] = L.balance_secant(decide, c, pred, half,
+                                               tol_tdc if c in tdc_codes else tol, MAX_FIRINGS,
                                                log=log and (lambda m: log(m)))
         total += n
         if log:
@@ -396,6 +407,7 @@ def measure_balances(decide, shape, codes, log=None):
                 raise L.LatchsimError("balance does not fall from code -1 to 0 (%.3e, %.3e A)" %
                                       (bal[-1], bal[0]))
             tol = TOL_LSB * lsb0
+            tol_tdc = TDC_TOL_LSB * lsb0
     return bal, width, total, tol
 
 
@@ -476,6 +488,7 @@ def run_latch(latch, env, carries, every, stop=None):
     for c in sorted(bal):
         out.append("%s_bal_%s_na = %.3f" % (p, code_name(c), bal[c] * 1e9))
     out += ["%s_bal_tol_na = %.3f" % (p, tol * 1e9),
+            "%s_tdc_bal_tol_na = %.3f" % (p, TDC_TOL_LSB * (bal[-1] - bal[0]) * 1e9),
             "%s_dnl_res_lsb = %.4f" % (p, max(width.values()) / lsb),
             "%s_dc_step_na = %.3f" % (p, (shape[L.CODE_MIN] - shape[L.CODE_MAX]) / 255.0 * 1e9),
             "%s_dc_points = %d" % (p, len(samples)),
