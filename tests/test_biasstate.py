@@ -55,16 +55,30 @@ def test_deviations_known_answer():
     assert B.passes(d)
     assert not B.passes(dict(d, vc=10.5))
     # latch_nor: its mirror inputs stand for the pull-downs
-    d = B.deviations(vals(), vals(imdb=0.126e-9, ipda=0.0), "nor")
+    d = B.deviations(vals(), vals(imda=8.085e-9, ipda=0.0), "nor")
     assert d["ipd"] == pytest.approx(5.0)
 
 
 def test_deviations_worst_side_either_order():
-    a = B.deviations(vals(), vals(ipda=10.3e-9, ipdb=0.19e-9), "nand")   # +3 %, -5 %
-    b = B.deviations(vals(), vals(ipda=9.5e-9, ipdb=0.206e-9), "nand")   # -5 %, +3 %
+    m = vals(ipdb=5e-9)
+    a = B.deviations(m, vals(ipda=10.3e-9, ipdb=4.75e-9), "nand")   # +3 %, -5 %
+    b = B.deviations(m, vals(ipda=9.5e-9, ipdb=5.15e-9), "nand")    # -5 %, +3 %
     assert a["ipd"] == pytest.approx(-5.0)
     assert b["ipd"] == pytest.approx(-5.0)
     assert not B.passes(a)
+
+
+def test_deviations_off_side_against_a_tenth_of_a_unit():
+    # a side at leakage (its units off): 6.3 pA against 7.7 pA is 22 % of itself,
+    # 0.09 % of a tenth of a 15.9 nA unit
+    m = vals(iunit=15.9e-9, ipdb=6.3e-12)
+    d = B.deviations(m, vals(iunit=15.9e-9, ipdb=7.7e-12), "nand")
+    assert d["ipd"] == pytest.approx(1.4e-12 / 1.59e-9 * 100.0)
+    assert B.passes(d)
+    # just above the floor the current is its own reference
+    m = vals(ipdb=1.6e-9)
+    d = B.deviations(m, vals(ipdb=1.6e-9 * 1.02), "nand")
+    assert d["ipd"] == pytest.approx(2.0)
 
 
 def test_worst_over_states_either_order():
@@ -83,7 +97,7 @@ def test_deviations_missing_or_zero_fails():
     with pytest.raises(L.LatchsimError):
         B.deviations(m, vals(), "nand")
     with pytest.raises(L.LatchsimError):
-        B.deviations(vals(ipdb=0.0), vals(), "nand")
+        B.deviations(vals(iunit=0.0), vals(), "nand")
 
 
 def figures_text(scale=1.0):

@@ -61,6 +61,12 @@ DRIFT_BACK = 1e-6
 RETRY_TMAX = (0.05e-9,)  # largest step of a macro transient run again after 'timestep too
                          # small' (slow_cold, code -1: stopped with the default step)
 LIMITS = {"iunit": 1.0, "ipd": 1.0, "vc": 10.0}   # %, %, mV (architecture, Bias state)
+FLOOR_UNITS = 0.1      # a pull-down's (mirror input's) deviation is taken in % of its macro
+                       # current, or of a tenth of one unit where it carries less: a side
+                       # whose units are all off carries leakage only (a few pA), and 1 % of
+                       # that is not a bias state (slow_cold, code 0: XMPDB 6.3 pA in the
+                       # macro, 7.7 pA in latchsim's firing state, 22 % of itself, 0.09 %
+                       # of a unit)
 QUANT = ["vc", "iunit", "ipda", "ipdb", "imda", "imdb", "ga", "gb", "vbn", "vvdd"]
 
 MACRO_NODES = {"nand": {"vc": "xdut.vcn", "ga": "xdut.gan", "gb": "xdut.gbn", "bank": "xdut.xbkn",
@@ -256,18 +262,21 @@ def run_latchsim(latch, env, codes):
 
 def deviations(macro, other, latch):
     """Signed deviations of `other` from `macro` (two value dicts of one latch and
-    code): unit current (%), pull-downs (%, latch_nor: mirror inputs), VC (mV)."""
+    code): unit current (%), pull-downs (%, latch_nor: mirror inputs; of the macro's
+    current, or of FLOOR_UNITS of the macro's unit current where that is larger),
+    VC (mV)."""
     pd = ("ipda", "ipdb") if latch == "nand" else ("imda", "imdb")
     for k in ("iunit", "vc") + pd:
         if k not in macro or k not in other:
             raise L.LatchsimError("missing value %s" % k)
     out = {"vc": (other["vc"] - macro["vc"]) * 1e3}
+    if not macro["iunit"] > 0:
+        raise L.LatchsimError("macro value iunit is %r: no deviation in %%" % macro["iunit"])
     for name, keys in (("iunit", ("iunit",)), ("ipd", pd)):
         worst = None
         for k in keys:
-            if not macro[k] > 0:
-                raise L.LatchsimError("macro value %s is %r: no deviation in %%" % (k, macro[k]))
-            d = (other[k] - macro[k]) / macro[k] * 100.0
+            ref = macro[k] if k == "iunit" else max(abs(macro[k]), FLOOR_UNITS * macro["iunit"])
+            d = (other[k] - macro[k]) / ref * 100.0
             if worst is None or abs(d) > abs(worst):
                 worst = d
         out[name] = worst
