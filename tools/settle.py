@@ -8,9 +8,10 @@ The circuit: the whole macro (cells/aurbit.spice's aurbit, its own bias, VBN,
 latch_nand's cascode on VC, both latches firing), with the drawn core as
 signoff/aurbit.toml configures it ($SIGNOFF_NETLIST: latch_nand, latch_nor,
 trim_bank, capture_ddr extracted; --schematic for the schematics). Driven as
-benches/macro.sp drives it: CLK from a PULSE with 200 ps edges through a kit
-clock buffer (sg13g2_buf_4) on VDD, rising at 20 + k x 100 ns (10 MHz); EN held
-high by its source (not through 1 kohm: notes/settle-en-node.md); each trim pin from its own source through 1 kohm, the word
+benches/macro.sp drives it, but for two nodes that stopped the solver
+(notes/settle-en-node.md): CLK from a PULSE with 200 ps edges on the pin itself
+(macro.sp puts a kit buffer between), rising at 20 + k x 100 ns (10 MHz); EN
+held high by its source (macro.sp: through 1 kohm); each trim pin from its own source through 1 kohm, the word
 stepped by a 200 ps edge at STEP_PHASE after a clock rise (a quiet phase, as
 macro.sp's run 3). The outputs QR, QF, BIT carry 20 fF of wire each; the
 PMIC's three load flip-flops of macro.sp are left out (on VDD behind iso, they
@@ -159,9 +160,11 @@ VDD VDD 0 {{vdd}}
 * EN held high by its source directly: through macro.sp's 1 kohm the runs stopped
 * on 'timestep too small ... trouble with node en' at clock edges (notes/settle-en-node.md)
 VEN EN 0 {{vdd}}
-* clock as benches/macro.sp: rising edges at 20 + k*100 ns through a kit buffer on VDD
-VCLK CLKS 0 PULSE(0 {{vdd}} 20n 200p 200p 49.8n 100n)
-XCLKDRV CLK CLKS VDD 0 sg13g2_buf_4
+* clock: rising edges at 20 + k*100 ns, 200 ps edges, as benches/macro.sp, on the
+* CLK pin directly: through macro.sp's kit buffer (sg13g2_buf_4) a run at fast_hot
+* stopped on 'timestep too small ... trouble with node xclkdrv.net1' at 821 ns every
+* time (notes/settle-en-node.md); the macro's own clkbuf shapes CKL either way
+VCLK CLK 0 PULSE(0 {{vdd}} 20n 200p 200p 49.8n 100n)
 * trim pins, each from its own source through 1 kohm
 {chr(10).join(src)}
 XDUT CLK EN {pins}

@@ -21,6 +21,17 @@ inside ngspice.
 EN through 1 kohm it stopped at 3.12 us, as the bench's first attempt had; with
 EN on its source directly it ran past it.
 
+**Then the clock buffer.** With EN on its source, run t2 at fast_hot stopped at
+821.338 ns on "trouble with node xclkdrv.net1", the internal node of the kit
+buffer (sg13g2_buf_4) that drives CLK, 1.3 ns after a CLK rise: at exactly the
+same time with reltol 1e-3 and with itl4 = 100 (a different step sequence), so
+an event of the circuit, not chance. Hand runs of that deck to 1 us: the
+default gmin (1e-12) stopped there too; gear with CLK on its PULSE through 100
+ohm and no buffer, or the trapezoidal method with the buffer, ran past it.
+
 **Fix.** The settle bench holds EN on its source directly (EN is static in it,
-and its driver's resistance does not reach the trim bank). The restarts stay
-as a safety net and are counted in the record.
+and its driver's resistance does not reach the trim bank) and puts the CLK
+pulse (200 ps edges, the same timing) on the CLK pin without the kit buffer:
+the macro's own clkbuf shapes CKL, which times every firing. Gear stays, as in
+every other bench. The restarts stay as a safety net and are counted in the
+record.
