@@ -8,8 +8,8 @@ The circuit: the whole macro (cells/aurbit.spice's aurbit, its own bias, VBN,
 latch_nand's cascode on VC, both latches firing), with the drawn core as
 signoff/aurbit.toml configures it ($SIGNOFF_NETLIST: latch_nand, latch_nor,
 trim_bank, capture_ddr extracted; --schematic for the schematics). Driven as
-benches/macro.sp drives it, but for two nodes that stopped the solver
-(notes/settle-en-node.md): CLK from a PULSE with 200 ps edges on the pin itself
+benches/macro.sp drives it, but for two inputs (as in the hand runs of
+notes/settle-en-node.md): CLK from a PULSE with 200 ps edges on the pin itself
 (macro.sp puts a kit buffer between), rising at 20 + k x 100 ns (10 MHz); EN
 held high by its source (macro.sp: through 1 kohm); each trim pin from its own source through 1 kohm, the word
 stepped by a 200 ps edge at STEP_PHASE after a clock rise (a quiet phase, as
@@ -78,17 +78,21 @@ WORD_EDGE = 200e-12
 WINDOW = 1e-9            # a firing's view: mean current over this long after its edge
 GMIN = 1e-10            # see RELTOL_NOTE: the kit's default 1e-12 stalled firings
 TMAX = 4e-9              # largest time step: 25 ns moved the NAND's settled current by 1.4 %
-RELTOL = 1e-3            # see RELTOL_NOTE
-RELTOL_NOTE = ("gear, reltol 1e-3 (the macro bench's 1e-4 costs 2.5 times the CPU time): in a "
-               "1 us hand run at tt from the same operating point, the NAND's 128-unit pull-down "
-               "read 0.5 ns before each NAND firing agreed within 0.3 nA of 2361 nA between the two, smooth from "
-               "firing to firing; a 25 ns largest step moved it by 33 nA, so the largest step is "
-               "4 ns. A run whose solver stalls at a firing ('timestep too small') is started again from "
-               "its operating point with reltol 0.9e-3, 0.8e-3, 1.1e-3 ... in turn (ngspice's resume "
-               "after the abort starts the run anew); the restarts are counted below. gmin 1e-10 S "
-               "(the default 1e-12 stalled a firing at fast_hot 0.7 us after the step every time, at "
-               "reltol 1e-4 and 1e-3, gear or trap, largest step 5 or 1 ns; 1e-10 ran through): it adds "
-               "at most about 30 pA across a junction at 0.3 V, a sixth of the smallest band (0.19 nA)")
+RELTOL = 1e-4            # see RELTOL_NOTE
+RELTOL_NOTE = ("gear, reltol 1e-4, the macro bench's. At 1e-3 (2.5 times less CPU time, and "
+               "within 0.3 nA of 1e-4 on the NAND's 128-unit pull-down in a 1 us hand run at tt) "
+               "the runs stopped on 'timestep too small' at events that recur at the same instant "
+               "whatever the step sequence (slow_cold 426.159 ns, fast_hot 821.338 ns after t = 0, a "
+               "few ns after a CLK rise), naming whichever small node failed first (EN, a trim pin, "
+               "the header's gate, the kit clock buffer's inner node); at 1e-4, or with the "
+               "trapezoidal method, the same decks ran through (notes/settle-en-node.md). The largest "
+               "step is 4 ns (25 ns moved the NAND's settled current by 33 nA). A run that stops all "
+               "the same is started again from its operating point with reltol 0.9e-4, 0.8e-4, "
+               "1.1e-4 ... in turn (ngspice's resume after the abort starts the run anew); the "
+               "restarts are counted below. gmin 1e-10 S (the default 1e-12 stalled a firing at "
+               "fast_hot 0.7 us after the step every time, at reltol 1e-4 and 1e-3, gear or trap, "
+               "largest step 5 or 1 ns; 1e-10 ran through): it adds at most about 30 pA across a "
+               "junction at 0.3 V, a sixth of the smallest band (0.19 nA)")
 REF_FIRINGS = 20         # firings at the end of a pre-segment that give a settled value
 REF_FLAT = 0.25          # their halves' means within this share of the band
 TOL = 0.01               # of one unit
@@ -157,13 +161,12 @@ def deck_text(run, corner, vdd, stdcell):
 .include {os.path.join(ROOT, 'cells', 'aurbit.spice')}
 .include {stdcell}
 VDD VDD 0 {{vdd}}
-* EN held high by its source directly: through macro.sp's 1 kohm the runs stopped
-* on 'timestep too small ... trouble with node en' at clock edges (notes/settle-en-node.md)
+* EN held high by its source directly (macro.sp: through 1 kohm), as in the hand
+* runs that ran through at reltol 1e-4 (notes/settle-en-node.md)
 VEN EN 0 {{vdd}}
 * clock: rising edges at 20 + k*100 ns, 200 ps edges, as benches/macro.sp, on the
-* CLK pin directly: through macro.sp's kit buffer (sg13g2_buf_4) a run at fast_hot
-* stopped on 'timestep too small ... trouble with node xclkdrv.net1' at 821 ns every
-* time (notes/settle-en-node.md); the macro's own clkbuf shapes CKL either way
+* CLK pin directly (macro.sp: through a kit buffer), as in those hand runs; the
+* macro's own clkbuf shapes CKL either way
 VCLK CLK 0 PULSE(0 {{vdd}} 20n 200p 200p 49.8n 100n)
 * trim pins, each from its own source through 1 kohm
 {chr(10).join(src)}
@@ -290,7 +293,7 @@ def read_wave(path):
 # runs
 
 STALL = ("Timestep too small", "timestep too small", "simulation(s) aborted")
-RESUME_RELTOL = (0.9e-3, 0.8e-3, 1.1e-3, 0.7e-3, 1.2e-3, 0.6e-3)   # one a restart, in turn
+RESUME_RELTOL = (0.9e-4, 0.8e-4, 1.1e-4, 0.7e-4, 1.2e-4, 0.6e-4)   # one a restart, in turn
 MAX_RESUMES = len(RESUME_RELTOL)
 
 
@@ -300,7 +303,7 @@ def simulate(run, env):
     too small ... trouble with node en', as single firings did:
     notes/latchbench-timestep-retry.md), at reltol 1e-4 as at 1e-3 and with a 1 ns
     largest step too. ngspice's resume after that abort starts the run anew from
-    its operating point: it is sent with reltol nudged (RESUME_RELTOL: 0.9e-3, 0.8e-3
+    its operating point: it is sent with reltol nudged (RESUME_RELTOL: 0.9e-4, 0.8e-4
     and so on), so the whole run is one clean transient at the last reltol; each
     restart is counted and recorded. More than MAX_RESUMES, or a record that
     stops short, fails."""
