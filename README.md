@@ -201,6 +201,8 @@ bench times each flip-pair code half a step past its own balance
     make gds      # draws the core's drawn blocks into build/gds/ (layout/core.py)
     make pex      # trim_bank's extraction with its parallel units merged, which the macro's benches simulate
     make crossings  # each block's shortest bench at the crossing corners, into docs/crossings.md (outside CI)
+    make settle     # trim settling in the clocked macro at three corners, into docs/settling.md (outside CI)
+    make biasstate  # the trim bank's bias state, macro against the command benches, into docs/bias_state.md (outside CI)
     make check    # the test command: GDS drawn, trim_bank extracted and merged, gm/ID tables rebuilt
                   # and compared, sizes, pytest,
                   # layout/rules.py on the GDS,
@@ -271,6 +273,11 @@ and seed against the budget's two. The previous fresh-clone `.ci/run` (commit
   an extraction.
 - `signoff/crossings.toml`, `tools/crossings.py` (`make crossings`, outside CI)
   and its results in `docs/crossings.md` (generated).
+- Records made once or outside CI, each generated with its generator:
+  `docs/settling.md` (`make settle`: `signoff/settle.toml`, `tools/settle.py`),
+  `docs/bias_state.md` (`make biasstate`: `signoff/dev_biasstate.toml`,
+  `tools/biasstate.py`), `docs/search-comparison.md` (`tools/compare_search.py`:
+  the balance search before and after design review R34).
 - `tests/` pytest for every measurement script; `tests/faults/` planted bugs.
 - `notes/` each design failure met, with its cause and fix.
 - `docs/review.md` the review table; `docs/design_review.rst` the second

@@ -62,3 +62,50 @@ beside the power row. `signoff sim signoff/aurbit.toml power --corner tt` on the
 trim bank's first version (branch h-benches, capture_ddr extracted): reset devices
 3.7 nA (NOR; NAND 2.3 nA), supply current in reset 6.18 uA, banks 3.37 uA (both,
 full scale), X and Y 9 uV from their reset rail, power 9.06 uW.
+
+## Third round and its review (R28 to R38)
+
+The drawn core's review (design review, third round and its review). Figures:
+the fresh-clone `.ci/run` of @CI2COMMIT@ on this 8-core machine (2026-12-25; "the
+CI run" below, README, Results), unless a row names another run; the records
+made outside CI are generated files in docs/ with the run that made each.
+
+| finding | test or run | result | state |
+|---|---|---|---|
+| R28 CI does not fit a two-core machine | `.ci/run` prints its own CPU time (user and system of all it ran) and the cores it saw on its last line; the README's bench table gives each bench's wall time and CPU-minutes from the CI run | @CPULINE@ Cost cut by: trim settling out of trim_step into `make settle` (R36); the balance search of R34; trim_step's DC shape at 66 codes (every 8th and -16..15) instead of 256, which moves the DNL minimum by at most 0.006 LSB and the largest local step by 0.011 (docs/search-comparison.md); flip's DC zeros by a secant from code 0; trim_bank's dummy half unit no longer floats (an operating point took 3700 to 4600 Newton iterations, now about 5: notes/trim-bank-floating-bh.md); the 0.1 ns step cap only near CLK edges in the macro, power and capture_block benches, the macro's runs 1 and 2 ending at 500 ns. Same rows, limits, 30 seeds, three corners and fault | closed for the parts built now; the model's share (R33) waits for issue 7 |
+| R29 The DC shape does not carry the transient transfer | - | - | open: the model (issue 7): fixed-code anchors for every seed |
+| R30 The bias row has little margin where the step is largest | - | - | open: the model (issue 7) measures each seed's local step; the repair (the NOR's pull-down under a cascode, a wider mirror) follows it |
+| R31 The bank's bias state is not the same in every bench | VC: hand runs of the startup deck to EN + 30 us and of the macro's and latchsim's operating points (notes/trim-bank-bias-state.md). The NAND's offset/noise: the flip bench at tt on a copy whose latch gets the old bank's mismatch draw from a dummy of 97 MOS and 3 MIM (notes/flip-nand-offset-draw.md). `make biasstate` (tools/biasstate.py, signoff/dev_biasstate.toml): the table below | VC: one state, 0.660 V in the macro and in latchsim at tt; the startup deck's 0.89 V was read while the bank still settled after its start-up (0.727 V at its record's end, 0.661 V from EN + 10 us). Offset/noise: the draw, not the circuit (5.66 on the old draw with today's circuit, against 5.72; 3.23 on today's draw). Table: VC within 1.53 mV, unit current within 0.86 % at every corner; latch_nand's pull-downs -1.82 to +1.67 %; latch_nor's mirror inputs 3.9 to 6.5 % below the macro's at its firing | VC and both causes closed; the currents open (signoff/pending, bias_state): the clocked macro's gate lines sit at a baseline the kicks of each firing build over about ten periods, which no bench that starts a firing from an operating point sees; its repair is the NOR's pull-down under a cascode (R30, R37) |
+| R32 A row at its edge with an unexplained rise | power bench by hand at both reltols, the NOR's firings compared (notes/power-reltol-rise.md); row power_reltol | @PRELTOL@ % (was 0.99 %): pair_a at reltol 1e-4 runs with chgtol 1e-16, so that both runs keep one charge floor (reltol x chgtol = 1e-20 C) and differ in reltol alone; the row's definition (power at the flip pair, reltol 1e-4 against 1e-6) unchanged | closed |
+| R33 The model bench's cost was not counted | - | - | open: the model (issue 7) |
+| R34 A secant on the early voltage can miss the final decision's balance | latchsim.balance_secant: a secant on the early differential voltage of X and Y places the firings; a balance is accepted only when two final decisions half its tolerance either side differ, else bisected. tests/test_balance_secant.py: known balance on either side, a weight that changes during the firing, an edge kick, unequal latches in both orders, a firing that never decides, decisions falling with the injection. Old and new search side by side once (docs/search-comparison.md) | @R34RESULT@ | closed |
+| R35 An anchor at a seed's own balance makes model_agreement circular | - | - | open: the model (issue 7) |
+| R36 Ten millivolts is 30 % of a weak-inversion current; the bank alone is not the macro | `make settle` (tools/settle.py, signoff/settle.toml): the whole macro clocked, the word stepped, each pull-down's current at each firing, docs/settling.md; the bias-state rule in currents (R31's table); the extracted bank's slow settling by hand runs (notes/trim-bank-settling-extracted.md) | @R36RESULT@ | @R36STATE@ |
+| R37 The bias row takes the worse latch at the worst corner | tdc and local-step rows (trim_step) | tdc_nor @TDCNOR@; local_step_nor @LSNOR@ | tdc_nor open with its repair scheduled after the model (signoff/pending); local_step_nor met at every corner by both searches on the mended bank (1.289 at tt before was code 15's balance from an inexact operating point, notes/trim-bank-floating-bh.md) |
+| R38 The rest rows ask a firing at the flip pair to resolve in 1.5 ns | power bench, rows rest_nand, rest_nor | @REST@ | open, not eased: pending with the analysis and three attempts; at a release they stand as out of reach with their best figures |
+
+### The trim bank's bias state (R31, R36)
+
+The largest deviation of latchsim's two states (firing, saddle) from the
+clocked macro's settled state, at codes 0 and -1 (the nominal flip pair), no
+mismatch, the drawn core extracted; read from docs/bias_state.md (generated by
+`make biasstate` from its run on 842e2c9, whose cells this commit keeps; the
+full table gives every value and the macro's own drift). A side whose units
+are all off carries leakage only and is compared against a tenth of one unit
+(tools/biasstate.py, FLOOR_UNITS). Criterion (architecture, Conventions, Bias
+state): currents within 1 %, VC within 10 mV.
+
+| corner | VC (mV) | unit current (%) | latch_nand's pull-downs (%) | latch_nor's mirror inputs (%) | met |
+|---|---|---|---|---|---|
+| tt | -1.28 (NAND, saddle, 0) | +0.86 (NOR, firing, 0) | +1.67 (firing, -1) | -6.50 (saddle, 0) | VC, unit; not the currents |
+| slow_cold | -1.46 (NAND, saddle, -1) | +0.69 (NOR, firing, 0) | +1.27 (firing, -1) | -5.66 (saddle, -1) | VC, unit; not the currents |
+| fast_hot | -1.53 (NAND, saddle, 0) | +0.82 (NOR, firing, 0) | -1.82 (saddle, 0) | -4.18 (saddle, -1) | VC, unit; not the currents |
+
+The NOR's difference is the clocked baseline of its gate lines (GA 141.97 mV
+in the macro against 139.80 mV in latchsim at tt, code 0; notes/trim-bank-bias-state.md):
+in the macro its trim at the firing is about 4 to 6.5 % stronger than flip and
+trim_step measure (step/sigma 0.250 at tt would read about 0.26, 0.296 at
+fast_hot about 0.31, inside 0.35). The NAND's, 1.3 to 1.8 %, is of the same
+kind, smaller behind its cascode. Starting every firing from a clocked pre-run
+at its code would cost about twenty times the benches' CPU against CI's budget
+(R28); the repair is in the circuit (R30, R37).
