@@ -107,8 +107,10 @@ def trim_step_section(old, new):
             for c in sorted(ao):
                 d = an[c] - ao[c]
                 lines.append("| %d | %.3f | %.3f | %+.3f | %.1f |" % (c, ao[c], an[c], d, abs(d) / tol_o))
-            lines += ["", "Brackets: old %.3f nA (1/12 of the -1/0 step), new %.3f nA (1/24). "
-                      "Firings: old %d, new %d." % (tol_o, tol_n, need(fo, latch + "_firings"),
+            tdc = fn.get(latch + "_tdc_bal_tol_na")
+            tdc_text = ("; the tdc pairs' codes %.3f nA (1/96)" % tdc) if tdc is not None else ""
+            lines += ["", "Brackets: old %.3f nA (1/12 of the -1/0 step), new %.3f nA (1/24%s). "
+                      "Firings: old %d, new %d." % (tol_o, tol_n, tdc_text, need(fo, latch + "_firings"),
                                                      need(fn, latch + "_firings")), "",
                       "| figure | old | new |", "|---|---|---|"]
             for r in ROWS:

@@ -42,13 +42,12 @@ for the sizes beside the devices: `header`, `bias`, `clkbuf`, `trim_decode`,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aurbit.toml` of this
-commit's design on this 8-core machine before it was committed (2026-12-25;
-signoff's spec checks 1932 s, the fault 224 s; verdict SIGNOFF OPEN: every
-failure is on signoff/pending). The fresh-clone `.ci/run` of commit 8596843 (the
-same design; later commits change comments and documents only) passed with an
-empty HOME in 38 min 55 s and printed the same figures (spec 1991 s, fault 174
-s). In every bench latch_nand, latch_nor, trim_bank (its parallel
+Every figure below comes from the fresh-clone `.ci/run` of commit c2997ae
+(the design of this commit; the commits after it change documents and the
+records made outside CI) with an empty HOME on this 8-core machine
+(2026-12-25, exit 0, 35.5 minutes: signoff's spec checks 1732 s, the fault 157
+s; verdict SIGNOFF OPEN: every failure is on signoff/pending). A first run of
+the same commit, beside other simulations, printed the same figures. In every bench latch_nand, latch_nor, trim_bank (its parallel
 units merged, `make pex`) and capture_ddr are simulated as their extractions
 (Magic, capacitance only) and the other blocks as their schematics; signoff's
 table prints these rows as "met on the schematic", and its notes name the
@@ -69,10 +68,10 @@ Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V,
 | flip_nor: flip code, 30 seeds | -128 to 126 | -19..24, -18..18, -17..29 | tt, slow_cold, fast_hot | flip | met, extracted |
 | step_nand: step / noise sigma | 0.2 to 0.35 | 0.241, 0.239, 0.243 | tt, slow_cold, fast_hot | trim_step | met, extracted |
 | step_nor: step / noise sigma | 0.2 to 0.35 | 0.250, 0.242, 0.296 | tt, slow_cold, fast_hot | trim_step | met, extracted |
-| monotonic_nand: DNL minimum | >= -1 LSB | -0.04, -0.04, -0.05 | tt, slow_cold, fast_hot | trim_step | met, extracted |
-| monotonic_nor: DNL minimum | >= -1 LSB | -0.11, -0.15, -0.09 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| monotonic_nand: DNL minimum | >= -1 LSB | -0.03, -0.03, -0.03 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| monotonic_nor: DNL minimum | >= -1 LSB | -0.10, -0.16, -0.09 | tt, slow_cold, fast_hot | trim_step | met, extracted |
 | decision_time | <= 4 ns | 3.23 (NAND; NOR 2.83; worse code of the flip pair, half a step past its balance, 10 ps step) | slow_cold | decision | met, extracted |
-| power at 10 MHz | <= 16 uW | 12.65 (full scale; 6.80 at the flip pair) | tt | power | met, extracted |
+| power at 10 MHz | <= 16 uW | 12.65 (full scale; 6.87 at the flip pair) | tt | power | met, extracted |
 | standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met, extracted |
 | bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
 | model_agreement | <= 1 LSB | - | tt | model | not built, pending |
@@ -84,52 +83,46 @@ The project's own rows (review findings kept as rows), same run:
 
 | row | limit | figure | corners | bench | state |
 |---|---|---|---|---|---|
-| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 3.23, 2.99, 3.22 | tt, slow_cold, fast_hot | flip | met, extracted |
-| offset_noise_nor (R21) | <= 8 | 2.32, 1.61, 3.34 | tt, slow_cold, fast_hot | flip | met, extracted |
-| tdc_nand (R16, R24): transient-to-DC step, worst of -65/-64, -1/0, 63/64 | 0.9 to 1.1 | 0.940, 0.900, 0.945 | tt, slow_cold, fast_hot | trim_step | met, extracted |
-| tdc_nor (R16, R24) | 0.9 to 1.1 | 1.155, 0.837, 1.160 | tt, slow_cold, fast_hot | trim_step | missed, pending |
-| local_step_nand (R18): largest local step / mean | <= 1.2 | 1.138, 1.092, 1.042 | tt, slow_cold, fast_hot | trim_step | met, extracted |
-| local_step_nor (R18) | <= 1.2 | 1.289, 1.070, 1.096 | tt, slow_cold, fast_hot | trim_step | missed at tt, pending |
-| memory_nand (R19): balance after a 0 and after a 1 | <= 0.05 sigma | 0.0039, 0.0040 | tt, slow_cold | memory | met, extracted |
-| memory_nor (R19) | <= 0.05 sigma | 0.0218, 0.0138 | tt, slow_cold | memory | met, extracted |
+| offset_noise_nand (R21): offset/noise, 30 seeds | <= 8 | 3.24, 2.99, 3.22 | tt, slow_cold, fast_hot | flip | met, extracted |
+| offset_noise_nor (R21) | <= 8 | 2.33, 1.61, 3.34 | tt, slow_cold, fast_hot | flip | met, extracted |
+| tdc_nand (R16, R24): transient-to-DC step, worst of -65/-64, -1/0, 63/64 | 0.9 to 1.1 | 0.950, 0.913, 0.954 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| tdc_nor (R16, R24) | 0.9 to 1.1 | 1.131, 0.819, 1.150 | tt, slow_cold, fast_hot | trim_step | missed, pending |
+| local_step_nand (R18): largest local step / mean | <= 1.2 | 1.052, 1.081, 1.024 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| local_step_nor (R18) | <= 1.2 | 1.145, 1.058, 1.085 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| memory_nand (R19): balance after a 0 and after a 1 | <= 0.05 sigma | 0.0164, 0.0053 (resolution 0.030, 0.026) | tt, slow_cold | memory | met, extracted |
+| memory_nor (R19) | <= 0.05 sigma | 0.0125, 0.0164 (resolution 0.024, 0.030) | tt, slow_cold | memory | met, extracted |
 | capture_bits (capture flop, known pattern) | 22 of 22 | 22, 22, 22 | tt, slow_cold, fast_hot | capture_block | met, extracted |
 | bit_runts (R2) | 0 | 0, 0, 0 | tt, slow_cold, fast_hot | capture_block | met, extracted |
 | bias_settled_range (second review case 4) | 0.15 to 0.6 uA | 0.295, 0.176, 0.432 | tt, slow_cold, fast_hot | startup | met (bias schematic) |
-| reset_current (R1, R22: current through the outputs' reset devices in reset, full scale) | <= 1000 nA | 3.10 | tt | power | met, extracted |
-| reset_rails (R1) | <= 10 mV | 0.009 | tt | power | met, extracted |
-| rest_nand (R5) | <= 1.5 ns | 2.52 | tt | power | missed, pending |
-| rest_nor (R5) | <= 1.5 ns | 4.92 | tt | power | missed, pending |
-| power_reltol (R5) | <= 1 % | 0.99 | tt | power | met, extracted |
+| reset_current (R1, R22: current through the outputs' reset devices in reset, full scale) | <= 1000 nA | 2.96 | tt | power | met, extracted |
+| reset_rails (R1) | <= 10 mV | 0.007 | tt | power | met, extracted |
+| rest_nand (R5) | <= 1.5 ns | 2.55 | tt | power | missed, pending |
+| rest_nor (R5) | <= 1.5 ns | 4.89 | tt | power | missed, pending |
+| power_reltol (R5) | <= 1 % | 0.04 | tt | power | met, extracted |
 | vvdd_droop (header) | <= 30 mV | 20.9, 19.4, 22.6 | tt, slow_cold, fast_hot | header | met (header schematic) |
 
 Other figures of the same run (tt / slow_cold / fast_hot, extracted): one unit
-15.2 / 12.5 / 17.7 nA; noise sigma in injection units 73.8 / 58.4 / 88.6 nA
+15.24 / 12.52 / 17.75 nA; noise sigma in injection units 73.8 / 58.4 / 88.6 nA
 (NAND) and 64.9 / 48.7 / 77.2 nA (NOR); tail current at the saddle 3.36 / 2.20 /
-4.49 uA (NAND) and 3.35 / 2.03 / 4.61 uA (NOR); I_unit / I_tail over its tt
-value 1 / 1.26 / 0.87 (NAND) and 1 / 1.36 / 0.85 (NOR) against sigma / I_tail 1 /
-1.21 / 0.90 and 1 / 1.24 / 0.86 (R17, R25); transient-to-DC weight of the -1/0
-pair 0.955 / 0.955 / 0.954 (NAND) and 1.155 / 0.949 / 1.160 (NOR). Trim
-settling after a full-scale step, to 1 % of one unit: 134 / 96 / 25 us (NAND)
-and 119 / 78 / 21 us (NOR), against 21.5 / 24.4 / 6.9 us on the schematic; the
-tester waits 150 us after writing a trim word before it counts. After the step
-the switched gates lift vu close to VVDD (hand run of the macro deck at tt: vu
-1.14 to 1.19 V from 150 to 540 ns after the change, 0.85 V before), and the
-unit-bias sink's 0.25 uA alone brings it back; the start-up does not act then
-(its st stayed at 0). Wake-up after 10 us of standby
+4.49 uA (NAND) and 3.35 / 2.03 / 4.61 uA (NOR); transient-to-DC weight of the -1/0
+pair 0.985 / 0.975 / 0.974 (NAND) and 1.131 / 0.919 / 1.150 (NOR). Trim settling
+(the word stepped in the clocked macro, `make settle`, outside CI): @SETTLE@
+Wake-up after 10 us of standby
 with both trims at +127: every bit correct from cycle 3 / 3 / 2 (220 / 220 / 120
 ns after EN), and at the crossing corners 4 (slow_cold_hv) and 3 (fast_hot_lv):
 the bank's start-up senses both VC and vu (notes/trim-bank-startup-kick.md).
 Power at full scale 12.65 uW with the banks' static 4.79 uA; latch_nand's
 pedestals take about 1.9 uW of it. VBN and VBP while the macro bench changes a
-trim word inside the transient (tt, full scale): VBN 24.5 mV peak against 11.8
-mV from the clock alone, and the mean of the period after the change 4.3 mV
-off, back within about 100 ns; VBP 69.7 against 53.1 mV, shift 3.1 mV. Before
+trim word inside the transient (tt, full scale): VBN 24.3 mV peak against 11.8
+mV from the clock alone, and the mean of the period after the change 4.2 mV
+off, back within about 100 ns; VBP 69.6 against 53.1 mV, shift 3.0 mV. Before
 the start-up's sense pair, whose sink has its gate on VBN, the shift was 0.06
-mV; the cause of the difference was not analysed. The flip bench's seeds are a
-new draw against the previous run's (ngspice draws the kit's mismatch device by
-device in netlist order, and the bank's four new devices come before the
-latch): offset/noise NAND 3.23 / 2.99 / 3.22 here, 5.72 / 5.14 / 6.15 with the
-previous draw, the same circuit but for the bank's start-up. Sizing: `python3
+mV; the cause of the difference was not analysed. Offset/noise: the NAND's
+moved from 5.72 / 5.14 / 6.15 to 3.23 / 2.99 / 3.22 when the bank's start-up
+added four devices before the latches in the netlist. ngspice draws the kit's
+mismatch device by device in netlist order, so every seed drew new values for
+the latch; the same circuit on the old draw gives 5.66 at tt
+(notes/flip-nand-offset-draw.md). Both draws stay under the limit of 8. Sizing: `python3
 tools/size.py`.
 
 ![macro bench waveforms at tt](docs/macro_waves.png)
@@ -218,39 +211,47 @@ sign-off verdict is the last line of `signoff run`: only **SIGNOFF PASS** is
 signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN:
 this macro is not signed off.
 
-## Bench wall times (8 cores)
+## Bench wall times and CPU (8 cores)
 
-From the `signoff run signoff/aurbit.toml` named in Results (signoff runs about
-eight simulations at once, each ngspice on one thread; pytest ran beside it for
-its first 75 s): spec checks 1932 s, the fault 224 s. Wall time of each run from
-its run folder's first and last file; CPU is the sum over its runs (trim_step's
-two latches run side by side, flip's seeds one simulation each).
+From the fresh-clone `.ci/run` named in Results (signoff runs eight
+simulations at once, each ngspice on one thread, and nothing else ran beside
+it). Wall time of each run from its run folder's first and last file, or as the
+command bench prints it; CPU as the command benches print it (flip, trim_step,
+memory, decision: their ngspice processes' user and system time), and for the
+plain decks (one ngspice each, never waiting for a core) their wall time.
+Budget: the architecture's (Budgets), 130 CPU-minutes in all.
 
-| bench | runs | wall time of one run | CPU in all |
-|---|---|---|---|
-| trim_step | 3 corners | 1107, 744, 666 s (tt, slow_cold, fast_hot; the NAND's side, the NOR's 829, 549, 622 s) | 75.3 min |
-| flip | 30 seeds x 3 corners | 39 to 103 s, median 53 s | 91.8 min |
-| power | tt | 632 s (a third of it the reltol 1e-6 case) | 10.5 min |
-| memory | tt, slow_cold | 226, 177 s | 6.7 min |
-| decision | slow_cold | 208 s | 3.5 min |
-| macro | 3 corners | 201 to 211 s | 10.3 min |
-| startup | 3 corners | 196 to 207 s | 10.1 min |
-| standby | fast_hot | 201 s | 3.4 min |
-| capture_block | 3 corners | 141 to 148 s | 7.2 min |
-| header | 3 corners | about 1 s | - |
-| fault trim_sides_swapped (macro at tt) | 1 | 224 s | 3.7 min |
-| all of signoff/aurbit.toml | | 35.9 min (fresh-clone `.ci/run` of 8596843: 36.1 min, and 38.9 min for the whole `.ci/run`) | about 222 min |
+| bench | runs | wall time of one run | CPU-minutes | budget |
+|---|---|---|---|---|
+| flip | 30 seeds x 3 corners | 40 to 131 s, median 64 s | 96.9 | 40 |
+| trim_step | 3 corners | 561, 627, 454 s (tt, slow_cold, fast_hot; the two latches side by side) | 40.4 | 20 |
+| startup | 3 corners | 338 to 349 s | 17.2 | 10 |
+| power | tt | 772 s | 12.9 | 8 |
+| macro | 3 corners | 193 to 205 s | 9.9 | 10 |
+| memory | tt, slow_cold | 224, 212 s | 8.8 | 6 |
+| standby | fast_hot | 342 s | 5.7 | 4 |
+| capture_block | 3 corners | 85 to 97 s | 4.5 | 7 |
+| decision | slow_cold | 272 s | 2.8 | 4 |
+| header | 3 corners | about 1 s | - | - |
+| fault trim_sides_swapped (macro at tt) | 1 | 157 s | 2.6 | 4 |
+| the drawn blocks' configurations (DRC, LVS, extraction, a row each) | 4 | 30 to 40 s | about 2 | 8 |
+| set-up, gm/ID tables, pytest (250 cases, 102 s) | | | about 2 | 5 |
+| `.ci/run` in all | | 35.5 min | 203.7 (its own last line) | 130 |
 
-Against the architecture's budget of 240 CPU-minutes (R27) the sign-off's
-simulations take about 222; the wall time is over the 30-minute aim of `.ci/run`
-by itself, before the four drawn blocks' configurations (DRC, LVS, extraction
-and a row at three corners, 20 to 40 s each), `make pex` (about 18 s), the gm/ID
-table rebuild and pytest (about 75 s): R27 stays open. trim_step at tt is the
-longest run (18.5 min): its trim settling transient covers about 134 us of
-simulated time on the extracted bank, and the 256-code DC shape; the issue's aim
-was 15 CPU-minutes for three corners. flip spends about 13 transients a latch
-and seed against the budget's two. The previous fresh-clone `.ci/run` (commit
-51d2643, the latches and bank as schematics) took 34 minutes.
+Not met: 203.7 CPU-minutes against 130 (design review R28 stays open;
+signoff/pending, ci_cpu). The same benches on this machine's previous boot (commit
+842e2c9, the same flip, memory and decision code) took 110.8 CPU-minutes in
+all, flip 50 and trim_step 25: a flip seed cost 30 CPU-seconds there on average and 65
+here, with the same figures (the rows' flip-code ranges and offset/noise), so this machine's
+single-thread speed halved between the two boots (no steal time is counted
+here). Even at that speed flip was over its 40. Where the CPU goes, from the
+flip bench's own per-step seconds (tt, seed 1, 57 s): the saddle's operating
+point and .noise 12.2 s, the DC zero 7.6 s, the firing decks' set-up 7.5 s,
+the offsets' 9 transients 11.1 s, the DC prediction 4.3 s, the flip searches'
+7 transients 14.8 s (both latches). The next cuts are the fixed costs (each ngspice process
+loads the extracted netlist and finds its operating point again) and a flip
+search that starts at the predicted code and walks (two transients where the
+prediction is right).
 
 ## Where things are
 - `cells/` the blocks and the top; `benches/` plain ngspice decks;
