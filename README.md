@@ -106,7 +106,17 @@ Other figures of the same run (tt / slow_cold / fast_hot, extracted): one unit
 (NAND) and 64.9 / 48.7 / 77.2 nA (NOR); tail current at the saddle 3.36 / 2.20 /
 4.49 uA (NAND) and 3.35 / 2.03 / 4.61 uA (NOR); transient-to-DC weight of the -1/0
 pair 0.985 / 0.975 / 0.974 (NAND) and 1.131 / 0.919 / 1.150 (NOR). Trim settling
-(the word stepped in the clocked macro, `make settle`, outside CI): @SETTLE@
+(the word stepped in the clocked macro, `make settle`, outside CI): not
+measured. Its runs of 2026-12-25 stopped on 'timestep too small' at CLK rises
+every few microseconds, where a run needs 35 to 190 us, and failed after their
+restarts (docs/settling.md, notes/settle-clock-edge-stalls.md; signoff/pending,
+trim_settling). The bank alone, unclocked and extracted (trim_step's transient
+before design review R36 moved it out), settles after a full-scale step to 1 %
+of a unit in 134 / 96 / 25 us (NAND) and 119 / 78 / 21 us (NOR), 21.5 / 24.4 /
+6.9 us on the schematic: the drawn drain lines couple each switched gate line
+into the bank (notes/trim-bank-settling-extracted.md). Until the clocked record
+stands, the tester waits 150 us after writing a trim word before it counts,
+from those unclocked figures, not from a clocked run.
 Wake-up after 10 us of standby
 with both trims at +127: every bit correct from cycle 3 / 3 / 2 (220 / 220 / 120
 ns after EN), and at the crossing corners 4 (slow_cold_hv) and 3 (fast_hot_lv):

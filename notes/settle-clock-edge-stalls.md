@@ -1,0 +1,39 @@
+# settle: the clocked macro stops at CLK rises, every few microseconds
+
+What failed: `make settle`'s runs (tools/settle.py, gear, reltol 1e-4, largest
+step 4 ns, gmin 1e-10) stopped on "Timestep too small ... timestep = 5e-21:
+trouble with node tn7" again and again. In the runs of 2026-12-25 at tt the
+t1 run stopped at 2.87, 10.82, 11.27 and 2.77 us, each time after starting
+anew with another reltol (0.9e-4, 0.8e-4, 1.1e-4); t2 at 15.6 and 17.4 us;
+slow_cold and fast_hot the same way, between 4.7 and 12.4 us. A t run is
+1900 periods (190 us) at tt, so with a stop every 3 to 18 us it cannot finish
+within the bench's six restarts. In those runs, in an old trim_step rerun at
+tt for the search comparison, the bank's own settling transient stopped in
+the same way (400.7 us, node en).
+
+Hand runs (t1's deck at tt, to 25 us, one ngspice each, 2026-12-25):
+
+| deck | stopped at | CPU |
+|---|---|---|
+| with macro.sp's nodeset of the supply and bias lines | 18.42 us | 975 s |
+| the same and `itl4=100` | 18.42 us | 987 s |
+| the same with method=trap | 2.42 us | 121 s |
+
+Every stop of these hand runs lies on a CLK rise (20 + k x 100 ns exactly), a
+breakpoint of the PULSE source. The node named is tn7 in every run: the first
+node of the deck that no source sets (with EN through 1 kohm it was en), which
+suggests the solution failed everywhere at once rather than at that node. The
+nodeset did not help the operating point either: dynamic gmin, true gmin and
+source stepping all failed and ngspice's transient operating point was used.
+Cost: about 0.9 CPU-minutes per simulated microsecond (975 s for 18.4 us, beside other runs), so a t run at tt
+is some 3 CPU-hours even without a stop.
+
+Cause: not found. Candidates: the step taken into the CLK edge (4 ns, where the
+macro bench caps it at 0.1 ns near every edge and runs through at the same
+reltol), and the model's evaluation at the firing's first points.
+
+Fix: not made. Next: the macro bench's windows (a small step cap from 1 ns
+before to a few ns after each CLK edge, the cap lifted between) in the settle
+deck, first on t1 at tt to 30 us. The record of 2026-12-25 (docs/settling.md)
+holds the failed runs; design review R36 stays open, and the tester's wait
+stays on the bank's unclocked extracted figures (README).
