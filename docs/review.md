@@ -72,13 +72,13 @@ made outside CI are generated files in docs/ with the run that made each.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R28 CI does not fit a two-core machine | `.ci/run` prints its own CPU time (user and system of all it ran) and the cores it saw on its last line; the README's bench table gives each bench's wall time and CPU-minutes from the CI run | Not met on this machine today: `ci: CPU time 203.7 CPU-minutes (user 12134 s, system 90 s) on 8 cores, exit 0; budget 130 CPU-minutes` (flip 96.9 against its 40, trim_step 40.4 against 20, startup 17.2 against 10, power 12.9 against 8; README, Bench wall times and CPU). The same benches printed 110.8 on this machine's previous boot (842e2c9), whose single-thread speed was about twice today's (a flip seed 30 CPU-s there, 65 here, same figures). Cost cut by: trim settling out of trim_step into `make settle` (R36); the balance search of R34; trim_step's DC shape at 66 codes (every 8th and -16..15) instead of 256, which moves the DNL minimum by at most 0.006 LSB and the largest local step by 0.011 (docs/search-comparison.md); flip's DC zeros by a secant from code 0; trim_bank's dummy half unit no longer floats (an operating point took 3700 to 4600 Newton iterations, now about 5: notes/trim-bank-floating-bh.md); the 0.1 ns step cap only near CLK edges in the macro, power and capture_block benches, the macro's runs 1 and 2 ending at 500 ns. Same rows, limits, 30 seeds, three corners and fault | open (signoff/pending, ci_cpu): under 130 only on the faster boot; next, flip's fixed costs per seed (27 of 57 s are operating points and set-up) and a flip search that walks from the predicted code; the model's share (R33) waits for issue 7 |
+| R28 CI does not fit a two-core machine | `.ci/run` prints its own CPU time (user and system of all it ran) and the cores it saw on its last line; the README's bench table gives each bench's wall time and CPU-minutes from the CI run | Not met on this machine today: `ci: CPU time 203.7 CPU-minutes (user 12134 s, system 90 s) on 8 cores, exit 0; budget 130 CPU-minutes` (flip 96.9 against its 40, trim_step 40.4 against 20, startup 17.2 against 10, power 12.9 against 8; README, Bench wall times and CPU). The same benches printed 110.8 on this machine's previous boot (842e2c9), whose single-thread speed was about twice today's (a flip seed 30 CPU-s there, 65 here, same figures). Cost cut by: trim settling out of trim_step into `make settle` (R36); the balance search of R34; trim_step's DC shape at 66 codes (every 8th and -16..15) instead of 256, which moves the DNL minimum by at most 0.005 LSB and the largest local step by 0.011 (docs/search-comparison.md, from the old run's full tables); flip's DC zeros by a secant from code 0; trim_bank's dummy half unit no longer floats (an operating point took 3700 to 4600 Newton iterations, now about 5: notes/trim-bank-floating-bh.md); the 0.1 ns step cap only near CLK edges in the macro, power and capture_block benches, the macro's runs 1 and 2 ending at 500 ns. Same rows, limits, 30 seeds, three corners and fault | open (signoff/pending, ci_cpu): under 130 only on the faster boot; next, flip's fixed costs per seed (27 of 57 s are operating points and set-up) and a flip search that walks from the predicted code; the model's share (R33) waits for issue 7 |
 | R29 The DC shape does not carry the transient transfer | - | - | open: the model (issue 7): fixed-code anchors for every seed |
 | R30 The bias row has little margin where the step is largest | - | - | open: the model (issue 7) measures each seed's local step; the repair (the NOR's pull-down under a cascode, a wider mirror) follows it |
 | R31 The bank's bias state is not the same in every bench | VC: hand runs of the startup deck to EN + 30 us and of the macro's and latchsim's operating points (notes/trim-bank-bias-state.md). The NAND's offset/noise: the flip bench at tt on a copy whose latch gets the old bank's mismatch draw from a dummy of 97 MOS and 3 MIM (notes/flip-nand-offset-draw.md). `make biasstate` (tools/biasstate.py, signoff/dev_biasstate.toml): the table below | VC: one state, 0.660 V in the macro and in latchsim at tt; the startup deck's 0.89 V was read while the bank still settled after its start-up (0.727 V at its record's end, 0.661 V from EN + 10 us). Offset/noise: the draw, not the circuit (5.66 on the old draw with today's circuit, against 5.72; 3.23 on today's draw). Table: VC within 1.53 mV, unit current within 0.86 % at every corner; latch_nand's pull-downs -1.82 to +1.67 %; latch_nor's mirror inputs 3.9 to 6.5 % below the macro's at its firing | VC and both causes closed; the currents open (signoff/pending, bias_state): the clocked macro's gate lines sit at a baseline the kicks of each firing build over about ten periods, which no bench that starts a firing from an operating point sees; its repair is the NOR's pull-down under a cascode (R30, R37) |
 | R32 A row at its edge with an unexplained rise | power bench by hand at both reltols, the NOR's firings compared (notes/power-reltol-rise.md); row power_reltol | 0.040 % (was 0.99 %): pair_a at reltol 1e-4 runs with chgtol 1e-16, so that both runs keep one charge floor (reltol x chgtol = 1e-20 C) and differ in reltol alone; the row's definition (power at the flip pair, reltol 1e-4 against 1e-6) unchanged | closed |
 | R33 The model bench's cost was not counted | - | - | open: the model (issue 7) |
-| R34 A secant on the early voltage can miss the final decision's balance | latchsim.balance_secant: a secant on the early differential voltage of X and Y places the firings; a balance is accepted only when two final decisions half its tolerance either side differ, else bisected. tests/test_balance_secant.py: known balance on either side, a weight that changes during the firing, an edge kick, unequal latches in both orders, a firing that never decides, decisions falling with the injection. Old and new search side by side once (docs/search-comparison.md) | @R34RESULT@ | closed |
+| R34 A secant on the early voltage can miss the final decision's balance | latchsim.balance_secant: a secant on the early differential voltage of X and Y places the firings; a balance is accepted only when two final decisions half its tolerance either side differ, else bisected. tests/test_balance_secant.py: known balance on either side, a weight that changes during the firing, an edge kick, unequal latches in both orders, a firing that never decides, decisions falling with the injection. Old and new search side by side once (docs/search-comparison.md) | docs/search-comparison.md (runs of 2026-12-25; the old search on a copy of 76872d6 with the half-unit mend, the new from the CI run): every trim_step anchor at the three corners within 0.7 of the old search's bracket (1/12 of a step) of the old balance; the rows' figures within what those brackets allow (tdc ratios moved by at most 0.072, the largest local step by 0.056 LSB, the DNL minimum by 0.020 LSB, steps/sigma not at all), so no figure moved by more than its old tolerance; flip, ten seeds at tt: the same flip code for every seed and latch, offsets within 3.6 nA (brackets: old 4 nA, new 5 nA), offset/noise NAND 4.254 / 4.254, NOR 2.442 / 2.448. Cost: trim_step firings 105 / 100, 104 / 104, 104 / 105 old against 66 / 107, 71 / 113, 68 / 83 new (NAND / NOR; tt, slow_cold, fast_hot), the new with the tdc pairs at 1/96 and the others at 1/24 instead of 1/12; flip's offset transients 176 against 146 | closed |
 | R35 An anchor at a seed's own balance makes model_agreement circular | - | - | open: the model (issue 7) |
 | R36 Ten millivolts is 30 % of a weak-inversion current; the bank alone is not the macro | `make settle` (tools/settle.py, signoff/settle.toml): the whole macro clocked, the word stepped, each pull-down's current at each firing, docs/settling.md; the bias-state rule in currents (R31's table); the extracted bank's slow settling by hand runs (notes/trim-bank-settling-extracted.md) | Settling in the clocked macro: no figure. The record of 2026-12-25 (docs/settling.md) holds runs that stopped on 'timestep too small' at CLK rises every 3 to 18 us and failed after their restarts (a t run is 190 us at tt); hand runs with gear or trap, itl4 = 100 or the macro's nodeset stopped the same way (notes/settle-clock-edge-stalls.md). The extracted bank's settling six times slower than its schematic: the drawn drain lines couple the switched gate lines into the bank (notes/trim-bank-settling-extracted.md). Bias state: R31's table | open (signoff/pending, trim_settling and bias_state): the settle deck needs the macro bench's step cap near the CLK edges, then the record; the tester's 150 us wait stands on the bank's unclocked extracted figures |
 | R37 The bias row takes the worse latch at the worst corner | tdc and local-step rows (trim_step) | tdc_nor 1.131 / 0.819 / 1.150 (worst pairs -1/0, 63/64, -1/0; tt / slow_cold / fast_hot); local_step_nor 1.145 / 1.058 / 1.085 | tdc_nor open with its repair scheduled after the model (signoff/pending); local_step_nor met at every corner by both searches on the mended bank (1.289 at tt before was code 15's balance from an inexact operating point, notes/trim-bank-floating-bh.md) |

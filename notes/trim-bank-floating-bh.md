@@ -30,8 +30,10 @@ completed) in 0.4 to 0.7 s.
 Also seen: in a rerun of the old trim_step at tt (the commit before this
 fix), 37 of latch_nand's 104 firings and 9 of latch_nor's 100 started from
 the transient operating point, among them five of the six at latch_nor's
-code 15; that search put code 15's balance at -250.9 nA, 5.5 nA (3.5
-brackets) from where both searches put it on the mended bank (-256.4 nA), and
-local_step_nor's 1.289 at tt was that balance's 15/16 step
-(docs/search-comparison.md). A latch started from an inexact operating point
+code 15; that search put code 15's balance at -250.9 nA, 4.5 to 5.1 nA
+(about three of its 1.58 nA brackets) from where the two searches put it on
+the mended bank (old -255.4 nA, new -256.0 nA; runs of 2026-12-25 in
+docs/search-comparison.md), and local_step_nor's 1.289 at tt was that
+balance's 15/16 step (on the mended bank 1.168 by the old search, 1.145 by
+the new). A latch started from an inexact operating point
 starts its firing from another state.
