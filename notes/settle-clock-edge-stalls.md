@@ -18,9 +18,12 @@ Hand runs (t1's deck at tt, to 25 us, one ngspice each, 2026-12-25):
 | with macro.sp's nodeset of the supply and bias lines | 18.42 us | 975 s |
 | the same and `itl4=100` | 18.42 us | 987 s |
 | the same with method=trap | 2.42 us | 121 s |
+| the same as the first with the largest step 0.25 ns (not 4 ns) | 0.772 us | 108 s |
 
-Every stop of these hand runs lies on a CLK rise (20 + k x 100 ns exactly), a
-breakpoint of the PULSE source. The node named is tn7 in every run: the first
+The gear and trap stops lie on a CLK rise (20 + k x 100 ns exactly), a
+breakpoint of the PULSE source; the stop at a 0.25 ns largest step, 1.86 ns
+after a CLK fall, as the bench's first stop at tt (2.87186 us): inside a
+firing of latch_nor, and a step cap did not avoid it. The node named is tn7 in every run: the first
 node of the deck that no source sets (with EN through 1 kohm it was en), which
 suggests the solution failed everywhere at once rather than at that node. The
 nodeset did not help the operating point either: dynamic gmin, true gmin and
@@ -28,12 +31,14 @@ source stepping all failed and ngspice's transient operating point was used.
 Cost: about 0.9 CPU-minutes per simulated microsecond (975 s for 18.4 us, beside other runs), so a t run at tt
 is some 3 CPU-hours even without a stop.
 
-Cause: not found. Candidates: the step taken into the CLK edge (4 ns, where the
-macro bench caps it at 0.1 ns near every edge and runs through at the same
-reltol), and the model's evaluation at the firing's first points.
+Cause: not found. Not the largest step alone (0.25 ns everywhere stopped
+sooner), not the integration method, not Newton's iteration limit. The macro
+bench, with the same reltol and a 0.1 ns cap near every edge, runs its 500 ns
+records through; its records are 40 times shorter than a t run.
 
-Fix: not made. Next: the macro bench's windows (a small step cap from 1 ns
-before to a few ns after each CLK edge, the cap lifted between) in the settle
-deck, first on t1 at tt to 30 us. The record of 2026-12-25 (docs/settling.md)
+Fix: not made. Next: find the first quantity that goes wrong in the step
+that fails (ngspice's `.option` to print the failing Newton iterate, or a
+`wrdata` of every node just before the stop), beginning with the 0.25 ns
+run's stop at 0.772 us, which costs two CPU-minutes to reach. The record of 2026-12-25 (docs/settling.md)
 holds the failed runs; design review R36 stays open, and the tester's wait
 stays on the bank's unclocked extracted figures (README).
