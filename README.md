@@ -108,13 +108,14 @@ Other figures of the same run (tt / slow_cold / fast_hot, extracted): one unit
 4.49 uA (NAND) and 3.35 / 2.03 / 4.61 uA (NOR); transient-to-DC weight of the -1/0
 pair 0.985 / 0.975 / 0.974 (NAND) and 1.131 / 0.919 / 1.150 (NOR). Trim settling
 (the word stepped in the clocked macro, `make settle`, outside CI): not
-measured. Its runs of 2026-12-25 stopped on 'timestep too small' at CLK rises
-every few microseconds, where a run needs 35 to 190 us, and failed after their
+measured. Its runs of 2026-12-25 stopped on 'timestep too small' every few
+microseconds (at CLK rises or inside a firing), where a run needs 35 to 190 us, and failed after their
 restarts (docs/settling.md, notes/settle-clock-edge-stalls.md; signoff/pending,
 trim_settling). The bank alone, unclocked and extracted (trim_step's transient
 before design review R36 moved it out), settles after a full-scale step to 1 %
-of a unit in 134 / 96 / 25 us (NAND) and 119 / 78 / 21 us (NOR), 21.5 / 24.4 /
-6.9 us on the schematic: the drawn drain lines couple each switched gate line
+of a unit in 134 / 96 / 25 us (NAND) and 119 / 78 / 21 us (NOR; the sign-off
+run of 8596843; at slow_cold and fast_hot 96.4 / 25.3 and 78.4 / 21.7 us again
+in the old-search runs of 2026-12-25), 21.5 / 24.4 / 6.9 us on the schematic: the drawn drain lines couple each switched gate line
 into the bank (notes/trim-bank-settling-extracted.md). Until the clocked record
 stands, the tester waits 150 us after writing a trim word before it counts,
 from those unclocked figures, not from a clocked run.
@@ -140,8 +141,8 @@ tools/size.py`.
 
 ![flip codes of 30 seeds a corner](docs/flip_codes.png)
 
-Made by `make plots` (tools/plots.py) from the run folder of the signoff run
-above (build/signoff/aurbit); extracted.
+Made by `tools/plots.py` (`make plots`) from the run folder of the CI run
+above; extracted.
 
 ## Layout
 
