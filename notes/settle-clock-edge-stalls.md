@@ -36,9 +36,18 @@ sooner), not the integration method, not Newton's iteration limit. The macro
 bench, with the same reltol and a 0.1 ns cap near every edge, runs its 500 ns
 records through; its records are 40 times shorter than a t run.
 
-Fix: not made. Next: find the first quantity that goes wrong in the step
-that fails (ngspice's `.option` to print the failing Newton iterate, or a
-`wrdata` of every node just before the stop), beginning with the 0.25 ns
-run's stop at 0.772 us, which costs two CPU-minutes to reach. The record of 2026-12-25 (docs/settling.md)
+The last accepted point before the 0.25 ns run's stop (every node and
+branch written by `wrdata all`, 1807 vectors, hand run): no NaN, no node
+outside -0.3 to 1.6 V; tn7 at its source's level. What moves in the last 0.75
+ns is latch_nor regenerating (its YR from 0.357 to 0.429 V, the inner nodes
+px, tx, py, ty by 0.06 to 0.08 V) and latch_nand's nx. So the solver fails to
+take any step, down to 3e-22 s, from a state that looks sane: a singular
+Jacobian or a discontinuity in a device's evaluation at that state, rather
+than a runaway node.
+
+Fix: not made. Next: from that point (two CPU-minutes to reach), print the
+Newton iterates of the failing step (which device's current or charge jumps),
+and try the same deck with the latches as schematics, to see whether the
+extraction's parasitic nodes take part. The record of 2026-12-25 (docs/settling.md)
 holds the failed runs; design review R36 stays open, and the tester's wait
 stays on the bank's unclocked extracted figures (README).
