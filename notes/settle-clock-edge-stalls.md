@@ -2,12 +2,23 @@
 
 What failed: `make settle`'s runs (tools/settle.py, gear, reltol 1e-4, largest
 step 4 ns, gmin 1e-10) stopped on "Timestep too small ... timestep = 5e-21:
-trouble with node tn7" again and again. In the runs of 2026-12-25 at tt the
-t1 run stopped at 2.87, 10.82, 11.27 and 2.77 us, each time after starting
-anew with another reltol (0.9e-4, 0.8e-4, 1.1e-4); t2 at 15.6 and 17.4 us;
-slow_cold and fast_hot the same way, between 4.7 and 12.4 us. A t run is
-1900 periods (190 us) at tt, so with a stop every 3 to 18 us it cannot finish
-within the bench's six restarts. In those runs, in an old trim_step rerun at
+trouble with node tn7" again and again. The record's runs of 2026-12-25 (the
+three corners at once, each run starting anew after a stop with reltol 0.9e-4,
+0.8e-4, 1.1e-4, 0.7e-4, 1.2e-4, 0.6e-4 in turn; the stops are deterministic,
+an earlier launch stopped at the same instants):
+
+| corner, run | stops (us after t = 0) | end |
+|---|---|---|
+| tt, t1 (190 us) | 2.87, 10.82, 11.27, 2.77, 18.47, 4.07, 15.47 | failed: stalled past its six restarts |
+| tt, t2 (190 us) | 15.62, 17.42 | stopped by hand at 15:29 UTC, after t1 had failed, for the session's time |
+| slow_cold, t1 (150 us) | 10.37, 10.92, 4.72, 39.77, 2.47, 12.67, 10.37 | failed: stalled past its six restarts |
+| slow_cold, t2 (150 us) | 10.92, 12.42, 15.62, 15.62, 13.12 | stopped by hand at 15:29 UTC, as tt's t2 |
+| fast_hot, t1 (60 us) | 10.67 | ran through after one restart |
+| fast_hot, t2 (60 us) | none | ran through |
+
+With a stop every 2.5 to 40 us, a t run at tt or slow_cold cannot finish
+within the bench's six restarts; at fast_hot the runs are shorter and
+stopped less often. In those runs, in an old trim_step rerun at
 tt for the search comparison, the bank's own settling transient stopped in
 the same way (400.7 us, node en).
 
