@@ -48,7 +48,10 @@ records made outside CI) with an empty HOME on this 8-core machine
 (2026-12-25, exit 0, 35.5 minutes: signoff's spec checks 1732 s, the fault 157
 s; verdict SIGNOFF OPEN: every failure is on signoff/pending; 203.7
 CPU-minutes, over the budget of 130: Bench wall times and CPU below). A first
-run of the same commit, beside other simulations, printed the same report. In every bench latch_nand, latch_nor, trim_bank (its parallel
+run of the same commit, beside other simulations, printed the same report, and
+so did the fresh-clone `.ci/run` of f908a7b (documents and notes changed since;
+exit 0, 43.6 minutes, 198.1 CPU-minutes, beside two to four settle
+transients). In every bench latch_nand, latch_nor, trim_bank (its parallel
 units merged, `make pex`) and capture_ddr are simulated as their extractions
 (Magic, capacitance only) and the other blocks as their schematics; signoff's
 table prints these rows as "met on the schematic", and its notes name the

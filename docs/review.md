@@ -72,7 +72,7 @@ made outside CI are generated files in docs/ with the run that made each.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R28 CI does not fit a two-core machine | `.ci/run` prints its own CPU time (user and system of all it ran) and the cores it saw on its last line; the README's bench table gives each bench's wall time and CPU-minutes from the CI run | Not met on this machine today: `ci: CPU time 203.7 CPU-minutes (user 12134 s, system 90 s) on 8 cores, exit 0; budget 130 CPU-minutes` (flip 96.9 against its 40, trim_step 40.4 against 20, startup 17.2 against 10, power 12.9 against 8; README, Bench wall times and CPU). The same benches printed 110.8 on this machine's previous boot (842e2c9), whose single-thread speed was about twice today's (a flip seed 30 CPU-s there, 65 here, same figures). Cost cut by: trim settling out of trim_step into `make settle` (R36); the balance search of R34; trim_step's DC shape at 66 codes (every 8th and -16..15) instead of 256, which moves the DNL minimum by at most 0.005 LSB and the largest local step by 0.011 (docs/search-comparison.md, from the old run's full tables); flip's DC zeros by a secant from code 0; trim_bank's dummy half unit no longer floats (an operating point took 3700 to 4600 Newton iterations, now about 5: notes/trim-bank-floating-bh.md); the 0.1 ns step cap only near CLK edges in the macro, power and capture_block benches, the macro's runs 1 and 2 ending at 500 ns. Same rows, limits, 30 seeds, three corners and fault | open (signoff/pending, ci_cpu): under 130 only on the faster boot; next, flip's fixed costs per seed (27 of 57 s are operating points and set-up) and a flip search that walks from the predicted code; the model's share (R33) waits for issue 7 |
+| R28 CI does not fit a two-core machine | `.ci/run` prints its own CPU time (user and system of all it ran) and the cores it saw on its last line; the README's bench table gives each bench's wall time and CPU-minutes from the CI run | Not met on this machine today: `ci: CPU time 203.7 CPU-minutes (user 12134 s, system 90 s) on 8 cores, exit 0; budget 130 CPU-minutes` (flip 96.9 against its 40, trim_step 40.4 against 20, startup 17.2 against 10, power 12.9 against 8; README, Bench wall times and CPU). f908a7b's fresh-clone run, the same report, printed 198.1 beside settle runs. The same benches printed 110.8 on this machine's previous boot (842e2c9), whose single-thread speed was about twice today's (a flip seed 30 CPU-s there, 65 here, same figures). Cost cut by: trim settling out of trim_step into `make settle` (R36); the balance search of R34; trim_step's DC shape at 66 codes (every 8th and -16..15) instead of 256, which moves the DNL minimum by at most 0.005 LSB and the largest local step by 0.011 (docs/search-comparison.md, from the old run's full tables); flip's DC zeros by a secant from code 0; trim_bank's dummy half unit no longer floats (an operating point took 3700 to 4600 Newton iterations, now about 5: notes/trim-bank-floating-bh.md); the 0.1 ns step cap only near CLK edges in the macro, power and capture_block benches, the macro's runs 1 and 2 ending at 500 ns. Same rows, limits, 30 seeds, three corners and fault | open (signoff/pending, ci_cpu): under 130 only on the faster boot; next, flip's fixed costs per seed (27 of 57 s are operating points and set-up) and a flip search that walks from the predicted code; the model's share (R33) waits for issue 7 |
 | R29 The DC shape does not carry the transient transfer | - | - | open: the model (issue 7): fixed-code anchors for every seed |
 | R30 The bias row has little margin where the step is largest | - | - | open: the model (issue 7) measures each seed's local step; the repair (the NOR's pull-down under a cascode, a wider mirror) follows it |
 | R31 The bank's bias state is not the same in every bench | VC: hand runs of the startup deck to EN + 30 us and of the macro's and latchsim's operating points (notes/trim-bank-bias-state.md). The NAND's offset/noise: the flip bench at tt on a copy whose latch gets the old bank's mismatch draw from a dummy of 97 MOS and 3 MIM (notes/flip-nand-offset-draw.md). `make biasstate` (tools/biasstate.py, signoff/dev_biasstate.toml): the table below | VC: one state, 0.660 V in the macro and in latchsim at tt; the startup deck's 0.89 V was read while the bank still settled after its start-up (0.727 V at its record's end, 0.661 V from EN + 10 us). Offset/noise: the draw, not the circuit (5.66 on the old draw with today's circuit, against 5.72; 3.23 on today's draw). Table: VC within 1.53 mV, unit current within 0.86 % at every corner; latch_nand's pull-downs -1.82 to +1.67 %; latch_nor's mirror inputs 3.9 to 6.5 % below the macro's at its firing | VC and both causes closed; the currents open (signoff/pending, bias_state): the clocked macro's gate lines sit at a baseline the kicks of each firing build over about ten periods, which no bench that starts a firing from an operating point sees; its repair is the NOR's pull-down under a cascode (R30, R37) |
