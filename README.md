@@ -112,8 +112,10 @@ Other figures of the same run (tt / slow_cold / fast_hot, extracted): one unit
 pair 0.985 / 0.975 / 0.974 (NAND) and 1.131 / 0.919 / 1.150 (NOR). Trim settling
 (the word stepped in the clocked macro, `make settle`, outside CI): not
 measured. Its runs of 2026-12-25 stopped on 'timestep too small' every few
-microseconds (at CLK rises or inside a firing), where a run needs 35 to 190 us, and failed after their
-restarts (docs/settling.md, notes/settle-clock-edge-stalls.md; signoff/pending,
+microseconds (at CLK rises or inside a firing), where a run needs 35 to 190 us:
+at tt and slow_cold the first run failed after its six restarts, at fast_hot
+three of the four ran through and the fourth stopped four times, and the
+runs left were stopped by hand for the session's time (docs/settling.md, notes/settle-clock-edge-stalls.md; signoff/pending,
 trim_settling). The bank alone, unclocked and extracted (trim_step's transient
 before design review R36 moved it out), settles after a full-scale step to 1 %
 of a unit in 134 / 96 / 25 us (NAND) and 119 / 78 / 21 us (NOR; the sign-off

@@ -80,7 +80,7 @@ made outside CI are generated files in docs/ with the run that made each.
 | R33 The model bench's cost was not counted | - | - | open: the model (issue 7) |
 | R34 A secant on the early voltage can miss the final decision's balance | latchsim.balance_secant: a secant on the early differential voltage of X and Y places the firings; a balance is accepted only when two final decisions half its tolerance either side differ, else bisected. tests/test_balance_secant.py: known balance on either side, a weight that changes during the firing, an edge kick, unequal latches in both orders, a firing that never decides, decisions falling with the injection. Old and new search side by side once (docs/search-comparison.md) | docs/search-comparison.md (runs of 2026-12-25; the old search on a copy of 76872d6 with the half-unit mend, the new from the CI run): every trim_step anchor at the three corners within 0.7 of the old search's bracket (1/12 of a step) of the old balance; the rows' figures within what those brackets allow (tdc ratios moved by at most 0.072, the largest local step by 0.056 LSB, the DNL minimum by 0.020 LSB, steps/sigma not at all), so no figure moved by more than its old tolerance; flip, ten seeds at tt: the same flip code for every seed and latch, offsets within 3.6 nA (brackets: old 4 nA, new 5 nA), offset/noise NAND 4.254 / 4.254, NOR 2.442 / 2.448. Cost: trim_step firings 105 / 100, 104 / 104, 104 / 105 old against 66 / 107, 71 / 113, 68 / 83 new (NAND / NOR; tt, slow_cold, fast_hot), the new with the tdc pairs at 1/96 and the others at 1/24 instead of 1/12; flip's offset transients 176 against 146 | closed |
 | R35 An anchor at a seed's own balance makes model_agreement circular | - | - | open: the model (issue 7) |
-| R36 Ten millivolts is 30 % of a weak-inversion current; the bank alone is not the macro | `make settle` (tools/settle.py, signoff/settle.toml): the whole macro clocked, the word stepped, each pull-down's current at each firing, docs/settling.md; the bias-state rule in currents (R31's table); the extracted bank's slow settling by hand runs (notes/trim-bank-settling-extracted.md) | Settling in the clocked macro: no figure. The record of 2026-12-25 (docs/settling.md) holds runs that stopped on 'timestep too small' at CLK rises every 3 to 18 us and failed after their restarts (a t run is 190 us at tt); hand runs with gear or trap, itl4 = 100, the macro's nodeset or a 0.25 ns largest step stopped the same way (notes/settle-clock-edge-stalls.md). The extracted bank's settling six times slower than its schematic: the drawn drain lines couple the switched gate lines into the bank (notes/trim-bank-settling-extracted.md). Bias state: R31's table | open (signoff/pending, trim_settling and bias_state): the cause of the stops comes first, then the record; the tester's 150 us wait stands on the bank's unclocked extracted figures |
+| R36 Ten millivolts is 30 % of a weak-inversion current; the bank alone is not the macro | `make settle` (tools/settle.py, signoff/settle.toml): the whole macro clocked, the word stepped, each pull-down's current at each firing, docs/settling.md; the bias-state rule in currents (R31's table); the extracted bank's slow settling by hand runs (notes/trim-bank-settling-extracted.md) | Settling in the clocked macro: no figure. The record of 2026-12-25 (docs/settling.md) holds runs that stopped on 'timestep too small' every 2.5 to 40 us, at CLK rises or inside a firing: at tt and slow_cold t1 failed after six restarts (a t run is 190 us at tt), at fast_hot t1, t2 and r1 ran through and r2 stopped four times; the runs left were stopped by hand for the session's time; hand runs with gear or trap, itl4 = 100, the macro's nodeset or a 0.25 ns largest step stopped the same way (notes/settle-clock-edge-stalls.md). The extracted bank's settling six times slower than its schematic: the drawn drain lines couple the switched gate lines into the bank (notes/trim-bank-settling-extracted.md). Bias state: R31's table | open (signoff/pending, trim_settling and bias_state): the cause of the stops comes first, then the record; the tester's 150 us wait stands on the bank's unclocked extracted figures |
 | R37 The bias row takes the worse latch at the worst corner | tdc and local-step rows (trim_step) | tdc_nor 1.131 / 0.819 / 1.150 (worst pairs -1/0, 63/64, -1/0; tt / slow_cold / fast_hot); local_step_nor 1.145 / 1.058 / 1.085 | tdc_nor open with its repair scheduled after the model (signoff/pending); local_step_nor met at every corner by both searches on the mended bank (1.289 at tt before was code 15's balance from an inexact operating point, notes/trim-bank-floating-bh.md) |
 | R38 The rest rows ask a firing at the flip pair to resolve in 1.5 ns | power bench, rows rest_nand, rest_nor | rest_nand 2.55 ns, rest_nor 4.89 ns at tt (the flip pair's firings) | open, not eased: pending with the analysis and three attempts; at a release they stand as out of reach with their best figures |
 

@@ -15,10 +15,14 @@ an earlier launch stopped at the same instants):
 | slow_cold, t2 (150 us) | 10.92, 12.42, 15.62, 15.62, 13.12 | stopped by hand at 15:29 UTC, as tt's t2 |
 | fast_hot, t1 (60 us) | 10.67 | ran through after one restart |
 | fast_hot, t2 (60 us) | none | ran through |
+| fast_hot, r1 (35 us) | none | ran through |
+| fast_hot, r2 (35 us) | 17.42, 17.82, 16.42, 16.02 | stopped by hand at 16:28 UTC on its fifth try, for the session's time |
 
 With a stop every 2.5 to 40 us, a t run at tt or slow_cold cannot finish
-within the bench's six restarts; at fast_hot the runs are shorter and
-stopped less often. In those runs, in an old trim_step rerun at
+within the bench's six restarts; at fast_hot three of the four runs ran
+through, and the fourth stopped four times between 16 and 18 us. In the
+record (docs/settling.md) a run stopped by hand shows as 'ngspice ... ended
+before @@latchsimN'. In those runs, in an old trim_step rerun at
 tt for the search comparison, the bank's own settling transient stopped in
 the same way (400.7 us, node en).
 
