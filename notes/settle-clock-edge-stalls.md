@@ -20,7 +20,7 @@ an earlier launch stopped at the same instants):
 
 With a stop every 2.5 to 40 us, a t run at tt or slow_cold cannot finish
 within the bench's six restarts; at fast_hot three of the four runs ran
-through, and the fourth stopped four times between 16 and 18 us. In the
+through, and the fourth stopped four times between 16 and 18 us. The three corners ran at once, each by the command and log format of `tools/settle.py record`, and the record was written by `record --no-run` from their folders. In the
 record (docs/settling.md) a run stopped by hand shows as 'ngspice ... ended
 before @@latchsimN'. In those runs, in an old trim_step rerun at
 tt for the search comparison, the bank's own settling transient stopped in
