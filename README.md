@@ -235,7 +235,10 @@ simulations at once, each ngspice on one thread, and nothing else ran beside
 it). Wall time of each run from its run folder's first and last file, or as the
 command bench prints it; CPU as the command benches print it (flip, trim_step,
 memory, decision: their ngspice processes' user and system time), and for the
-plain decks (one ngspice each, never waiting for a core) their wall time.
+plain decks (never waiting for a core) their wall time from the folder's file
+times, an estimate: the first run of the same commit, beside other runs, gave
+standby 23 s and power 213 s by the same reading, so a folder's first file
+need not mark its run's start.
 Budget: the architecture's (Budgets), 130 CPU-minutes in all.
 
 | bench | runs | wall time of one run | CPU-minutes | budget |
@@ -257,8 +260,8 @@ Budget: the architecture's (Budgets), 130 CPU-minutes in all.
 
 Not met: 203.7 CPU-minutes against 130 (design review R28 stays open;
 signoff/pending, ci_cpu). The same benches on this machine's previous boot (commit
-842e2c9, the same flip, memory and decision code) took 110.8 CPU-minutes in
-all, flip 50 and trim_step 25: a flip seed cost 30 CPU-seconds there on average and 65
+842e2c9, the same flip, memory and decision code; trim_step then bracketed the
+tdc pairs at 1/24, not 1/96) took 110.8 CPU-minutes in all, flip 50 and trim_step 25: a flip seed cost 30 CPU-seconds there on average and 65
 here, with the same figures (the rows' flip-code ranges and offset/noise), so this machine's
 single-thread speed halved between the two boots (no steal time is counted
 here). Even at that speed flip was over its 40. Where the CPU goes, from the

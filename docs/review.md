@@ -38,7 +38,7 @@ figures of earlier runs are named as such.
 |---|---|---|---|
 | R16 The trim weighs charge, not current | trim_step: transient-to-DC step ratio at -65/-64, -1/0 and 63/64 (rows tdc_nand, tdc_nor), step rows | NAND 0.950 / 0.913 / 0.954 at -65/-64, 0.985 / 0.975 / 0.974 at -1/0, 0.955 / 0.916 / 0.969 at 63/64 (tt / slow_cold / fast_hot); NOR 0.892 / 0.821 / 0.991 at -65/-64, 1.131 / 0.919 / 1.150 at -1/0, 0.882 / 0.819 / 0.983 at 63/64. Each pair's two balances are bracketed to 1/96 of a step (R34's search; 1/24 before, which read the NAND's slow_cold -65/-64 pair 0.882: notes/trim_step-tdc-resolution.md). The NAND's -1/0 pair weighed 0.69 / 0.34 on the schematic and 0.51 / 0.07 / 0.68 extracted until the steering pedestal (notes/latch_nand-steering-pedestal.md); its slow_cold figure, 0.913, is 0.013 inside the limit | closed for the NAND; open for the NOR (signoff/pending, three attempts recorded) |
 | R17 A step proportional to the tail does not follow the noise | trim_step prints I_unit / I_tail and sigma / I_tail per corner; step rows | unit 15.24 / 12.52 / 17.75 nA; sigma / I_tail NAND 0.0220 / 0.0266 / 0.0198, NOR 0.0194 / 0.0240 / 0.0167; I_unit / I_tail over tt NAND 1 / 1.26 / 0.87, NOR 1 / 1.36 / 0.85 against sigma / I_tail 1 / 1.21 / 0.90 and 1 / 1.24 / 0.86; step/sigma NAND 0.241 / 0.239 / 0.243, NOR 0.250 / 0.242 / 0.296 | closed: every corner inside the architecture's 0.23 to 0.31 on the extracted core |
-| R18 DIBL bends a mirrored transfer | trim_step: largest local step over the mean (rows local_step_nand, local_step_nor); DC shape at 256 codes | NAND 1.052 / 1.081 / 1.024; NOR 1.145 / 1.058 / 1.085 (DC shape at 66 codes, R28). Before: NOR 1.289 at tt, code 15's balance from an inexact operating point of the floating half-unit node (notes/trim-bank-floating-bh.md); plain diode before: 1.61 / 1.46 / 1.33 (NAND, DC, schematic) | closed for both latches on the extracted core at every corner |
+| R18 DIBL bends a mirrored transfer | trim_step: largest local step over the mean (rows local_step_nand, local_step_nor); DC shape at 66 codes (256 before R28) | NAND 1.052 / 1.081 / 1.024; NOR 1.145 / 1.058 / 1.085 (DC shape at 66 codes, R28). Before: NOR 1.289 at tt, code 15's balance from an inexact operating point of the floating half-unit node (notes/trim-bank-floating-bh.md); plain diode before: 1.61 / 1.46 / 1.33 (NAND, DC, schematic) | closed for both latches on the extracted core at every corner |
 | R19 A bit remembers the last one | memory bench at tt and slow_cold (rows memory_nand, memory_nor) | NAND 0.0164 / 0.0053, NOR 0.0125 / 0.0164 sigma at tt / slow_cold, each within its resolution (0.030 / 0.026 and 0.024 / 0.030 sigma: the two balances' brackets by R34's search); 0.0039 / 0.0040 and 0.0218 / 0.0138 by the old search | closed on the extracted core: latch_nand's floating stack node in the D chain reset (notes/latch_nand-memory-d1p.md); latch_nor's stacked first-inverter NMOS made one device (0.062 to 0.014 sigma at slow_cold, notes/latch_nor-memory-stack-node.md) |
 | R20 Narrow units drawn with m share one width error; switching them moves the tail | units 1u/5u, each drawn (trim_bank's array); macro bench steps a trim word inside one transient and prints VBN and VBP excursions; trim settling in the clocked macro by `make settle` (R36, docs/settling.md) | VBN 24.3 mV after a full-scale step against 11.8 mV from the clock alone, the next period's mean 4.2 mV off and back within about 100 ns; VBP 69.6 against 53.1 mV, shift 3.0 mV (tt). With 8bbc390's bank, before the start-up's sense pair (its sink's gate on VBN): 15.7 against 14.3 mV, shift 0.06 mV. Settling of the bank alone, unclocked (trim_step's old transient): 134 / 96 / 25 us (NAND) and 119 / 78 / 21 us (NOR) to 1 % of a unit, 21.5 / 24.4 / 6.9 us on the schematic; the cause is the drawn drain lines' coupling to the switched gate lines (notes/trim-bank-settling-extracted.md). In the clocked macro: not measured (R36) | closed at a fixed code; after a trim write the tails' bias moves for about 100 ns; the bank's settling: see R36 |
 | R21 Offset/noise over budget | flip bench, offset/noise per latch over 30 seeds (rows offset_noise_nand, offset_noise_nor); no minimum-length device in the loop (tests/test_size.py) | NAND 3.23 / 2.99 / 3.22, NOR 2.32 / 1.61 / 3.34; flip codes inside -39..29. The previous draw of seeds (8bbc390's bank, four fewer devices before the latch) gave NAND 5.72 / 5.14 / 6.15 and NOR 2.15 / 1.39 / 3.45: the 30-seed figure moves that much between draws | closed: at most 6.15 in either draw where 8 is the limit |
@@ -80,7 +80,7 @@ made outside CI are generated files in docs/ with the run that made each.
 | R33 The model bench's cost was not counted | - | - | open: the model (issue 7) |
 | R34 A secant on the early voltage can miss the final decision's balance | latchsim.balance_secant: a secant on the early differential voltage of X and Y places the firings; a balance is accepted only when two final decisions half its tolerance either side differ, else bisected. tests/test_balance_secant.py: known balance on either side, a weight that changes during the firing, an edge kick, unequal latches in both orders, a firing that never decides, decisions falling with the injection. Old and new search side by side once (docs/search-comparison.md) | docs/search-comparison.md (runs of 2026-12-25; the old search on a copy of 76872d6 with the half-unit mend, the new from the CI run): every trim_step anchor at the three corners within 0.7 of the old search's bracket (1/12 of a step) of the old balance; the rows' figures within what those brackets allow (tdc ratios moved by at most 0.072, the largest local step by 0.056 LSB, the DNL minimum by 0.020 LSB, steps/sigma not at all), so no figure moved by more than its old tolerance; flip, ten seeds at tt: the same flip code for every seed and latch, offsets within 3.6 nA (brackets: old 4 nA, new 5 nA), offset/noise NAND 4.254 / 4.254, NOR 2.442 / 2.448. Cost: trim_step firings 105 / 100, 104 / 104, 104 / 105 old against 66 / 107, 71 / 113, 68 / 83 new (NAND / NOR; tt, slow_cold, fast_hot), the new with the tdc pairs at 1/96 and the others at 1/24 instead of 1/12; flip's offset transients 176 against 146 | closed |
 | R35 An anchor at a seed's own balance makes model_agreement circular | - | - | open: the model (issue 7) |
-| R36 Ten millivolts is 30 % of a weak-inversion current; the bank alone is not the macro | `make settle` (tools/settle.py, signoff/settle.toml): the whole macro clocked, the word stepped, each pull-down's current at each firing, docs/settling.md; the bias-state rule in currents (R31's table); the extracted bank's slow settling by hand runs (notes/trim-bank-settling-extracted.md) | Settling in the clocked macro: no figure. The record of 2026-12-25 (docs/settling.md) holds runs that stopped on 'timestep too small' every 2.5 to 40 us, at CLK rises or inside a firing: at tt and slow_cold t1 failed after six restarts (a t run is 190 us at tt), at fast_hot t1, t2 and r1 ran through and r2 stopped four times; the runs left were stopped by hand for the session's time; hand runs with gear or trap, itl4 = 100, the macro's nodeset or a 0.25 ns largest step stopped the same way (notes/settle-clock-edge-stalls.md). The extracted bank's settling six times slower than its schematic: the drawn drain lines couple the switched gate lines into the bank (notes/trim-bank-settling-extracted.md). Bias state: R31's table | open (signoff/pending, trim_settling and bias_state): the cause of the stops comes first, then the record; the tester's 150 us wait stands on the bank's unclocked extracted figures |
+| R36 Ten millivolts is 30 % of a weak-inversion current; the bank alone is not the macro | `make settle` (tools/settle.py, signoff/settle.toml): the whole macro clocked, the word stepped, each pull-down's current at each firing, docs/settling.md; the bias-state rule in currents (R31's table); the extracted bank's slow settling by hand runs (notes/trim-bank-settling-extracted.md) | Settling in the clocked macro: no figure. The record of 2026-12-25 (docs/settling.md) holds runs that stopped on 'timestep too small' every 2.5 to 40 us, at CLK rises or inside a firing: at tt and slow_cold t1 failed after six restarts (a t run is 190 us at tt), at fast_hot t1, t2 and r1 ran through and r2 stopped four times; the runs left were stopped by hand for the session's time; hand runs of t1 at tt to 25 us with gear or trap, itl4 = 100, the macro's nodeset or a 0.25 ns largest step stopped the same way, one with a 1 ns largest step ran through (notes/settle-clock-edge-stalls.md). The extracted bank's settling six times slower than its schematic: the drawn drain lines couple the switched gate lines into the bank (notes/trim-bank-settling-extracted.md). Bias state: R31's table | open (signoff/pending, trim_settling and bias_state): the cause of the stops comes first, then the record; the tester's 150 us wait stands on the bank's unclocked extracted figures |
 | R37 The bias row takes the worse latch at the worst corner | tdc and local-step rows (trim_step) | tdc_nor 1.131 / 0.819 / 1.150 (worst pairs -1/0, 63/64, -1/0; tt / slow_cold / fast_hot); local_step_nor 1.145 / 1.058 / 1.085 | tdc_nor open with its repair scheduled after the model (signoff/pending); local_step_nor met at every corner by both searches on the mended bank (1.289 at tt before was code 15's balance from an inexact operating point, notes/trim-bank-floating-bh.md) |
 | R38 The rest rows ask a firing at the flip pair to resolve in 1.5 ns | power bench, rows rest_nand, rest_nor | rest_nand 2.55 ns, rest_nor 4.89 ns at tt (the flip pair's firings) | open, not eased: pending with the analysis and three attempts; at a release they stand as out of reach with their best figures |
 

@@ -34,6 +34,7 @@ Hand runs (t1's deck at tt, to 25 us, one ngspice each, 2026-12-25):
 | the same and `itl4=100` | 18.42 us | 987 s |
 | the same with method=trap | 2.42 us | 121 s |
 | the same as the first with the largest step 0.25 ns (not 4 ns) | 0.772 us | 108 s |
+| the same as the first with the largest step 1 ns | ran through 25 us | 1497 s |
 
 The gear and trap stops lie on a CLK rise (20 + k x 100 ns exactly), a
 breakpoint of the PULSE source; the stop at a 0.25 ns largest step, 1.86 ns
@@ -47,7 +48,8 @@ Cost: about 0.9 CPU-minutes per simulated microsecond (975 s for 18.4 us, beside
 is some 3 CPU-hours even without a stop.
 
 Cause: not found. Not the largest step alone (0.25 ns everywhere stopped
-sooner), not the integration method, not Newton's iteration limit. The macro
+sooner, 1 ns ran through 25 us: one run each, which says little when the stops come
+every 2.5 to 40 us), not the integration method, not Newton's iteration limit. The macro
 bench, with the same reltol and a 0.1 ns cap near every edge, runs its 500 ns
 records through; its records are 40 times shorter than a t run.
 
