@@ -70,14 +70,14 @@ Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), fast_hot (ff, 1.32 V,
 | bias_startup: I(2 us after EN) / I(settled) | 0.9 to 1.1 | 1.0044, 1.0155, 1.0013 | tt, slow_cold, fast_hot | startup | met, extracted |
 | flip_nand: flip code, 30 seeds | -128 to 126 | -39..26, -37..24, -35..26 | tt, slow_cold, fast_hot | flip | met, extracted |
 | flip_nor: flip code, 30 seeds | -128 to 126 | -19..24, -18..18, -17..29 | tt, slow_cold, fast_hot | flip | met, extracted |
-| step_nand: step / noise sigma | 0.2 to 0.35 | 0.241, 0.239, 0.243 | tt, slow_cold, fast_hot | trim_step | met, extracted |
+| step_nand: step / noise sigma (both as a gated differential current, below) | 0.2 to 0.35 | 0.241, 0.239, 0.243 | tt, slow_cold, fast_hot | trim_step | met, extracted |
 | step_nor: step / noise sigma | 0.2 to 0.35 | 0.250, 0.242, 0.296 | tt, slow_cold, fast_hot | trim_step | met, extracted |
 | monotonic_nand: DNL minimum | >= -1 LSB | -0.03, -0.03, -0.03 | tt, slow_cold, fast_hot | trim_step | met, extracted |
 | monotonic_nor: DNL minimum | >= -1 LSB | -0.10, -0.16, -0.09 | tt, slow_cold, fast_hot | trim_step | met, extracted |
 | decision_time | <= 4 ns | 3.23 (NAND; NOR 2.83; worse code of the flip pair, half a step past its balance, 10 ps step) | slow_cold | decision | met, extracted |
 | power at 10 MHz | <= 16 uW | 12.65 (full scale; 6.87 at the flip pair) | tt | power | met, extracted |
 | standby, EN low | <= 50 nA | 12.5 | fast_hot | standby | met, extracted |
-| bias \|P(1) - 0.5\| | <= 0.08 | - | | model | not built, pending |
+| bias \|P(1) - 0.5\|, trim found at the same corner (a trim word holds only where it was found: below) | <= 0.08 | - | | model | not built, pending |
 | model_agreement | <= 1 LSB | - | tt | model | not built, pending |
 | entropy, no_repetition_alarm (stretch) | 0.995 bit/bit, 0 alarms | - | | model | not built |
 | logic_bench, logic_bench_ran, logic_reset, logic_cosim | | - | | logic_sim, cosim | not built, pending |
@@ -106,8 +106,15 @@ The project's own rows (review findings kept as rows), same run:
 | vvdd_droop (header) | <= 30 mV | 20.9, 19.4, 22.6 | tt, slow_cold, fast_hot | header | met (header schematic) |
 
 Other figures of the same run (tt / slow_cold / fast_hot, extracted): one unit
-15.24 / 12.52 / 17.75 nA; noise sigma in injection units 73.8 / 58.4 / 88.6 nA
-(NAND) and 64.9 / 48.7 / 77.2 nA (NOR); tail current at the saddle 3.36 / 2.20 /
+15.24 / 12.52 / 17.75 nA; noise sigma 73.8 / 58.4 / 88.6 nA (NAND) and 64.9 /
+48.7 / 77.2 nA (NOR). The step and sigma are both in the unit of a
+differential current i at the latch's X and Y (i/2 out of one node, i/2 into
+the other) that flows only while the latch evaluates (gated by CKL), as the
+trim's pull-downs do; sigma is .noise of V(X) - V(Y) at the code-0 saddle over
+20 kHz to 100 GHz, referred to i through the DC transimpedance. A current left
+on through reset pulls X and Y apart over the reset devices before the edge and
+makes the step read lower (NAND step/sigma about 0.175,
+notes/latchbench-injection-gated.md). Tail current at the saddle 3.36 / 2.20 /
 4.49 uA (NAND) and 3.35 / 2.03 / 4.61 uA (NOR); transient-to-DC weight of the -1/0
 pair 0.985 / 0.975 / 0.974 (NAND) and 1.131 / 0.919 / 1.150 (NOR). Trim settling
 (the word stepped in the clocked macro, `make settle`, outside CI): not
@@ -123,7 +130,10 @@ run of 8596843; at slow_cold and fast_hot 96.4 / 25.3 and 78.4 / 21.7 us again
 in the old-search runs of 2026-12-25), 21.5 / 24.4 / 6.9 us on the schematic: the drawn drain lines couple each switched gate line
 into the bank (notes/trim-bank-settling-extracted.md). Until the clocked record
 stands, the tester waits 150 us after writing a trim word before it counts,
-from those unclocked figures, not from a clocked run.
+from those unclocked figures, not from a clocked run. A trim word is valid only
+at the supply and temperature where it was found: held from 27 C, 1.2 V to 85
+C, 1.32 V it leaves the latch off balance by more than the bias limit allows,
+so the trim is found again at the condition of use.
 Wake-up after 10 us of standby
 with both trims at +127: every bit correct from cycle 3 / 3 / 2 (220 / 220 / 120
 ns after EN), and at the crossing corners 4 (slow_cold_hv) and 3 (fast_hot_lv):

@@ -109,3 +109,9 @@ fast_hot about 0.31, inside 0.35). The NAND's, 1.3 to 1.8 %, is of the same
 kind, smaller behind its cascode. Starting every firing from a clocked pre-run
 at its code would cost about twenty times the benches' CPU against CI's budget
 (R28); the repair is in the circuit (R30, R37).
+
+## Documents
+
+| finding | test or run | result | state |
+|---|---|---|---|
+| The README named neither the unit of step and sigma nor where a trim word holds | - | - | closed in the README: a CKL-gated differential current, 20 kHz to 100 GHz; trim found again where used |
