@@ -133,7 +133,9 @@ stands, the tester waits 150 us after writing a trim word before it counts,
 from those unclocked figures, not from a clocked run. A trim word is valid only
 at the supply and temperature where it was found: held from 27 C, 1.2 V to 85
 C, 1.32 V it leaves the latch off balance by more than the bias limit allows,
-so the trim is found again at the condition of use.
+so the trim is found again at the condition of use. (That drift comes from a
+schematic run with mismatch at typical process made outside the project's
+benches; no bench here measures it yet, and the bias row's model is not built.)
 Wake-up after 10 us of standby
 with both trims at +127: every bit correct from cycle 3 / 3 / 2 (220 / 220 / 120
 ns after EN), and at the crossing corners 4 (slow_cold_hv) and 3 (fast_hot_lv):
@@ -271,7 +273,7 @@ Budget: the architecture's (Budgets), 130 CPU-minutes in all.
 Not met: 203.7 CPU-minutes against 130 (design review R28 stays open;
 signoff/pending, ci_cpu). The same benches on this machine's previous boot (commit
 842e2c9, the same flip, memory and decision code; trim_step then bracketed the
-tdc pairs at 1/24, not 1/96) took 110.8 CPU-minutes in all, flip 50 and trim_step 25: a flip seed cost 30 CPU-seconds there on average and 65
+tdc pairs at 1/24, not 1/96) took 110.8 CPU-minutes in all, flip 50 and trim_step 25 (and the fresh-clone `.ci/run` of d6e1820, on the boot of 2026-12-26, 111.5 with the same report): a flip seed cost 30 CPU-seconds there on average and 65
 here, with the same figures (the rows' flip-code ranges and offset/noise), so this machine's
 single-thread speed halved between the two boots (no steal time is counted
 here). Even at that speed flip was over its 40. Where the CPU goes, from the
